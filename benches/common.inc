@@ -1,0 +1,46 @@
+* kedgesense benches: the fixture that every transient bench shares.
+*
+* Timeline (every transient bench): vrail ramps 0 -> {vrail} in 0..10 ns, then avdd
+* 0 -> {vdd} in 10..20 ns (vrail up before avdd, design review R3); the references and the
+* bias current follow avdd's ramp and then stay steady. Cycle k spans [100k, 100k+100) ns:
+* clk low (phi1) first, clk high (phi2) from 100k+50 ns; 200 ps edges, so the amplify phase
+* starts at 100k+50.1 ns (clk rising at 50%). run is low (reset) through cycles 0 and 1 and
+* rises at 220 ns, while clk is low: cycle 2 is partial, cycles 3 and 4 are the first two
+* whole cycles, and the first measured cycle of any bench is cycle 5 or later (R6).
+* The drop of a cycle changes 20 ns into its phi1 (kb_drop_at), a 1 ns edge.
+*
+* A bench stretches an amplify phase by driving the "fill" input of kb_clk high from just
+* before the clock's own fall to just after its next rise (see kb_clk).
+
+.param kb_tr   = 10n          $ each supply ramp
+.param kb_trun = 220n         $ run rises (cycle 2, clk low)
+
+* ---- clock and run (avdd domain, ideal) ----
+* clk = max(10 MHz pulse train, fill): fill holds clk high across a skipped low phase, so a
+* phase starting at T is stretched to 150 ns when fill rises at T+49.7 ns and falls at T+100.4 ns.
+.subckt kb_clk clk run fill
+Vpulse clkp 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
+Bclk   clk  0 V = max(v(clkp), v(fill))
+Vrun   run  0 PWL(0 0 {kb_trun} 0 {kb_trun+1n} {vdd})
+.ends kb_clk
+
+* ---- the ADC's sampling switch and its 1 pF load (not part of kedge_top) ----
+* Transmission gate on smp/smpb, W = 2 um each half, explicit junctions (L_diff 0.34 um);
+* 1 pF cap_cmim, 25.8 um square (1.5 fF/um^2 and 40 aF/um of edge), PLUS on the switch side.
+.subckt kb_adc vout smp smpb avdd avss
+XMn vout smp  cadc avss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp vout smpb cadc avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCadc cadc avss cap_cmim w=25.8u l=25.8u
+.ends kb_adc
+
+* ---- the front end as every transient bench drives it ----
+* vgated = vrail - drop (drop is a bench voltage, in V); ideal vcm 0.7 V and vbase 0.6 V and
+* the 10 uA bias current ramp with avdd (0..20 ns) and then stay steady whatever avdd does.
+.subckt kb_fe avdd vrail drop clk run vout smp p2
+Bvg   vgated 0 V = v(vrail) - v(drop)
+Vcm   vcm    0 PWL(0 0 {kb_tr} 0 {2*kb_tr} 0.7)
+Vbase vbase  0 PWL(0 0 {kb_tr} 0 {2*kb_tr} 0.6)
+Iib   avdd ibias PWL(0 0 {kb_tr} 0 {2*kb_tr} 10u)
+Xfe   avdd 0 vrail vgated vcm vbase ibias clk run vout smp smpb p2 p2b kedge_top
+Xadc  vout smp smpb avdd 0 kb_adc
+.ends kb_fe

@@ -1,0 +1,132 @@
+kedgesense loop: phase margin of the OTA in its amplify-phase and parking feedback networks
+*
+* Figures: pm_amplify_deg (the row: the worst of OUT at 0.36, 0.6 and 0.84 V, clk held high),
+* pm_amp036_deg, pm_amp060_deg, pm_amp084_deg (each level), pm_reset_deg (clk held low: the
+* parking loop through Cr, OUT at 0.6 V), and the unity-gain frequencies fu_*_mhz.
+* The leaves are instantiated here (not kedge_top) so that a Tian probe can sit between the OTA's
+* output and the network: Vt (+ on the network side) and It inject at the network node; two AC
+* runs give the return ratio T = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2)), PM = 180 + phase(T)
+* at |T| = 1. Real switches (from the real clock generator and level shifters, clk and run held),
+* Cs, Cf, Cr and the ADC load (its switch closed in phi2).
+* Bias point (design review R6): the X island has no DC path in either phase. A source that
+* follows OUT less (target - 0.7 V) feeds X through a noiseless resistor of 1 TOhm in the AC
+* analysis (ngspice's ac= value) and 1 kOhm at DC, so the OTA holds OUT at the target (0.36, 0.6
+* or 0.84 V, plus its own offset) whatever junction leakage reaches X: through 1 TOhm at DC a
+* picoampere of leakage would move OUT by a volt, and the operating point does not converge.
+* The path's pole, 1 TOhm with at least 0.2 pF on X, is below 1 Hz, over two decades under the
+* sweep's start; the operating point is checked (OUT within 20 mV of the target).
+
+.include $ROOT/benches/common.inc
+
+.param kb_vo = 0.6 kb_clkv = 1 kb_vac = 1 kb_iac = 0
+
+Vavdd avdd 0 {vdd}
+Vrail vrail 0 {vrail}
+Vgated vgated 0 {vrail}
+Vcm vcm 0 0.7
+Vbase vbase 0 0.6
+Iib avdd ibias 10u
+Vclk clk 0 {kb_clkv * vdd}
+Vrun run 0 {vdd}
+
+Xbias avdd 0 ibias vbn vbnc vbp vbpc kedge_bias
+Xota  vcm x oo avdd 0 vbn vbnc vbp vbpc kedge_ota
+Vt    vout oo DC 0 AC {kb_vac}
+It    0 vout DC 0 AC {kb_iac}
+Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob
++     s1pb s2pb avdd 0 kedge_sc
+Xnoc  clk run avdd 0 p1 p1b p1e p1eb p2 p2b smp smpb s4g srr srrb sro srob kedge_noc
+Xl1   vrail 0 p1 p1b s1p s1pb kedge_lvl
+Xl2   vrail 0 p2 p2b s2p s2pb kedge_lvl
+Xadc  vout smp smpb avdd 0 kb_adc
+
+* noiseless DC path into X: 1 kOhm at DC, 1 TOhm in the AC analysis
+Bfb   fb 0 V = v(vout) - (kb_vo - 0.7)
+Rdc   fb x 1k ac=1e12 noisy=0
+
+.control
+set num_threads=1
+let ok = 1
+compose vlist values 0.36 0.6 0.84 0.6
+compose clist values 1 1 1 0
+let pm = vector(4)
+let fu = vector(4)
+let j = 0
+let na = 0
+* cases: OUT at 0.36, 0.6, 0.84 V in phi2 (clk high); OUT at 0.6 V in phi1 (clk low)
+while j < 4
+  let vo = vlist[j]
+  let ck = clist[j]
+  alterparam kb_vo = $&vo
+  alterparam kb_clkv = $&ck
+  alterparam kb_vac = 1
+  alterparam kb_iac = 0
+  reset
+  op
+* the operating point: OUT at the target and the phase the case asks for
+  let dvo = abs(v(vout) - vo)
+  let hi = v(avdd) / 2
+  let ph_ok = (v(p2) gt hi) * (v(p1) lt hi)
+  if ck < 0.5
+    let ph_ok = (v(p1) gt hi) * (v(p2) lt hi) * (v(sro) gt hi)
+  end
+  if (dvo > 0.02) | (ph_ok < 1)
+    echo "loop: case $&j: OUT or the phase is not at the wanted operating point"
+    print v(vout) v(p1) v(p2) v(sro) v(x)
+    let ok = 0
+  end
+  ac dec 40 100 10G
+  let na = na + 1
+  let i1 = i(vt)
+  let v1 = v(vout)
+  alterparam kb_vac = 0
+  alterparam kb_iac = 1
+  reset
+  ac dec 40 100 10G
+  let i2 = i(vt)
+  let v2 = v(vout)
+  set first = "ac$&na"
+  let i1 = {$first}.i1
+  let v1 = {$first}.v1
+  let na = na + 1
+  let tl = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  let f_u = -1
+  let p_u = -1000
+  meas ac f_u when tdb=0 fall=1
+  meas ac p_u find tph at=$&f_u
+  if (f_u < 0) | (p_u < -900)
+    echo "loop: case $&j: no unity-gain crossing found"
+    let ok = 0
+  end
+  let pm[$&j] = 180 + p_u
+  let fu[$&j] = f_u / 1e6
+  let j = j + 1
+end
+
+if ok > 0
+  let worst = vecmin(pm[0,2])
+  let p0 = pm[0]
+  let p1 = pm[1]
+  let p2 = pm[2]
+  let p3 = pm[3]
+  let f0 = fu[0]
+  let f1 = fu[1]
+  let f2 = fu[2]
+  let f3 = fu[3]
+  echo "pm_amp036_deg = $&p0"
+  echo "pm_amp060_deg = $&p1"
+  echo "pm_amp084_deg = $&p2"
+  echo "fu_amp036_mhz = $&f0"
+  echo "fu_amp060_mhz = $&f1"
+  echo "fu_amp084_mhz = $&f2"
+  echo "fu_reset_mhz = $&f3"
+  echo "pm_reset_deg = $&p3"
+  echo "pm_amplify_deg = $&worst"
+else
+  echo "loop: a measure failed; no figure printed"
+end
+.endc
+
+.end

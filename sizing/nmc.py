@@ -1,0 +1,195 @@
+"""Small-signal model of the three-stage nested-Miller (NMC) loop.
+
+"A Design Procedure for CMOS Three-Stage NMC Amplifiers" (IEICE Trans. Fundamentals, 2011),
+Sect. 2: stage transconductances gm1..gm3 (stage 1 inverting, stage 2 non-inverting,
+stage 3 inverting), Miller capacitors Cm1 (out to stage-1 output) and Cm2 (out to
+stage-2 output), load CL, feedback factor beta. Eq. (1) is the closed loop for C1 = C2 = 0
+and infinite stage gains; here the loop is built from the nodal equations, so the
+stage-output parasitics C1, C2 and output conductances g1..g3 are counted.
+
+Nodal equations (e = vp - vn, currents leaving each node):
+    node 1:  (g1 + s(C1 + Cm1)) v1                   - s Cm1 vo = -gm1 e
+    node 2:  -gm2 v1 + (g2 + s(C2 + Cm2)) v2          - s Cm2 vo = 0
+    out:     -s Cm1 v1 + (gm3 - s Cm2) v2 + (g3 + s(CL + Cm1 + Cm2)) vo = 0
+Closed loop with e = vin - beta vo: T(s) = A(s) / (1 + beta A(s)).
+Polynomials are numpy arrays, highest power first (numpy.polyval order).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class NMC:
+    gm1: float
+    gm2: float
+    gm3: float
+    cm1: float
+    cm2: float
+    cl: float
+    beta: float
+    c1: float = 0.0
+    c2: float = 0.0
+    g1: float = 0.0
+    g2: float = 0.0
+    g3: float = 0.0
+
+
+def _p(*coeffs_low_first: float) -> np.ndarray:
+    """Polynomial from coefficients given lowest power first."""
+    return np.array(coeffs_low_first[::-1], dtype=float)
+
+
+def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
+    mul, add, sub = np.polymul, np.polyadd, np.polysub
+    a = mul(m[0][0], sub(mul(m[1][1], m[2][2]), mul(m[1][2], m[2][1])))
+    b = mul(m[0][1], sub(mul(m[1][0], m[2][2]), mul(m[1][2], m[2][0])))
+    c = mul(m[0][2], sub(mul(m[1][0], m[2][1]), mul(m[1][1], m[2][0])))
+    return add(sub(a, b), c)
+
+
+def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
+    """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
+    zero = _p(0.0)
+    m = [
+        [_p(p.g1, p.c1 + p.cm1), zero, _p(0.0, -p.cm1)],
+        [_p(-p.gm2), _p(p.g2, p.c2 + p.cm2), _p(0.0, -p.cm2)],
+        [_p(0.0, -p.cm1), _p(p.gm3, -p.cm2), _p(p.g3, p.cl + p.cm1 + p.cm2)],
+    ]
+    rhs = [_p(-p.gm1), zero, zero]
+    mo = [[m[r][0], m[r][1], rhs[r]] for r in range(3)]
+    num, den = np.trim_zeros(_det3(mo), "f"), np.trim_zeros(_det3(m), "f")
+    return num, den
+
+
+def closed_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
+    """Closed-loop vo/vin = A/(1 + beta A), normalised to a unit constant term of the denominator."""
+    num, den = open_loop(p)
+    dcl = np.polyadd(den, p.beta * num)
+    k = dcl[-1]
+    return num / k, dcl / k
+
+
+def poles_zeros(p: NMC) -> tuple[np.ndarray, np.ndarray]:
+    """Closed-loop poles and zeros (rad/s)."""
+    num, den = closed_loop(p)
+    return np.roots(den), np.roots(num)
+
+
+def loop_margins(p: NMC) -> dict[str, float]:
+    """DC gain (dB), crossover (Hz) and phase margin (deg) of the loop gain beta*A(j w)."""
+    num, den = open_loop(p)
+    w = np.logspace(0, 12, 20001)
+    s = 1j * w
+    t = p.beta * np.polyval(num, s) / np.polyval(den, s)
+    mag = np.abs(t)
+    phase = np.unwrap(np.angle(t)) * 180 / np.pi
+    idx = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(idx) == 0:
+        return {"a0_db": 20 * np.log10(mag[0] / p.beta), "fc_hz": float("nan"), "pm_deg": float("nan")}
+    i = idx[0]
+    f = (np.log(mag[i]) - 0) / (np.log(mag[i]) - np.log(mag[i + 1]))
+    wc = np.exp(np.log(w[i]) + f * (np.log(w[i + 1]) - np.log(w[i])))
+    ph = phase[i] + f * (phase[i + 1] - phase[i])
+    # negative feedback: T is real and positive at DC; the margin is 180 deg plus its phase
+    return {"a0_db": float(20 * np.log10(mag[0] / p.beta)), "fc_hz": float(wc / (2 * np.pi)),
+            "pm_deg": float(180.0 + ph)}
+
+
+# ---- the standard three-pole, two-zero form (Sect. 3, eq. 4) ----
+
+@dataclass(frozen=True)
+class Placement:
+    """H(s) = k (s + z1 zeta wn)(s + z2 zeta wn) / ((s + alpha zeta wn)(s^2 + 2 zeta wn s + wn^2))."""
+    alpha: float
+    zeta: float
+    z1: float
+    z2: float
+    wn: float
+
+
+def placement_of(p: NMC) -> Placement:
+    """Read alpha, zeta, wn, z1, z2 off the closed-loop poles and zeros of p.
+
+    Needs one real pole and a complex pair (zeta < 1), and two real zeros; z1 is the
+    left-half-plane zero (z1 > 0), z2 the right-half-plane one (z2 < 0).
+    """
+    poles, zeros = poles_zeros(p)
+    cpx = poles[np.abs(poles.imag) > 1e-9 * np.abs(poles)]
+    real = poles[np.abs(poles.imag) <= 1e-9 * np.abs(poles)].real
+    if len(cpx) != 2 or len(real) != 1:
+        raise ValueError(f"closed loop needs one real pole and a complex pair, got {poles}")
+    wn = float(np.abs(cpx[0]))
+    zeta = float(-cpx[0].real / wn)
+    alpha = float(-real[0] / (zeta * wn))
+    zr = np.sort(zeros.real)          # LHP zero (negative root) first
+    if len(zr) != 2 or np.any(np.abs(zeros.imag) > 1e-6 * np.abs(zeros)):
+        raise ValueError(f"closed loop needs two real zeros, got {zeros}")
+    z1, z2 = (-zr / (zeta * wn)).tolist()
+    return Placement(alpha, zeta, z1, z2, wn)
+
+
+def b_term(alpha: float, zeta: float, z1: float, z2: float) -> float:
+    """Eq. (11)."""
+    zz = z1 * z2
+    return (zz * (alpha * zeta**2 * (zz - 2 * z1 - 2 * z2) + (alpha - z1 - z2))
+            + 2 * zz**2 * zeta**2 + alpha * (z1**2 + z2**2))
+
+
+def from_placement(pl: Placement, cl: float, beta: float) -> NMC:
+    """gm1..gm3, Cm1, Cm2 from the placement, eq. (6)-(10) (C1 = C2 = 0, infinite stage gains)."""
+    a, zt, z1, z2, wn = pl.alpha, pl.zeta, pl.z1, pl.z2, pl.wn
+    zz = z1 * z2
+    core = a * (z1 + z2) - 2 * a * zz * zt**2 - zz
+    b = b_term(a, zt, z1, z2)
+    gm1 = a * wn * cl / (beta * zt * abs(zz))                       # (6)
+    gm2 = wn * cl * core * (z1 + z2) / (zz**2 * zt)                 # (7)
+    gm3 = wn * cl * b / (zz**2 * zt)                                # (8)
+    cm1 = cl * core / (zz**2 * zt**2)                               # (9)
+    cm2 = cl * (z1 + z2) / (abs(zz**3) * zt**2) * b                 # (10)
+    return NMC(gm1, gm2, gm3, cm1, cm2, cl, beta)
+
+
+def recover(p: NMC) -> NMC:
+    """gm and C recovered from the closed loop of p (placement, then eq. 6-10)."""
+    return from_placement(placement_of(p), p.cl, p.beta)
+
+
+def _target(pl: Placement) -> tuple[np.ndarray, np.ndarray]:
+    """Normalized numerator and denominator of eq. (4), lowest power first, unit constant term."""
+    a, zt, z1, z2, wn = pl.alpha, pl.zeta, pl.z1, pl.z2, pl.wn
+    num = np.polymul([1 / (z2 * zt * wn), 1], [1 / (z1 * zt * wn), 1])[::-1]
+    den = np.polymul([1 / (a * zt * wn), 1], [1 / wn**2, 2 * zt / wn, 1])[::-1]
+    return num, den
+
+
+def solve_with_parasitics(pl: Placement, cl: float, beta: float, c1: float, c2: float) -> NMC:
+    """gm1..gm3, Cm1, Cm2 that put the closed loop with C1, C2 on the placement pl.
+
+    Starts from eq. (6)-(10) and matches the five normalized coefficients of eq. (4)
+    (three of the denominator, two of the numerator) on the nodal model.
+    """
+    from scipy.optimize import least_squares
+
+    p0 = from_placement(pl, cl, beta)
+    tnum, tden = _target(pl)
+
+    def model(x: np.ndarray) -> NMC:
+        gm1, gm2, gm3, cm1, cm2 = np.exp(x)
+        return NMC(gm1, gm2, gm3, cm1, cm2, cl, beta, c1=c1, c2=c2)
+
+    def resid(x: np.ndarray) -> np.ndarray:
+        num, den = closed_loop(model(x))
+        num = num[::-1] / num[::-1][0]
+        den = den[::-1]
+        if len(num) != 3 or len(den) != 4:
+            return np.full(5, 1e3)
+        return np.concatenate([num[1:] / tnum[1:] - 1, den[1:] / tden[1:] - 1])
+
+    x0 = np.log([p0.gm1, p0.gm2, p0.gm3, p0.cm1, p0.cm2])
+    sol = least_squares(resid, x0, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if np.max(np.abs(sol.fun)) > 1e-3:
+        raise ValueError(f"no NMC sizing reaches the placement with C1 = {c1:.3g} F, C2 = {c2:.3g} F")
+    return model(sol.x)
