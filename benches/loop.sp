@@ -6,15 +6,16 @@ kedgesense loop: phase margin of the OTA in its amplify-phase and parking feedba
 * The leaves are instantiated here (not kedge_top) so that a Tian probe can sit between the OTA's
 * output and the network: Vt (+ on the network side) and It inject at the network node; two AC
 * runs give the return ratio T = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2)), PM = 180 + phase(T)
-* at |T| = 1. Real switches (from the real clock generator and level shifters, clk and run held),
-* Cs, Cf, Cr and the ADC load (its switch closed in phi2).
+* at |T| = 1. Real switches, Cs, Cf, Cr and the ADC load (its switch closed in phi2); their
+* gates at the levels kedge_noc and kedge_lvl hold with clk held high (amplify, run high) or low.
 * Bias point (design review R6): the X island has no DC path in either phase. A source that
 * follows OUT less (target - 0.7 V) feeds X through a noiseless resistor of 1 TOhm in the AC
 * analysis (ngspice's ac= value) and 1 kOhm at DC, so the OTA holds OUT at the target (0.36, 0.6
 * or 0.84 V, plus its own offset) whatever junction leakage reaches X: through 1 TOhm at DC a
 * picoampere of leakage would move OUT by a volt, and the operating point does not converge.
 * The path's pole, 1 TOhm with at least 0.2 pF on X, is below 1 Hz, over two decades under the
-* sweep's start; the operating point is checked (OUT within 20 mV of the target).
+* sweep's start; the operating point is checked (OUT within 20 mV of the target, X within
+* 5 mV of VCM).
 
 .include $ROOT/benches/common.inc
 
@@ -26,8 +27,6 @@ Vgated vgated 0 {vrail}
 Vcm vcm 0 0.7
 Vbase vbase 0 0.6
 Iib avdd ibias 10u
-Vclk clk 0 {kb_clkv * vdd}
-Vrun run 0 {vdd}
 
 Xbias avdd 0 ibias vbn vbnc vbp vbpc kedge_bias
 Xota  vcm x oo avdd 0 vbn vbnc vbp vbpc kedge_ota
@@ -35,10 +34,26 @@ Vt    vout oo DC 0 AC {kb_vac}
 It    0 vout DC 0 AC {kb_iac}
 Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob
 +     s1pb s2pb avdd 0 kedge_sc
-Xnoc  clk run avdd 0 p1 p1b p1e p1eb p2 p2b smp smpb s4g srr srrb sro srob kedge_noc
-Xl1   vrail 0 p1 p1b s1p s1pb kedge_lvl
-Xl2   vrail 0 p2 p2b s2p s2pb kedge_lvl
 Xadc  vout smp smpb avdd 0 kb_adc
+
+* switch gates: the static levels of kedge_noc and kedge_lvl in the phase held (kb_clkv = 1:
+* clk high, amplify; 0: clk low, parking; run high), from ideal sources: with the clock
+* generator's and the level shifters' latches in the deck the operating point does not converge
+Vp1   p1   0 {vdd*(1-kb_clkv)}
+Vp1b  p1b  0 {vdd*kb_clkv}
+Vp1e  p1e  0 {vdd*(1-kb_clkv)}
+Vp1eb p1eb 0 {vdd*kb_clkv}
+Vp2   p2   0 {vdd*kb_clkv}
+Vp2b  p2b  0 {vdd*(1-kb_clkv)}
+Vs4g  s4g  0 {vdd*(1-kb_clkv)}
+Vsrr  srr  0 {vdd*kb_clkv}
+Vsrrb srrb 0 {vdd*(1-kb_clkv)}
+Vsro  sro  0 {vdd*(1-kb_clkv)}
+Vsrob srob 0 {vdd*kb_clkv}
+Vs1pb s1pb 0 {vrail*kb_clkv}
+Vs2pb s2pb 0 {vrail*(1-kb_clkv)}
+Vsmp  smp  0 {vdd*kb_clkv}
+Vsmpb smpb 0 {vdd*(1-kb_clkv)}
 
 * noiseless DC path into X: 1 kOhm at DC, 1 TOhm in the AC analysis
 Bfb   fb 0 V = v(vout) - (kb_vo - 0.7)
@@ -65,12 +80,13 @@ while j < 4
   op
 * the operating point: OUT at the target and the phase the case asks for
   let dvo = abs(v(vout) - vo)
+  let dvx = abs(v(x) - 0.7)
   let hi = v(avdd) / 2
   let ph_ok = (v(p2) gt hi) * (v(p1) lt hi)
   if ck < 0.5
     let ph_ok = (v(p1) gt hi) * (v(p2) lt hi) * (v(sro) gt hi)
   end
-  if (dvo > 0.02) | (ph_ok < 1)
+  if (dvo > 0.02) | (dvx > 0.005) | (ph_ok < 1)
     echo "loop: case $&j: OUT or the phase is not at the wanted operating point"
     print v(vout) v(p1) v(p2) v(sro) v(x)
     let ok = 0

@@ -17,10 +17,11 @@ kedgesense noise: input-referred noise of one sample (an estimate)
 * frozen in; the copies share only ideal sources with the amplify network, so they add no noise
 * to OUT. The default linear solver: KLU breaks .noise.
 *
-* Amplify network: the leaves as in the loop bench, clk and run held high, drop 0, OUT held at
-* 0.6 V by the loop bench's noiseless DC path into X (design review R6): a source following OUT
-* plus 0.1 V (X = OUT - (0.6 - 0.7) V) through a noiseless resistor of 1 kOhm at DC and 1 TOhm
-* in the AC and noise analyses (ngspice's ac= value); its pole is below 1 Hz.
+* Amplify network: the leaves as in the loop bench, switch gates at their amplify-phase levels
+* (clk and run held high), drop 0, OUT held at 0.6 V by the loop bench's noiseless DC path into
+* X (design review R6): a source following OUT plus 0.1 V (X = OUT - (0.6 - 0.7) V) through a
+* noiseless resistor of 1 kOhm at DC and 1 TOhm in the AC and noise analyses (ngspice's ac=
+* value); its pole is below 1 Hz.
 
 .include $ROOT/benches/common.inc
 
@@ -30,8 +31,6 @@ Vg    vgated 0 DC {vrail} AC 1
 Vcm   vcm 0 0.7
 Vbase vbase 0 0.6
 Iib   avdd ibias 10u
-Vclk  clk 0 {vdd}
-Vrun  run 0 {vdd}
 Btc   tc 0 V = temper
 
 * ---- the amplify network ----
@@ -39,10 +38,26 @@ Xbias avdd 0 ibias vbn vbnc vbp vbpc kedge_bias
 Xota  vcm x vout avdd 0 vbn vbnc vbp vbpc kedge_ota
 Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob
 +     s1pb s2pb avdd 0 kedge_sc
-Xnoc  clk run avdd 0 p1 p1b p1e p1eb p2 p2b smp smpb s4g srr srrb sro srob kedge_noc
-Xl1   vrail 0 p1 p1b s1p s1pb kedge_lvl
-Xl2   vrail 0 p2 p2b s2p s2pb kedge_lvl
 Xadc  vout smp smpb avdd 0 kb_adc
+* switch gates: the static levels of kedge_noc and kedge_lvl with clk and run held high
+* (kb_ph = 1, amplify), from ideal sources: with the clock generator's and the level shifters'
+* latches in the deck the operating point does not converge
+.param kb_ph = 1
+Vp1   p1   0 {vdd*(1-kb_ph)}
+Vp1b  p1b  0 {vdd*kb_ph}
+Vp1e  p1e  0 {vdd*(1-kb_ph)}
+Vp1eb p1eb 0 {vdd*kb_ph}
+Vp2   p2   0 {vdd*kb_ph}
+Vp2b  p2b  0 {vdd*(1-kb_ph)}
+Vs4g  s4g  0 {vdd*(1-kb_ph)}
+Vsrr  srr  0 {vdd*kb_ph}
+Vsrrb srrb 0 {vdd*(1-kb_ph)}
+Vsro  sro  0 {vdd*(1-kb_ph)}
+Vsrob srob 0 {vdd*kb_ph}
+Vs1pb s1pb 0 {vrail*kb_ph}
+Vs2pb s2pb 0 {vrail*(1-kb_ph)}
+Vsmp  smp  0 {vdd*kb_ph}
+Vsmpb smpb 0 {vdd*(1-kb_ph)}
 Bfb   fb 0 V = v(vout) + 0.1
 Rdc   fb x 1k ac=1e12 noisy=0
 
@@ -53,7 +68,8 @@ Vhr  hr 0 {vrail}
 Vo06 o06 0 0.6
 
 * ---- copy A: the X island as S4 opens (end of phi2): S4 open, Srr closed (R at vbase),
-* S3 closed, Sfo closed to the OTA copy's output, which is held at AC ground by 1 F; the OTA copy
+* S3 closed, Sfo closed to the OTA copy's output, which is held at AC ground by a resistor of
+* 1 TOhm at DC and 1 mOhm in AC (ngspice's ac= value) to a 0.6 V source; the OTA copy
 * keeps its own operating point (OUT 0.6 V) through the same kind of DC path.
 * C_X = 1/(2 pi f |v(xa)|) for 1 A injected into xa.
 Iiba  avdd ibiasa 10u
@@ -62,7 +78,7 @@ Xotaa vcm xa oa avdd 0 vbna vbnca vbpa vbpca kedge_ota
 *     p  n  x  f  r  out vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb
 Xsca  pa na xa fa ra oa vrail vgated vcm vbase lo hi hi lo hi lo hi hi lo lo hi hr lo
 +     avdd 0 kedge_sc
-Cbiga oa 0 1
+Rgnda oa o06 1e12 ac=1e-3 noisy=0
 Bfba  fba 0 V = v(oa) + 0.1
 Rdca  fba xa 1k ac=1e12 noisy=0
 Ixa   0 xa DC 0 AC 1
@@ -97,8 +113,8 @@ let v_ota = 0
 op
 let t_c = v(tc)
 let v_out = v(vout)
-if abs(v_out - 0.6) > 0.02
-  echo "noise: OUT is not at 0.6 V"
+if (abs(v_out - 0.6) > 0.02) | (abs(v(x) - 0.7) > 0.005) | (abs(v(oa) - 0.6) > 0.02) | (abs(v(xa) - 0.7) > 0.005)
+  echo "noise: OUT (or the OTA copy's output) is not at 0.6 V, or X not at VCM"
   let ok = 0
 end
 if (v(p2) < v(avdd)/2) | (v(p1) > v(avdd)/2)

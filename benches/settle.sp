@@ -6,8 +6,10 @@ kedgesense settle: 0.1% settling of a 240 mV output step, both polarities, three
 *   rise_same_ns  drop +60 -> +60 mV    fall_same_ns  drop -60 -> -60 mV    (the ADC cap kicks OUT)
 * Each measured cycle is preceded by two whole normal cycles at its prior drop; its amplify
 * phase is stretched to 150 ns and OUT at its end (the clk falling edge at 50%, about a
-* nanosecond before p2e falls and the ADC switch's turn-off disturbs OUT) is the final value. The settling time is the last exit of OUT from final +-240 uV (0.1% of 240 mV),
-* counted from the clk rising edge at 50% (the start of the amplify phase).
+* nanosecond before p2e falls and the ADC switch's turn-off disturbs OUT) is the final value.
+* The settling time is the last exit of OUT from final +-240 uV (0.1% of 240 mV), counted from
+* the clk rising edge at 50% (the start of the amplify phase); the exit is interpolated between
+* the last time point outside the band and the next (time steps of at most 50 ps).
 *
 * Timeline (ns), cycles per benches/common.inc; measured cycles are 200 ns long:
 *   0..500    ramp, reset (cycles 0, 1), run at 220, cycles 2..4 at drop 0
@@ -44,7 +46,7 @@ Xfe  avdd vrail drop clk run vout smp p2 kb_fe
 
 .control
 set num_threads=1
-save v(vout) v(clk) v(smp)
+save v(vout) v(clk)
 tran 50p 2720n 0 50p
 
 let h = 0.5*vecmax(v(clk))

@@ -1,7 +1,11 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept in ngspice.
 
 Each table holds, for a set of channel lengths, a gate sweep at a fixed |Vds| and
-source = bulk: gm/ID, ID/W, gds/ID and Cgg/W against L and gm/ID. Corners are tt
+source = bulk: gm/ID, ID/W, gds/ID, Cgg/W and Cgd/W against L and gm/ID.
+Cgg/W is the gate capacitance a node sees: the model's intrinsic cgg from the sweep plus the
+overlap and fringe part, which the operating-point cgg leaves out; that part, and Cgd/W (the
+gate-drain capacitance, which a Miller capacitor across the device adds to), come from a
+small-signal run of each length at one bias near the middle of the table (gm/ID about 12). Corners are tt
 (27 C, mos_tt) and ss_hot (110 C, mos_ss, 1.08 V supply). The tables are a sizing aid,
 not a sign-off bench.
 
@@ -32,7 +36,8 @@ W_UM = 5.0          # sweep width; the tables are per unit width
 VDS = 0.35          # |Vds| of the sweep: a typical stage headroom at 1.03 V
 VGS_STEP = 0.005
 
-COLUMNS = ("l_um", "vgs", "id_a", "gm_id", "id_w", "gds_id", "cgg_w")
+COLUMNS = ("l_um", "vgs", "id_a", "gm_id", "id_w", "gds_id", "cgg_w", "cgd_w")
+VGS_AC = {"nmos": 0.35, "pmos": 0.50}   # |Vgs| of the small-signal run (gm/ID about 12)
 
 DECK = """* gm/ID sweep {device} {corner}
 .lib {models}/cornerMOSlv.lib {section}
@@ -40,12 +45,18 @@ DECK = """* gm/ID sweep {device} {corner}
 vd d 0 {vd}
 vg g 0 0
 {instances}
+{ac_instances}
 .control
 set num_threads=1
 pre_osdi {osdi}
 save {saves}
 dc vg 0 {vgmax} {vgstep}
 wrdata {data} {vecs}
+save all {ac_saves}
+ac lin 1 10meg 10meg
+{ac_alter}
+ac lin 1 10meg 10meg
+{ac_echo}
 .endc
 .end
 """
@@ -68,12 +79,26 @@ def make_deck(device: str, corner: str, data: Path) -> str:
         for p in ("ids", "gm", "gds", "cgg"):
             saves.append(f"{base}[{p}]")
             vecs.append(f"{base}[{p}]")
+    # small-signal copies, one gate and drain source each, at |Vgs| = VGS_AC
+    vac = sign * VGS_AC["nmos" if sign > 0 else "pmos"]
+    ac_inst, ac_saves, ac_echo, ac_alter = [], [], [], []
+    for k, l in enumerate(LENGTHS_UM):
+        ac_inst += [f"vga{k} ga{k} 0 dc {vac} ac 1", f"vda{k} da{k} 0 dc {sign * VDS} ac 0",
+                    f"xa{k} da{k} ga{k} 0 0 {device} w={W_UM}u l={l}u ng=1"]
+        op = f"@n.xa{k}.n{device}[cgg]"
+        ac_saves.append(op)
+        # first run: gate driven (gate capacitance); second: drain driven (gate current = Cgd)
+        ac_alter += [f"alter vga{k} acmag=0", f"alter vda{k} acmag=1"]
+        ac_echo += [f"let cga{k} = abs(imag(ac1.i(vga{k})))/(2*pi*1e7)",
+                    f"let cda{k} = abs(imag(ac2.i(vga{k})))/(2*pi*1e7)",
+                    f'echo "cap {k} $&{op} $&cga{k} $&cda{k}"']
     kit = _kit()
     return DECK.format(
         device=device, corner=corner, models=kit / "models", section=section, temp=temp,
         vd=sign * VDS, instances="\n".join(inst), osdi=kit / "osdi" / "psp103.osdi",
         saves=" ".join(saves), vgmax=sign * vsup, vgstep=sign * VGS_STEP,
-        data=data, vecs=" ".join(vecs))
+        data=data, vecs=" ".join(vecs), ac_instances="\n".join(ac_inst),
+        ac_saves=" ".join(ac_saves), ac_echo="\n".join(ac_echo), ac_alter="\n".join(ac_alter))
 
 
 def sweep(device: str, corner: str) -> Path:
@@ -90,6 +115,17 @@ def sweep(device: str, corner: str) -> Path:
                                f"{run.stderr[-2000:]}")
         rows = [list(map(float, line.split())) for line in data.read_text().splitlines()
                 if line.strip()]
+    # overlap and fringe capacitance per length: small-signal gate capacitance less the
+    # operating-point cgg at the same bias; Cgd: gate current of a drain drive
+    ext, cgd = {}, {}
+    for line in run.stdout.splitlines():
+        f = line.split()
+        if len(f) == 5 and f[0] == "cap":
+            k, cgg_op, cg_ac, cd_ac = int(f[1]), float(f[2]), float(f[3]), float(f[4])
+            ext[k], cgd[k] = max(cg_ac - cgg_op, 0.0), cd_ac
+    if len(ext) != len(LENGTHS_UM):
+        raise RuntimeError(f"ngspice gave no small-signal capacitance for the {device} {corner} sweep:\n"
+                           f"{run.stdout[-2000:]}")
     out = OUT_DIR / f"{device}_{corner}.csv"
     with out.open("w", newline="") as f:
         w = csv.writer(f)
@@ -104,7 +140,8 @@ def sweep(device: str, corner: str) -> Path:
                     continue
                 w.writerow((l, f"{vgs:.4f}", f"{ids:.6e}", f"{gm / ids:.6e}",
                             f"{ids / (W_UM * 1e-6):.6e}", f"{gds / ids:.6e}",
-                            f"{cgg / (W_UM * 1e-6):.6e}"))
+                            f"{(cgg + ext[k]) / (W_UM * 1e-6):.6e}",
+                            f"{cgd[k] / (W_UM * 1e-6):.6e}"))
     return out
 
 

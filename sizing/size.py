@@ -25,14 +25,17 @@ from . import settle
 from .gmid import OUT_DIR, load_table
 from .nmc import loop_margins, NMC, Placement, from_placement, solve_with_parasitics
 
-BETA = 0.17          # beta2 = Cf/(Cs + Cf + Cr + Cx) of the amplify phase
+BETA = 0.16          # beta2 = Cf/(Cs + Cf + Cr + Cx) of the amplify phase, X island about 0.3 pF
+ETA1 = 0.80          # stage-1 fold efficiency: loop gm1 over the pair device's gm (signal lost to the
+                     # pair's and the fold sources' output conductance; 0.81 on the ota bench, ss_hot)
 CL = 1.4e-12         # 1 pF ADC cap_cmim + the series Cf path + wiring
 TS = 26e-9           # linear settling budget at ss_hot
 STEP = 0.41          # 240 mV step plus the ADC kick
 BAND = 240e-6        # 0.1% of the 240 mV step
 EPS = BAND / STEP
 CORNER = "ss_hot"
-C_WIRE = 20e-15      # junction and wiring allowance on each stage output
+C_WIRE = 20e-15      # wiring allowance on each stage output
+C_DRAIN1 = 25e-15    # drain junctions on the stage-1 output (mirror output and PMOS cascode)
 
 
 @dataclass(frozen=True)
@@ -45,6 +48,7 @@ class Device:
     role: str
     w_um: float = 0.0
     cgg_f: float = 0.0
+    cgd_f: float = 0.0
 
 
 def _branch(table: dict, l_um: float) -> dict[str, np.ndarray]:
@@ -70,7 +74,8 @@ def sized(dev: Device, tables: dict) -> Device:
     idw = lookup(t, dev.l_um, dev.gm_id, "id_w")          # A/m
     w_um = dev.i_a / idw * 1e6
     cgg = lookup(t, dev.l_um, dev.gm_id, "cgg_w") * w_um * 1e-6
-    return replace(dev, w_um=w_um, cgg_f=cgg)
+    cgd = lookup(t, dev.l_um, dev.gm_id, "cgd_w") * w_um * 1e-6
+    return replace(dev, w_um=w_um, cgg_f=cgg, cgd_f=cgd)
 
 
 def settles(p: NMC, ts: float, eps: float) -> tuple[bool, float]:
@@ -106,7 +111,10 @@ def design(tables: dict | None = None) -> dict:
     for _ in range(30):
         p = solve_with_parasitics(pl, CL, BETA, c1, c2)
         devs = devices(p, pl0, wn0, tables)
-        n1, n2 = devs["M6"].cgg_f + C_WIRE, devs["M10"].cgg_f + C_WIRE
+        # C1: stage-2 gate and the stage-1 output drains; C2: the stage-3 gate less its
+        # gate-drain part, which sits across s2 and out like Cm2 (the netlist's Cm2 = Cm2 - Cgd)
+        n1 = devs["M6"].cgg_f + C_DRAIN1 + C_WIRE
+        n2 = devs["M10"].cgg_f - devs["M10"].cgd_f + C_WIRE
         if abs(n1 - c1) < 1e-16 and abs(n2 - c2) < 1e-16:
             break
         c1, c2 = n1, n2
@@ -122,8 +130,8 @@ def design(tables: dict | None = None) -> dict:
 def devices(p: NMC, pl: Placement, wn: float, tables: dict) -> dict[str, Device]:
     """Stage currents from gm and the slew floors, then W from the ss_hot tables."""
     sr = slew_rate(pl, wn, STEP)
-    gmid_pair, gmid_m6, gmid_m10 = 13.0, 10.0, 12.0
-    i_pair = p.gm1 / gmid_pair
+    gmid_pair, gmid_m6, gmid_m10 = 15.0, 10.0, 12.0
+    i_pair = p.gm1 / ETA1 / gmid_pair                         # gm1 of the loop = ETA1 gm(M1)
     i1 = max(2 * i_pair, sr * p.cm1)                          # tail: I1 >= SR Cm1
     i_pair = i1 / 2
     i_fold = i_pair / 2
@@ -131,7 +139,7 @@ def devices(p: NMC, pl: Placement, wn: float, tables: dict) -> dict[str, Device]
     i2 = max(2 * i6, sr * (p.cm2 + p.c2))                     # I2 >= SR (Cm2 + C2)
     i3 = max(p.gm3 / gmid_m10, sr * (CL + p.cm1 + p.cm2))     # I3 >= SR (CL + Cm1 + Cm2)
     d = [
-        Device("M1", "nmos", 1.0, p.gm1 / i_pair, i_pair, "input pair (X side), gm1"),
+        Device("M1", "nmos", 0.7, p.gm1 / ETA1 / i_pair, i_pair, "input pair (X side), gm1 / ETA1"),
         Device("M5", "nmos", 1.0, 14.0, i1, "tail, I1 >= SR Cm1"),
         Device("M3", "pmos", 1.0, 7.5, i_pair + i_fold, "fold source (pair + fold current)"),
         Device("M7", "nmos", 2.0, 10.0, i_fold, "stage-1 mirror"),

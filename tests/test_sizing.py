@@ -36,8 +36,8 @@ def _write_table(path, rows, header=COLUMNS):
     path.write_text(",".join(header) + "\n" + "\n".join(",".join(map(str, r)) for r in rows) + "\n")
 
 
-GOOD = [(0.5, 0.30, 1e-6, 15.0, 0.2, 0.6, 2e-9), (0.5, 0.35, 3e-6, 12.0, 0.6, 0.5, 2.3e-9),
-        (1.0, 0.30, 5e-7, 16.0, 0.1, 0.5, 4e-9), (1.0, 0.35, 1.5e-6, 13.0, 0.3, 0.4, 4.5e-9)]
+GOOD = [(0.5, 0.30, 1e-6, 15.0, 0.2, 0.6, 2e-9, 5e-10), (0.5, 0.35, 3e-6, 12.0, 0.6, 0.5, 2.3e-9, 5e-10),
+        (1.0, 0.30, 5e-7, 16.0, 0.1, 0.5, 4e-9, 5e-10), (1.0, 0.35, 1.5e-6, 13.0, 0.3, 0.4, 4.5e-9, 5e-10)]
 
 
 def test_garbled_table_fails_clearly(tmp_path):
@@ -48,7 +48,7 @@ def test_garbled_table_fails_clearly(tmp_path):
 
     missing = tmp_path / "missing.csv"
     _write_table(missing, [r[:-1] for r in GOOD], header=COLUMNS[:-1])
-    with pytest.raises(TableError, match=r"missing\.csv.*missing column.*cgg_w"):
+    with pytest.raises(TableError, match=r"missing\.csv.*missing column.*cgd_w"):
         load_table(missing)
 
     text = tmp_path / "text.csv"
@@ -88,12 +88,13 @@ def _tables():
     tab = {}
     for kind, k in (("nmos", 1.0), ("pmos", 0.4)):
         t = {}
-        for l in (0.25, 0.5, 1.0, 2.0):
+        for l in (0.25, 0.5, 0.7, 1.0, 2.0):
             vgs = np.linspace(0.2, 1.2, 101)
             gm_id = 25 / (1 + 6 * (vgs - 0.2)) ** 1.2
             t[l] = {"l_um": [l] * 101, "vgs": list(vgs), "id_a": list(vgs * 0),
                     "gm_id": list(gm_id), "id_w": list(k * 240 / gm_id**2 / l),
-                    "gds_id": list(0.3 / l + 0 * vgs), "cgg_w": list(5e-9 * l + 0 * vgs)}
+                    "gds_id": list(0.3 / l + 0 * vgs), "cgg_w": list(5e-9 * l + 0 * vgs),
+                    "cgd_w": list(5e-10 + 0 * vgs)}
         tab[kind] = t
     return tab
 
