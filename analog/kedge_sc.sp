@@ -21,7 +21,7 @@ XCs2 n p cap_cmim w=12.85u l=12.85u   $ Cs unit 2 of 4
 XCs3 n p cap_cmim w=12.85u l=12.85u   $ Cs unit 3 of 4
 XCs4 n p cap_cmim w=12.85u l=12.85u   $ Cs unit 4 of 4: Cs = 1.0 pF
 XCf  n f cap_cmim w=12.85u l=12.85u   $ Cf = one unit, 0.25 pF: gain 4 set by the unit count
-XCr  x r cap_cmim w=4.6u l=4.6u       $ Cr 32.5 fF: beta1 = Cr/(Cr+Cx) = 0.17 with Cx 150 fF + S4 junction
+XCr  x r cap_cmim w=5.7u l=5.7u       $ Cr 49 fF: beta1 = Cr/(Cr+Cx) = 0.15 with the OTA input 0.27 pF + S4 junction, within 10% of beta2 = 0.16
 
 * ---- S1: p - vrail in phi1 (P side is the shared drain of S1 and S2) ----
 XM1p p s1pb vrail vrail sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ p; Ron 430 ohm at vrail 1.08 V ss_cold; gate off at vrail, well at vrail (R3)
@@ -35,7 +35,7 @@ XM3p n p1eb vcm vcm sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u 
 XM3n n p1e vcm avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n; minimum: helps only at ff_cold, gate at avss in phi2
 
 * ---- S4: n - x in phi2 and reset; PMOS only, on with its gate at avss, well at vcm (R2) ----
-XM4 x s4g n vcm sg13_lv_pmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u $ x; Ron 1.28 kohm at ss_cold: R_S4 Cx = 0.19 ns (budget 0.2); no wider, its channel charge lands on the island
+XM4 x s4g n vcm sg13_lv_pmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u $ x; Ron 1.28 kohm at ss_cold: R_S4 Cx = 0.36 ns with the OTA input 0.27 pF (plan budget 0.2 ns, set for 0.15 pF): kept, since its channel charge lands on the island (offset row); its pole near 440 MHz is inside the loop bench's phase margin
 
 * ---- Sfb: f - vbase in phi1 (resets Cf to vcm - vbase) ----
 XMfbn f p1 vbase avss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ f; TG 8.5 kohm at 0.6 V ss_cold: 2.1 ns on Cf in a 49 ns phase

@@ -1,4 +1,60 @@
 # Design failures
 
-Each design failure met on the way: what failed, its cause, and the fix. Newest last.
+Each design failure met on the way: what failed, its cause, and the fix. Figures are from
+`signoff sim` runs of the named bench and corner on the blocks of that time.
 
+## Bias and OTA
+
+1. **The first bias reference had a zero-current state.** A wide-swing reference with a cascode at
+   ibias, whose cascode and PMOS bias lines fed each other, settled with no current (ibias rose to
+   the rail). Fix: a plain stack of two NMOS diodes at ibias; every other line is a mirror of it,
+   so it starts from the bench current alone.
+2. **An ideal element in the bias.** vbn was tied to ibias through a 1 ohm resistor, which LVS
+   refuses and a product cannot hold. Fix: vbn is the lower diode of the reference stack itself.
+3. **No headroom for a cascoded NMOS pair over a PMOS diode load at 1.03 V** (VCM 0.7 V, avdd
+   1.08 V less the 50 mV supply step). Fix: a folded first stage.
+4. **A wide-swing cascode on the stage-1 mirror went into triode** (its Vgs is too small for two
+   saturation voltages). Fix: a plain mirror with l = 2 um.
+5. **Stage-2 current collapsed** (M6 ran at 0.9 of its share) from a drain-voltage mismatch in the
+   fixed share. Fix: the fixed share is cascoded.
+6. **A slow settling tail (about 17 ns)**: OUT coupled through the output sink's Cgd into the
+   shared vbn line, loaded by about 2.5 pF. Fix: the sink has its own local diode bias.
+7. **The gm/ID tables undercounted gate capacitance.** The operating-point Cgg of the model leaves
+   out overlap and fringe, so the stage-2 node was counted at about 40% of its real capacitance
+   and M10's Cgd was left out of Cm2. Fix: sizing/gmid.py adds a small-signal run for each length
+   and writes Cgd/W; sizing/size.py counts both.
+8. **The loop saw only 0.8 of the input pair's gm** (fold efficiency, pair Vds 0.18 V). Fix: the
+   sizing carries a 0.80 factor; later the pair's NMOS cascodes were removed (item 11), giving the
+   pair 0.3 V of Vds.
+9. **Sized at the wrong feedback factor.** The amplify network gives beta2 = 0.16 (X island 0.27 pF
+   of input capacitance), not the plan's 0.17. Fix: the sizing uses 0.16.
+10. **Settling missed at ss_hot**: 46.4 ns (rise) and 42.4 ns (fall) against 35 ns in the settle
+    bench; the crossover fell from 27.5 MHz at tt to 18.8 MHz at ss_hot (gm loss at 110 C with a
+    fixed bench current). Re-sizing from the equations alone made it worse (57 to 85 ns) because
+    the model lacks the mirror and fold poles. Fix: the faster fold (item 11), stage 2 doubled
+    (gm2 0.14 mS, 60 uA) and Cm1 trimmed from 1.18 to 0.87 pF on the settle bench at ss_hot against
+    the phase-margin floor at ff_cold: 32.7 / 30.3 ns at ss_hot.
+11. **The supply step moved the sample by 5.6 mV at ss_hot** (limit 2 mV). Cause: the pair's NMOS
+    cascode gate (ncas) sat 0.14 V under avdd at ss_hot, so the PMOS source feeding it was in
+    triode and its current followed avdd; ncas moved 19 mV, and through the X device's Cgd and the
+    tail node through its Cgs about 1 fC reached the island. Fix: no NMOS cascode on the pair; the
+    fold's PMOS cascodes take their gate from vbn (avss-referenced) and sit in their own n-wells
+    tied to the fold nodes, so no body effect carries avdd into the X device's drain; the bias
+    lines are decoupled to their rails. 1.14 mV at ss_hot.
+12. **The phase-margin check alone hid a peaking loop.** Trims with a smaller Cm2 and a larger gm2
+    read 62 to 65 deg at the first crossing while the loop gain came back above 0 dB near
+    150 to 200 MHz (a lightly damped stage-2/stage-3 pole pair). Fix: those trims were rejected,
+    Cm2 stays 0.12 pF, and the loop bench prints the gain margin beside the phase margin.
+13. **The 1 TOhm DC path of the loop benches does not hold OUT.** The input pair's gate current
+    (about 22 pA at tt) drops volts across it. Fix: the path is 1 kOhm at DC and 1 TOhm in the AC
+    analysis (ngspice's ac= value), noiseless.
+
+## Switches and clocks
+
+14. **No operating point at ss_cold for the clock generator with the whole switch network.**
+    Fix: the benches ramp both supplies from 0 V in reset (as the product starts).
+15. **Sfo at 32 um missed its RC budget at ss_hot** (0.113 ns against 0.1 ns; the transmission
+    gate is weakest at mid-rail when avdd is 1.08 V). Fix: 40 um (0.086 ns). At ss_cold it is
+    0.29 ns (a 1.2 kOhm hole at mid-rail), measured in the loop bench as part of the phase margin.
+16. **Bench faults in ngspice control code**: a `<` in a `let` line is read as a redirection; use
+    `lt`/`gt` inside `if`.
