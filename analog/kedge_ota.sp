@@ -36,5 +36,6 @@ XM11d nb3  nb3  avss avss sg13_lv_nmos w=10u l=0.5u ng=1 $ local diode: out's st
 XM11p nb3  vbp  avdd avdd sg13_lv_pmos w=20u l=1u ng=4  $ 4 PMOS units = 40 uA into the local diode
 * ---- compensation ----
 XCm1  s1   out  cap_cmim w=24u l=24u  $ Cm1 = 0.87 pF (sizing 1.34 pF with C1; trimmed on the settle bench at ss_hot against the PM floor at ff_cold), top plate on s1
-XCm2  s2   out  cap_cmim w=9u l=9u $ Cm2 = 0.12 pF (sizing 0.24 pF counts C2 only; XM10's Cgd adds the rest), top plate on s2
+XCm2  s2   out  cap_cmim w=11u l=11u $ Cm2 = 0.18 pF (sizing 0.24 pF counts C2 only; XM10's Cgd adds the rest): raised from 0.12 pF on the loop and noise benches to damp the stage-2/3 pole pair (gain margin, noise peaking near 150 MHz), top plate on s2
+XCnb3 nb3 avss cap_cmim w=36u l=36u $ 2 pF on the local sink bias: filters the diode pair's noise, which XM11 copies six times into OUT, above about 40 MHz; top plate on nb3
 .ends kedge_ota

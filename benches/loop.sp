@@ -2,7 +2,9 @@ kedgesense loop: phase margin of the OTA in its amplify-phase and parking feedba
 *
 * Figures: pm_amplify_deg (the row: the worst of OUT at 0.36, 0.6 and 0.84 V, clk held high),
 * pm_amp036_deg, pm_amp060_deg, pm_amp084_deg (each level), pm_reset_deg (clk held low: the
-* parking loop through Cr, OUT at 0.6 V), and the unity-gain frequencies fu_*_mhz.
+* parking loop through Cr, OUT at 0.6 V), the unity-gain frequencies fu_*_mhz, the gain margins
+* gm_*_db (gm_amplify_db the worst of the three levels) and peak_above_crossover_db, the highest
+* loop gain above twice the crossover in any case (a lightly damped stage-2/3 pole pair shows there).
 * The leaves are instantiated here (not kedge_top) so that a Tian probe can sit between the OTA's
 * output and the network: Vt (+ on the network side) and It inject at the network node; two AC
 * runs give the return ratio T = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2)), PM = 180 + phase(T)
@@ -66,6 +68,8 @@ compose vlist values 0.36 0.6 0.84 0.6
 compose clist values 1 1 1 0
 let pm = vector(4)
 let fu = vector(4)
+let gmr = vector(4)
+let pk = vector(4)
 let j = 0
 let na = 0
 * cases: OUT at 0.36, 0.6, 0.84 V in phi2 (clk high); OUT at 0.6 V in phi1 (clk low)
@@ -118,6 +122,19 @@ while j < 4
   end
   let pm[$&j] = 180 + p_u
   let fu[$&j] = f_u / 1e6
+* gain margin: the loop gain where the phase first falls through -180 deg (from the vectors, so
+* that a sweep with no such point still reports: then the margin is at least the attenuation
+* at the sweep's top); peak: the highest loop gain above twice the crossover, which must stay
+* under 0 dB (a second crossing would make the phase margin above meaningless)
+  let ix = vector(length(frequency))
+  let below = tph lt -180
+  let k180 = vecmin(below * ix + (1 - below) * 1e9)
+  if k180 > 1e8
+    let k180 = length(frequency) - 1
+  end
+  let gmr[$&j] = -tdb[$&k180]
+  let above = real(frequency) gt (2 * f_u)
+  let pk[$&j] = vecmax(above * tdb - (1 - above) * 1000)
   let j = j + 1
 end
 
@@ -140,6 +157,18 @@ if ok > 0
   echo "fu_reset_mhz = $&f3"
   echo "pm_reset_deg = $&p3"
   echo "pm_amplify_deg = $&worst"
+  let g0 = gmr[0]
+  let g1 = gmr[1]
+  let g2 = gmr[2]
+  let g3 = gmr[3]
+  let gw = vecmin(gmr[0,2])
+  let pkw = vecmax(pk)
+  echo "gm_amp036_db = $&g0"
+  echo "gm_amp060_db = $&g1"
+  echo "gm_amp084_db = $&g2"
+  echo "gm_reset_db = $&g3"
+  echo "gm_amplify_db = $&gw"
+  echo "peak_above_crossover_db = $&pkw"
 else
   echo "loop: a measure failed; no figure printed"
 end
