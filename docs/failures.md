@@ -58,3 +58,27 @@ Each design failure met on the way: what failed, its cause, and the fix. Figures
     0.29 ns (a 1.2 kOhm hole at mid-rail), measured in the loop bench as part of the phase margin.
 16. **Bench faults in ngspice control code**: a `<` in a `let` line is read as a redirection; use
     `lt`/`gt` inside `if`.
+
+## Noise and benches
+
+17. **Noise misses: 293 uV rms at tt against 200 uV** (`signoff sim ... noise --corner tt`, OTA of
+    commit 8e8a3c7). The kT/C terms are 72 uV (Cs) and 38 uV (X island); the OTA term is 282 uV.
+    Its output noise is flat at about 60 nV/rtHz from 1 MHz and peaks at 100 to 300 MHz, above the
+    loop's 37 MHz crossover, and comes from stage 2 (PMOS mirror, sink, fixed share) and stage 3,
+    not from the input pair. Three recorded attempts, each a variant of that OTA run through the
+    same noise bench at tt: (1) Cm2 0.12 to 0.18 pF: 260 uV (phase margin 65.6 to 62.4 deg at tt);
+    (2) a 2 pF filter on the output sink's local bias, whose noise XM11 copies six times: 284 uV;
+    (3) both: 251 uV, settle 33.5 / 31.3 ns at ss_hot, kept. The row stays pending at 251 uV; what
+    is left needs a stage 2 whose devices besides the gm2 device carry less noise current.
+18. **The loop bench's operating point failed at tt and ss_cold** when the project set
+    `method=gear reltol=1e-4` for every deck: the parking case fell back to a transient operating
+    point at a wrong level (X 0.58 to 0.80 V). Cause: the tighter tolerance defeats gmin and
+    source stepping there. Fix: the option is set only in the transient decks that need it.
+19. **Settle read 150 ns** when the final value was taken at p2e's fall, which includes the ADC
+    switch's turn-off. Fix: the final value is OUT at the clk falling edge of the stretched phase.
+20. **Settle runs voided**: a `.meas` for a band edge never crossed fails and voids the run. Fix:
+    the last exit from the band is computed from the vectors.
+21. **Loop and noise operating points failed or were false** with the clock generator's and level
+    shifters' latches in the deck (a transient fallback left the bias starved while OUT still
+    looked right). Fix: the switch gates take their phase levels from ideal sources in those two
+    AC decks, and each deck checks that X sits at VCM and OUT at its target.
