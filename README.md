@@ -73,7 +73,7 @@ from that run's values. Other figures of the same run (benches print more than t
 | loop: parking-loop phase margin (project goal 45 deg) | 66.7 deg | 61.7 deg (ss_cold) |
 | noise: OTA / Cs kT/C / X-island kT/C terms | 238 / 72 / 38 uV | |
 
-The project's own rows (signoff/kedgesense.toml, not locked), same run at commit ba4bff8 (same
+The project's own rows (signoff/kedgesense.toml, not locked), from `signoff run signoff/kedgesense.toml --only spec` at commit ba4bff8 (same
 figures as above): settle_rise_zero 23.0 ns at tt, 32.8 ns at ss_hot; settle_fall_zero 20.5 ns at
 tt, 30.2 ns at ss_hot (both <= 35 ns); pm_reset, the parking loop's phase margin, 66.7 deg at tt,
 61.7 deg at ss_cold (>= 45 deg). All met.
