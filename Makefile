@@ -23,7 +23,7 @@ build/gmid/.done: build/.deps sizing/gmid.py
 sizing: tables
 	$(PYTHON) -m sizing.size | tee build/sizing.txt
 
-pytest: build/.deps
+pytest: build/.deps tables
 	$(PYTHON) -m pytest -q tests
 
 signoff:

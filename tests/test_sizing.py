@@ -102,7 +102,7 @@ def _tables():
 def _kit_tables():
     files = {k: size.OUT_DIR / f"sg13_lv_{k}_{size.CORNER}.csv" for k in ("nmos", "pmos")}
     if not all(f.exists() for f in files.values()):
-        pytest.skip("no swept gm/ID tables in build/gmid (python3 -m sizing.gmid)")
+        pytest.fail("no swept gm/ID tables in build/gmid: run python3 -m sizing.gmid (make test does)")
     return {k: load_table(f) for k, f in files.items()}
 
 

@@ -89,7 +89,7 @@ every part of the specification not built yet.
 The two set-up commands (each installs the Python packages it needs):
 
     make          # the main job: gm/ID tables swept with ngspice into build/gmid/, then the first-cut sizing (build/sizing.txt)
-    make test     # the tests: the sizing tests (pytest) and `signoff run signoff/kedgesense.toml`
+    make test     # the tests: the gm/ID tables if missing, the sizing tests (pytest) and `signoff run signoff/kedgesense.toml`
 
 CI (`.ci/run`) installs its apt and pip packages, runs `make test` and prints signoff/pending.
 While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml settle --corner tt`.
