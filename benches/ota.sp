@@ -1,7 +1,8 @@
 * kedgesense OTA characterisation: kedge_ota with kedge_bias in an ideal amplify network
 * Amplify network of phi2 without switches: Cs = 1 pF from the input plate p to X, Cf = 0.25 pF
 * from X to OUT, Cr = 40 fF from X to AC ground, the OTA's own input capacitance; load 1 pF
-* ADC + 0.2 pF wiring (with the Cf path about 1.4 pF). beta2 = Cf/(Cs+Cf+Cr+Cx), about 0.17.
+* ADC + 0.2 pF wiring (with the Cf path about 1.4 pF). beta2 = Cf/(Cs+Cf+Cr+Cx), about 0.16
+* with the OTA's input capacitance of about 0.27 pF (Cr here is 40 fF; the product's is 49 fF).
 * DC bias: OUT is held at vout0 by a noiseless path from a shifted copy of OUT into X (an
 * inductor of 1 GH: a short at DC, so the gate current of the input pair drops nothing across
 * it, open above a few Hz, and no charge leaks onto X during a step).

@@ -1,7 +1,11 @@
 # Design failures
 
 Each design failure met on the way: what failed, its cause, and the fix. Figures are from
-`signoff sim` runs of the named bench and corner on the blocks of that time.
+single-bench runs (`signoff sim signoff/kedgesense.toml BENCH --corner C`, or a private copy of
+that configuration naming a variant of one block) on the blocks named in the item; "first cut"
+means the OTA of commit 255aea0, some of them with bias or switch edits made between 255aea0 and
+e9a5a6c that were not committed on their own. The final figures are those of the README's run
+(commit 4ca1976).
 
 ## Bias and OTA
 
@@ -33,18 +37,21 @@ Each design failure met on the way: what failed, its cause, and the fix. Figures
     fixed bench current). Re-sizing from the equations alone made it worse (57 to 85 ns) because
     the model lacks the mirror and fold poles. Fix: the faster fold (item 11), stage 2 doubled
     (gm2 0.14 mS, 60 uA) and Cm1 trimmed from 1.18 to 0.87 pF on the settle bench at ss_hot against
-    the phase-margin floor at ff_cold: 32.7 / 30.3 ns at ss_hot.
-11. **The supply step moved the sample by 5.6 mV at ss_hot** (limit 2 mV). Cause: the pair's NMOS
+    the phase-margin floor at ff_cold: 32.7 / 30.3 ns at ss_hot (settle bench, OTA of commit
+    e9a5a6c); 33.5 / 31.3 ns at commit 4ca1976, after item 17's Cm2 change.
+11. **The supply step moved the sample by 5.6 mV at ss_hot** (limit 2 mV; first cut). Cause: the pair's NMOS
     cascode gate (ncas) sat 0.14 V under avdd at ss_hot, so the PMOS source feeding it was in
     triode and its current followed avdd; ncas moved 19 mV, and through the X device's Cgd and the
     tail node through its Cgs about 1 fC reached the island. Fix: no NMOS cascode on the pair; the
     fold's PMOS cascodes take their gate from vbn (avss-referenced) and sit in their own n-wells
     tied to the fold nodes, so no body effect carries avdd into the X device's drain; the bias
-    lines are decoupled to their rails. 1.14 mV at ss_hot.
+    lines are decoupled to their rails. 1.14 mV at ss_hot on an OTA between 255aea0 and e9a5a6c
+    (first-cut stage 2); 1.05 mV at ss_hot and 1.36 mV worst (ss_cold) at commit 4ca1976.
 12. **The phase-margin check alone hid a peaking loop.** Trims with a smaller Cm2 and a larger gm2
     read 62 to 65 deg at the first crossing while the loop gain came back above 0 dB near
-    150 to 200 MHz (a lightly damped stage-2/stage-3 pole pair). Fix: those trims were rejected,
-    Cm2 stays 0.12 pF, and the loop bench prints the gain margin beside the phase margin.
+    150 to 200 MHz (a lightly damped stage-2/stage-3 pole pair). Fix: those trims were rejected
+    (Cm2 was later raised from 0.12 to 0.18 pF, item 17), and the loop bench prints the gain margin
+    beside the phase margin: 6.8 dB worst (ff_cold) at commit 4ca1976.
 13. **The 1 TOhm DC path of the loop benches does not hold OUT.** The input pair's gate current
     (about 22 pA at tt) drops volts across it. Fix: the path is 1 kOhm at DC and 1 TOhm in the AC
     analysis (ngspice's ac= value), noiseless.

@@ -16,7 +16,7 @@ a figure misses and the item stands in signoff/pending.
 | R5: the settling split did not close | settling measured from the clk edge, clk-to-p2 included (benches/noc.sp: 1.27 ns tt, 1.95 ns ss_hot) | settle bench at every corner | as R4 | met |
 | R6: start-up left an undefined island charge; loop benches sat at the wrong point | reset state while run is low (S1, S3, S4, Sfb, Srr closed); every transient bench starts from a supply ramp in reset; loop and noise benches hold OUT by a noiseless path of 1 kOhm at DC and 1 TOhm in AC (the input pair's gate current, about 22 pA, rules out 1 TOhm at DC) at 0.36, 0.6 and 0.84 V | function bench at every corner; loop bench at three output levels; benches/noc.sp counts control levels wrong in reset (0 at every corner) | function 0.72 % worst (ff_cold) | met |
 | R7: the gain bench would measure the ADC switch's injection | gain, offset, supply and function read OUT at the falling edge of p2e; kedge_top exports p2 | gain bench | gain 3.9929 to 4.0003 over the corners | met |
-| R8: the offset split did not add up | OTA offset sigma about 0.74 mV (30 seeds on the OTA alone at tt, build/dev runs of benches/ota.sp), island charge from S4 kept small | offset bench, 30 fixed seeds at tt | offset 4.57 mV (mean plus 3 sigma) | met |
+| R8: the offset split did not add up | OTA input pair of 70 um2 a device and load mirrors at low gm/ID; S4 kept small for its island charge. An OTA-alone sigma of 0.74 mV (30 seeds at tt) was measured on the first-cut OTA only, not on the present one; the row's whole-circuit figure is the one that counts | offset bench, 30 fixed seeds at tt | offset 4.57 mV (mean plus 3 sigma) | met |
 | S1 (second review, case 1): the settle bench left out the row's own transition, and the ADC kick could hide a failure | the settle bench measures each polarity after a zero drop, the opposite full-scale drop and the same full-scale drop, and reports the longest as rise_ns and fall_ns; all six times are printed | settle bench, every corner | see R4; the worst case is the one that holds the row | met; on these blocks the zero-drop case is never the slowest (it is 0.1 to 2.7 ns under the worst case), and the zero-drop times are also bounded on their own by two rows of the project's own configuration (settle_rise_zero, settle_fall_zero: 32.8 and 30.2 ns worst, at ss_hot) |
 
 Found on the way and not in the review:
