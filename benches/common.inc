@@ -25,11 +25,16 @@ Vrun   run  0 PWL(0 0 {kb_trun} 0 {kb_trun+1n} {vdd})
 .ends kb_clk
 
 * ---- the ADC's sampling switch and its 1 pF load (not part of kedge_top) ----
-* Transmission gate on smp/smpb, W = 2 um each half, explicit junctions (L_diff 0.34 um);
-* 1 pF cap_cmim, 25.8 um square (1.5 fF/um^2 and 40 aF/um of edge), PLUS on the switch side.
+* Transmission gate on smp/smpb, W = 96 um each half in 12 fingers of 8 um, explicit junctions
+* (end diffusions 0.34 um, shared ones 0.38 um; the drain side faces vout); 1 pF cap_cmim,
+* 25.8 um square (1.5 fF/um^2 and 40 aF/um of edge), PLUS on the switch side.
+* The ADC's own switch, sized once (design review B1) so that it acquires its 1 pF with a time
+* constant of at most 1 ns at every corner over OUT 0.36..0.84 V, and then fixed: benches/adc.sp
+* prints that time constant (0.64 ns worst, at ss_cold, OUT near 0.6 V, the transmission gate's
+* mid-rail hole at avdd 1.08 V and -10 C; 2 um halves gave 43 ns there).
 .subckt kb_adc vout smp smpb avdd avss
-XMn vout smp  cadc avss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMp vout smpb cadc avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMn vout smp  cadc avss sg13_lv_nmos w=96u l=0.13u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u
+XMp vout smpb cadc avdd sg13_lv_pmos w=96u l=0.13u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u
 XCadc cadc avss cap_cmim w=25.8u l=25.8u
 .ends kb_adc
 
