@@ -1,13 +1,23 @@
 # kedgesense build and test.
-#   make        gm/ID tables (ngspice, into build/gmid/) and the first-cut sizing (build/sizing.txt)
-#   make test   the sizing tests (pytest) and the sign-off run of every row
+#   make            gm/ID tables (ngspice, into build/gmid/), the sizing (build/sizing.txt) and the
+#                   drawn OTA's GDS (build/gds/kedge_ota.gds)
+#   make test       the Python tests (pytest) and the sign-off run of every configuration in signoff/
+#   make crossings  once, outside CI: each block's shortest bench at the crossings of the
+#                   specification's ranges that the five corners do not hold (build/crossings.txt)
+#   make mismatch   once, outside CI: the gain bench over 30 fixed seeds at tt (build/mismatch.txt)
+# a failed command before a tee fails its target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kedgesense.toml
+# every configuration in signoff/ (the locked limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/kedge_ota.gds
 
-.PHONY: all deps tables sizing test pytest signoff pending clean
+.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch clean
 
-all: sizing
+all: sizing gds
 
 # Python packages the project imports; apt packages are installed by .ci/run.
 deps: build/.deps
@@ -23,16 +33,31 @@ build/gmid/.done: build/.deps sizing/gmid.py
 sizing: tables
 	$(PYTHON) -m sizing.size | tee build/sizing.txt
 
+# The drawn OTA: a gdstk script writes the GDS (never committed)
+gds: $(GDS)
+$(GDS): layout/kedge_ota.py build/.deps
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/kedge_ota.py $@
+
 pytest: build/.deps tables
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration, each to its own folder; a failed one fails the target after all have run
+signoff: gds
+	@st=0; for c in $(CONFIGS); do echo "==== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || st=1; done; exit $$st
 
 test: pytest signoff
 
 pending:
 	@cat signoff/pending
+
+mismatch: build/.deps
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 30 --out build/mismatch 2>&1 | tee build/mismatch.txt
+
+crossings: build/.deps
+	@mkdir -p build
+	$(PYTHON) scripts/crossings.py -j 2 2>&1 | tee build/crossings.txt
 
 clean:
 	rm -rf build spec
