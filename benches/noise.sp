@@ -1,21 +1,36 @@
 kedgesense noise: input-referred noise of one sample (an estimate)
 *
 * This is an estimate, as the specification states it: the continuous-time noise of the
-* amplify-phase network from .noise, plus the kT/C charge noise frozen on the two islands, summed
-* as uncorrelated terms. Figures (uV rms, input-referred):
-*   noise_ota_uv  .noise of the amplify network (clk held high) at OUT, integrated 1 kHz to
-*                 10 GHz, divided by the measured low-frequency gain |v(OUT)/v(vgated)| (gain_lf)
+* amplify-phase network from .noise, read on the ADC's sampling capacitor behind the ADC's
+* switch (closed, smp high: the held sample, design review B1), plus the kT/C charge noise
+* frozen on the two islands, summed as uncorrelated terms. Figures (uV rms, input-referred):
+*   noise_ota_uv  .noise of the amplify network (clk held high) on the ADC's capacitor
+*                 (node cadc inside kb_adc), integrated 1 kHz to 10 GHz, divided by the measured
+*                 low-frequency gain |v(cadc)/v(vgated source)| (gain_lf); every device and
+*                 resistor of the amplify network counts, the source resistors of the fixture too
 *   noise_cs_uv   kT/C of Cs sampling: the N island's charge is frozen when S3 opens (bottom-plate
 *                 sampling), variance k T C_N with C_N = Cs + Cf + the plate's parasitics; it
 *                 reaches the sample as q/Cf, input-referred q/Cs
 *   noise_x_uv    kT/C of the X island, frozen when S4 opens, variance k T C_X (Cr, the OTA input,
 *                 S4's junction); it also reaches the sample as q/Cf, input-referred q/Cs (R1)
 *   noise_uv      the root sum of squares (the row)
+* and the split of noise_ota_uv by where it comes from (input-referred, uV): nz_stage1_uv (the
+* pair, tail, fold sources and cascodes, stage-1 mirror), nz_stage2_uv, nz_stage3_uv, nz_bias_uv
+* (kedge_bias), nz_s4_uv (S4, the switch in the loop on the island), nz_adc_uv (the ADC's switch), nz_src_uv (the
+* fixture's source resistors), nz_rest_uv (the remainder, from the total). Each is the root sum
+* of squares of the devices' component vectors (_idid channel, _igig induced gate, _flicker,
+* _igs, _igd): for the kit's PSP devices these add up to onoise_total, while the per-device
+* totals of the integrated plot do not. Also nz_chan_uv, nz_gate_uv, nz_flick_uv: the same split
+* by kind over the OTA's devices.
 * and the capacitances used (cs_ff, cn_ff, cx_ff), the gain and the temperature (temp_c).
 * T is the simulation's temperature; C_N, C_X and Cs are measured at 1 MHz on separate copies of
 * kedge_sc (and of the OTA and bias, for C_X) held by ideal sources in the state each island is
 * frozen in; the copies share only ideal sources with the amplify network, so they add no noise
-* to OUT. The default linear solver: KLU breaks .noise.
+* to the sample. The default linear solver: KLU breaks .noise.
+*
+* Source impedances (design review B5, as in benches/common.inc): vrail and vgated each through
+* 1 Ohm (the header's taps), vcm and vbase each through 100 Ohm (a reference buffer's output;
+* their thermal noise counts), the 10 uA bias current with 10 MOhm beside it.
 *
 * Amplify network: the leaves as in the loop bench, switch gates at their amplify-phase levels
 * (clk and run held high), drop 0, OUT held at 0.6 V by the loop bench's noiseless DC path into
@@ -26,11 +41,17 @@ kedgesense noise: input-referred noise of one sample (an estimate)
 .include $ROOT/benches/common.inc
 
 Vavdd avdd 0 {vdd}
-Vrail vrail 0 {vrail}
-Vg    vgated 0 DC {vrail} AC 1
-Vcm   vcm 0 0.7
-Vbase vbase 0 0.6
+* ideal sources (the copies below take these) and the fixture's source impedances
+Vrail vrail_i 0 {vrail}
+Vg    vgated_i 0 DC {vrail} AC 1
+Vcm   vcm_i 0 0.7
+Vbase vbase_i 0 0.6
+Rrail vrail_i vrail 1
+Rg    vgated_i vgated 1
+Rcm   vcm_i vcm 100
+Rbase vbase_i vbase 100
 Iib   avdd ibias 10u
+Rib   avdd ibias 10meg
 Btc   tc 0 V = temper
 
 * ---- the amplify network ----
@@ -74,9 +95,9 @@ Vo06 o06 0 0.6
 * C_X = 1/(2 pi f |v(xa)|) for 1 A injected into xa.
 Iiba  avdd ibiasa 10u
 Xbiasa avdd 0 ibiasa vbna vbnca vbpa vbpca kedge_bias
-Xotaa vcm xa oa avdd 0 vbna vbnca vbpa vbpca kedge_ota
+Xotaa vcm_i xa oa avdd 0 vbna vbnca vbpa vbpca kedge_ota
 *     p  n  x  f  r  out vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb
-Xsca  pa na xa fa ra oa vrail vgated vcm vbase lo hi hi lo hi lo hi hi lo lo hi hr lo
+Xsca  pa na xa fa ra oa vrail_i vgated_i vcm_i vbase_i lo hi hi lo hi lo hi hi lo lo hi hr lo
 +     avdd 0 kedge_sc
 Rgnda oa o06 1e12 ac=1e-3 noisy=0
 Bfba  fba 0 V = v(oa) + 0.1
@@ -86,9 +107,9 @@ Ixa   0 xa DC 0 AC 1
 * ---- copy B: the N island as S3 opens (end of phi1): S3 and S4 open, S1 (P at vrail) and
 * Sfb (F at vbase) closed, Sro closed to OUT held at 0.6 V, X held at vcm. N's DC level from vcm
 * through 1 kOhm at DC, 1 TOhm in AC. C_N = 1/(2 pi f |v(nb)|) for 1 A injected into nb.
-Xscb  pb nb vcm fb_ rb o06 vrail vgated vcm vbase hi lo lo hi lo hi hi lo hi hi lo lo hr
+Xscb  pb nb vcm_i fb_ rb o06 vrail_i vgated_i vcm_i vbase_i hi lo lo hi lo hi hi lo hi hi lo lo hr
 +     avdd 0 kedge_sc
-Rdcb  vcm nb 1k ac=1e12 noisy=0
+Rdcb  vcm_i nb 1k ac=1e12 noisy=0
 Inb   0 nb DC 0 AC 1
 
 * ---- copy C: Cs alone: S3 closed to its own vcm source (whose current is measured), P driven
@@ -96,7 +117,7 @@ Inb   0 nb DC 0 AC 1
 * AC), F held at 0.6 V through Sfo, R at vbase through Srr, X at vcm. Cs = |i(Vcmc)|/(2 pi f).
 Vcmc  vcmc 0 0.7
 Vpc   pc 0 DC {vrail} AC 1
-Xscc  pc nc vcm fc rc o06 vrail vgated vcmc vbase lo hi hi lo hi lo hi hi lo lo hi hr hr
+Xscc  pc nc vcm_i fc rc o06 vrail_i vgated_i vcmc vbase_i lo hi hi lo hi lo hi hi lo lo hi hr hr
 +     avdd 0 kedge_sc
 
 .control
@@ -125,20 +146,60 @@ end
 * gain from vgated at 1 kHz, and the capacitances at 1 MHz (Vg carries AC 1 V in the same run;
 * the copies do not see it: they take vgated only on open switches or through AC-grounded paths)
 ac lin 1 1k 1k
-let g_lf = abs(v(vout))
+let g_lf = abs(v(xadc.cadc))
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
 let c_x = 1 / (w * abs(v(xa)))
 let c_n = 1 / (w * abs(v(nb)))
 let c_s = abs(i(vcmc)) / w
 
-* the current plot after noise holds the integrated totals
-noise v(vout) Vg dec 20 1k 10G
+* the current plot after noise holds the integrated totals and, with a summary point, each
+* device's component vectors
+noise v(xadc.cadc) Vg dec 20 1k 10G 1
 let v_ota = onoise_total
 if (g_lf < 1) | (v_ota <= 0)
   echo "noise: no gain or no output noise found"
   let ok = 0
 end
+* split by stage: squares of the component vectors (V^2 at the capacitor), device by device
+let sq1 = 0
+let sq2 = 0
+let sq3 = 0
+let sqb = 0
+let sqs = 0
+let sqa = 0
+let sqr = 0
+let sqch = 0
+let sqgt = 0
+let sqfl = 0
+foreach dv xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos xota.xm5.nsg13_lv_nmos xota.xm3.nsg13_lv_pmos xota.xm4.nsg13_lv_pmos xota.xm3c.nsg13_lv_pmos xota.xm4c.nsg13_lv_pmos xota.xm7a.nsg13_lv_nmos xota.xm7b.nsg13_lv_nmos
+  let sq1 = sq1 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
+  let sqch = sqch + onoise_total_n.{$dv}_idid^2
+  let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
+  let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
+end
+foreach dv xota.xm6.nsg13_lv_nmos xota.xm6f.nsg13_lv_nmos xota.xm6fc.nsg13_lv_nmos xota.xm8a.nsg13_lv_pmos xota.xm8b.nsg13_lv_pmos xota.xm9.nsg13_lv_nmos xota.xm9c.nsg13_lv_nmos
+  let sq2 = sq2 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
+  let sqch = sqch + onoise_total_n.{$dv}_idid^2
+  let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
+  let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
+end
+foreach dv xota.xm10.nsg13_lv_pmos xota.xm11.nsg13_lv_nmos xota.xm11d.nsg13_lv_nmos xota.xm11p.nsg13_lv_pmos
+  let sq3 = sq3 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
+  let sqch = sqch + onoise_total_n.{$dv}_idid^2
+  let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
+  let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
+end
+foreach dv xbias.xmrc.nsg13_lv_nmos xbias.xmr.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xmn2c.nsg13_lv_nmos xbias.xmp.nsg13_lv_pmos xbias.xmpc.nsg13_lv_pmos xbias.xmn1.nsg13_lv_nmos xbias.xmn1c.nsg13_lv_nmos xbias.xmpn.nsg13_lv_pmos xbias.xmnc.nsg13_lv_nmos xbias.xmwp.nsg13_lv_pmos
+  let sqb = sqb + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
+end
+foreach dv xsc.xm4.nsg13_lv_pmos
+  let sqs = sqs + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
+end
+foreach dv xadc.xmn.nsg13_lv_nmos xadc.xmp.nsg13_lv_pmos
+  let sqa = sqa + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
+end
+let sqr = onoise_total_rrail^2 + onoise_total_rg^2 + onoise_total_rcm^2 + onoise_total_rbase^2 + onoise_total_rib^2
 
 if ok > 0
   let kb = 1.380649e-23
@@ -159,6 +220,29 @@ if ok > 0
   echo "noise_cs_uv = $&n_cs"
   echo "noise_x_uv = $&n_x"
   echo "noise_uv = $&n_tot"
+  let kin = 1e6 / g_lf
+  let z1 = kin * sqrt(sq1)
+  let z2 = kin * sqrt(sq2)
+  let z3 = kin * sqrt(sq3)
+  let zb = kin * sqrt(sqb)
+  let zs = kin * sqrt(sqs)
+  let za = kin * sqrt(sqa)
+  let zr = kin * sqrt(sqr)
+  let zrest = kin * sqrt(abs(v_ota^2 - sq1 - sq2 - sq3 - sqb - sqs - sqa - sqr))
+  let zch = kin * sqrt(sqch)
+  let zgt = kin * sqrt(sqgt)
+  let zfl = kin * sqrt(sqfl)
+  echo "nz_stage1_uv = $&z1"
+  echo "nz_stage2_uv = $&z2"
+  echo "nz_stage3_uv = $&z3"
+  echo "nz_bias_uv = $&zb"
+  echo "nz_s4_uv = $&zs"
+  echo "nz_adc_uv = $&za"
+  echo "nz_src_uv = $&zr"
+  echo "nz_rest_uv = $&zrest"
+  echo "nz_chan_uv = $&zch"
+  echo "nz_gate_uv = $&zgt"
+  echo "nz_flick_uv = $&zfl"
 else
   echo "noise: a step failed; no figure printed"
 end
