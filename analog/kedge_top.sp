@@ -11,10 +11,10 @@
 .subckt kedge_top avdd avss vrail vgated vcm vbase ibias clk run vout smp smpb p2 p2b
 
 * bias from the 10 uA bench current into ibias
-xbias avdd avss ibias vbn vbnc vbp vbpc kedge_bias
+xbias avdd avss ibias vbn vbnc vbp kedge_bias
 
 * OTA: non-inverting input at VCM, inverting input on the X island, output = OUT
-xota  vcm x vout avdd avss vbn vbnc vbp vbpc kedge_ota
+xota  vcm x vout avdd avss vbn vbnc vbp kedge_ota
 
 * switches and capacitors: Cs, Cf, Cr and S1 .. Srr
 xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob

@@ -30,8 +30,8 @@ Vcm vcm 0 0.7
 Vbase vbase 0 0.6
 Iib avdd ibias 10u
 
-Xbias avdd 0 ibias vbn vbnc vbp vbpc kedge_bias
-Xota  vcm x oo avdd 0 vbn vbnc vbp vbpc kedge_ota
+Xbias avdd 0 ibias vbn vbnc vbp kedge_bias
+Xota  vcm x oo avdd 0 vbn vbnc vbp kedge_ota
 Vt    vout oo DC 0 AC {kb_vac}
 It    0 vout DC 0 AC {kb_iac}
 Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob

@@ -55,8 +55,8 @@ Rib   avdd ibias 10meg
 Btc   tc 0 V = temper
 
 * ---- the amplify network ----
-Xbias avdd 0 ibias vbn vbnc vbp vbpc kedge_bias
-Xota  vcm x vout avdd 0 vbn vbnc vbp vbpc kedge_ota
+Xbias avdd 0 ibias vbn vbnc vbp kedge_bias
+Xota  vcm x vout avdd 0 vbn vbnc vbp kedge_ota
 Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob
 +     s1pb s2pb avdd 0 kedge_sc
 Xadc  vout smp smpb avdd 0 kb_adc
@@ -94,8 +94,8 @@ Vo06 o06 0 0.6
 * keeps its own operating point (OUT 0.6 V) through the same kind of DC path.
 * C_X = 1/(2 pi f |v(xa)|) for 1 A injected into xa.
 Iiba  avdd ibiasa 10u
-Xbiasa avdd 0 ibiasa vbna vbnca vbpa vbpca kedge_bias
-Xotaa vcm_i xa oa avdd 0 vbna vbnca vbpa vbpca kedge_ota
+Xbiasa avdd 0 ibiasa vbna vbnca vbpa kedge_bias
+Xotaa vcm_i xa oa avdd 0 vbna vbnca vbpa kedge_ota
 *     p  n  x  f  r  out vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb
 Xsca  pa na xa fa ra oa vrail_i vgated_i vcm_i vbase_i lo hi hi lo hi lo hi hi lo lo hi hr lo
 +     avdd 0 kedge_sc
@@ -172,13 +172,13 @@ let sqr = 0
 let sqch = 0
 let sqgt = 0
 let sqfl = 0
-foreach dv xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos xota.xm5.nsg13_lv_nmos xota.xm3.nsg13_lv_pmos xota.xm4.nsg13_lv_pmos xota.xm3c.nsg13_lv_pmos xota.xm4c.nsg13_lv_pmos xota.xm7a.nsg13_lv_nmos xota.xm7b.nsg13_lv_nmos
+foreach dv xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos xota.xm5.nsg13_lv_nmos xota.xm3.nsg13_lv_pmos xota.xm4.nsg13_lv_pmos xota.xm3c.nsg13_lv_pmos xota.xm4c.nsg13_lv_pmos xota.xm7a.nsg13_lv_nmos xota.xm7b.nsg13_lv_nmos xota.xmfr.nsg13_lv_nmos xota.xmfw.nsg13_lv_nmos xota.xmfs.nsg13_lv_nmos xota.xmfp.nsg13_lv_pmos xota.xmfd.nsg13_lv_pmos xota.xmfq.nsg13_lv_nmos
   let sq1 = sq1 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
   let sqch = sqch + onoise_total_n.{$dv}_idid^2
   let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
   let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
 end
-foreach dv xota.xm6.nsg13_lv_nmos xota.xm6f.nsg13_lv_nmos xota.xm6fc.nsg13_lv_nmos xota.xm8a.nsg13_lv_pmos xota.xm8b.nsg13_lv_pmos xota.xm9.nsg13_lv_nmos xota.xm9c.nsg13_lv_nmos
+foreach dv xota.xm6.nsg13_lv_nmos xota.xm8a.nsg13_lv_pmos xota.xm8b.nsg13_lv_pmos xota.xm9.nsg13_lv_nmos
   let sq2 = sq2 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
   let sqch = sqch + onoise_total_n.{$dv}_idid^2
   let sqgt = sqgt + onoise_total_n.{$dv}_igig^2

@@ -15,9 +15,9 @@
 vdd avdd 0 dc {vdd} ac 0
 vss avss 0 0
 ib avdd ibias 10u
-xb avdd avss ibias vbn vbnc vbp vbpc kedge_bias
+xb avdd avss ibias vbn vbnc vbp kedge_bias
 vcm inp 0 dc 0.7 ac 0
-xo inp x o avdd avss vbn vbnc vbp vbpc kedge_ota
+xo inp x o avdd avss vbn vbnc vbp kedge_ota
 * Tian probe between the OTA output o and the network node out
 vinj out o dc 0 ac 0
 iinj 0 out dc 0 ac 0
