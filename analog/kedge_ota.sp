@@ -18,8 +18,8 @@
 .subckt kedge_ota inp inn out avdd avss vbn vbnc vbp
 * ---- stage 1 ----
 XM5   s    vbn  avss avss sg13_lv_nmos w=210u l=1u ng=21 $ tail, 21 units of kedge_bias's 10 uA NMOS source = 210 uA
-XM1   f1   inn  s    avss sg13_lv_nmos w=90u l=1u ng=9 $ X device, drain on the fold node f1; 90 um2 for the offset row
-XM2   f2   inp  s    avss sg13_lv_nmos w=90u l=1u ng=9 $ VCM device, matched to XM1 (separate instance, own mismatch draw)
+XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ X device, drain on the fold node f1; 90 um2 for the offset row
+XM2   f2   inp  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ VCM device, matched to XM1 (separate instance, own mismatch draw)
 XM3   f1   vbp  avdd avdd sg13_lv_pmos w=70u l=1u ng=7 $ fold source, 14 PMOS units = 140 uA (105 pair + 35 fold)
 XM4   f2   vbp  avdd avdd sg13_lv_pmos w=70u l=1u ng=7 $ fold source, matched to XM3
 XM3c  g1   vbf  f1   f1   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, gate on vbf; own n-well tied to f1, so no body effect carries avdd into f1 (supply row)
@@ -28,7 +28,7 @@ XM7a  g1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror diode at about t
 XM7b  s1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror output, matched to XM7a
 * fold-cascode gate vbf (design review B8): vbf = inp - Vgs(XMfr) + Vgs(XMfw) - Vsg(XMfd), so
 * f1 = vbf + Vsg(XM3c) = s + Vgs(XMfw) with XMfr at the pair's and XMfd at the cascode's density
-XMfr  avdd inp  fs   avss sg13_lv_nmos w=8u l=1u ng=1 $ replica of the pair device (about 10 uA at the pair's ID/W), source fs follows s
+XMfr  avdd inp  fs   avss sg13_lv_nmos w=6u l=1u ng=1 $ replica of the pair device (about 10 uA at the pair's ID/W), source fs follows s
 XMfs  fs   vbn  avss avss sg13_lv_nmos w=20u l=1u ng=2 $ 2 NMOS units = 20 uA: XMfr's 10 uA and XMfw's 10 uA
 XMfw  fa   fa   fs   avss sg13_lv_nmos w=6u l=1u ng=1 $ lift diode, 10 uA: its Vgs is the pair's Vds
 XMfp  fa   vbp  avdd avdd sg13_lv_pmos w=10u l=1u ng=2 $ 2 PMOS units = 20 uA into fa: XMfw's and XMfd's 10 uA each

@@ -24,11 +24,19 @@ kedgesense loop: phase margin of the OTA in its amplify-phase and parking feedba
 .param kb_vo = 0.6 kb_clkv = 1 kb_vac = 1 kb_iac = 0
 
 Vavdd avdd 0 {vdd}
-Vrail vrail 0 {vrail}
-Vgated vgated 0 {vrail}
-Vcm vcm 0 0.7
-Vbase vbase 0 0.6
+* the fixture's source impedances (design review B5, as in benches/common.inc): vrail and
+* vgated each through 1 Ohm (the header's taps), vcm and vbase each through 100 Ohm (a reference
+* buffer's output), the 10 uA bias current with 10 MOhm beside it
+Vrail vrail_i 0 {vrail}
+Vgated vgated_i 0 {vrail}
+Vcm vcm_i 0 0.7
+Vbase vbase_i 0 0.6
+Rrail vrail_i vrail 1
+Rgated vgated_i vgated 1
+Rcm vcm_i vcm 100
+Rbase vbase_i vbase 100
 Iib avdd ibias 10u
+Rib avdd ibias 10meg
 
 Xbias avdd 0 ibias vbn vbnc vbp kedge_bias
 Xota  vcm x oo avdd 0 vbn vbnc vbp kedge_ota
