@@ -5,56 +5,61 @@
 *   comes from a replica of the pair's source (XMfr, from inp) lifted by a diode (XMfw) and
 *   dropped by a replica of the cascode (XMfd): f1 sits one diode Vgs above the pair's source at
 *   every corner, so the pair keeps its Vds when the thresholds fall (design review B8), and no
-*   avdd-referenced device sets f1 (design review R2).
-* Stage 2 (non-inverting): NMOS common source into a PMOS 1:1 mirror of short, narrow devices
-*   (low gm, mirror pole kept high), sink on the weak-diode line vbnc (low gm); no fixed current
-*   share (design review B1: the noise current of stage 2 reaches OUT above the crossover).
+*   avdd-referenced device sets f1 (design review R2). Pair Vds (OTA bench, operating point):
+*   0.36 V at tt, 0.35 V at ss_hot, FFHOT_VDS at ff_hot.
+* Stage 2 (non-inverting): NMOS common source into a PMOS 1:1 mirror of narrow, short devices
+*   (low gm for their noise current, the mirror pole kept high), sink on the weak-diode line
+*   vbnc (low gm); no fixed current share (design review B1: stage 2's noise current reaches
+*   OUT above the crossover).
 * Stage 3 (inverting): PMOS common source, NMOS current-source load from a local diode.
 * Cm1: out to the stage-1 output (s1), Cm2: out to the stage-2 output (s2); cap_cmim, top plate
 * (PLUS) on the stage output, bottom plate (MINUS) on out, the low-impedance node.
-* Sizing: python3 -m sizing.size is quoted as "sizing" below.
+* Figures below: "ss_hot op" and "tt op" are the OTA bench's operating point (benches/ota.sp);
+* "sizing" is python3 -m sizing.size (build/sizing.txt) with the OTA bench's ss_hot figures in
+* sizing/ota_ss_hot.txt. The netlist departs from the sizing where the whole-circuit benches
+* showed it must (each departure beside its device); build/sizing.txt sets the two side by side.
 * Ports: vbpc (the PMOS cascode gate of kedge_bias) is no port of this version: no device here
 * uses it (design review B6).
 .subckt kedge_ota inp inn out avdd avss vbn vbnc vbp
 * ---- stage 1 ----
-XM5   s    vbn  avss avss sg13_lv_nmos w=210u l=1u ng=21 $ tail, 21 units of kedge_bias's 10 uA NMOS source = 210 uA
-XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ X device, drain on the fold node f1; 90 um2 for the offset row
+XM5   s    vbn  avss avss sg13_lv_nmos w=210u l=1u ng=21 $ tail, 21 units of kedge_bias's 10 uA NMOS source: 221 uA (ss_hot op; sizing 309 uA for its gm1 of 1.67 mS)
+XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ X device, drain on the fold node f1: gm 1.29 mS at 110 uA (gm/ID 11.7, ss_hot op), loop gm1 1.07 mS (sizing 1.67 mS with Cm1 1.79 pF: the netlist keeps the sizing's gm1/Cm1 within 8% at about two thirds of its scale; the full scale, tried on this branch with a wider pair, lowered beta2 and the hot corners' crossover and missed the settle rows). 60 um rather than 90 um: less X-island capacitance (noise bench cx 324 against 435 fF at tt), so beta2 0.160 and the hot corners settle (settle bench ff_hot 33.7 -> 31.6 ns rise); 60 um2 for the offset row
 XM2   f2   inp  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ VCM device, matched to XM1 (separate instance, own mismatch draw)
-XM3   f1   vbp  avdd avdd sg13_lv_pmos w=70u l=1u ng=7 $ fold source, 14 PMOS units = 140 uA (105 pair + 35 fold)
+XM3   f1   vbp  avdd avdd sg13_lv_pmos w=70u l=1u ng=7 $ fold source, 14 PMOS units = 140 uA (110 pair + 30 fold, ss_hot op); gm/ID 7.1 (Vdsat 0.25 V) is what its Vds of 0.39 V at ss_hot allows: the largest stage-1 noise term
 XM4   f2   vbp  avdd avdd sg13_lv_pmos w=70u l=1u ng=7 $ fold source, matched to XM3
-XM3c  g1   vbf  f1   f1   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, gate on vbf; own n-well tied to f1, so no body effect carries avdd into f1 (supply row)
+XM3c  g1   vbf  f1   f1   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, gate on vbf; own n-well tied to f1, so no body effect carries avdd into f1 (supply row); fold pole 466 MHz at ss_hot (OTA bench)
 XM4c  s1   vbf  f2   f2   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, output side, matched to XM3c (own n-well on f2)
-XM7a  g1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror diode at about the Vgs of XM6, so s1 and g1 sit alike; l=2u for the stage-1 gain
+XM7a  g1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror diode: gm/ID 7.6 at ss_hot, so g1 sits near s1 (XM6's Vgs); l=2u for the stage-1 gain; mirror pole 105 MHz at ss_hot (OTA bench)
 XM7b  s1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror output, matched to XM7a
 * fold-cascode gate vbf (design review B8): vbf = inp - Vgs(XMfr) + Vgs(XMfw) - Vsg(XMfd), so
 * f1 = vbf + Vsg(XM3c) = s + Vgs(XMfw) with XMfr at the pair's and XMfd at the cascode's density
-XMfr  avdd inp  fs   avss sg13_lv_nmos w=6u l=1u ng=1 $ replica of the pair device (about 10 uA at the pair's ID/W), source fs follows s
+XMfr  avdd inp  fs   avss sg13_lv_nmos w=6u l=1u ng=1 $ replica of the pair device (11 uA at the pair's ID/W), source fs follows s
 XMfs  fs   vbn  avss avss sg13_lv_nmos w=20u l=1u ng=2 $ 2 NMOS units = 20 uA: XMfr's 10 uA and XMfw's 10 uA
 XMfw  fa   fa   fs   avss sg13_lv_nmos w=6u l=1u ng=1 $ lift diode, 10 uA: its Vgs is the pair's Vds
 XMfp  fa   vbp  avdd avdd sg13_lv_pmos w=10u l=1u ng=2 $ 2 PMOS units = 20 uA into fa: XMfw's and XMfd's 10 uA each
 XMfd  vbf  vbf  fa   fa   sg13_lv_pmos w=16u l=0.3u ng=2 $ replica of the cascode at its ID/W (own n-well on fa), 10 uA
 XMfq  vbf  vbn  avss avss sg13_lv_nmos w=10u l=1u ng=1 $ 1 NMOS unit = 10 uA out of vbf
 * ---- stage 2 ----
-XM6   h    s1   avss avss sg13_lv_nmos w=20u l=2u ng=2 $ stage-2 input, gm2 = gm6 (1:1 mirror)
-XM8a  h    h    avdd avdd sg13_lv_pmos w=6u l=0.5u ng=1 $ mirror diode: narrow for a low gm (noise), short for a high mirror pole
-XM8b  s2   h    avdd avdd sg13_lv_pmos w=6u l=0.5u ng=1 $ mirror output, 1:1
-XM9   s2   vbnc avss avss sg13_lv_nmos w=4u l=3u ng=1 $ sink, 4x the weak diode of kedge_bias (w=1u l=3u at 10 uA): about 40 uA at a low gm/ID
+XM6   h    s1   avss avss sg13_lv_nmos w=20u l=2u ng=2 $ stage-2 input, gm2 = gm6 = 0.37 mS at 43 uA (ss_hot op; sizing 0.145 mS): kept above the sizing for the loop bench's margins (on this branch, about half this gm2 with a 25 uA stage 2 cost 8 deg of phase margin at tt)
+XM8a  h    h    avdd avdd sg13_lv_pmos w=6u l=0.5u ng=1 $ mirror diode, gm/ID 5.5 (ss_hot op): narrow for a low gm (noise), short for its pole (523 MHz at ss_hot); l=1u moved the pole down and the gain margin to 2 dB (loop bench tt)
+XM8b  s2   h    avdd avdd sg13_lv_pmos w=6u l=0.5u ng=1 $ mirror output, 1:1; Vds 0.50 V against Vdsat 0.31 V at ss_hot
+XM9   s2   vbnc avss avss sg13_lv_nmos w=4u l=3u ng=1 $ sink, 4x the weak diode of kedge_bias (w=1u l=3u at 10 uA): 43 uA at gm/ID 3.5 (ss_hot op), a quarter of the gm of a sink on vbn at the same current (gm/ID 14 at ss_hot)
 * ---- stage 3 ----
-XM10  out  s2   avdd avdd sg13_lv_pmos w=240u l=0.25u ng=24 $ driver, gm3; short l for a small C2
-XM11  out  nb3  avss avss sg13_lv_nmos w=120u l=0.5u ng=12 $ load, 12x XM11d; short L keeps its Cgd from out small
+XM10  out  s2   avdd avdd sg13_lv_pmos w=240u l=0.25u ng=24 $ driver, gm3 6.35 mS at 564 uA (ss_hot op; sizing 5.15 mS); doubled from 120 um: gain margin 6.0 -> 8.6 dB and noise 198 -> 177 uV (loop and noise benches, tt, on this branch); short l for a small C2
+XM11  out  nb3  avss avss sg13_lv_nmos w=120u l=0.5u ng=12 $ load, 12x XM11d = 564 uA at ss_hot; short L keeps its Cgd from out small
 XM11d nb3  nb3  avss avss sg13_lv_nmos w=10u l=0.5u ng=1 $ local diode: out's steps reach no shared bias net
 XM11p nb3  vbp  avdd avdd sg13_lv_pmos w=20u l=1u ng=4  $ 4 PMOS units = 40 uA into the local diode
 * ---- compensation ----
-XCm1  s1   out  cap_cmim w=27.4u l=27.4u $ Cm1, top plate on s1
-XCm2  s2   out  cap_cmim w=13u l=13u $ Cm2, top plate on s2
-XCnb3 nb3 avss cap_cmim w=36u l=36u $ 2 pF on the local sink bias: filters the local diode's noise, which XM11 copies twelve times into OUT; top plate on nb3, bottom on avss
+XCm1  s1   out  cap_cmim w=27.4u l=27.4u $ Cm1 1.24 pF at ss_hot (OTA bench; sizing 1.79 pF), top plate on s1
+XCm2  s2   out  cap_cmim w=13u l=13u $ Cm2 0.28 pF at ss_hot, with Cgd(XM10) 0.09 pF 0.37 pF in the loop (OTA bench; sizing 0.245 pF + Cgd), top plate on s2
+XCnb3 nb3 avss cap_cmim w=36u l=36u $ 2 pF on the local sink bias (about 1300 um2, kept): it filters the local diode's noise, which XM11 copies twelve times into OUT (noise bench, tt, on this branch: stage-3 term 34 uV with it, 62 uV without); top plate on nb3, bottom on avss
 * ---- estimated wire loads (design review B4) ----
 * Schematic only: this block goes once the OTA is drawn and extracted (its layout key in the
 * sign-off configuration). Each net's strap length comes from the floorplan the layout follows
 * (device rows about 100 um wide, the Miller caps beside s1, s2 and out); Metal2 0.2 um wide,
 * 0.073 fF/um to the substrate by the kit's Magic extraction rules (18.2 aF/um2 of area and
 * 34.8 aF/um of each edge), taken as 0.1 fF/um for the neighbouring straps.
-cw_inn  inn  avss 3f    $ 30 um x 0.1 fF/um: X port to the two halves of XM1
+cw_inn  inn  avss 3f    $ 30 um x 0.1 fF/um: X port to the common-centroid halves of XM1
 cw_inp  inp  avss 3f    $ 30 um x 0.1 fF/um: VCM port to XM2 and the replica XMfr
 cw_s    s    avss 2f    $ 20 um x 0.1 fF/um: tail node, common-centroid pair
 cw_f1   f1   avss 2.5f  $ 25 um x 0.1 fF/um: XM1 drain, XM3, XM3c

@@ -12,6 +12,12 @@ Nodal equations (e = vp - vn, currents leaving each node):
     node 2:  -gm2 v1 + (g2 + s(C2 + Cm2)) v2          - s Cm2 vo = 0
     out:     -s Cm1 v1 + (gm3 - s Cm2) v2 + (g3 + s(CL + Cm1 + Cm2)) vo = 0
 Closed loop with e = vin - beta vo: T(s) = A(s) / (1 + beta A(s)).
+The transistor stages add poles that the paper's model leaves out; measured on the OTA bench,
+they enter as optional factors of the stage transconductances (design review B7):
+    stage 1:  gm1 / (1 + s/wf) * (1 + s/(2 wm1)) / (1 + s/wm1)
+              (the fold node's pole wf; half the signal passes the stage-1 mirror, pole wm1)
+    stage 2:  gm2 / (1 + s/wm2)      (the whole signal passes the stage-2 mirror, pole wm2)
+A pole left at 0 is absent.
 Polynomials are numpy arrays, highest power first (numpy.polyval order).
 """
 from __future__ import annotations
@@ -35,6 +41,9 @@ class NMC:
     g1: float = 0.0
     g2: float = 0.0
     g3: float = 0.0
+    wf: float = 0.0      # fold-node pole of stage 1 (rad/s); 0: absent
+    wm1: float = 0.0     # stage-1 mirror pole (rad/s); 0: absent
+    wm2: float = 0.0     # stage-2 mirror pole (rad/s); 0: absent
 
 
 def _p(*coeffs_low_first: float) -> np.ndarray:
@@ -53,12 +62,24 @@ def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
 def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
     zero = _p(0.0)
+    mul = np.polymul
+    # stage factors N/D (lowest-order form: 1 when the poles are absent)
+    n1, d1 = _p(1.0), _p(1.0)
+    if p.wf > 0:
+        d1 = mul(d1, _p(1.0, 1.0 / p.wf))
+    if p.wm1 > 0:
+        n1 = mul(n1, _p(1.0, 0.5 / p.wm1))
+        d1 = mul(d1, _p(1.0, 1.0 / p.wm1))
+    n2, d2 = _p(1.0), _p(1.0)
+    if p.wm2 > 0:
+        d2 = mul(d2, _p(1.0, 1.0 / p.wm2))
+    # node 1 times d1, node 2 times d2
     m = [
-        [_p(p.g1, p.c1 + p.cm1), zero, _p(0.0, -p.cm1)],
-        [_p(-p.gm2), _p(p.g2, p.c2 + p.cm2), _p(0.0, -p.cm2)],
+        [mul(d1, _p(p.g1, p.c1 + p.cm1)), zero, mul(d1, _p(0.0, -p.cm1))],
+        [mul(n2, _p(-p.gm2)), mul(d2, _p(p.g2, p.c2 + p.cm2)), mul(d2, _p(0.0, -p.cm2))],
         [_p(0.0, -p.cm1), _p(p.gm3, -p.cm2), _p(p.g3, p.cl + p.cm1 + p.cm2)],
     ]
-    rhs = [_p(-p.gm1), zero, zero]
+    rhs = [mul(n1, _p(-p.gm1)), zero, zero]
     mo = [[m[r][0], m[r][1], rhs[r]] for r in range(3)]
     num, den = np.trim_zeros(_det3(mo), "f"), np.trim_zeros(_det3(m), "f")
     return num, den
@@ -193,3 +214,4 @@ def solve_with_parasitics(pl: Placement, cl: float, beta: float, c1: float, c2: 
     if np.max(np.abs(sol.fun)) > 1e-3:
         raise ValueError(f"no NMC sizing reaches the placement with C1 = {c1:.3g} F, C2 = {c2:.3g} F")
     return model(sol.x)
+
