@@ -5,8 +5,10 @@
 *   comes from a replica of the pair's source (XMfr, from inp) lifted by a diode (XMfw) and
 *   dropped by a replica of the cascode (XMfd): f1 sits one diode Vgs above the pair's source at
 *   every corner, so the pair keeps its Vds when the thresholds fall (design review B8), and no
-*   avdd-referenced device sets f1 (design review R2). Pair Vds (OTA bench, operating point):
-*   0.36 V at tt, 0.35 V at ss_hot, FFHOT_VDS at ff_hot.
+*   avdd-referenced device sets f1 (design review R2). Pair Vds at the loop bench's operating
+*   point (OUT 0.6 V): 0.36 V at tt, 0.35 V at ss_hot, 0.43 V at ss_cold, 0.33 V at ff_cold and
+*   0.23 V at ff_hot, where its Vdsat is 0.19 V (66 mV of Vds there before, design review B8);
+*   the fold source XM3 keeps 0.35 V against its Vdsat of 0.20 V at ss_cold.
 * Stage 2 (non-inverting): NMOS common source into a PMOS 1:1 mirror of narrow, short devices
 *   (low gm for their noise current, the mirror pole kept high), sink on the weak-diode line
 *   vbnc (low gm); no fixed current share (design review B1: stage 2's noise current reaches
