@@ -27,4 +27,12 @@ XMo1n out  qb avss  avss  sg13_lv_nmos w=1u l=0.13u ng=1 $ out falls: 3x unit fo
 XMo1p out  qb vrail vrail sg13_lv_pmos w=2u l=0.13u ng=1 $ out rises
 XMo2n outb q  avss  avss  sg13_lv_nmos w=1u l=0.13u ng=1 $ outb falls (switch closes)
 XMo2p outb q  vrail vrail sg13_lv_pmos w=2u l=0.13u ng=1 $ outb rises (switch opens): one pull-down plus this stage after inb rises
+* ---- estimated wire capacitance (design review B4): 0.15 fF/um as in kedge_sc.sp; each shifter
+* sits under its switch (S1 or S2) at the array's left end (floorplan in kedge_top.sp) ----
+cw_q    q    avss 0.6f  $ 4 um x 0.15 fF/um: latch node
+cw_qb   qb   avss 0.6f  $ 4 um x 0.15: latch node
+cw_d    d    avss 0.3f  $ 2 um x 0.15: NOR inner node
+cw_d2   d2   avss 0.6f  $ 4 um x 0.15: NOR output to XMr5
+cw_out  out  avss 0.45f $ 3 um x 0.15: the unused output's stub (it balances the latch's load)
+cw_outb outb avss 3f    $ 20 um x 0.15: to the PMOS gate of S1 (S2) above
 .ends kedge_lvl

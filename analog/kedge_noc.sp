@@ -9,8 +9,14 @@
 * about 0.4 ns) -> l (late node). Outputs 1 or 2 stages after l:
 *   p1b = not l1, p1 = not not l1; p1eb = NAND(e1, l1), p1e = not p1eb (falls with e1, rises
 *   with l1); srob = NAND(l1, run), sro = not srob.
-*   p2b, p2, p2eb, p2e likewise from e2, l2; srrb = NOR(l2, runb), srr = not srrb;
-*   s4g = NOR(l2, runb) (low in phi2 or reset: S4 on at avss).
+*   p2b, p2 likewise from e2, l2; srrb = NOR(l2, runb), srr = not srrb.
+*   Phase 2's early copy: ne = NAND(e2, l2), m2e = not ne (high from l2 rising to e2 falling).
+*   s4g = not((e2 and l2) or runb) (low in phi2 or reset: S4 on at avss). S4 opens as e2
+*   falls, three stages ahead of the ADC's switch (design review B2: the summing island's charge
+*   is frozen while the loop is still settled, before the ADC's switch or any other kicks OUT).
+*   p2e = m2e through two inverters, p2eb = m2e through an always-on transmission gate (the
+*   delay of one inverter) and one inverter, so the two halves of the ADC's switch turn off
+*   together: both final stages drive the 96 um gates of the bench's ADC switch (about 0.2 pF each).
 * Gap p1 -> p2 = fb inverter + NAND + e inverter + lead chain + output stages.
 * All MOS L = 0.13 um except the lead chain. Unit gate: NMOS 0.5 um, PMOS 1 um.
 *
@@ -83,22 +89,74 @@ XMp2mn p2m l2 avss avss sg13_lv_nmos w=1u l=0.13u ng=1   $ p2 pre-driver: 2x uni
 XMp2mp p2m l2 avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1   $ 2x unit
 XMp2n p2 p2m avss avss sg13_lv_nmos w=3u l=0.13u ng=1    $ p2 driver: Sfo NMOS 40 um + S2 NMOS + shifter in + export, about 130 fF
 XMp2p p2 p2m avdd avdd sg13_lv_pmos w=6u l=0.13u ng=1    $ p2 driver
-XMp2en1 p2eb e2 p2eb_m avss sg13_lv_nmos w=2u l=0.13u ng=1   $ p2eb = NAND(e2, l2): exported to the ADC switch, sized for about 30 fF
-XMp2en2 p2eb_m l2 avss avss sg13_lv_nmos w=2u l=0.13u ng=1   $ series NMOS
-XMp2ep1 p2eb e2 avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1     $ 2x PMOS
-XMp2ep2 p2eb l2 avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1     $ 2x PMOS
-XMp2en p2e p2eb avss avss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ p2e driver: exported to the ADC switch, about 30 fF
-XMp2ep p2e p2eb avdd avdd sg13_lv_pmos w=3u   l=0.13u ng=1   $ p2e driver
+XMp2en1 ne e2 ne_m avss sg13_lv_nmos w=2u l=0.13u ng=1     $ ne = NAND(e2, l2): drives m2e only
+XMp2en2 ne_m l2 avss avss sg13_lv_nmos w=2u l=0.13u ng=1    $ series NMOS
+XMp2ep1 ne e2 avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2x PMOS
+XMp2ep2 ne l2 avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2x PMOS
+XMm2en m2e ne avss avss sg13_lv_nmos w=2u l=0.13u ng=1      $ m2e = not ne: drives both ADC branches (about 30 fF)
+XMm2ep m2e ne avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1      $ 4x unit
+XMa1n p2ea m2e avss avss sg13_lv_nmos w=3u l=0.13u ng=1     $ p2e branch, first inverter: fan-out 4 into the final stage
+XMa1p p2ea m2e avdd avdd sg13_lv_pmos w=6u l=0.13u ng=1     $ 6x unit
+XMa2n p2e p2ea avss avss sg13_lv_nmos w=12u l=0.13u ng=2    $ p2e (smp) driver: ADC NMOS gate 96 um, about 0.2 pF, edge about 0.1 ns
+XMa2p p2e p2ea avdd avdd sg13_lv_pmos w=24u l=0.13u ng=4    $ p2e driver
+XMbtn p2ebt avdd m2e avss sg13_lv_nmos w=2u l=0.13u ng=1    $ p2eb branch: always-on transmission gate, the first inverter's delay without its inversion; narrower than that inverter, since smpb led smp by 24 ps at 3/6 um (noc bench, tt)
+XMbtp p2ebt avss m2e avdd sg13_lv_pmos w=4u l=0.13u ng=1    $ its PMOS half
+XMb2n p2eb p2ebt avss avss sg13_lv_nmos w=12u l=0.13u ng=2  $ p2eb (smpb) driver: ADC PMOS gate 96 um, about 0.2 pF
+XMb2p p2eb p2ebt avdd avdd sg13_lv_pmos w=24u l=0.13u ng=4  $ p2eb driver
 XMsrbp1 srrb_m l2 avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1   $ srrb = NOR(l2, runb): Srr PMOS 4 um, about 10 fF; series PMOS at 2x
 XMsrbp2 srrb runb srrb_m avdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series PMOS
 XMsrbn1 srrb l2 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ unit NMOS
 XMsrbn2 srrb runb avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ unit NMOS
 XMsrn srr srrb avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ srr: Srr NMOS 4 um: unit
 XMsrp srr srrb avdd avdd sg13_lv_pmos w=1u   l=0.13u ng=1    $ unit
-XMs4p1 s4g_m l2 avdd avdd sg13_lv_pmos w=3u l=0.13u ng=1     $ s4g = NOR(l2, runb): S4 gate 6.5 um, about 15 fF; series PMOS at 3x
-XMs4p2 s4g runb s4g_m avdd sg13_lv_pmos w=3u l=0.13u ng=1    $ series PMOS
-XMs4n1 s4g l2 avss avss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2x NMOS: S4 closes on this edge
-XMs4n2 s4g runb avss avss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2x NMOS (reset)
+XMs4n1 s4g e2 s4g_m avss sg13_lv_nmos w=2u l=0.13u ng=1     $ s4g = AOI21: not((e2 and l2) or runb); series NMOS at 4x unit: S4 closes as l2 rises
+XMs4n2 s4g_m l2 avss avss sg13_lv_nmos w=2u l=0.13u ng=1     $ series NMOS
+XMs4n3 s4g runb avss avss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2x NMOS (reset: S4 on)
+XMs4p1 s4g_p e2 avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1     $ S4 opens as e2 falls: one stage after e2, three ahead of the ADC's switch
+XMs4p2 s4g_p l2 avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1     $ parallel PMOS
+XMs4p3 s4g runb s4g_p avdd sg13_lv_pmos w=4u l=0.13u ng=1    $ series PMOS (off in reset); S4 gate 6.5 um and the dummy's inverter, about 20 fF
 XMfb2n fb2 p2 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ fb2 = not p2, sensed at the p2 pin: unit
 XMfb2p fb2 p2 avdd avdd sg13_lv_pmos w=1u   l=0.13u ng=1     $ unit
+* ---- estimated wire capacitance (design review B4): 0.15 fF/um as in kedge_sc.sp. The generator
+* lies along the bottom under the capacitor array (floorplan in kedge_top.sp); each phase line
+* runs from its driver to every gate it drives, and its length is counted here, in the driver's
+* leaf. Series-stack nodes share a diffusion and carry no wire. ----
+cw_runb    runb   avss 0.75f  $ 5 um x 0.15 fF/um: gate-level net inside the generator
+cw_nc      nc     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_c2      c2     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_a       a      avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_b       b      avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_e1      e1     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_d1a     d1a    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_d1b     d1b    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_d1c     d1c    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_l1      l1     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_p1m     p1m    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_fb1     fb1    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_e2      e2     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_d2a     d2a    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_d2b     d2b    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_d2c     d2c    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_l2      l2     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_p2m     p2m    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_ne      ne     avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_m2e     m2e    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_p2ea    p2ea   avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_p2ebt   p2ebt  avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_fb2     fb2    avss 0.75f  $ 5 um x 0.15: gate-level net inside the generator
+cw_clk     clk    avss 1.5f   $ 10 um x 0.15: the clk pin to the input NAND
+cw_run     run    avss 2.25f  $ 15 um x 0.15: the run pin to its inverter and the NAND/AOI inputs
+cw_p1      p1     avss 13.5f  $ 90 um x 0.15: to Sfb at the array's right end (50 um) and the p1 shifter at its left end (40 um)
+cw_p1b     p1b    avss 13.5f  $ 90 um x 0.15: as p1
+cw_p1e     p1e    avss 4.5f   $ 30 um x 0.15: up to S3 under the array's middle
+cw_p1eb    p1eb   avss 4.5f   $ 30 um x 0.15: as p1e
+cw_p2      p2     avss 18f    $ 120 um x 0.15: to Sfo (50 um), the p2 shifter (40 um) and the p2 pin at the right edge (30 um)
+cw_p2b     p2b    avss 18f    $ 120 um x 0.15: as p2
+cw_p2e     p2e    avss 12f    $ 80 um x 0.15: to the smp pin at the right edge, for the ADC
+cw_p2eb    p2eb   avss 12f    $ 80 um x 0.15: to the smpb pin, as p2e
+cw_s4g     s4g    avss 4.5f   $ 30 um x 0.15: up to S4 and the dummy's inverter under the array's middle
+cw_srr     srr    avss 7.5f   $ 50 um x 0.15: to Srr at the array's right end
+cw_srrb    srrb   avss 7.5f   $ 50 um x 0.15: as srr
+cw_sro     sro    avss 7.5f   $ 50 um x 0.15: to Sro at the array's right end
+cw_srob    srob   avss 7.5f   $ 50 um x 0.15: as sro
 .ends kedge_noc

@@ -7,6 +7,19 @@
 *              p1 .. srob     the avdd-domain phases of kedge_noc
 *              s1p/s1pb       the p1 phase shifted to the vrail domain (S1's PMOS gate = s1pb)
 *              s2p/s2pb       the p2 phase shifted to the vrail domain (S2's PMOS gate = s2pb)
+*
+* Floorplan, which the layout follows and from which each leaf's estimated wire loads are taken
+* (cw_NET capacitors at 0.15 fF/um in the leaves; design review B4). One row, left to right:
+*   left edge   the vrail and vgated taps; S1 and S2 with their two kedge_lvl shifters beneath
+*   middle      the capacitor array, five 12.85 um units at a 14.4 um pitch in one row
+*               (Cs1 Cs2 Cf Cs3 Cs4, 72 um), Cr below Cf; S3, S4 and S4's dummy under the middle
+*   right end   Sfb, Sfo, Sro and Srr beside the array, then kedge_ota (its inverting input
+*               about 35 um from Cr), kedge_bias above the OTA; the vout, smp, smpb and p2 pins
+*               at the right edge, toward the ADC
+*   bottom      kedge_noc under the array (about 90 um long); its phase lines run along the
+*               array to the switches at both ends
+* The wires between leaves are counted in the leaf that drives them (phase lines in kedge_noc and
+* kedge_lvl) or that owns the net (x, n, out and the reference pins in kedge_sc).
 
 .subckt kedge_top avdd avss vrail vgated vcm vbase ibias clk run vout smp smpb p2 p2b
 

@@ -8,6 +8,11 @@
 * rises at 220 ns, while clk is low: cycle 2 is partial, cycles 3 and 4 are the first two
 * whole cycles, and the first measured cycle of any bench is cycle 5 or later (R6).
 * The drop of a cycle changes 20 ns into its phi1 (kb_drop_at), a 1 ns edge.
+* The sample of a cycle is OUT at the start of p2e's fall: the last instant at which the ADC
+* switch's gates both sit at their rails (smp within 1% of avdd and smpb within 1% of avss added
+* together), before that switch's own gate and channel charge reach OUT (design review R7). With
+* its 96 um halves and 0.05 ns edges, OUT had already moved at the edges' 10% and
+* 90% points (func bench at tt, 7 and 11 mV at OUT 0.37 and 0.85 V).
 *
 * A bench stretches an amplify phase by driving the "fill" input of kb_clk high from just
 * before the clock's own fall to just after its next rise (see kb_clk).
@@ -15,13 +20,13 @@
 .param kb_tr   = 10n          $ each supply ramp
 .param kb_trun = 220n         $ run rises (cycle 2, clk low)
 
-* ---- clock and run (avdd domain, ideal) ----
+* ---- clock and run (avdd domain; kb_fe puts the clock driver's 50 ohm behind them) ----
 * clk = max(10 MHz pulse train, fill): fill holds clk high across a skipped low phase, so a
 * phase starting at T is stretched to 150 ns when fill rises at T+49.7 ns and falls at T+100.4 ns.
 .subckt kb_clk clk run fill
 Vpulse clkp 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
 Bclk   clk  0 V = max(v(clkp), v(fill))
-Vrun   run  0 PWL(0 0 {kb_trun} 0 {kb_trun+1n} {vdd})
+Vrun   run  0 PWL(0 0 {kb_trun} 0 {kb_trun+200p} {vdd})
 .ends kb_clk
 
 * ---- the ADC's sampling switch and its 1 pF load (not part of kedge_top) ----
@@ -38,14 +43,26 @@ XMp vout smpb cadc avdd sg13_lv_pmos w=96u l=0.13u ng=12 as=20.64p ad=18.24p ps=
 XCadc cadc avss cap_cmim w=25.8u l=25.8u
 .ends kb_adc
 
-* ---- the front end as every transient bench drives it ----
-* vgated = vrail - drop (drop is a bench voltage, in V); ideal vcm 0.7 V and vbase 0.6 V and
-* the 10 uA bias current ramp with avdd (0..20 ns) and then stay steady whatever avdd does.
+* ---- the front end as every transient bench drives it: the fixture (design review B5) ----
+* Source impedances, as the datasheet's conditions of use state them:
+*   vrail, vgated  1 ohm each: the header's taps. The bench's vrail is the ideal rail; the drop
+*                  source sits between it and vgated's tap (vgated = vrail - drop, then 1 ohm).
+*   vcm, vbase     100 ohm each: a reference buffer's output (0.7 V and 0.6 V, ramped with avdd).
+*   clk, run       50 ohm each, behind their 200 ps edges (the clock driver).
+*   ibias          10 uA, with 10 Mohm beside it (the bias source's output resistance).
+* The IP sees only the tap side of each resistor; it decouples its own references where it needs to.
 .subckt kb_fe avdd vrail drop clk run vout smp p2
-Bvg   vgated 0 V = v(vrail) - v(drop)
-Vcm   vcm    0 PWL(0 0 {kb_tr} 0 {2*kb_tr} 0.7)
-Vbase vbase  0 PWL(0 0 {kb_tr} 0 {2*kb_tr} 0.6)
-Iib   avdd ibias PWL(0 0 {kb_tr} 0 {2*kb_tr} 10u)
-Xfe   avdd 0 vrail vgated vcm vbase ibias clk run vout smp smpb p2 p2b kedge_top
-Xadc  vout smp smpb avdd 0 kb_adc
+Rrail  vrail  vrail_t 1
+Bvg    vg_i   0 V = v(vrail) - v(drop)
+Rvg    vg_i   vgated_t 1
+Vcm    vcm_i  0 PWL(0 0 {kb_tr} 0 {2*kb_tr} 0.7)
+Rcm    vcm_i  vcm_t 100
+Vbase  vbase_i 0 PWL(0 0 {kb_tr} 0 {2*kb_tr} 0.6)
+Rbase  vbase_i vbase_t 100
+Rclk   clk    clk_t 50
+Rrun   run    run_t 50
+Iib    avdd   ibias PWL(0 0 {kb_tr} 0 {2*kb_tr} 10u)
+Rib    avdd   ibias 10meg
+Xfe    avdd 0 vrail_t vgated_t vcm_t vbase_t ibias clk_t run_t vout smp smpb p2 p2b kedge_top
+Xadc   vout smp smpb avdd 0 kb_adc
 .ends kb_fe

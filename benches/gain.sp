@@ -3,7 +3,7 @@ kedgesense gain: least-squares slope of OUT against the drop over -60..+60 mV
 * Figures: gain (V/V, the row), and beside it the fit's intercept at zero drop (out0_v) and its
 * worst residual (resid_mv, at OUT).
 * Seven drops, -60, -40, -20, 0, +20, +40, +60 mV, each held for two or more whole cycles; the
-* last cycle of each is sampled: OUT at the falling edge of p2e (smp), the ADC's sampling instant
+* last cycle of each is sampled: OUT at the start of p2e's (smp) fall (common.inc), the ADC's sampling instant
 * (design review R7), never the ADC cap after its switch opens.
 *
 * Timeline (ns), cycles per benches/common.inc: ramp and reset, run at 220; drop -60 mV from the
@@ -26,10 +26,13 @@ Xfe  avdd vrail drop clk run vout smp p2 kb_fe
 
 .control
 set num_threads=1
-save v(vout) v(clk) v(smp)
+save v(vout) v(clk) v(smp) v(xfe.smpb)
 tran 100p 1810n 0 100p
 
 let h = 0.5*vecmax(v(clk))
+let lim = 0.01*vecmax(v(clk))
+* the start of p2e's fall: the first departure of smp or smpb from its rail (common.inc)
+let dev = abs(v(smp) - vecmax(v(clk))) + abs(v(xfe.smpb))
 let ok = 1
 let n = 0
 let sx = 0
@@ -43,7 +46,7 @@ foreach d -0.06 -0.04 -0.02 0 0.02 0.04 0.06
 * p2e falls at the end of cycle c's amplify phase (clk falls at 100c+100 ns)
   let tph = (100 * c + 60) * 1e-9
   let t_s = -1
-  meas tran t_s when v(smp)=$&h fall=1 from=$&tph
+  meas tran t_s when dev=$&lim rise=1 from=$&tph
   if (t_s < tph) | (t_s > tph + 45e-9)
     echo "gain: no p2e fall found in cycle $&c"
     let ok = 0

@@ -8,6 +8,9 @@ noc: kedge_noc and two kedge_lvl with their real switch loads (kedge_sc)
 *                  control, both transitions, 50% of each signal's own swing (s1pb, s2pb: vrail)
 *   gap_p1p2_ns    p1 falling to p2 rising, gap_p2p1_ns p2 falling to p1 rising
 *   lead_p1e_ns, lead_p2e_ns   p1 (p2) falling minus p1e (p2e) falling
+*   edge_smp_ns    fall time (90% to 10%) of p2e (smp) on the ADC switch's gates
+*   skew_smp_ns    p2eb (smpb) rising minus p2e (smp) falling, both at 50%
+*   lead_s4_ns     p2e falling (50%) minus s4g rising (50%): S4 opens first (design review B2)
 *   idd_noc_ua, irail_lvl_ua   average avdd and vrail current over one whole clock cycle
 *   reset_errors   control pins at the wrong level in reset (15 ns), of 15
 *   ron_s1s3_ohm   R_S1 + R_S3 (phi1 state, DC: 1 uA into p and into n), rc_s1s3_ns with Cs = 1 pF
@@ -15,6 +18,7 @@ noc: kedge_noc and two kedge_lvl with their real switch loads (kedge_sc)
 *   ron_sfo_ohm    R_Sfo, worst over out = 0.36..0.84 V (DC), rc_sfo_ns with Cf = 0.25 pF
 * Ideal sources stand for vcm, vbase, vgated and the OTA output; 150 fF at x stands for the OTA input.
 
+.include $ROOT/benches/common.inc
 .param cx=150f
 * supplies ramp up from zero in reset (a defined start for the latches)
 Vavdd avdd 0 PWL(0 0 2n {vdd})
@@ -33,9 +37,9 @@ Xsc p n x f r out vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro
 + avdd 0 kedge_sc
 Cx x 0 {cx}
 Vout out 0 0.6
-* exported loads: the ADC sampling switch on p2e/p2eb, an ADC bottom-plate switch on p2/p2b
-Cl2e p2e 0 30f
-Cl2eb p2eb 0 30f
+* exported loads: the bench's ADC sampling switch (kb_adc, common.inc) on p2e/p2eb with OUT held
+* at 0.6 V, an ADC bottom-plate switch on p2/p2b
+Xadc out p2e p2eb avdd 0 kb_adc
 Cl2 p2 0 20f
 Cl2b p2b 0 20f
 
@@ -214,6 +218,15 @@ let gap_p1p2_ns = 1e9*(t2r - t1f)
 let gap_p2p1_ns = 1e9*(t1r - t2f)
 let lead_p1e_ns = 1e9*(t1f - t1ef)
 let lead_p2e_ns = 1e9*(t2f - t2ef)
+meas tran t2ebr when v(p2eb)=$&hv rise=1 from=199n to=210n
+meas tran ts4r when v(s4g)=$&hv rise=1 from=199n to=210n
+let h9 = 0.9*v(dd2)[0]
+let h1 = 0.1*v(dd2)[0]
+meas tran t2e9 when v(p2e)=$&h9 fall=1 from=199n to=210n
+meas tran t2e1 when v(p2e)=$&h1 fall=1 from=199n to=210n
+let edge_smp_ns = 1e9*(t2e1 - t2e9)
+let skew_smp_ns = 1e9*(t2ebr - t2ef)
+let lead_s4_ns = 1e9*(t2ef - ts4r)
 echo "clk_p2_ns = $&clk_p2_ns"
 echo "clk_p1_ns = $&clk_p1_ns"
 echo "gap_min_ns = $&gap_min_ns"
@@ -223,6 +236,9 @@ echo "gap_p1p2_ns = $&gap_p1p2_ns"
 echo "gap_p2p1_ns = $&gap_p2p1_ns"
 echo "lead_p1e_ns = $&lead_p1e_ns"
 echo "lead_p2e_ns = $&lead_p2e_ns"
+echo "edge_smp_ns = $&edge_smp_ns"
+echo "skew_smp_ns = $&skew_smp_ns"
+echo "lead_s4_ns = $&lead_s4_ns"
 * supply current of the generator, the shifters and the switch gates over one whole cycle
 meas tran iavdd avg i(Vavdd) from=100.1n to=200.1n
 meas tran ivrail avg i(Vrail) from=100.1n to=200.1n

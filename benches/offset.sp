@@ -1,6 +1,6 @@
 kedgesense offset: input-referred offset at zero drop, before trim
 *
-* Figure: offset_mv = (OUT - VBASE)/4 in mV, signed, OUT at the falling edge of p2e (smp) in
+* Figure: offset_mv = (OUT - VBASE)/4 in mV, signed, OUT at the start of p2e's (smp) fall (common.inc) in
 * cycle 5, after the two whole cycles 3 and 4 (timeline of benches/common.inc). The sign-off
 * runs it over fixed-seed mismatch samples at tt and judges mean +- 3 sigma; the offset holds the
 * OTA's offset through the network and the net charge left on the summing island (R1, R8).
@@ -20,13 +20,16 @@ Xfe  avdd vrail drop clk run vout smp p2 kb_fe
 
 .control
 set num_threads=1
-save v(vout) v(clk) v(smp)
+save v(vout) v(clk) v(smp) v(xfe.smpb)
 tran 100p 610n 0 100p
 
 let h = 0.5*vecmax(v(clk))
+let lim = 0.01*vecmax(v(clk))
+* the start of p2e's fall: the first departure of smp or smpb from its rail (common.inc)
+let dev = abs(v(smp) - vecmax(v(clk))) + abs(v(xfe.smpb))
 let tph = 560e-9
 let t_s = -1
-meas tran t_s when v(smp)=$&h fall=1 from=$&tph
+meas tran t_s when dev=$&lim rise=1 from=$&tph
 let v_s = -1
 if (t_s > tph) & (t_s < 605e-9)
   meas tran v_s find v(vout) at=$&t_s

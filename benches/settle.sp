@@ -4,6 +4,9 @@ kedgesense settle: 0.1% settling of a 240 mV output step, both polarities, three
 *   rise_zero_ns  drop 0 -> +60 mV      fall_zero_ns  drop 0 -> -60 mV      (the row's own transition)
 *   rise_opp_ns   drop -60 -> +60 mV    fall_opp_ns   drop +60 -> -60 mV    (opposite full scale)
 *   rise_same_ns  drop +60 -> +60 mV    fall_same_ns  drop -60 -> -60 mV    (the ADC cap kicks OUT)
+* and park_mv: OUT - VBASE (VBASE = 0.6 V at the reference buffer) at the clk rising edge (50%)
+* of each measured cycle, where OUT is still parked through Cr (p2 rises about a nanosecond
+* later); the worst of the six, signed (design review B3: within +-20 mV).
 * Each measured cycle is preceded by two whole normal cycles at its prior drop; its amplify
 * phase is stretched to 150 ns and OUT at its end (the clk falling edge at 50%, about a
 * nanosecond before p2e falls and the ADC switch's turn-off disturbs OUT) is the final value.
@@ -53,6 +56,7 @@ let h = 0.5*vecmax(v(clk))
 let band = 240e-6
 let ok = 1
 let ts = vector(6)
+let pk = vector(6)
 let ix = vector(length(time))
 let i = 0
 foreach m 500 900 1300 1700 2100 2500
@@ -69,6 +73,10 @@ foreach m 500 900 1300 1700 2100 2500
     echo "settle: cycle at $m ns: no amplify start or end found"
     let ok = 0
   else
+* the parked level just before the amplify phase
+    let v_pk = -1
+    meas tran v_pk find v(vout) at=$&t_amp
+    let pk[$&i] = 1000 * (v_pk - 0.6)
     let v_fin = -1
     meas tran v_fin find v(vout) at=$&t_fin
 * last time point out of the band inside the phase, then the exact exit between it and the next point
@@ -88,6 +96,14 @@ foreach m 500 900 1300 1700 2100 2500
 end
 
 if ok > 0
+  let pkw = pk[0]
+  let j = 1
+  while j < 6
+    if abs(pk[$&j]) gt abs(pkw)
+      let pkw = pk[$&j]
+    end
+    let j = j + 1
+  end
   let rise = vecmax(ts[0,2])
   let fall = vecmax(ts[3,5])
   let r0 = ts[0]
@@ -103,6 +119,7 @@ if ok > 0
   echo "fall_opp_ns = $&f1"
   echo "fall_same_ns = $&f2"
   echo "rise_ns = $&rise"
+  echo "park_mv = $&pkw"
   echo "fall_ns = $&fall"
 else
   echo "settle: a measure failed; no figure printed"

@@ -1,6 +1,6 @@
 kedgesense supply: a 50 mV step with 1 ns edges on avdd, 10 ns into the amplify phase
 *
-* Figure: step_mv, the worst |move| of the end-of-phase output (OUT at the falling edge of p2e)
+* Figure: step_mv, the worst |move| of the end-of-phase output (OUT at the start of p2e's fall, common.inc)
 * against the same run without a step, over steps up (+50 mV) and down (-50 mV) and over three
 * drops; beside it each move (mv_up_0, mv_up_p60, mv_up_m60, mv_dn_0, mv_dn_p60, mv_dn_m60, signed).
 * Three copies of the front end with its ADC load sit on the one avdd at drops 0, +60 and -60 mV
@@ -34,9 +34,10 @@ let ok = 1
 foreach st 0 0.05 -0.05
   alterparam kb_dstep = $st
   reset
-  save v(vout0) v(vout1) v(vout2) v(smp0) v(smp1) v(smp2) v(clk) v(avdd)
+  save v(vout0) v(vout1) v(vout2) v(smp0) v(smp1) v(smp2) v(xfe0.smpb) v(xfe1.smpb) v(xfe2.smpb) v(clk) v(avdd)
   tran 50p 610n 0 50p
   let h = 0.5*vecmax(v(clk))
+  let lim = 0.01*vecmax(v(clk))
   let s = vector(3)
   let a_end = v(avdd)[length(time) - 1]
   if abs(a_end - vecmax(v(clk)) - $st) > 1e-3
@@ -46,7 +47,9 @@ foreach st 0 0.05 -0.05
   let j = 0
   foreach k 0 1 2
     let t_s = -1
-    meas tran t_s when v(smp$k)=$&h fall=1 from=560n
+* the start of p2e's fall: the first departure of smp or smpb from its rail (common.inc)
+    let dev = abs(v(smp$k) - v(avdd)) + abs(v(xfe$k.smpb))
+    meas tran t_s when dev=$&lim rise=1 from=560n
     let v_s = -1
     if (t_s > 560e-9) & (t_s < 605e-9)
       meas tran v_s find v(vout$k) at=$&t_s
