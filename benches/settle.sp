@@ -8,8 +8,8 @@ kedgesense settle: 0.1% settling of a 240 mV output step, both polarities, three
 * of each measured cycle, where OUT is still parked through Cr (p2 rises about a nanosecond
 * later); the worst of the six, signed (design review B3: within +-20 mV).
 * Each measured cycle is preceded by two whole normal cycles at its prior drop; its amplify
-* phase is stretched to 150 ns and OUT at its end (the clk falling edge at 50%, about a
-* nanosecond before p2e falls and the ADC switch's turn-off disturbs OUT) is the final value.
+* phase is stretched to 150 ns and OUT at its end (the clk falling edge at 50%, about 0.4 ns
+* before S4 opens and the ADC switch's turn-off disturbs OUT) is the final value.
 * The settling time is the last exit of OUT from final +-240 uV (0.1% of 240 mV), counted from
 * the clk rising edge at 50% (the start of the amplify phase); the exit is interpolated between
 * the last time point outside the band and the next (time steps of at most 50 ps).
@@ -66,7 +66,7 @@ foreach m 500 900 1300 1700 2100 2500
   let t_amp = -1
   meas tran t_amp when v(clk)=$&h rise=1 from=$&tm
 * end of the stretched phase: clk falling through vdd/2 (OUT is still in the amplify loop and
-* the ADC switch still closed: p2 and p2e fall about a nanosecond later)
+* the ADC switch still closed: S4 opens about 0.4 ns later, then the ADC switch and p2)
   let t_fin = -1
   meas tran t_fin when v(clk)=$&h fall=1 from=$&tph
   if (t_amp < 0) | (t_fin < t_amp + 140e-9)

@@ -45,11 +45,13 @@ foreach st 0 0.05 -0.05
     let ok = 0
   end
   let j = 0
+* the start of p2e's fall: the first departure of smp or smpb from its rail (common.inc)
+  let dev0 = abs(v(smp0) - v(avdd)) + abs(v(xfe0.smpb))
+  let dev1 = abs(v(smp1) - v(avdd)) + abs(v(xfe1.smpb))
+  let dev2 = abs(v(smp2) - v(avdd)) + abs(v(xfe2.smpb))
   foreach k 0 1 2
     let t_s = -1
-* the start of p2e's fall: the first departure of smp or smpb from its rail (common.inc)
-    let dev = abs(v(smp$k) - v(avdd)) + abs(v(xfe$k.smpb))
-    meas tran t_s when dev=$&lim rise=1 from=560n
+    meas tran t_s when dev$k=$&lim rise=1 from=560n
     let v_s = -1
     if (t_s > 560e-9) & (t_s < 605e-9)
       meas tran v_s find v(vout$k) at=$&t_s
