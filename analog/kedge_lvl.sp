@@ -23,7 +23,7 @@ XMr3 d2 in  avss  avss  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR pull-down, holds 
 XMr4 d2 inb avss  avss  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ NOR pull-down
 XMr5 q  d2  avss  avss  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ pulls q low (outb high: switch off) with avdd absent
 * ---- output inverters (vrail domain), sized for a 6 um PMOS switch gate (about 15 fF) ----
-XMo1n out  qb avss  avss  sg13_lv_nmos w=1u l=0.13u ng=1 $ out falls: 3x unit for about 15 fF
+XMo1n out  qb avss  avss  sg13_lv_nmos w=1u l=0.13u ng=1 $ out falls: 3x unit; kedge_top leaves out unconnected (S1 and S2 have no NMOS half), and this inverter stays as qb's load, equal to outb's inverter on q, so the latch switches alike both ways (design review B6)
 XMo1p out  qb vrail vrail sg13_lv_pmos w=2u l=0.13u ng=1 $ out rises
 XMo2n outb q  avss  avss  sg13_lv_nmos w=1u l=0.13u ng=1 $ outb falls (switch closes)
 XMo2p outb q  vrail vrail sg13_lv_pmos w=2u l=0.13u ng=1 $ outb rises (switch opens): one pull-down plus this stage after inb rises

@@ -99,7 +99,7 @@ XMa1n p2ea m2e avss avss sg13_lv_nmos w=3u l=0.13u ng=1     $ p2e branch, first 
 XMa1p p2ea m2e avdd avdd sg13_lv_pmos w=6u l=0.13u ng=1     $ 6x unit
 XMa2n p2e p2ea avss avss sg13_lv_nmos w=12u l=0.13u ng=2    $ p2e (smp) driver: ADC NMOS gate 96 um, about 0.2 pF, edge about 0.1 ns
 XMa2p p2e p2ea avdd avdd sg13_lv_pmos w=24u l=0.13u ng=4    $ p2e driver
-XMbtn p2ebt avdd m2e avss sg13_lv_nmos w=2u l=0.13u ng=1    $ p2eb branch: always-on transmission gate, the first inverter's delay without its inversion; narrower than that inverter, since smpb led smp by 24 ps at 3/6 um (noc bench, tt)
+XMbtn p2ebt avdd m2e avss sg13_lv_nmos w=2u l=0.13u ng=1    $ p2eb branch: always-on transmission gate, the first inverter's delay without its inversion; narrower than that inverter: smpb led smp by 24 ps at 3/6 um (noc bench, tt); at 2/4 um the skew is -1 to +7 ps over tt, ss_hot, ss_cold and ff_cold (noc bench, commit 3ffd6b7)
 XMbtp p2ebt avss m2e avdd sg13_lv_pmos w=4u l=0.13u ng=1    $ its PMOS half
 XMb2n p2eb p2ebt avss avss sg13_lv_nmos w=12u l=0.13u ng=2  $ p2eb (smpb) driver: ADC PMOS gate 96 um, about 0.2 pF
 XMb2p p2eb p2ebt avdd avdd sg13_lv_pmos w=24u l=0.13u ng=4  $ p2eb driver

@@ -42,7 +42,7 @@ XM4 x s4g n vcm sg13_lv_pmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd
 * as S4 turns off and takes back the channel and overlap charge that S4 leaves on the island, so
 * the parking loop holds OUT near VBASE. Its gate s4d swings avss..vcm (an inverter supplied from
 * vcm), so in phi2 it sits off at vcm, not at avdd: no avdd-moving capacitance joins X (R2).
-XM4d x s4d x vcm sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ x; 0.69 of S4's width, set on the park level at tt: OUT parked 23 mV under VBASE with 3.25 um (half width) and 7 mV over with 5 um
+XM4d x s4d x vcm sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ x; 0.69 of S4's width, set on the park level at tt (OUT 23 mV under VBASE with 3.25 um, half width, and 7 mV over with 5 um, OTA of commit 0ddc527); at 4.5 um the park is -8.1 to +8.3 mV over the five corners (settle bench, commit 008aa63)
 XM4dn s4d s4g avss avss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ s4d; pulls the dummy's gate to avss as s4g rises (dummy on as S4 turns off)
 XM4dp s4d s4g vcm vcm sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ s4d; holds the dummy's gate at vcm while S4 is on (Vsg 0: off); off while s4g is high
 

@@ -51,6 +51,10 @@ XCadc cadc avss cap_cmim w=25.8u l=25.8u
 *   clk, run       50 ohm each, behind their 200 ps edges (the clock driver).
 *   ibias          10 uA, with 10 Mohm beside it (the bias source's output resistance).
 * The IP sees only the tap side of each resistor; it decouples its own references where it needs to.
+* It needs none on vcm and vbase: their kicks (S3's and Sfb's charge in phi1, up to 6.4 and 23 mV
+* at the pins) die through the 100 ohm within the phase, and from 60 ns into each amplify phase to
+* its sample they sit within 0.21 mV and 0.03 mV of the buffer's value (func bench at tt, commit
+* 3ffd6b7).
 .subckt kb_fe avdd vrail drop clk run vout smp p2
 Rrail  vrail  vrail_t 1
 Bvg    vg_i   0 V = v(vrail) - v(drop)
