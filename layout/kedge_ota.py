@@ -2,34 +2,42 @@
 
 Usage: python3 layout/kedge_ota.py build/gds/kedge_ota.gds
 
-Floorplan: one column of device rows, each row one diffusion strip of gate fingers of equal W and
-L with a dummy finger at each end, in its own tie ring (p+ substrate ring for NMOS rows, n+ ring
-in the row's n-well for PMOS rows). Inside a row, Metal1 runs vertically on each source/drain
-strip and Metal2 buses run horizontally over the row, one for each source/drain net, with the
-gate contacts gathered on Metal1 bars above or below the diffusion. Every net leaves its row on a
-straight Metal2 line to the left, into a channel of vertical Metal3 tracks, one for each net,
-labelled there with the port names. The three MIM capacitors stand right of the rows; their
-plates reach their tracks on straight Metal4 lines.
+Floorplan: one column of device rows, ordered along the signal path so that each net's rows are
+neighbours (tail, input pair, fold sources, fold cascodes, stage-1 mirror, stage 2, stage 3).
+Each row is one diffusion strip of gate fingers of equal W and L in its own tie ring (p+
+substrate ring for NMOS rows, n+ ring in the row's n-well for PMOS rows). Inside a row, Metal1
+runs vertically on each source/drain strip and Metal2 buses run horizontally over the row, one for
+each source/drain net, with the gate contacts gathered on Metal1 bars below (or above) the
+diffusion. Every net leaves its row on a straight Metal2 line to the left, into a channel of
+vertical Metal3 tracks, one for each net, where the ports are labelled. The MIM capacitors stand
+right of the rows beside the rows of their top-plate nets; their plates reach their tracks on
+straight Metal4 lines.
 
 Matching:
-- Input pair XM1 (A, inn) / XM2 (B, inp): one row, single fingers in the order ABBA ABBA ABBA AB,
-  so the two centroids lie 1/14 of a finger pitch apart; the common source s is shared between
-  an A and a B finger everywhere; drains f1 and f2 sit at opposite ends.
-- Fold sources XM3 (A) / XM4 (B): one row, ABBA ABBA ABBA (common centroid).
-- Mirror XM7a (A, diode) / XM7b (B): one row, ABBA (common centroid).
-- Mirror XM8a (a) / XM8b (b, twice a): one row, b b a a b b (common centroid).
-- XM11 and its diode XM11d share one row (same W and L), XM11d at its end.
+- Input pair XM1 (A, inn) / XM2 (B, inp): one row of single fingers in the order ABBA ABBA ...;
+  the common source s is shared between an A and a B finger everywhere, and the drains f1 and f2
+  sit at opposite ends. With an even finger count per device the order is a palindrome and the
+  two centroids coincide; with an odd count (7, as now) it ends in AB and the centroids lie
+  1/NG of a finger pitch apart (the closest a single row of shared-diffusion fingers allows).
+- Fold sources XM3 (A) / XM4 (B): one row, ABBA repeated (common centroid for an even count).
+- Stage-1 mirror XM7a (A, diode) / XM7b (B): one row, ABBA (common centroid).
+- Stage-2 mirror XM8a (a) / XM8b (b, twice a): one row, b..b a..a b..b (common centroid).
+- XM11 and its diode XM11d share one row (same finger W and L), XM11d at its end.
 - Fold cascodes XM3c and XM4c: identical rows, each in its own n-well on its source.
-- Every row ends in a dummy finger whose gate, source and drain are tied to the net of the row's
-  end strip (dropped by LVS as a shorted dummy), so each real finger sees the same neighbours.
+- Every row but the two cascode rows is flanked by a dummy finger at each end, on its own short
+  diffusion with gate, source and drain on the row's supply (dropped by LVS as a shorted dummy),
+  so the end fingers see gate poly at the same distance on both sides and no dummy loads a
+  signal node.
 The sizes below are those of analog/kedge_ota.sp; a resized device is one edit here.
+GDS layer numbers are those of the kit's libs.tech/klayout/tech/sg13g2.lyp; rule values are
+named after the rules of the kit's KLayout DRC deck (libs.tech/klayout/tech/drc).
 """
 import sys
 from pathlib import Path
 
 import gdstk
 
-# ---- device sizes (W and L in um, NG fingers), as analog/kedge_ota.sp has them ----
+# ---- device sizes (total W and L in um, NG fingers), as analog/kedge_ota.sp has them ----
 W_PAIR, L_PAIR, NG_PAIR = 70, 1, 7        # XM1, XM2
 W_TAIL, L_TAIL, NG_TAIL = 160, 1, 16      # XM5
 W_FS, L_FS, NG_FS = 60, 1, 6              # XM3, XM4
@@ -45,19 +53,20 @@ W_M10, L_M10, NG_M10 = 120, 0.25, 12      # XM10
 W_M11, L_M11, NG_M11 = 60, 0.5, 6         # XM11
 W_M11D, NG_M11D = 10, 1                   # XM11d (L as XM11)
 W_M11P, L_M11P, NG_M11P = 20, 1, 4        # XM11p
-CM1 = (24, 24)                            # XCm1 w, l (cap_cmim): top plate s1, bottom out
-CM2 = (11, 11)                            # XCm2: top plate s2, bottom out
-CNB3 = (36, 36)                           # XCnb3: top plate nb3, bottom avss
+# capacitors (cap_cmim w, l): top plate net, bottom plate net, the row it stands beside
+CAPS = [("XCm1", (24, 24), "s1", "out", "XM7a/XM7b"),
+        ("XCm2", (11, 11), "s2", "out", "XM9c"),
+        ("XCnb3", (36, 36), "nb3", "avss", "XM11/XM11d")]
 PORTS = "inp inn out avdd avss vbn vbnc vbp vbpc".split()
 
-# ---- GDS layers (layer, datatype), from the kit's sg13g2.lyp / sg13g2.map ----
+# ---- GDS layers (layer, datatype), from the kit's libs.tech/klayout/tech/sg13g2.lyp ----
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 MIM, VMIM, TOPVIA1, TOPMETAL1 = (36, 0), (129, 0), (125, 0), (126, 0)
-LABEL3 = (30, 25)                         # Metal3 label (text) layer
+LABEL3 = (30, 25)                         # Metal3 text layer
 
-# ---- rule values used (um), names as in the kit's rule decks (sg13g2_tech_default.json) ----
+# ---- rule values used (um), named after the kit's DRC rules ----
 CNT = 0.16          # Cnt.a contact size; Cnt.b space 0.18
 CNT_PITCH = 0.34
 CNT_ACT = 0.07      # Cnt.c Activ enclosure of Cont; Cnt.d GatPoly enclosure of Cont
@@ -71,10 +80,13 @@ TRACK = 1.20        # Metal3 track pitch
 RING = 0.30         # tie ring Activ width (contact + 2 x Cnt.c)
 RING_GAP_X = 0.60   # row Activ to ring Activ, left and right (Act.b 0.21, pSD.d1, NW rules)
 HEAD_IN = 0.30      # gate contact edge to Activ edge (Cnt.e 0.14; leaves 0.18+ of Metal1 space)
+HEAD_OFF = 0.10     # a gate's widened contact head starts this far beyond Activ (Gat.d 0.07)
 RING_GAP_Y = 0.76   # row Activ to ring Activ, top and bottom (beyond the gate contact bars)
+DUMMY_GAP = 0.30    # a dummy's diffusion to the row's diffusion (Act.b 0.21)
 PSD_PFET = 0.30     # pSD.i enclosure of a PFET gate; pSD.c1 0.03 around a p+ tap
 NW_TAP = 0.24       # NW.e NWell enclosure of the n+ tie
 ROW_GAP = 2.5       # ring to ring (NW.b1: 1.8 um of PWell between wells of different nets)
+CAP_GAP = 3.0       # between capacitors (MIM.b 0.6, Metal5 and TopMetal1 spaces)
 G = 0.005           # drawing grid
 
 
@@ -122,16 +134,12 @@ class Layout:
 
 
 def chain(first, devices, order):
-    """Source/drain nets and gate nets of a row of single fingers. order: one letter a finger,
-    x for a dummy; devices: letter -> (gate, source, drain). Each finger's left strip is the net
-    its neighbour left it; a dummy takes that net on all three terminals."""
+    """Source/drain nets and gate nets of a row of single fingers. order: one letter a finger;
+    devices: letter -> (gate, source, drain). Each finger's left strip is its left neighbour's
+    right strip, so neighbours share a diffusion strip."""
     strips, gates = [first], []
     for c in order:
         left = strips[-1]
-        if c == "x":
-            gates.append(left)
-            strips.append(left)
-            continue
         g, s, d = devices[c]
         assert left in (s, d), f"finger {c} cannot follow net {left}"
         gates.append(g)
@@ -139,34 +147,46 @@ def chain(first, devices, order):
     return strips, gates
 
 
-def mos_row(lay, y0, kind, w, l, strips, gates, sides, ring_net):
-    """One row: Activ with len(gates) fingers of width w and length l from x = 0, its contacts,
-    Metal1 strips, gate bars, Metal2 buses and its tie ring. Returns the row's top (ring outer)."""
+def gate(lay, gx, l, ya, yb, side):
+    """A gate finger at gx from ya - 0.2 to yb + 0.2, with its contact head on side 'b' or 't'.
+    Returns the head's contact centres and their height."""
+    hw = max(l, CNT + 2 * CNT_ACT)
+    lay.rect(GATPOLY, gx, ya - 0.20, gx + l, yb + 0.20)
+    if side == "b":
+        yc = ya - HEAD_IN - CNT / 2
+        lay.rect(GATPOLY, gx + l / 2 - hw / 2, yc - CNT / 2 - CNT_ACT, gx + l / 2 + hw / 2, ya - HEAD_OFF)
+    else:
+        yc = yb + HEAD_IN + CNT / 2
+        lay.rect(GATPOLY, gx + l / 2 - hw / 2, yb + HEAD_OFF, gx + l / 2 + hw / 2, yc + CNT / 2 + CNT_ACT)
+    return lay.contacts(gx + l / 2 - hw / 2, gx + l / 2 + hw / 2, yc), yc
+
+
+def sd_strip(lay, sx, ya, yb):
+    """A source/drain contact column at sx with its Metal1 strip; returns the strip's y span."""
+    cs = lay.contacts(ya, yb, sx, cx=False)
+    y0, y1 = cs[0] - CNT / 2 - MEND, cs[-1] + CNT / 2 + MEND
+    lay.rect(METAL[1], sx - M1W / 2, y0, sx + M1W / 2, y1)
+    return y0, y1
+
+
+def mos_row(lay, y0, kind, w, l, strips, gates, sides, ring_net, dummies):
+    """One row: Activ with len(gates) fingers of width w and length l, its contacts, Metal1
+    strips, gate bars, Metal2 buses and its tie ring; with dummies, a dummy finger on its own
+    diffusion at each end, tied to the ring. Returns the ring's top and right edges."""
     pitch = SD + l
-    x_end = len(gates) * pitch + SD
+    dummy_len = 2 * SD + l
+    x0 = dummy_len + DUMMY_GAP if dummies else 0.0
+    x1 = x0 + len(gates) * pitch + SD
+    x_end = x1 + DUMMY_GAP + dummy_len if dummies else x1
     ya, yb = y0, y0 + w
-    lay.rect(ACTIV, 0, ya, x_end, yb)
-    # gates and their contact heads; dummies (gate net = both neighbours' net) tie to the outer strip
+    lay.rect(ACTIV, x0, ya, x1, yb)
+    r0 = (-RING_GAP_X - RING, ya - RING_GAP_Y - RING)
+    r1 = (x_end + RING_GAP_X + RING, yb + RING_GAP_Y + RING)
+    # gates and their contact bars, one Metal1 bar for each (net, side), strapped on Metal2
     bars = {}
     for i, (net, side) in enumerate(zip(gates, sides)):
-        gx = SD + i * pitch
-        hw = max(l, CNT + 2 * CNT_ACT)
-        if side == "b":
-            yc = ya - HEAD_IN - CNT / 2
-            lay.rect(GATPOLY, gx, ya - 0.20, gx + l, yb + 0.20)
-            lay.rect(GATPOLY, gx + l / 2 - hw / 2, yc - CNT / 2 - CNT_ACT, gx + l / 2 + hw / 2, ya - 0.10)
-        else:
-            yc = yb + HEAD_IN + CNT / 2
-            lay.rect(GATPOLY, gx, ya - 0.20, gx + l, yb + 0.20)
-            lay.rect(GATPOLY, gx + l / 2 - hw / 2, yb + 0.10, gx + l / 2 + hw / 2, yc + CNT / 2 + CNT_ACT)
-        cs = lay.contacts(gx + l / 2 - hw / 2, gx + l / 2 + hw / 2, yc)
-        dummy = i in (0, len(gates) - 1)
-        if dummy:
-            sx = SD / 2 if i == 0 else x_end - SD / 2
-            lay.rect(METAL[1], sx - M1W / 2, yc + M1W / 2, sx + M1W / 2, (ya + yb) / 2)
-            lay.rect(METAL[1], sx - M1W / 2, yc - M1W / 2, cs[-1 if i == 0 else 0] + (1 if i == 0 else -1) * (CNT / 2 + MEND), yc + M1W / 2)
-        else:
-            bars.setdefault((net, side), []).extend((c, yc) for c in cs)
+        cs, yc = gate(lay, x0 + SD + i * pitch, l, ya, yb, side)
+        bars.setdefault((net, side), []).extend((c, yc) for c in cs)
     for (net, side), heads in bars.items():
         xs = [x for x, _ in heads]
         yc = heads[0][1]
@@ -177,27 +197,35 @@ def mos_row(lay, y0, kind, w, l, strips, gates, sides, ring_net):
     nets = list(dict.fromkeys(strips))
     bus_y = {n: snap(ya + w * (k + 0.5) / len(nets)) for k, n in enumerate(nets)}
     for i, net in enumerate(strips):
-        sx = SD / 2 + i * pitch
-        cs = lay.contacts(ya, yb, sx, cx=False)
-        lay.rect(METAL[1], sx - M1W / 2, cs[0] - CNT / 2 - MEND, sx + M1W / 2, cs[-1] + CNT / 2 + MEND)
+        sx = x0 + SD / 2 + i * pitch
+        sd_strip(lay, sx, ya, yb)
         lay.via_stack(sx, bus_y[net], 1, 2)
     for net in nets:
-        last = max(SD / 2 + i * pitch for i, n in enumerate(strips) if n == net)
+        last = max(x0 + SD / 2 + i * pitch for i, n in enumerate(strips) if n == net)
         lay.strap(net, bus_y[net], last + VIA1 / 2 + MEND)
+    # dummies: strip, gate, strip on their own diffusion, all three on one Metal1 bar above the
+    # diffusion that runs out to the ring's side
+    if dummies:
+        for dx, ring_x in ((0.0, r0[0] + RING / 2), (x1 + DUMMY_GAP, r1[0] - RING / 2)):
+            lay.rect(ACTIV, dx, ya, dx + dummy_len, yb)
+            cs, yc = gate(lay, dx + SD, l, ya, yb, "t")
+            for sx in (dx + SD / 2, dx + dummy_len - SD / 2):
+                s0, _ = sd_strip(lay, sx, ya, yb)
+                lay.rect(METAL[1], sx - M1W / 2, s0, sx + M1W / 2, yc)
+            lay.rect(METAL[1], min(ring_x, dx + SD / 2) - M1W / 2, yc - M1W / 2,
+                     max(ring_x, dx + dummy_len - SD / 2) + M1W / 2, yc + M1W / 2)
     # implants, tie ring and well
-    r0 = (-RING_GAP_X - RING, ya - RING_GAP_Y - RING)
-    r1 = (x_end + RING_GAP_X + RING, yb + RING_GAP_Y + RING)
-    for (x0, y0_, x1, y1) in [(r0[0], r0[1], r1[0], r0[1] + RING), (r0[0], r1[1] - RING, r1[0], r1[1]),
-                              (r0[0], r0[1], r0[0] + RING, r1[1]), (r1[0] - RING, r0[1], r1[0], r1[1])]:
-        lay.rect(ACTIV, x0, y0_, x1, y1)
+    for (a0, b0, a1, b1) in [(r0[0], r0[1], r1[0], r0[1] + RING), (r0[0], r1[1] - RING, r1[0], r1[1]),
+                             (r0[0], r0[1], r0[0] + RING, r1[1]), (r1[0] - RING, r0[1], r1[0], r1[1])]:
+        lay.rect(ACTIV, a0, b0, a1, b1)
         if kind == "n":
-            lay.rect(PSD, x0 - 0.03, y0_ - 0.03, x1 + 0.03, y1 + 0.03)
+            lay.rect(PSD, a0 - 0.03, b0 - 0.03, a1 + 0.03, b1 + 0.03)
     for y in (r0[1] + RING / 2, r1[1] - RING / 2):      # bottom and top sides
         cs = lay.contacts(r0[0], r1[0], y)
     lay.rect(METAL[1], cs[0] - CNT / 2 - MEND, r0[1] + (RING - M1W) / 2, cs[-1] + CNT / 2 + MEND, r0[1] + (RING + M1W) / 2)
     lay.rect(METAL[1], cs[0] - CNT / 2 - MEND, r1[1] - (RING + M1W) / 2, cs[-1] + CNT / 2 + MEND, r1[1] - (RING - M1W) / 2)
     for x in (r0[0] + RING / 2, r1[0] - RING / 2):      # left and right sides
-        ys = lay.contacts(r0[1] + RING + 0.11, r1[1] - RING - 0.11, x, cx=False)
+        lay.contacts(r0[1] + RING + 0.11, r1[1] - RING - 0.11, x, cx=False)
         lay.rect(METAL[1], x - M1W / 2, r0[1] + (RING - M1W) / 2, x + M1W / 2, r1[1] - (RING - M1W) / 2)
     lay.via_stack(r0[0] + RING / 2, r0[1] + RING / 2, 1, 2)
     lay.strap(ring_net, r0[1] + RING / 2, r0[0] + RING / 2)
@@ -209,7 +237,7 @@ def mos_row(lay, y0, kind, w, l, strips, gates, sides, ring_net):
 
 def mim(lay, x0, y0, w, l):
     """A cap_cmim: MIM w x l at (x0, y0), Vmim array and TopMetal1 plate over it (MIM.d 0.36,
-    TV1.a/b 0.42, TV1.d 0.42). The Metal5 bottom plate is drawn by the caller."""
+    TV1.a/b 0.42, TV1.d 0.42), and its Metal5 bottom plate (MIM.c 0.6)."""
     lay.rect(MIM, x0, y0, x0 + w, y0 + l)
     n = [int((a - 2 * 0.36 - 0.42) / 1.26) + 1 for a in (w, l)]
     ox, oy = [(a - (k - 1) * 1.26 - 0.42) / 2 for a, k in zip((w, l), n)]
@@ -217,6 +245,7 @@ def mim(lay, x0, y0, w, l):
         for j in range(n[1]):
             lay.square(VMIM, x0 + ox + 0.21 + i * 1.26, y0 + oy + 0.21 + j * 1.26, 0.42)
     lay.rect(TOPMETAL1, x0 + ox - 0.42, y0 + oy - 0.42, x0 + w - ox + 0.42, y0 + l - oy + 0.42)
+    lay.rect(METAL[5], x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
 
 
 def top_plate_strap(lay, net, x_plate, y, x_pad):
@@ -230,64 +259,68 @@ def top_plate_strap(lay, net, x_plate, y, x_pad):
     lay.strap(net, y, x_pad, layer=4)
 
 
-# ---- the rows, bottom to top: (name, kind, finger W, L, first strip net, devices, order, ring) ----
+def bottom_plate_strap(lay, net, x_plate, y, x_pad):
+    """A Metal5 tab from a bottom plate's left edge to a Via4 pair and a Metal4 line."""
+    lay.rect(METAL[5], x_pad - 0.82, y - 0.8, x_plate, y + 0.8)
+    lay.via_stack(x_pad, y, 4, 5, n=2)
+    lay.strap(net, y, x_pad, layer=4)
+
+
+# ---- the rows, bottom to top: (name, kind, finger W, L, first strip net, devices, order, ring
+# net, dummies). devices: letter -> (gate, source, drain) ----
 def abba(ng):
     return ("ABBA" * ng)[:2 * ng]
 
 
 ROWS = [
-    ("XM5", "n", W_TAIL / NG_TAIL, L_TAIL, "avss", {"A": ("vbn", "avss", "s")}, "x" + "A" * NG_TAIL + "x", "avss"),
+    ("XM5", "n", W_TAIL / NG_TAIL, L_TAIL, "avss", {"A": ("vbn", "avss", "s")}, "A" * NG_TAIL, "avss", True),
     ("XM1/XM2", "n", W_PAIR / NG_PAIR, L_PAIR, "f1", {"A": ("inn", "s", "f1"), "B": ("inp", "s", "f2")},
-     "x" + abba(NG_PAIR) + "x", "avss"),
-    ("XM7a/XM7b", "n", W_M7 / NG_M7, L_M7, "g1", {"A": ("g1", "avss", "g1"), "B": ("g1", "avss", "s1")},
-     "x" + abba(NG_M7) + "x", "avss"),
-    ("XM6", "n", W_M6 / NG_M6, L_M6, "avss", {"A": ("s1", "avss", "h")}, "x" + "A" * NG_M6 + "x", "avss"),
-    ("XM6f", "n", W_M6F / NG_M6F, L_M6F, "avss", {"A": ("vbn", "avss", "n6f")}, "x" + "A" * NG_M6F + "x", "avss"),
-    ("XM6fc", "n", W_M6FC / NG_M6FC, L_M6FC, "n6f", {"A": ("vbnc", "n6f", "h")}, "x" + "A" * NG_M6FC + "x", "avss"),
-    ("XM9", "n", W_M9 / NG_M9, L_M9, "avss", {"A": ("vbn", "avss", "n9")}, "x" + "A" * NG_M9 + "x", "avss"),
-    ("XM9c", "n", W_M9C / NG_M9C, L_M9C, "n9", {"A": ("vbnc", "n9", "s2")}, "x" + "A" * NG_M9C + "x", "avss"),
-    ("XM11/XM11d", "n", W_M11 / NG_M11, L_M11, "avss", {"A": ("nb3", "avss", "out"), "D": ("nb3", "avss", "nb3")},
-     "x" + "A" * NG_M11 + "D" * NG_M11D + "x", "avss"),
-    ("XM11p", "p", W_M11P / NG_M11P, L_M11P, "avdd", {"A": ("vbp", "avdd", "nb3")}, "x" + "A" * NG_M11P + "x", "avdd"),
-    ("XM10", "p", W_M10 / NG_M10, L_M10, "avdd", {"A": ("s2", "avdd", "out")}, "x" + "A" * NG_M10 + "x", "avdd"),
-    ("XM8a/XM8b", "p", W_M8A / NG_M8A, L_M8, "avdd", {"a": ("h", "avdd", "h"), "b": ("h", "avdd", "s2")},
-     "x" + "b" * (NG_M8B // 2) + "a" * NG_M8A + "b" * (NG_M8B // 2) + "x", "avdd"),
-    ("XM4c", "p", W_CAS / NG_CAS, L_CAS, "f2", {"A": ("vbn", "f2", "s1")}, "x" + "A" * NG_CAS + "x", "f2"),
-    ("XM3c", "p", W_CAS / NG_CAS, L_CAS, "f1", {"A": ("vbn", "f1", "g1")}, "x" + "A" * NG_CAS + "x", "f1"),
+     abba(NG_PAIR), "avss", True),
     ("XM3/XM4", "p", W_FS / NG_FS, L_FS, "f1", {"A": ("vbp", "avdd", "f1"), "B": ("vbp", "avdd", "f2")},
-     "x" + abba(NG_FS) + "x", "avdd"),
+     abba(NG_FS), "avdd", True),
+    ("XM3c", "p", W_CAS / NG_CAS, L_CAS, "g1", {"A": ("vbn", "f1", "g1")}, "A" * NG_CAS, "f1", False),
+    ("XM4c", "p", W_CAS / NG_CAS, L_CAS, "f2", {"A": ("vbn", "f2", "s1")}, "A" * NG_CAS, "f2", False),
+    ("XM7a/XM7b", "n", W_M7 / NG_M7, L_M7, "g1", {"A": ("g1", "avss", "g1"), "B": ("g1", "avss", "s1")},
+     abba(NG_M7), "avss", True),
+    ("XM6", "n", W_M6 / NG_M6, L_M6, "avss", {"A": ("s1", "avss", "h")}, "A" * NG_M6, "avss", True),
+    ("XM6fc", "n", W_M6FC / NG_M6FC, L_M6FC, "n6f", {"A": ("vbnc", "n6f", "h")}, "A" * NG_M6FC, "avss", True),
+    ("XM6f", "n", W_M6F / NG_M6F, L_M6F, "avss", {"A": ("vbn", "avss", "n6f")}, "A" * NG_M6F, "avss", True),
+    ("XM8a/XM8b", "p", W_M8A / NG_M8A, L_M8, "avdd", {"a": ("h", "avdd", "h"), "b": ("h", "avdd", "s2")},
+     "b" * (NG_M8B // 2) + "a" * NG_M8A + "b" * (NG_M8B // 2), "avdd", True),
+    ("XM9c", "n", W_M9C / NG_M9C, L_M9C, "n9", {"A": ("vbnc", "n9", "s2")}, "A" * NG_M9C, "avss", True),
+    ("XM9", "n", W_M9 / NG_M9, L_M9, "avss", {"A": ("vbn", "avss", "n9")}, "A" * NG_M9, "avss", True),
+    ("XM10", "p", W_M10 / NG_M10, L_M10, "avdd", {"A": ("s2", "avdd", "out")}, "A" * NG_M10, "avdd", True),
+    ("XM11/XM11d", "n", W_M11 / NG_M11, L_M11, "avss", {"A": ("nb3", "avss", "out"), "D": ("nb3", "avss", "nb3")},
+     "A" * NG_M11 + "D" * NG_M11D, "avss", True),
+    ("XM11p", "p", W_M11P / NG_M11P, L_M11P, "avdd", {"A": ("vbp", "avdd", "nb3")}, "A" * NG_M11P, "avdd", True),
 ]
 assert W_M8B / NG_M8B == W_M8A / NG_M8A and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
 TOP_SIDE = {("XM1/XM2", "A")}             # gates contacted above the row (the rest below)
-TRACKS = PORTS + "s f1 f2 g1 s1 h n6f s2 n9 nb3".split()
+# Metal3 tracks, nearest the rows first: the signal nets, then bias and supply
+TRACKS = "s1 s2 out f1 f2 g1 h s n6f n9 nb3 inn inp vbn vbnc vbp vbpc avdd avss".split()
 CHANNEL_RIGHT = -2.0                      # the Metal2/Metal4 lines end on their track's via
 
 
 def build(path):
     lay = Layout("kedge_ota")
-    y, right = 0.0, 0.0
-    for name, kind, w, l, first, devices, order, ring in ROWS:
+    y, right, centre = 0.0, 0.0, {}
+    for name, kind, w, l, first, devices, order, ring, dummies in ROWS:
         strips, gates = chain(first, devices, order)
-        sides = ["t" if (name, c) in TOP_SIDE or c == "x" else "b" for c in order]
+        sides = ["t" if (name, c) in TOP_SIDE else "b" for c in order]
         y0 = y + RING + RING_GAP_Y + HEAD_IN + CNT + 0.2
-        top, r = mos_row(lay, y0, kind, w, l, strips, gates, sides, ring)
+        top, r = mos_row(lay, y0, kind, w, l, strips, gates, sides, ring, dummies)
+        centre[name] = y0 + w / 2
         y, right = top + ROW_GAP, max(right, r)
-    # capacitors right of the rows: Cm1 and Cm2 on one Metal5 bottom plate (out), Cnb3 on its own (avss)
-    xc, pad = right + 6.0, right + 2.5
-    yc = 2.0
-    for group, bottom in (([("s1", CM1), ("s2", CM2)], "out"), ([("nb3", CNB3)], "avss")):
-        y1 = yc
-        for net, (w, l) in group:
-            mim(lay, xc, y1, w, l)
-            top_plate_strap(lay, net, xc, y1 + l / 2, pad)
-            y1 += l + 3.0
-        width = max(w for _, (w, _) in group)
-        lay.rect(METAL[5], xc - 0.6, yc - 0.6, xc + width + 0.6, y1 - 3.0 + 0.6)
-        lay.rect(METAL[5], pad - 0.82, yc - 0.6, xc, yc + 1.0)          # tab to the via stack
-        lay.via_stack(pad, yc + 0.2, 4, 5, n=2)
-        lay.strap(bottom, yc + 0.2, pad, layer=4)
-        yc = y1 + 3.0
+    # capacitors right of the rows, each centred on the row it stands beside where room allows
+    xc, pad, floor = right + 6.0, right + 2.5, 0.0
+    for _, (w, l), top_net, bottom_net, beside in CAPS:
+        y0 = max(floor, centre[beside] - l / 2)
+        mim(lay, xc, y0, w, l)
+        top_plate_strap(lay, top_net, xc, y0 + l / 2, pad)
+        bottom_plate_strap(lay, bottom_net, xc - 0.6, y0 - 0.6 + 0.8, pad)
+        floor = y0 + l + CAP_GAP
     # channel: one Metal3 track a net, vias from each Metal2/Metal4 line, port labels on top
+    assert set(lay.points) <= set(TRACKS), f"nets without a track: {set(lay.points) - set(TRACKS)}"
     for k, net in enumerate(TRACKS):
         x = CHANNEL_RIGHT - 0.5 - k * TRACK
         pts = lay.points.get(net, [])
