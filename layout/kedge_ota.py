@@ -1,6 +1,8 @@
 """kedge_ota layout: the OTA of analog/kedge_ota.sp drawn on IHP SG13G2 with gdstk.
 
 Usage: python3 layout/kedge_ota.py build/gds/kedge_ota.gds
+(docs/kedge_ota_layout.png, a plot of this layout, is generated from that GDS by
+docs/kedge_ota_layout.py.)
 
 Floorplan: one column of device rows, ordered along the signal path so that each net's rows are
 neighbours (tail, input pair, fold sources, fold cascodes, stage-1 mirror, stage 2, stage 3).
