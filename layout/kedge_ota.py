@@ -17,10 +17,11 @@ straight Metal4 lines.
 
 Matching:
 - Input pair XM1 (A, inn) / XM2 (B, inp): one row of single fingers in the order ABBA ABBA ...;
-  the common source s is shared between an A and a B finger everywhere, and the drains f1 and f2
-  sit at opposite ends. With an even finger count per device the order is a palindrome and the
-  two centroids coincide; with an odd count (7, as now) it ends in AB and the centroids lie
-  1/NG of a finger pitch apart (the closest a single row of shared-diffusion fingers allows).
+  the common source s lies between an A and a B finger everywhere, the two A drains of an AA
+  pair share one f1 strip and the two B drains of a BB pair one f2 strip, and both end strips are
+  drains. With an even finger count per device the order is a palindrome and the two centroids
+  coincide; with an odd count (NG_PAIR = 7, as now) it ends in AB and the centroids lie 1/NG of a
+  finger pitch apart (the closest a single row of fingers sharing their diffusion allows).
 - Fold sources XM3 (A) / XM4 (B): one row, ABBA repeated (common centroid for an even count).
 - Stage-1 mirror XM7a (A, diode) / XM7b (B): one row, ABBA (common centroid).
 - Stage-2 mirror XM8a (a) / XM8b (b, twice a): one row, b..b a..a b..b (common centroid).
@@ -298,8 +299,8 @@ ROWS = [
 ]
 assert W_M8B / NG_M8B == W_M8A / NG_M8A and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
 TOP_SIDE = {("XM1/XM2", "A")}             # gates contacted above the row (the rest below)
-# Metal3 tracks, nearest the rows first: the signal nets, then bias and supply
-TRACKS = "s1 s2 out f1 f2 g1 h s n6f n9 nb3 inn inp vbn vbnc vbp vbpc avdd avss".split()
+# Metal3 tracks, nearest the rows first: the inputs (short stubs), the signal nets, then bias and supply
+TRACKS = "inn inp s1 s2 out f1 f2 g1 h s n6f n9 nb3 vbn vbnc vbp vbpc avdd avss".split()
 CHANNEL_RIGHT = -2.0                      # the Metal2/Metal4 lines end on their track's via
 
 
