@@ -299,8 +299,9 @@ ROWS = [
 ]
 assert W_M8B / NG_M8B == W_M8A / NG_M8A and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
 TOP_SIDE = {("XM1/XM2", "A")}             # gates contacted above the row (the rest below)
-# Metal3 tracks, nearest the rows first: the inputs (short stubs), the signal nets, then bias and supply
-TRACKS = "inn inp s1 s2 out f1 f2 g1 h s n6f n9 nb3 vbn vbnc vbp vbpc avdd avss".split()
+# Metal3 tracks, nearest the rows first: the inputs (short stubs), the signal nets, then bias and
+# supply; a net that is neither drawn nor a port gets no track, a drawn net not named here goes last
+TRACK_ORDER = "inn inp s1 s2 out f1 f2 g1 h s n6f n9 nb3 vbn vbnc vbp vbpc avdd avss".split()
 CHANNEL_RIGHT = -2.0                      # the Metal2/Metal4 lines end on their track's via
 
 
@@ -323,8 +324,9 @@ def build(path):
         bottom_plate_strap(lay, bottom_net, xc - 0.6, y0 - 0.6 + 0.8, pad)
         floor = y0 + l + CAP_GAP
     # channel: one Metal3 track a net, vias from each Metal2/Metal4 line, port labels on top
-    assert set(lay.points) <= set(TRACKS), f"nets without a track: {set(lay.points) - set(TRACKS)}"
-    for k, net in enumerate(TRACKS):
+    tracks = [n for n in TRACK_ORDER if n in lay.points or n in PORTS]
+    tracks += sorted(set(lay.points) - set(tracks)) + [n for n in PORTS if n not in tracks]
+    for k, net in enumerate(tracks):
         x = CHANNEL_RIGHT - 0.5 - k * TRACK
         pts = lay.points.get(net, [])
         ys = [p for p, _ in pts] or [-1.0]
