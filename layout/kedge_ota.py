@@ -29,8 +29,8 @@ Matching:
 - Fold cascodes XM3c and XM4c: identical rows, each in its own n-well on its source.
 - Every row but the two cascode rows is flanked by a dummy finger at each end, on its own short
   diffusion with gate, source and drain on the row's supply (dropped by LVS as a shorted dummy),
-  so the end fingers see gate poly at the same distance on both sides and no dummy loads a
-  signal node.
+  so each end finger has gate poly beside its outer side too (1.1 um from its gate, against
+  0.4 um between fingers: SD + DUMMY_GAP + SD) and no dummy loads a signal node.
 The sizes below are those of analog/kedge_ota.sp; a resized device is one edit here.
 GDS layer numbers are those of the kit's libs.tech/klayout/tech/sg13g2.lyp; rule values are
 named after the rules of the kit's KLayout DRC deck (libs.tech/klayout/tech/drc).
