@@ -5,32 +5,36 @@ Usage: python3 layout/kedge_ota.py build/gds/kedge_ota.gds
 docs/kedge_ota_layout.py.)
 
 Floorplan: one column of device rows, ordered along the signal path so that each net's rows are
-neighbours (tail, input pair, fold sources, fold cascodes, stage-1 mirror, stage 2, stage 3).
-Each row is one diffusion strip of gate fingers of equal W and L in its own tie ring (p+
-substrate ring for NMOS rows, n+ ring in the row's n-well for PMOS rows). Inside a row, Metal1
-runs vertically on each source/drain strip and Metal2 buses run horizontally over the row, one for
-each source/drain net, with the gate contacts gathered on Metal1 bars below (or above) the
-diffusion. Every net leaves its row on a straight Metal2 line to the left, into a channel of
-vertical Metal3 tracks, one for each net, where the ports are labelled. The MIM capacitors stand
-right of the rows beside the rows of their top-plate nets; their plates reach their tracks on
-straight Metal4 lines.
+neighbours (the fold-cascode bias replica, tail, input pair, fold sources, fold cascodes, stage-1
+mirror, stage 2, stage 3). Each row is one diffusion strip of gate fingers of equal W and L in
+its own tie ring (p+ substrate ring for NMOS rows, n+ ring in the row's n-well for PMOS rows).
+Inside a row, Metal1 runs vertically on each source/drain strip and Metal2 buses run
+horizontally over the row, one for each source/drain net, with the gate contacts gathered on
+Metal1 bars below (or above) the diffusion. Every net leaves its row on a straight Metal2 line to
+the left, into a channel of vertical Metal3 tracks, one for each net, where the ports are
+labelled. The MIM capacitors stand right of the rows beside the rows of their top-plate nets;
+their plates reach their tracks on straight Metal4 lines.
 
 Matching:
 - Input pair XM1 (A, inn) / XM2 (B, inp): one row of single fingers in the order ABBA ABBA ...;
   the common source s lies between an A and a B finger everywhere, the two A drains of an AA
   pair share one f1 strip and the two B drains of a BB pair one f2 strip, and both end strips are
-  drains. With an even finger count per device the order is a palindrome and the two centroids
-  coincide; with an odd count (NG_PAIR = 7, as now) it ends in AB and the centroids lie 1/NG of a
-  finger pitch apart (the closest a single row of fingers sharing their diffusion allows).
-- Fold sources XM3 (A) / XM4 (B): one row, ABBA repeated (common centroid for an even count).
-- Stage-1 mirror XM7a (A, diode) / XM7b (B): one row, ABBA (common centroid).
-- Stage-2 mirror XM8a (a) / XM8b (b, twice a): one row, b..b a..a b..b (common centroid).
+  drains. With an even finger count per device (NG_PAIR = 6, as now) the order is a palindrome
+  and the two centroids coincide; with an odd count it ends in AB and the centroids lie 1/NG of
+  a finger pitch apart (the closest a single row of fingers sharing their diffusion allows).
+- Fold sources XM3 (A) / XM4 (B): one row in the same order; with NG_FS = 7 (odd) their
+  centroids lie 1/7 of a finger pitch apart.
+- Stage-1 mirror XM7a (A, diode) / XM7b (B) and stage-2 mirror XM8a (a, diode) / XM8b (b): one
+  finger each, so each pair stands side by side on its shared source strip, mirror-symmetric,
+  centroids one finger pitch apart (ABBA, a common centroid, once they have two fingers each).
 - XM11 and its diode XM11d share one row (same finger W and L), XM11d at its end.
-- Fold cascodes XM3c and XM4c: identical rows, each in its own n-well on its source.
-- Every row but the two cascode rows is flanked by a dummy finger at each end, on its own short
-  diffusion with gate, source and drain on the row's supply (dropped by LVS as a shorted dummy),
-  so each end finger has gate poly beside its outer side too (1.1 um from its gate, against
-  0.4 um between fingers: SD + DUMMY_GAP + SD) and no dummy loads a signal node.
+- Fold cascodes XM3c and XM4c: identical rows, each in its own n-well on its source; the
+  replica cascode XMfd beside them has its own n-well on fa.
+- Every row but the cascode rows (whose wells are not on a supply) is flanked by a dummy finger
+  at each end, on its own short diffusion with gate, source and drain on the row's supply
+  (dropped by LVS as a shorted dummy), so each end finger has gate poly beside its outer side
+  too (1.1 um from its gate, against 0.4 um between fingers: SD + DUMMY_GAP + SD) and no dummy
+  loads a signal node.
 The sizes below are those of analog/kedge_ota.sp; a resized device is one edit here.
 GDS layer numbers are those of the kit's libs.tech/klayout/tech/sg13g2.lyp; rule values are
 named after the rules of the kit's KLayout DRC deck (libs.tech/klayout/tech/drc).
@@ -41,26 +45,28 @@ from pathlib import Path
 import gdstk
 
 # ---- device sizes (total W and L in um, NG fingers), as analog/kedge_ota.sp has them ----
-W_PAIR, L_PAIR, NG_PAIR = 70, 1, 7        # XM1, XM2
-W_TAIL, L_TAIL, NG_TAIL = 160, 1, 16      # XM5
-W_FS, L_FS, NG_FS = 60, 1, 6              # XM3, XM4
+W_PAIR, L_PAIR, NG_PAIR = 60, 1, 6        # XM1, XM2
+W_TAIL, L_TAIL, NG_TAIL = 210, 1, 21      # XM5
+W_FS, L_FS, NG_FS = 70, 1, 7              # XM3, XM4
 W_CAS, L_CAS, NG_CAS = 60, 0.3, 6         # XM3c, XM4c
-W_M7, L_M7, NG_M7 = 20, 2, 2              # XM7a, XM7b
-W_M6, L_M6, NG_M6 = 7.5, 2, 2             # XM6
-W_M6F, L_M6F, NG_M6F = 15, 1, 2           # XM6f
-W_M6FC, L_M6FC, NG_M6FC = 10, 0.5, 2      # XM6fc
-W_M8A, W_M8B, L_M8, NG_M8A, NG_M8B = 12, 24, 0.25, 2, 4   # XM8a, XM8b
-W_M9C, L_M9C, NG_M9C = 20, 0.5, 2         # XM9c
-W_M9, L_M9, NG_M9 = 60, 1, 6              # XM9
-W_M10, L_M10, NG_M10 = 120, 0.25, 12      # XM10
-W_M11, L_M11, NG_M11 = 60, 0.5, 6         # XM11
+W_M7, L_M7, NG_M7 = 10, 2, 1              # XM7a, XM7b
+W_FR, L_FR = 6, 1                         # XMfr and XMfw (one finger each)
+W_FSK, L_FSK, NG_FSK = 20, 1, 2           # XMfs
+W_FQ, NG_FQ = 10, 1                       # XMfq (L as XMfs)
+W_FP, L_FP, NG_FP = 10, 1, 2              # XMfp
+W_FD, L_FD, NG_FD = 16, 0.3, 2            # XMfd
+W_M6, L_M6, NG_M6 = 20, 2, 2              # XM6
+W_M8, L_M8, NG_M8 = 6, 0.5, 1             # XM8a, XM8b (each)
+W_M9, L_M9, NG_M9 = 4, 3, 1               # XM9
+W_M10, L_M10, NG_M10 = 240, 0.25, 24      # XM10
+W_M11, L_M11, NG_M11 = 120, 0.5, 12       # XM11
 W_M11D, NG_M11D = 10, 1                   # XM11d (L as XM11)
 W_M11P, L_M11P, NG_M11P = 20, 1, 4        # XM11p
 # capacitors (cap_cmim w, l): top plate net, bottom plate net, the row it stands beside
-CAPS = [("XCm1", (24, 24), "s1", "out", "XM7a/XM7b"),
-        ("XCm2", (11, 11), "s2", "out", "XM9c"),
+CAPS = [("XCm1", (27.4, 27.4), "s1", "out", "XM7a/XM7b"),
+        ("XCm2", (13, 13), "s2", "out", "XM9"),
         ("XCnb3", (36, 36), "nb3", "avss", "XM11/XM11d")]
-PORTS = "inp inn out avdd avss vbn vbnc vbp vbpc".split()
+PORTS = "inp inn out avdd avss vbn vbnc vbp".split()
 
 # ---- GDS layers (layer, datatype), from the kit's libs.tech/klayout/tech/sg13g2.lyp ----
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
@@ -187,6 +193,8 @@ def mos_row(lay, y0, kind, w, l, strips, gates, sides, ring_net, dummies):
     r1 = (x_end + RING_GAP_X + RING, yb + RING_GAP_Y + RING)
     # gates and their contact bars, one Metal1 bar for each (net, side), strapped on Metal2
     bars = {}
+    for side in "bt":
+        assert len({n for n, s in zip(gates, sides) if s == side}) <= 1, "one gate net a side: straps would cross"
     for i, (net, side) in enumerate(zip(gates, sides)):
         cs, yc = gate(lay, x0 + SD + i * pitch, l, ya, yb, side)
         bars.setdefault((net, side), []).extend((c, yc) for c in cs)
@@ -276,32 +284,34 @@ def abba(ng):
 
 
 ROWS = [
+    ("XMfq/XMfs", "n", W_FSK / NG_FSK, L_FSK, "vbf", {"Q": ("vbn", "avss", "vbf"), "S": ("vbn", "avss", "fs")},
+     "Q" * NG_FQ + "S" * NG_FSK, "avss", True),
+    ("XMfr/XMfw", "n", W_FR, L_FR, "avdd", {"R": ("inp", "fs", "avdd"), "W": ("fa", "fs", "fa")}, "RW", "avss", True),
+    ("XMfp", "p", W_FP / NG_FP, L_FP, "avdd", {"A": ("vbp", "avdd", "fa")}, "A" * NG_FP, "avdd", True),
+    ("XMfd", "p", W_FD / NG_FD, L_FD, "vbf", {"A": ("vbf", "fa", "vbf")}, "A" * NG_FD, "fa", False),
     ("XM5", "n", W_TAIL / NG_TAIL, L_TAIL, "avss", {"A": ("vbn", "avss", "s")}, "A" * NG_TAIL, "avss", True),
     ("XM1/XM2", "n", W_PAIR / NG_PAIR, L_PAIR, "f1", {"A": ("inn", "s", "f1"), "B": ("inp", "s", "f2")},
      abba(NG_PAIR), "avss", True),
     ("XM3/XM4", "p", W_FS / NG_FS, L_FS, "f1", {"A": ("vbp", "avdd", "f1"), "B": ("vbp", "avdd", "f2")},
      abba(NG_FS), "avdd", True),
-    ("XM3c", "p", W_CAS / NG_CAS, L_CAS, "g1", {"A": ("vbn", "f1", "g1")}, "A" * NG_CAS, "f1", False),
-    ("XM4c", "p", W_CAS / NG_CAS, L_CAS, "f2", {"A": ("vbn", "f2", "s1")}, "A" * NG_CAS, "f2", False),
+    ("XM3c", "p", W_CAS / NG_CAS, L_CAS, "g1", {"A": ("vbf", "f1", "g1")}, "A" * NG_CAS, "f1", False),
+    ("XM4c", "p", W_CAS / NG_CAS, L_CAS, "f2", {"A": ("vbf", "f2", "s1")}, "A" * NG_CAS, "f2", False),
     ("XM7a/XM7b", "n", W_M7 / NG_M7, L_M7, "g1", {"A": ("g1", "avss", "g1"), "B": ("g1", "avss", "s1")},
      abba(NG_M7), "avss", True),
     ("XM6", "n", W_M6 / NG_M6, L_M6, "avss", {"A": ("s1", "avss", "h")}, "A" * NG_M6, "avss", True),
-    ("XM6fc", "n", W_M6FC / NG_M6FC, L_M6FC, "n6f", {"A": ("vbnc", "n6f", "h")}, "A" * NG_M6FC, "avss", True),
-    ("XM6f", "n", W_M6F / NG_M6F, L_M6F, "avss", {"A": ("vbn", "avss", "n6f")}, "A" * NG_M6F, "avss", True),
-    ("XM8a/XM8b", "p", W_M8A / NG_M8A, L_M8, "avdd", {"a": ("h", "avdd", "h"), "b": ("h", "avdd", "s2")},
-     "b" * (NG_M8B // 2) + "a" * NG_M8A + "b" * (NG_M8B // 2), "avdd", True),
-    ("XM9c", "n", W_M9C / NG_M9C, L_M9C, "n9", {"A": ("vbnc", "n9", "s2")}, "A" * NG_M9C, "avss", True),
-    ("XM9", "n", W_M9 / NG_M9, L_M9, "avss", {"A": ("vbn", "avss", "n9")}, "A" * NG_M9, "avss", True),
+    ("XM8a/XM8b", "p", W_M8 / NG_M8, L_M8, "h", {"a": ("h", "avdd", "h"), "b": ("h", "avdd", "s2")},
+     abba(NG_M8).replace("A", "a").replace("B", "b"), "avdd", True),
+    ("XM9", "n", W_M9 / NG_M9, L_M9, "s2", {"A": ("vbnc", "avss", "s2")}, "A" * NG_M9, "avss", True),
     ("XM10", "p", W_M10 / NG_M10, L_M10, "avdd", {"A": ("s2", "avdd", "out")}, "A" * NG_M10, "avdd", True),
     ("XM11/XM11d", "n", W_M11 / NG_M11, L_M11, "avss", {"A": ("nb3", "avss", "out"), "D": ("nb3", "avss", "nb3")},
      "A" * NG_M11 + "D" * NG_M11D, "avss", True),
     ("XM11p", "p", W_M11P / NG_M11P, L_M11P, "avdd", {"A": ("vbp", "avdd", "nb3")}, "A" * NG_M11P, "avdd", True),
 ]
-assert W_M8B / NG_M8B == W_M8A / NG_M8A and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
-TOP_SIDE = {("XM1/XM2", "A")}             # gates contacted above the row (the rest below)
+assert W_FQ / NG_FQ == W_FSK / NG_FSK and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
+TOP_SIDE = {("XM1/XM2", "A"), ("XMfr/XMfw", "W")}             # gates contacted above the row (the rest below)
 # Metal3 tracks, nearest the rows first: the inputs (short stubs), the signal nets, then bias and
 # supply; a net that is neither drawn nor a port gets no track, a drawn net not named here goes last
-TRACK_ORDER = "inn inp s1 s2 out f1 f2 g1 h s n6f n9 nb3 vbn vbnc vbp vbpc avdd avss".split()
+TRACK_ORDER = "inn inp s1 s2 out f1 f2 g1 h s nb3 vbf fa fs vbn vbnc vbp avdd avss".split()
 CHANNEL_RIGHT = -2.0                      # the Metal2/Metal4 lines end on their track's via
 
 
