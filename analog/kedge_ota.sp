@@ -55,27 +55,7 @@ XM11p nb3  vbp  avdd avdd sg13_lv_pmos w=20u l=1u ng=4  $ 4 PMOS units = 40 uA i
 XCm1  s1   out  cap_cmim w=27.4u l=27.4u $ Cm1 1.24 pF at ss_hot (OTA bench; sizing 1.79 pF), top plate on s1
 XCm2  s2   out  cap_cmim w=13u l=13u $ Cm2 0.28 pF at ss_hot, with Cgd(XM10) 0.09 pF 0.37 pF in the loop (OTA bench; sizing 0.245 pF + Cgd), top plate on s2
 XCnb3 nb3 avss cap_cmim w=36u l=36u $ 2 pF on the local sink bias (about 1300 um2, kept): it filters the local diode's noise, which XM11 copies twelve times into OUT (noise bench, tt, on this branch: stage-3 term 34 uV with it, 62 uV without); top plate on nb3, bottom on avss
-* ---- estimated wire loads (design review B4) ----
-* Schematic only: this block goes once the OTA is drawn and extracted (its layout key in the
-* sign-off configuration). Each net's strap length comes from the floorplan the layout follows
-* (device rows about 100 um wide, the Miller caps beside s1, s2 and out); Metal2 0.2 um wide,
-* 0.073 fF/um to the substrate by the kit's Magic extraction rules (18.2 aF/um2 of area and
-* 34.8 aF/um of each edge), taken as 0.1 fF/um for the neighbouring straps.
-cw_inn  inn  avss 3f    $ 30 um x 0.1 fF/um: X port to the common-centroid halves of XM1
-cw_inp  inp  avss 3f    $ 30 um x 0.1 fF/um: VCM port to XM2 and the replica XMfr
-cw_s    s    avss 2f    $ 20 um x 0.1 fF/um: tail node, common-centroid pair
-cw_f1   f1   avss 2.5f  $ 25 um x 0.1 fF/um: XM1 drain, XM3, XM3c
-cw_f2   f2   avss 2.5f  $ 25 um x 0.1 fF/um: XM2 drain, XM4, XM4c
-cw_g1   g1   avss 2f    $ 20 um x 0.1 fF/um: mirror gate line XM7a/XM7b
-cw_s1   s1   avss 5f    $ 50 um x 0.1 fF/um: XM4c/XM7b drains to XM6's gate and Cm1's top plate
-cw_h    h    avss 1.5f  $ 15 um x 0.1 fF/um: stage-2 mirror gate line
-cw_s2   s2   avss 5f    $ 50 um x 0.1 fF/um: XM8b/XM9 drains to XM10's gate row and Cm2's top plate
-cw_out  out  avss 8f    $ 80 um x 0.1 fF/um: XM10/XM11 drain rows, Cm1 and Cm2 bottom plates, the port
-cw_nb3  nb3  avss 2f    $ 20 um x 0.1 fF/um: local sink bias to XM11's gates and XCnb3
-cw_vbf  vbf  avss 1.5f  $ 15 um x 0.1 fF/um: fold-cascode gate line
-cw_fa   fa   avss 1f    $ 10 um x 0.1 fF/um
-cw_fs   fs   avss 1f    $ 10 um x 0.1 fF/um
-cw_vbn  vbn  avss 10f   $ 100 um x 0.1 fF/um: the bias lines run along the device rows
-cw_vbnc vbnc avss 10f   $ 100 um x 0.1 fF/um
-cw_vbp  vbp  avss 10f   $ 100 um x 0.1 fF/um
+* Wire loads: none drawn here. The OTA's straps are in its layout (layout/kedge_ota.py), and
+* every whole-circuit row simulates the netlist extracted from it (the layout key of kedge_ota in
+* signoff/kedgesense.toml); the estimated loads of design review B4 went with the drawing.
 .ends kedge_ota
