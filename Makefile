@@ -51,11 +51,11 @@ test: pytest signoff
 pending:
 	@cat signoff/pending
 
-mismatch: build/.deps
+mismatch: build/.deps gds
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 30 --out build/mismatch 2>&1 | tee build/mismatch.txt
 
-crossings: build/.deps
+crossings: build/.deps gds
 	@mkdir -p build
 	$(PYTHON) scripts/crossings.py -j 2 2>&1 | tee build/crossings.txt
 

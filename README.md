@@ -78,6 +78,39 @@ figures as above): settle_rise_zero 23.0 ns at tt, 32.8 ns at ss_hot; settle_fal
 tt, 30.2 ns at ss_hot (both <= 35 ns); pm_reset, the parking loop's phase margin, 66.7 deg at tt,
 61.7 deg at ss_cold (>= 45 deg). All met.
 
+## Conditions of use
+
+Every transient bench drives the front end through one fixture (benches/common.inc, design review
+B5), and the figures above hold for these source impedances:
+
+| pin | source | impedance |
+|---|---|---|
+| vrail, vgated | the header's taps (vgated = vrail - drop) | 1 ohm each |
+| vcm (0.7 V), vbase (0.6 V) | a reference buffer's output, its noise counted in the noise row | 100 ohm each |
+| clk, run | the clock driver, 200 ps edges | 50 ohm each |
+| ibias | 10 uA bench current into kedge_bias | 10 Mohm beside it |
+| vout | the ADC's sampling switch (96 um transmission gate halves) and its 1 pF | Ron x 1 pF at most 1 ns at every corner over OUT 0.36 to 0.84 V (benches/adc.sp) |
+
+vrail rises before avdd at power-up; run is synchronised to clk low. The IP decouples its own
+references where it needs to; vcm and vbase need no decoupling of its own (benches/common.inc
+gives the kicks and their settling).
+
+## Layout
+
+The OTA is drawn: layout/kedge_ota.py, a short gdstk script, writes build/gds/kedge_ota.gds under
+`make` (the GDS is never committed). Device rows along the signal path with straight straps, the
+input pair interdigitated with dummies in a common centroid, mirrors and fold sources matched in
+rows, Cm1, Cm2 and the sink-bias filter as cap_cmim beside their nodes, substrate and well ties,
+ports labelled on metal; its matching is stated in the script's opening comment and its sizes are
+named values at its top. layout/rules.py measures the two kit rules that the specification names
+(LU.b and the wide-metal spacing) on the GDS. signoff/kedge_ota.toml signs the drawn OTA off on
+its own (DRC, LVS, pm_amplify of the extracted OTA through the loop bench, and a planted layout
+fault, Cm2's top plate on the stage-1 output, which LVS catches); signoff/kedgesense.toml
+simulates every whole-circuit row on the OTA extracted from this layout. The other leaves are
+not drawn yet: they carry estimated wire loads per net (design review B4).
+
+![kedge_ota layout](docs/kedge_ota_layout.png)
+
 ## Set-up and use
 
 Needs, on the machine: ngspice (with the kit's OSDI models), the IHP SG13G2 kit under PDK_ROOT,

@@ -89,3 +89,47 @@ e9a5a6c that were not committed on their own. The final figures are those of the
     shifters' latches in the deck (a transient fallback left the bias starved while OUT still
     looked right). Fix: the switch gates take their phase levels from ideal sources in those two
     AC decks, and each deck checks that X sits at VCM and OUT at its target.
+
+## Review of the first build (design review B1 to B8)
+
+Figures of the items below are from single-bench runs (`signoff sim signoff/kedgesense.toml
+BENCH --corner C`) on the branch commits named in each item; variants that were tried and
+dropped were not committed on their own.
+
+22. **The bench's ADC switch could not acquire** (B1): a 2 um transmission gate, up to 24 kOhm at
+    ss_cold over OUT 0.36 to 0.84 V, up to 24 ns on its 1 pF. Fix: the ADC's switch sized once for
+    Ron x 1 pF <= 1 ns at every corner (96 um halves, driven by strong matched final stages of
+    kedge_noc), then fixed; benches/adc.sp prints its time constant at every corner (commit
+    0ddc527).
+23. **The OTA was too noisy behind a switch that acquires** (B1): about 206 uV for the row
+    (estimate of the review), from the noise current of stage 2 (mirror, sink, fixed share) and
+    stage 3 above the crossover. Fix (commit 1437b4a): stage 2 as a 1:1 PMOS mirror of narrow,
+    short devices with a low-gm sink on the weak-diode line and no fixed share, stage 3's load
+    biased from a filtered local diode. Driver XM10 doubled to 240 um (commit 2320cc4): gain
+    margin 6.0 to 8.6 dB and noise 198 to 177 uV (loop and noise benches, tt).
+24. **A pair at the sizing's full gm1 scale missed settling at the hot corners.** A 90 um pair
+    added X-island capacitance (noise bench cx 435 against 324 fF at tt), beta2 fell and the
+    crossover with it: settle 33.7 ns (rise) at ff_hot. Fix: 60 um, 31.6 ns (settle bench, ff_hot,
+    commit 2320cc4); the sizing carries the netlist's gm1 to Cm1 ratio at about two thirds of its
+    scale (B7, build/sizing.txt).
+25. **A longer stage-2 mirror cut the gain margin to 2 dB** (l = 1 um moved the mirror pole down;
+    loop bench, tt, between commits 1437b4a and 2320cc4). Fix: l = 0.5 um, pole 523 MHz at ss_hot.
+26. **Half the stage-2 gm (25 uA stage 2) cost 8 deg of phase margin** at tt (loop bench, same
+    commits). Fix: gm2 kept at 0.37 mS (43 uA), above the sizing's 0.145 mS.
+27. **The sample remembered the previous cycle** (B2: -8.7 uV per mV of the previous drop). Cause:
+    the island was frozen on the edge on which the ADC's switch turned off; that switch's kick on
+    OUT, which depends on OUT's level, reached X through Cf as S4 opened, and the island carries
+    its charge into the next amplify phase. Fix: S4 opens on phase 2's early
+    edge, three stages ahead of the ADC's switch, while the loop is still settled (kedge_noc,
+    commit 3ffd6b7); the function bench prints mem_uv_per_mv at every corner.
+28. **OUT parked 75 mV under VBASE** at ss_hot (B3): S4's opening charge on the 49 fF Cr. Fix: a
+    PMOS dummy on X that turns on as S4 turns off, its gate swinging avss to vcm (no avdd-moving
+    capacitance on X). 3.25 um (half of S4) left the park 23 mV under VBASE, 5 um put it 7 mV
+    over (tt, OTA of commit 0ddc527); 4.5 um gives -8.1 to +8.3 mV over the five corners (settle
+    bench, commit 008aa63).
+29. **At ff_hot the input pair left saturation** (B8): the fold cascodes' gate on vbn put f1 one
+    cascode Vsg above vbn, and both fall with the thresholds: 66 mV of Vds on the pair. Fix: the
+    cascode gate vbf from a replica of the pair's source, lifted by a diode and dropped by a
+    replica of the cascode, so f1 sits one diode Vgs above the tail at every corner (0.23 V of
+    Vds at ff_hot, 0.36 V at tt; loop bench operating point, commit d4433a7); no avdd-referenced
+    device sets f1 (R2).
