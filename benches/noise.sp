@@ -14,15 +14,14 @@ kedgesense noise: input-referred noise of one sample (an estimate)
 *   noise_x_uv    kT/C of the X island, frozen when S4 opens, variance k T C_X (Cr, the OTA input,
 *                 S4's junction); it also reaches the sample as q/Cf, input-referred q/Cs (R1)
 *   noise_uv      the root sum of squares (the row)
-* and the split of noise_ota_uv by where it comes from (input-referred, uV): nz_stage1_uv (the
-* pair, tail, fold sources and cascodes, stage-1 mirror), nz_stage2_uv, nz_stage3_uv, nz_bias_uv
-* (kedge_bias), nz_s4_uv (S4, the switch in the loop on the island), nz_adc_uv (the ADC's switch), nz_src_uv (the
-* fixture's source resistors), nz_rest_uv (the remainder, from the total). Each is the root sum
-* of squares of the devices' component vectors (_idid channel, _igig induced gate, _flicker,
-* _igs, _igd): for the kit's PSP devices these add up to onoise_total, while the per-device
-* totals of the integrated plot do not. Also nz_chan_uv, nz_gate_uv, nz_flick_uv: the same split
-* by kind over the OTA's devices.
 * and the capacitances used (cs_ff, cn_ff, cx_ff), the gain and the temperature (temp_c).
+* The split of noise_ota_uv by where it comes from (nz_stage1_uv .. nz_stage3_uv, nz_bias_uv,
+* nz_s4_uv, nz_adc_uv, nz_src_uv, nz_rest_uv; nz_chan_uv, nz_gate_uv, nz_flick_uv) is printed by
+* the bench's post script, benches/noise_split.py: the deck writes the integrated noise plot
+* (each device's component vectors, onoise_total and gain_lf) as ASCII to noise_split.raw in the
+* run's folder, and the script sorts the OTA's devices into stages by their drain and source nets
+* in the run's cells.spice, so the split works alike on the schematic and on the extracted OTA.
+* The deck names no device of the OTA.
 * T is the simulation's temperature; C_N, C_X and Cs are measured at 1 MHz on separate copies of
 * kedge_sc (and of the OTA and bias, for C_X) held by ideal sources in the state each island is
 * frozen in; the copies share only ideal sources with the amplify network, so they add no noise
@@ -161,47 +160,12 @@ if (g_lf < 1) | (v_ota <= 0)
   echo "noise: no gain or no output noise found"
   let ok = 0
 end
-* split by stage: squares of the component vectors (V^2 at the capacitor), device by device
-let sq1 = 0
-let sq2 = 0
-let sq3 = 0
-let sqb = 0
-let sqs = 0
-let sqa = 0
-let sqr = 0
-let sqch = 0
-let sqgt = 0
-let sqfl = 0
-foreach dv xota.xm1.nsg13_lv_nmos xota.xm2.nsg13_lv_nmos xota.xm5.nsg13_lv_nmos xota.xm3.nsg13_lv_pmos xota.xm4.nsg13_lv_pmos xota.xm3c.nsg13_lv_pmos xota.xm4c.nsg13_lv_pmos xota.xm7a.nsg13_lv_nmos xota.xm7b.nsg13_lv_nmos xota.xmfr.nsg13_lv_nmos xota.xmfw.nsg13_lv_nmos xota.xmfs.nsg13_lv_nmos xota.xmfp.nsg13_lv_pmos xota.xmfd.nsg13_lv_pmos xota.xmfq.nsg13_lv_nmos
-  let sq1 = sq1 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
-  let sqch = sqch + onoise_total_n.{$dv}_idid^2
-  let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
-  let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
-end
-foreach dv xota.xm6.nsg13_lv_nmos xota.xm8a.nsg13_lv_pmos xota.xm8b.nsg13_lv_pmos xota.xm9.nsg13_lv_nmos
-  let sq2 = sq2 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
-  let sqch = sqch + onoise_total_n.{$dv}_idid^2
-  let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
-  let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
-end
-foreach dv xota.xm10.nsg13_lv_pmos xota.xm11.nsg13_lv_nmos xota.xm11d.nsg13_lv_nmos xota.xm11p.nsg13_lv_pmos
-  let sq3 = sq3 + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
-  let sqch = sqch + onoise_total_n.{$dv}_idid^2
-  let sqgt = sqgt + onoise_total_n.{$dv}_igig^2
-  let sqfl = sqfl + onoise_total_n.{$dv}_flicker^2
-end
-foreach dv xbias.xmrc.nsg13_lv_nmos xbias.xmr.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xmn2c.nsg13_lv_nmos xbias.xmp.nsg13_lv_pmos xbias.xmpc.nsg13_lv_pmos xbias.xmn1.nsg13_lv_nmos xbias.xmn1c.nsg13_lv_nmos xbias.xmpn.nsg13_lv_pmos xbias.xmnc.nsg13_lv_nmos xbias.xmwp.nsg13_lv_pmos
-  let sqb = sqb + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
-end
-foreach dv xsc.xm4.nsg13_lv_pmos
-  let sqs = sqs + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
-end
-foreach dv xadc.xmn.nsg13_lv_nmos xadc.xmp.nsg13_lv_pmos
-  let sqa = sqa + onoise_total_n.{$dv}_idid^2 + onoise_total_n.{$dv}_igig^2 + onoise_total_n.{$dv}_flicker^2 + onoise_total_n.{$dv}_igs^2 + onoise_total_n.{$dv}_igd^2
-end
-let sqr = onoise_total_rrail^2 + onoise_total_rg^2 + onoise_total_rcm^2 + onoise_total_rbase^2 + onoise_total_rib^2
-
+* the split by source is benches/noise_split.py's (the bench's post script): it reads the
+* integrated plot's vectors, with the gain beside them, from this file in the run's folder
 if ok > 0
+  let gain_lf = g_lf
+  set filetype=ascii
+  write noise_split.raw
   let kb = 1.380649e-23
   let tk = t_c + 273.15
   let n_ota = 1e6 * v_ota / g_lf
@@ -220,29 +184,6 @@ if ok > 0
   echo "noise_cs_uv = $&n_cs"
   echo "noise_x_uv = $&n_x"
   echo "noise_uv = $&n_tot"
-  let kin = 1e6 / g_lf
-  let z1 = kin * sqrt(sq1)
-  let z2 = kin * sqrt(sq2)
-  let z3 = kin * sqrt(sq3)
-  let zb = kin * sqrt(sqb)
-  let zs = kin * sqrt(sqs)
-  let za = kin * sqrt(sqa)
-  let zr = kin * sqrt(sqr)
-  let zrest = kin * sqrt(abs(v_ota^2 - sq1 - sq2 - sq3 - sqb - sqs - sqa - sqr))
-  let zch = kin * sqrt(sqch)
-  let zgt = kin * sqrt(sqgt)
-  let zfl = kin * sqrt(sqfl)
-  echo "nz_stage1_uv = $&z1"
-  echo "nz_stage2_uv = $&z2"
-  echo "nz_stage3_uv = $&z3"
-  echo "nz_bias_uv = $&zb"
-  echo "nz_s4_uv = $&zs"
-  echo "nz_adc_uv = $&za"
-  echo "nz_src_uv = $&zr"
-  echo "nz_rest_uv = $&zrest"
-  echo "nz_chan_uv = $&zch"
-  echo "nz_gate_uv = $&zgt"
-  echo "nz_flick_uv = $&zfl"
 else
   echo "noise: a step failed; no figure printed"
 end
