@@ -77,7 +77,10 @@ def ota_stages(path):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("no run folder: give one, or set SIGNOFF_DIR")
+    folder = Path(folder)
     raw, cells = folder / "noise_split.raw", folder / "cells.spice"
     for f in (raw, cells):
         if not f.is_file():
