@@ -19,6 +19,22 @@ a figure misses and the item stands in signoff/pending.
 | R8: the offset split did not add up | OTA input pair of 70 um2 a device and load mirrors at low gm/ID; S4 kept small for its island charge. An OTA-alone sigma of 0.74 mV (30 seeds at tt) was measured on the first-cut OTA only, not on the present one; the row's whole-circuit figure is the one that counts | offset bench, 30 fixed seeds at tt | offset 4.57 mV (mean plus 3 sigma) | met |
 | S1 (second review, case 1): the settle bench left out the row's own transition, and the ADC kick could hide a failure | the settle bench measures each polarity after a zero drop, the opposite full-scale drop and the same full-scale drop, and reports the longest as rise_ns and fall_ns; all six times are printed | settle bench, every corner | see R4; the worst case is the one that holds the row | met; on these blocks the zero-drop case is never the slowest (it is 0.1 to 2.7 ns under the worst case), and the zero-drop times are also bounded on their own by two rows of the project's own configuration (settle_rise_zero, settle_fall_zero: 32.8 and 30.2 ns worst, at ss_hot) |
 
+## Review of the first build (B1 to B8)
+
+Figures of these rows: RUNB (the extracted OTA in the whole circuit, five corners), unless a row
+names another run.
+
+| finding | what the project does | covered by | figure | state |
+|---|---|---|---|---|
+| B1: the bench's ADC switch could not acquire; the noise row read OUT; the OTA was too noisy | the ADC's switch sized once for Ron x 1 pF <= 1 ns at every corner (96 um halves, strong matched drivers in kedge_noc), then fixed; the noise row reads .noise on the ADC's capacitor behind it plus the kT/C terms, with a split by stage (benches/noise_split.py sorts the OTA's devices by their nets, so it runs on the extracted OTA too); stage 2 redesigned for low noise current (1:1 mirror of narrow short devices, low-gm sink, no fixed share), driver doubled | project row adc_acquire (benches/adc.sp, every corner); noise row | B1FIG | B1STATE |
+| B2: a sample remembered the previous cycle | S4 opens on phase 2's early edge, three stages ahead of the ADC's switch, while the loop is still settled (kedge_noc); docs/failures.md item 27 | project row memory (func.mem_uv_per_mv, every corner) | B2FIG | met |
+| B3: OUT parked 75 mV under VBASE | a PMOS dummy on X turns on as S4 turns off and takes back its charge; its gate swings avss to vcm (no avdd-moving capacitance on X) | project row park (settle.park_mv, every corner); settle rows; pm_reset; offset | B3FIG | met |
+| B4: no estimated wire loads | every leaf not drawn carries cw_NET capacitors with length and fF/um beside them; the OTA's went with its drawing, and its extracted netlist carries its wiring | every row, re-run | OTA wiring 456 fF extracted (signoff run signoff/kedge_ota.toml, pex) | met |
+| B5: benches drove the IP from ideal sources | one fixture (benches/common.inc, kb_fe): vrail and vgated 1 ohm, vcm and vbase 100 ohm, clk and run 50 ohm with 200 ps edges, 10 Mohm beside the bias current; the loop and noise decks carry the same; the README's conditions of use repeat them | every transient row, re-run | see the README's table | met |
+| B6: loose ends | S1 and S2 PMOS only; the OTA's vbpc port removed; the bias decaps' bottom plates on the supplies; the OTA's 2 pF sink-bias filter kept with its reason beside it (stage-3 noise term 34 against 62 uV without it) and drawn with the OTA; the S4 dummy, p2eb branch and unused level-shifter output carry their reasons | LVS of the drawn OTA; the netlists' comments | LVS match (kedge_ota) | met |
+| B7: the sizing did not produce the netlist | sizing/ takes the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt: C1, C2, Cgd, fold and mirror poles, eta1, beta2) and prints its sizing beside the netlist's and the transistors' figures (build/sizing.txt) | `make sizing`; tests/test_sizing.py | B7FIG | B7STATE |
+| B8: at ff_hot the input pair left saturation | the fold cascodes' gate vbf from a replica of the pair's source, lifted by a diode and dropped by a replica of the cascode: f1 one diode Vgs above the tail at every corner, no avdd-referenced device on f1 (R2) | every row at ff_hot (a locked corner) | B8FIG | B8STATE |
+
 Found on the way and not in the review:
 - The phase margin at the first crossover hid a peaking loop in two trimmed OTA variants (loop gain
   back near 0 dB at 150 to 200 MHz). The loop bench now prints the gain margin and the highest loop
