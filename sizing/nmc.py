@@ -17,7 +17,12 @@ they enter as optional factors of the stage transconductances (design review B7)
     stage 1:  gm1 / (1 + s/wf) * (1 + s/(2 wm1)) / (1 + s/wm1)
               (the fold node's pole wf; half the signal passes the stage-1 mirror, pole wm1)
     stage 2:  gm2 / (1 + s/wm2)      (the whole signal passes the stage-2 mirror, pole wm2)
-A pole left at 0 is absent.
+    transit:  stage k also times (1 - s/wtk): the drain charge of the stage's input device answers
+              its gate with -s Cdg, Cdg = 0.4 Cgg in saturation ((4/15)/(2/3) of the channel's
+              charge partition), a right-half-plane zero at wtk = gm/(0.4 Cgg) = wT/0.4
+    excess:   stage 1 also times 1 / (1 + s/wx): the phase that the gm/C estimates of those poles
+              miss, one pole fitted so that the model's phase margin is the bench's
+A pole or zero left at 0 is absent.
 Polynomials are numpy arrays, highest power first (numpy.polyval order).
 """
 from __future__ import annotations
@@ -44,6 +49,9 @@ class NMC:
     wf: float = 0.0      # fold-node pole of stage 1 (rad/s); 0: absent
     wm1: float = 0.0     # stage-1 mirror pole (rad/s); 0: absent
     wm2: float = 0.0     # stage-2 mirror pole (rad/s); 0: absent
+    wt1: float = 0.0     # transit zero of the input pair (rad/s); 0: absent
+    wt2: float = 0.0     # transit zero of the stage-2 input device (rad/s); 0: absent
+    wx: float = 0.0      # excess pole of stage 1 (rad/s), fitted to the bench's phase margin; 0: absent
 
 
 def _p(*coeffs_low_first: float) -> np.ndarray:
@@ -59,20 +67,30 @@ def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
     return add(sub(a, b), c)
 
 
+def stage_factors(p: NMC) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """(N1, D1, N2, D2): stage 1 is gm1 N1/D1, stage 2 is gm2 N2/D2 (polynomials in s)."""
+    mul = np.polymul
+    n1, d1, n2, d2 = _p(1.0), _p(1.0), _p(1.0), _p(1.0)
+    for w in (p.wf, p.wx):
+        if w > 0:
+            d1 = mul(d1, _p(1.0, 1.0 / w))
+    if p.wm1 > 0:
+        n1 = mul(n1, _p(1.0, 0.5 / p.wm1))
+        d1 = mul(d1, _p(1.0, 1.0 / p.wm1))
+    if p.wt1 > 0:
+        n1 = mul(n1, _p(1.0, -1.0 / p.wt1))
+    if p.wm2 > 0:
+        d2 = mul(d2, _p(1.0, 1.0 / p.wm2))
+    if p.wt2 > 0:
+        n2 = mul(n2, _p(1.0, -1.0 / p.wt2))
+    return n1, d1, n2, d2
+
+
 def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
     zero = _p(0.0)
     mul = np.polymul
-    # stage factors N/D (lowest-order form: 1 when the poles are absent)
-    n1, d1 = _p(1.0), _p(1.0)
-    if p.wf > 0:
-        d1 = mul(d1, _p(1.0, 1.0 / p.wf))
-    if p.wm1 > 0:
-        n1 = mul(n1, _p(1.0, 0.5 / p.wm1))
-        d1 = mul(d1, _p(1.0, 1.0 / p.wm1))
-    n2, d2 = _p(1.0), _p(1.0)
-    if p.wm2 > 0:
-        d2 = mul(d2, _p(1.0, 1.0 / p.wm2))
+    n1, d1, n2, d2 = stage_factors(p)
     # node 1 times d1, node 2 times d2
     m = [
         [mul(d1, _p(p.g1, p.c1 + p.cm1)), zero, mul(d1, _p(0.0, -p.cm1))],
@@ -85,12 +103,40 @@ def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     return num, den
 
 
+def noise_gain(p: NMC, f: np.ndarray) -> np.ndarray:
+    """|vo / i_k|^2 of the closed loop (input at rest, e = -beta vo) for a current i_k into node
+    k = 1, 2, out; shape (len(f), 3). The nodal equations above with the node currents on the right."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    n1, d1, n2, d2 = (np.polyval(q, s) for q in stage_factors(p))
+    m = np.zeros((len(s), 3, 3), dtype=complex)
+    m[:, 0, 0] = p.g1 + s * (p.c1 + p.cm1)
+    m[:, 0, 2] = -s * p.cm1 - p.beta * p.gm1 * n1 / d1
+    m[:, 1, 0] = -p.gm2 * n2 / d2
+    m[:, 1, 1] = p.g2 + s * (p.c2 + p.cm2)
+    m[:, 1, 2] = -s * p.cm2
+    m[:, 2, 0] = -s * p.cm1
+    m[:, 2, 1] = p.gm3 - s * p.cm2
+    m[:, 2, 2] = p.g3 + s * (p.cl + p.cm1 + p.cm2)
+    return np.abs(np.linalg.inv(m)[:, 2, :]) ** 2
+
+
 def closed_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """Closed-loop vo/vin = A/(1 + beta A), normalised to a unit constant term of the denominator."""
     num, den = open_loop(p)
     dcl = np.polyadd(den, p.beta * num)
     k = dcl[-1]
     return num / k, dcl / k
+
+
+def step_response(p: NMC, t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Closed-loop unit step response y(t) and its slope, by residues (distinct poles):
+    y = H(0) + sum_i N(p_i) / (p_i D'(p_i)) exp(p_i t)."""
+    num, den = closed_loop(p)
+    poles = np.roots(den)
+    r = np.polyval(num, poles) / np.polyval(np.polyder(den), poles)
+    e = np.exp(np.outer(np.asarray(t, dtype=float), poles))
+    y = np.polyval(num, 0.0) / np.polyval(den, 0.0) + (e * (r / poles)).sum(axis=1).real
+    return y, (e * r).sum(axis=1).real
 
 
 def poles_zeros(p: NMC) -> tuple[np.ndarray, np.ndarray]:
@@ -100,23 +146,27 @@ def poles_zeros(p: NMC) -> tuple[np.ndarray, np.ndarray]:
 
 
 def loop_margins(p: NMC) -> dict[str, float]:
-    """DC gain (dB), crossover (Hz) and phase margin (deg) of the loop gain beta*A(j w)."""
+    """DC gain (dB), crossover (Hz), phase margin (deg) and gain margin (dB) of beta*A(j w).
+
+    The gain margin is -|T| in dB where the phase of T first passes -180 deg (inf if it never does).
+    """
     num, den = open_loop(p)
-    w = np.logspace(0, 12, 20001)
-    s = 1j * w
-    t = p.beta * np.polyval(num, s) / np.polyval(den, s)
+    w = np.logspace(0, 12, 12001)
+    t = p.beta * np.polyval(num, 1j * w) / np.polyval(den, 1j * w)
     mag = np.abs(t)
     phase = np.unwrap(np.angle(t)) * 180 / np.pi
+    a0_db = float(20 * np.log10(mag[0] / p.beta))
     idx = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
     if len(idx) == 0:
-        return {"a0_db": 20 * np.log10(mag[0] / p.beta), "fc_hz": float("nan"), "pm_deg": float("nan")}
+        return {"a0_db": a0_db, "fc_hz": float("nan"), "pm_deg": float("nan"), "gm_db": float("nan")}
     i = idx[0]
-    f = (np.log(mag[i]) - 0) / (np.log(mag[i]) - np.log(mag[i + 1]))
+    f = np.log(mag[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))
     wc = np.exp(np.log(w[i]) + f * (np.log(w[i + 1]) - np.log(w[i])))
     ph = phase[i] + f * (phase[i + 1] - phase[i])
+    j = np.nonzero(phase < -180)[0]
+    gm_db = float(-20 * np.log10(mag[j[0]])) if len(j) else float("inf")
     # negative feedback: T is real and positive at DC; the margin is 180 deg plus its phase
-    return {"a0_db": float(20 * np.log10(mag[0] / p.beta)), "fc_hz": float(wc / (2 * np.pi)),
-            "pm_deg": float(180.0 + ph)}
+    return {"a0_db": a0_db, "fc_hz": float(wc / (2 * np.pi)), "pm_deg": float(180.0 + ph), "gm_db": gm_db}
 
 
 # ---- the standard three-pole, two-zero form (Sect. 3, eq. 4) ----

@@ -4,13 +4,24 @@ Procedure of "A Design Procedure for CMOS Three-Stage NMC Amplifiers" (IEICE Tra
 Fundamentals, 2011): the placement (alpha, zeta, z1, z2) and wn*ts from the settling
 error (Sect. 3, eq. 4-5), gm1..gm3, Cm1, Cm2 from eq. (6)-(11) at the real feedback
 factor and load, then re-solved on the nodal model with the stage-output capacitances C1, C2
-(nmc.py). The transistor OTA's own figures come from the OTA bench at ss_hot (design review
-B7): C1, C2, the driver's gate-drain capacitance, the fold and mirror poles, the stage-1 fold
-efficiency and beta2, kept in sizing/ota_ss_hot.txt as the bench printed them. The loop with
-those stage poles is checked by its step response, and wn is raised until it settles in time.
-Slew floors (design review R4) set the stage currents, and the ss_hot gm/ID tables
-(build/gmid, python3 -m sizing.gmid) turn them into W/L. The printout ends with the sizing
-beside the netlist's figures from the same bench (and the settle bench), difference in %.
+(nmc.py). That is the starting point. The transistor OTA's own figures come from the OTA bench
+at ss_hot (design review B7), kept in sizing/ota_ss_hot.txt as the bench printed them: C1, C2,
+the driver's gate-drain capacitance, the fold and mirror poles, the stage-1 fold efficiency and
+beta2. The loop model then carries:
+  - the measured stage poles, the transit zeros of the pair and of the stage-2 input device
+    (nmc.py), and one excess pole fitted so that the model filled with the netlist's figures
+    has the bench's phase margin;
+  - beta2 as a function of the pair's width: the pair's gate adds (Cgg + Cgd)/2 per width to the
+    X island (its Cgs is half bootstrapped by the tail node, which follows X by half), Cgg/W and
+    Cgd/W from the ss_hot gm/ID tables; the rest of the island from the bench's beta2;
+  - the output noise of the three stages' noise currents in the closed loop.
+The search (least supply current of the three stages) chooses the pair's width and current
+(so gm1 with beta2), gm2, gm3, Cm1 and Cm2 such that at ss_hot the loop settles in TS, its phase
+and gain margins keep the loop bench's corner spread above the project's 58 deg and 8 dB, and
+the noise of the three stages stays in what the noise row leaves them. Slew floors (design
+review R4) set the stage currents, and the ss_hot gm/ID tables (build/gmid, python3 -m
+sizing.gmid) turn them into W/L. The printout ends with the sizing beside the netlist's
+figures from the same bench (and the settle bench), difference in %.
 
 Sized at ss_hot: linear settling of a 0.41 V step (the 240 mV step plus the ADC kick) to
 240 uV within 26 ns.
@@ -19,20 +30,21 @@ Sized at ss_hot: linear settling of a 0.41 V step (the 240 mV step plus the ADC 
 """
 from __future__ import annotations
 
+import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
+from scipy.optimize import brentq, minimize
 
 from . import settle
-from .gmid import OUT_DIR, load_table
-from .nmc import loop_margins, NMC, Placement, from_placement, solve_with_parasitics
+from .gmid import OUT_DIR, ROOT, load_table
+from .nmc import NMC, from_placement, loop_margins, noise_gain, solve_with_parasitics, step_response
 
-BETA = 0.16          # beta2 = Cf/(Cs + Cf + Cr + Cx) of the amplify phase, when the bench gives none
 MEASURED = Path(__file__).resolve().parent / "ota_ss_hot.txt"
-I_FOLD = 40e-6       # fold (cascode) current of stage 1 on top of the pair's
+NETLIST = ROOT / "analog" / "kedge_ota.sp"
+I_FOLD = 30e-6       # fold (cascode) current of stage 1 on top of the pair's, each side
 T_CLK_P2 = 2.2e-9    # clk rising edge to p2 at ss_hot (the settle row counts from clk)
 AGREE = 0.15         # the sizing and the netlist agree within 15% (design review B7)
 CL = 1.4e-12         # 1 pF ADC cap_cmim + the series Cf path + wiring
@@ -41,9 +53,31 @@ STEP = 0.41          # 240 mV step plus the ADC kick
 BAND = 240e-6        # 0.1% of the 240 mV step
 EPS = BAND / STEP
 CORNER = "ss_hot"
+CS, CF, CR = 1.0e-12, 0.25e-12, 40e-15    # the OTA bench's amplify network (benches/ota.sp)
+L_PAIR, L_M6 = 1.0, 2.0                   # um: input pair, stage-2 input device
+# gm/ID of the devices that carry current without setting a gm of the loop (ss_hot op of the
+# netlist, as its device comments give them): fold source, stage-1 mirror, stage-2 mirror and
+# sink, stage-3 load; and of the stage-2 input and the driver
+GMID = {"M3": 7.1, "M7": 7.6, "M6": 8.6, "M8": 5.5, "M9": 3.5, "M10": 11.3, "M11": 9.0}
+C_NB3 = 2e-12        # the filter on the stage-3 sink's local diode (XCnb3), which XM11 copies 12x
+K_NB3 = 12
+GAMMA = 1.0          # channel plus induced-gate noise per gm
+KT = 1.380649e-23 * (110 + 273.15)
+GAIN = 4.0           # the amplifier's gain: the noise row is referred to its input
+# The project's margin goals (architecture: phase margin 58 deg worst) and the loop bench's
+# spread from ss_hot to the worst corner on the netlist (signoff sim ... loop, extracted OTA, at
+# ss_hot, tt, ff_hot, ff_cold on this branch): pm_amplify 66.18 at ss_hot, worst 62.76 (ff_hot);
+# gm_amplify 10.91 dB at ss_hot, worst 8.93 dB (ff_cold).
+PM_GOAL, GM_GOAL = 58.0, 8.0
+PM_LOOP, GM_LOOP = (66.18, 62.76), (10.91, 8.93)
+# The noise row (200 uV at most) less its terms outside the OTA's three stages, from the noise
+# bench at ss_hot on this branch: Cs 78.2, X island 39.6, bias 29.3, S4 59.8, ADC 15.0, source 15.1,
+# rest 28.6 uV.
+NOISE_ROW = 200e-6
+NOISE_OTHER = (78.2e-6, 39.6e-6, 29.3e-6, 59.8e-6, 15.0e-6, 15.1e-6, 28.6e-6)
 NEEDED = ("gm1_ms", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff", "c2_ff",
-          "pfold_mhz", "pm1_mhz", "pm2_mhz", "eta1", "beta2", "fc_mhz", "pm_deg", "settle_ota_ns",
-          "settle_ns")
+          "pfold_mhz", "pm1_mhz", "pm2_mhz", "eta1", "gm1dev_ms", "beta2", "fc_mhz", "pm_deg",
+          "settle_ota_ns", "settle_ns")
 
 
 def read_measured(path: Path = MEASURED) -> dict[str, float]:
@@ -68,6 +102,17 @@ def read_measured(path: Path = MEASURED) -> dict[str, float]:
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return out
+
+
+def netlist_width(device: str, path: Path = NETLIST) -> float:
+    """Drawn width (m) of one device of the OTA netlist."""
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if f and f[0] == device:
+            w = re.search(r"\bw=([0-9.]+)u", line)
+            if w:
+                return float(w.group(1)) * 1e-6
+    raise ValueError(f"{path}: no device {device} with a width")
 
 
 @dataclass(frozen=True)
@@ -101,6 +146,17 @@ def lookup(table: dict, l_um: float, gm_id: float, column: str) -> float:
     return float(np.interp(gm_id, g, c[column][::-1]))
 
 
+def gm_id_at(table: dict, l_um: float, id_w: float) -> float:
+    """gm/ID at the current density ID/W (A/m): the inverse of the table's ID/W column."""
+    c = _branch(table, l_um)
+    return float(np.interp(id_w, c["id_w"], c["gm_id"]))   # ID/W rises along the branch
+
+
+def transit_zero(table: dict, l_um: float, gm_id: float) -> float:
+    """wT/0.4 (rad/s) of a device at gm/ID: the right-half-plane zero of its drain charge (nmc.py)."""
+    return gm_id * lookup(table, l_um, gm_id, "id_w") / (0.4 * lookup(table, l_um, gm_id, "cgg_w"))
+
+
 def sized(dev: Device, tables: dict) -> Device:
     t = tables[dev.kind]
     idw = lookup(t, dev.l_um, dev.gm_id, "id_w")          # A/m
@@ -110,85 +166,211 @@ def sized(dev: Device, tables: dict) -> Device:
     return replace(dev, w_um=w_um, cgg_f=cgg, cgd_f=cgd)
 
 
-def settles(p: NMC, ts: float, eps: float) -> tuple[bool, float]:
-    """Does the closed loop of p settle to eps within ts? (numerical step response)"""
-    from .nmc import closed_loop
-    num, den = closed_loop(p)
-    t = np.linspace(0, 4 * ts, 8001)
-    _, y = signal.step((num, den), T=t)
-    ts_found = settle.settle_time(t, y, eps * abs(y[-1]))
-    return ts_found <= ts, ts_found
+@dataclass(frozen=True)
+class Pair:
+    """The input pair at width w and current i (each device): gm/ID, gm1 of the loop, beta2."""
+    w: float
+    i: float
+    gm_id: float
+    gm1: float
+    beta: float
+    wt: float
 
 
-def slew_rate(pl: Placement, wn: float, step: float) -> float:
-    """Peak slope of the linear trajectory of a step of the given size (V/s)."""
-    tn = np.linspace(0, 20, 20001)
-    e = settle.error(tn, pl.alpha, pl.zeta, pl.z1, pl.z2)
-    return float(step * wn * np.max(np.abs(np.gradient(e, tn))))
+class Model:
+    """The loop at ss_hot, built from the OTA bench's figures and the gm/ID tables."""
+
+    def __init__(self, m: dict[str, float], tables: dict, w_pair_net: float, w_m6_net: float):
+        self.m, self.t = m, tables["nmos"]
+        w = 2e6 * np.pi
+        self.poles = {"wf": w * m["pfold_mhz"], "wm1": w * m["pm1_mhz"], "wm2": w * m["pm2_mhz"]}
+        self.c1, self.c2, self.cgd = m["c1_ff"] * 1e-15, m["c2_ff"] * 1e-15, m["cgd10_ff"] * 1e-15
+        # the netlist's pair and stage-2 device: gm/ID from their gm and drawn width
+        self.gmid1_net = self.gm_id_of(m["gm1dev_ms"] * 1e-3, w_pair_net, L_PAIR)
+        self.gmid6_net = self.gm_id_of(m["gm2_ms"] * 1e-3, w_m6_net, L_M6)
+        self.i_pair_net = m["gm1dev_ms"] * 1e-3 / self.gmid1_net
+        # X island: the bench's beta2 at the netlist's pair, less that pair's share
+        self.cx_rest = CF / m["beta2"] - (CS + CF + CR) - self.x_share(self.gmid1_net) * w_pair_net
+        self.wx = 0.0
+        net = self.netlist()
+        self.wx = brentq(lambda x: loop_margins(replace(net, wx=x))["pm_deg"] - m["pm_deg"],
+                         w * 30, w * 1e5)
+
+    def gm_id_of(self, gm: float, w: float, l_um: float) -> float:
+        """gm/ID of a device of width w that has transconductance gm (gm/W = gm/ID * ID/W)."""
+        c = _branch(self.t, l_um)
+        return float(np.interp(gm / w, c["gm_id"] * c["id_w"], c["gm_id"]))
+
+    def x_share(self, gm_id: float) -> float:
+        """X-island capacitance per width of the pair (F/m): (Cgg + Cgd)/2."""
+        return (lookup(self.t, L_PAIR, gm_id, "cgg_w") + lookup(self.t, L_PAIR, gm_id, "cgd_w")) / 2
+
+    def pair(self, w: float, i: float) -> Pair:
+        g = gm_id_at(self.t, L_PAIR, i / w)
+        beta = CF / (CS + CF + CR + self.cx_rest + self.x_share(g) * w)
+        return Pair(w, i, g, self.m["eta1"] * g * i, beta, transit_zero(self.t, L_PAIR, g))
+
+    def loop(self, pr: Pair, gm2: float, gm3: float, cm1: float, cm2: float,
+             gmid6: float = GMID["M6"]) -> NMC:
+        """The nodal loop; cm2 is the capacitor, the loop adds the driver's Cgd."""
+        return NMC(pr.gm1, gm2, gm3, cm1, cm2 + self.cgd, CL, pr.beta, c1=self.c1, c2=self.c2,
+                   wt1=pr.wt, wt2=transit_zero(self.t, L_M6, gmid6), wx=self.wx, **self.poles)
+
+    def netlist(self) -> NMC:
+        """The loop filled with the netlist's figures from the bench (its own gm1 and beta2)."""
+        m = self.m
+        pr = Pair(0.0, self.i_pair_net, self.gmid1_net, m["gm1_ms"] * 1e-3, m["beta2"],
+                  transit_zero(self.t, L_PAIR, self.gmid1_net))
+        return self.loop(pr, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3, m["cm1_ff"] * 1e-15,
+                         m["cm2_ff"] * 1e-15, self.gmid6_net)
 
 
-def _with_stage_poles(p: NMC, m: dict[str, float]) -> NMC:
-    w = 2 * np.pi * 1e6
-    return replace(p, wf=w * m["pfold_mhz"], wm1=w * m["pm1_mhz"], wm2=w * m["pm2_mhz"])
+def settling(p: NMC, eps: float, t_end: float = 4 * TS) -> float:
+    """Linear settling time of the closed loop of p to eps (its step response)."""
+    t = np.linspace(0, t_end, 4001)
+    y, _ = step_response(p, t)
+    return settle.settle_time(t, y, eps * abs(y[-1]))
+
+
+def noise(p: NMC, i_pair: float, gm_pair: float, gm2: float, gm3: float) -> float:
+    """Input-referred rms noise (V) of the three stages' channel noise in the closed loop.
+
+    Noise currents 4kT gamma gm into node 1 (both pair devices, both fold sources, both stage-1
+    mirror devices), node 2 (the stage-2 input, both mirror devices, the sink) and out (the
+    driver, the load, and the load's local diode copied K_NB3 times through the C_NB3 filter).
+    """
+    f = np.logspace(3, 10, 701)
+    i2, i3 = gm2 / GMID["M6"], gm3 / GMID["M10"]
+    gm11 = GMID["M11"] * i3
+    s1 = 2 * gm_pair + 2 * GMID["M3"] * (i_pair + I_FOLD) + 2 * GMID["M7"] * I_FOLD
+    s2 = gm2 + (2 * GMID["M8"] + GMID["M9"]) * i2
+    s3 = gm3 + gm11 * (1 + K_NB3 / (1 + (2 * np.pi * f * C_NB3 * K_NB3 / gm11) ** 2))
+    h = noise_gain(p, f)
+    vo2 = np.trapezoid(4 * KT * GAMMA * (s1 * h[:, 0] + s2 * h[:, 1] + s3 * h[:, 2]), f)
+    return float(np.sqrt(vo2)) / GAIN
+
+
+def supply_current(pr: Pair, gm2: float, gm3: float) -> float:
+    """Supply current of the three stages: both fold sides, stage 2, stage 3."""
+    return 2 * (pr.i + I_FOLD) + gm2 / GMID["M6"] + gm3 / GMID["M10"]
+
+
+def goals(m: dict[str, float]) -> dict[str, float]:
+    """What the ss_hot loop must keep: the goals plus the loop bench's spread to the worst corner.
+
+    The phase margin counts from the OTA bench's (the model's) at ss_hot, the gain margin from
+    the loop bench's (the OTA bench prints none); the noise is what the row leaves the stages.
+    """
+    return {"pm_deg": PM_GOAL + m["pm_deg"] - PM_LOOP[1], "gm_db": GM_GOAL + GM_LOOP[0] - GM_LOOP[1],
+            "noise_v": float(np.sqrt(NOISE_ROW**2 - sum(x**2 for x in NOISE_OTHER)))}
+
+
+def slew_rate(p: NMC, step: float = STEP) -> float:
+    """Peak slope of the linear step response of the closed loop of p (V/s)."""
+    t = np.linspace(0, 2 * TS, 4001)
+    y, dy = step_response(p, t)
+    return float(step * np.max(np.abs(dy / y[-1])))
+
+
+@dataclass(frozen=True)
+class Point:
+    """One design: the pair, gm2, gm3, Cm1, Cm2 (capacitor), and what the model gives for it."""
+    pair: Pair
+    gm2: float
+    gm3: float
+    cm1: float
+    cm2: float
+    loop: NMC
+    ts: float
+    pm_deg: float
+    gm_db: float
+    fc_hz: float
+    noise_v: float
+    sr: float
+    i_supply: float
+
+
+def evaluate(model: Model, x: np.ndarray) -> Point:
+    w, i, gm2, gm3, cm1, cm2 = np.exp(x)
+    pr = model.pair(w, i)
+    p = model.loop(pr, gm2, gm3, cm1, cm2)
+    mg = loop_margins(p)
+    sr = slew_rate(p)
+    # stage currents: gm over gm/ID, raised to the slew floors (design review R4)
+    i1 = max(2 * i, sr * cm1)
+    i2 = max(gm2 / GMID["M6"], sr * (p.cm2 + p.c2))
+    i3 = max(gm3 / GMID["M10"], sr * (CL + p.cm1 + p.cm2))
+    return Point(pr, gm2, gm3, cm1, cm2, p, settling(p, EPS), mg["pm_deg"], mg["gm_db"], mg["fc_hz"],
+                 noise(p, i, pr.gm1 / model.m["eta1"], gm2, gm3), sr, i1 + 2 * I_FOLD + i2 + i3)
 
 
 def design(tables: dict | None = None, measured: dict[str, float] | None = None) -> dict:
     if tables is None:
         tables = {k: load_table(OUT_DIR / f"sg13_lv_{k}_{CORNER}.csv") for k in ("nmos", "pmos")}
     m = read_measured() if measured is None else measured
-    beta = m["beta2"]
-    c1, c2 = m["c1_ff"] * 1e-15, m["c2_ff"] * 1e-15
-    cgd = m["cgd10_ff"] * 1e-15
+    model = Model(m, tables, netlist_width("XM1"), netlist_width("XM6"))
+    g = goals(m)
+    net = model.netlist()
+    x_net = np.log([netlist_width("XM1"), model.i_pair_net, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3,
+                    m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15])
+    g["i_supply"] = evaluate(model, x_net).i_supply      # the current budget: the netlist's
+    # the paper's placement on the nodal model with C1, C2 at the bench's beta2: the start
     best = settle.search(EPS)
-    pl0 = best.placement
-    wn0 = best.wn_ts / TS
-    ideal = from_placement(replace(pl0, wn=wn0), CL, beta)
-    # the placement on the nodal model with the measured C1, C2 (Sect. 3, eq. 4 matched); wn
-    # raised in 2% steps until it settles in TS (the nodal model's own check)
-    k = 1.0
-    for _ in range(40):
-        p = solve_with_parasitics(replace(pl0, wn=wn0 * k), CL, beta, c1, c2)
-        ok, ts_found = settles(p, TS, EPS)
-        if ok:
-            break
-        k *= 1.02
-    else:
-        raise ValueError(f"the nodal model with C1, C2 does not settle in {TS * 1e9:.0f} ns")
-    p3 = p
-    # the measured stage poles added to the sized loop: what they cost (printed, not sized for)
-    _, ts_poles = settles(_with_stage_poles(p, m), TS, EPS)
-    devs = devices(p, pl0, wn0 * k, tables, m["eta1"])
-    sr = slew_rate(pl0, wn0 * k, STEP)
-    # the same model filled with the netlist's own figures from the bench: does it reproduce the
-    # transistors' crossover, phase margin and settling (the OTA bench's 240 mV step to 0.1%)?
-    net = _with_stage_poles(NMC(m["gm1_ms"] * 1e-3, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3,
-                                m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15 + cgd, CL, beta,
-                                c1=c1, c2=c2), m)
-    _, ts_net = settles(net, TS, 1e-3)
-    return {"search": best, "ideal": ideal, "nmc": p, "nmc3": p3, "k": k, "ts": ts_found, "sr": sr,
-            "devices": devs, "measured": m, "cm2_net": p.cm2 - cgd, "cgd": cgd, "net": net,
-            "ts_net": ts_net, "ts_poles": ts_poles}
+    pl = replace(best.placement, wn=best.wn_ts / TS)
+    ideal = from_placement(pl, CL, m["beta2"])
+    p0 = solve_with_parasitics(pl, CL, m["beta2"], model.c1, model.c2)
+    i0 = p0.gm1 / m["eta1"] / model.gmid1_net
+    w0 = i0 / lookup(model.t, L_PAIR, model.gmid1_net, "id_w")
+    x0 = np.log([w0, i0, p0.gm2, p0.gm3, p0.cm1, max(p0.cm2 - model.cgd, 0.05 * p0.cm2)])
+    seen: dict[bytes, Point] = {}
+
+    def ev(x: np.ndarray) -> Point:
+        key = np.asarray(x).tobytes()
+        if key not in seen:
+            seen[key] = evaluate(model, x)
+        return seen[key]
+
+    def slack(x: np.ndarray) -> np.ndarray:
+        """Relative slack of each goal; negative where one is missed."""
+        q = ev(x)
+        return np.array([(q.pm_deg - g["pm_deg"]) / 10, (q.gm_db - g["gm_db"]) / 3,
+                         (g["noise_v"] - q.noise_v) / g["noise_v"],
+                         (g["i_supply"] - q.i_supply) / g["i_supply"]])
+
+    # least settling time that keeps the goals within the current budget (a missed goal costs
+    # 1000 ns per unit of relative slack squared), from the placement's scale and two around it
+    found = []
+    for k in (1.0, 0.7, 1.4):
+        r = minimize(lambda x: ev(x).ts * 1e9 + 1e3 * np.sum(np.minimum(slack(x), 0) ** 2),
+                     x0 + np.log([k, k, 1, 1, k, 1]), method="Nelder-Mead",
+                     options={"maxiter": 1500, "xatol": 1e-3, "fatol": 1e-3})
+        if np.min(slack(r.x)) > -1e-2:
+            found.append(ev(r.x))
+    if not found:
+        raise ValueError("no design keeps the margins and the noise within the current budget at ss_hot")
+    q = min(found, key=lambda z: z.ts)
+    return {"search": best, "ideal": ideal, "start": p0, "point": q, "nmc": q.loop, "ts": q.ts,
+            "sr": q.sr, "goals": g, "model": model, "measured": m, "net": net,
+            "net_point": evaluate(model, x_net), "ts_net": settling(net, 1e-3),
+            "devices": devices(q, tables)}
 
 
-def devices(p: NMC, pl: Placement, wn: float, tables: dict, eta1: float) -> dict[str, Device]:
+def devices(q: Point, tables: dict) -> dict[str, Device]:
     """Stage currents from gm and the slew floors, then W from the ss_hot tables."""
-    sr = slew_rate(pl, wn, STEP)
-    gmid_pair, gmid_m6, gmid_m10 = 13.0, 10.0, 12.0
-    i_pair = p.gm1 / eta1 / gmid_pair                         # gm1 of the loop = eta1 gm(M1)
-    i1 = max(2 * i_pair, sr * p.cm1)                          # tail: I1 >= SR Cm1
-    i_pair = i1 / 2
-    i_fold = I_FOLD
-    i2 = max(p.gm2 / gmid_m6, sr * (p.cm2 + p.c2))            # I2 >= SR (Cm2 + C2); 1:1 mirror
-    i3 = max(p.gm3 / gmid_m10, sr * (CL + p.cm1 + p.cm2))     # I3 >= SR (CL + Cm1 + Cm2)
+    p, sr, pr = q.loop, q.sr, q.pair
+    i1 = max(2 * pr.i, sr * p.cm1)                            # tail: I1 >= SR Cm1
+    i2 = max(q.gm2 / GMID["M6"], sr * (p.cm2 + p.c2))         # I2 >= SR (Cm2 + C2); 1:1 mirror
+    i3 = max(q.gm3 / GMID["M10"], sr * (CL + p.cm1 + p.cm2))  # I3 >= SR (CL + Cm1 + Cm2)
     d = [
-        Device("M1", "nmos", 1.0, p.gm1 / eta1 / i_pair, i_pair, "input pair (X side), gm1 / eta1"),
+        Device("M1", "nmos", L_PAIR, pr.gm_id, i1 / 2, "input pair (X side): width and current searched with beta2"),
         Device("M5", "nmos", 1.0, 14.0, i1, "tail, I1 >= SR Cm1"),
-        Device("M3", "pmos", 1.0, 7.5, i_pair + i_fold, "fold source (pair + fold current)"),
-        Device("M7", "nmos", 1.0, 10.0, i_fold, "stage-1 mirror"),
-        Device("M6", "nmos", 2.0, p.gm2 / i2, i2, "stage-2 input, gm2 (1:1 mirror)"),
-        Device("M8b", "pmos", 0.5, 5.0, i2, "stage-2 mirror output, I2 >= SR (Cm2 + C2); low gm/ID: noise"),
-        Device("M10", "pmos", 0.25, gmid_m10, i3, "stage-3 driver, gm3; I3 >= SR (CL + Cm1 + Cm2)"),
-        Device("M11", "nmos", 0.5, 9.0, i3, "stage-3 load"),
+        Device("M3", "pmos", 1.0, GMID["M3"], i1 / 2 + I_FOLD, "fold source (pair + fold current)"),
+        Device("M7", "nmos", 2.0, GMID["M7"], I_FOLD, "stage-1 mirror"),
+        Device("M6", "nmos", L_M6, q.gm2 / i2, i2, "stage-2 input, gm2 (1:1 mirror)"),
+        Device("M8b", "pmos", 0.5, GMID["M8"], i2, "stage-2 mirror output, I2 >= SR (Cm2 + C2); low gm/ID: noise"),
+        Device("M9", "nmos", 2.0, GMID["M9"], i2, "stage-2 sink; low gm/ID: noise"),
+        Device("M10", "pmos", 0.25, q.gm3 / i3, i3, "stage-3 driver, gm3; I3 >= SR (CL + Cm1 + Cm2)"),
+        Device("M11", "nmos", 0.5, GMID["M11"], i3, "stage-3 load"),
     ]
     return {x.name: sized(x, tables) for x in d}
 
@@ -197,63 +379,80 @@ def _pct(a: float, b: float) -> float:
     return 100.0 * (a - b) / b
 
 
+def comparison(r: dict) -> list[tuple[str, float, float, str]]:
+    """The seven figures of design review B7: (name, sizing, netlist or transistors, source)."""
+    q, m = r["point"], r["measured"]
+    return [
+        ("gm1 (loop) mS", q.pair.gm1 * 1e3, m["gm1_ms"], "ota bench: |A(1 MHz)| 2 pi 1 MHz Cm1"),
+        ("gm2 mS", q.gm2 * 1e3, m["gm2_ms"], "ota bench: gm of XM6 (1:1 mirror)"),
+        ("gm3 mS", q.gm3 * 1e3, m["gm3_ms"], "ota bench: gm of XM10"),
+        ("Cm1 pF", q.cm1 * 1e12, m["cm1_ff"] / 1e3, "ota bench: XCm1"),
+        ("Cm2 pF", q.cm2 * 1e12, m["cm2_ff"] / 1e3, "ota bench: XCm2 (the loop adds Cgd(M10))"),
+        ("settling ns", (T_CLK_P2 + q.ts) * 1e9, m["settle_ns"],
+         f"settle bench, worse polarity; sizing {T_CLK_P2 * 1e9:.1f} ns clk to p2 + {q.ts * 1e9:.1f} ns"),
+        ("model ts ns", r["ts_net"] * 1e9, m["settle_ota_ns"],
+         "the model filled with the netlist's figures beside the ota bench's 240 mV step"),
+    ]
+
+
 def main() -> int:
     try:
         r = design()
     except (OSError, ValueError) as exc:
         print(f"sizing failed: {exc}", file=sys.stderr)
         return 1
-    s, p, p3, ideal, m = r["search"], r["nmc"], r["nmc3"], r["ideal"], r["measured"]
-    pl = s.placement
+    s, ideal, p0, q, m, g, mo = (r[k] for k in ("search", "ideal", "start", "point", "measured", "goals", "model"))
+    pl, net, nq = s.placement, r["net"], r["net_point"]
+    mhz = 2e6 * np.pi
     print("kedge_ota sizing (ss_hot tables; 'A Design Procedure for CMOS Three-Stage NMC Amplifiers',")
-    print("IEICE Trans. Fundamentals, 2011, Sect. 3 eq. 4-11)")
-    print(f"  target: {STEP} V step to {BAND * 1e6:.0f} uV (eps {EPS:.2e}) in {TS * 1e9:.0f} ns, "
-          f"beta {m['beta2']:.3f}, CL {CL * 1e12:.2f} pF")
+    print("IEICE Trans. Fundamentals, 2011, Sect. 3 eq. 4-11, and the loop model of sizing/nmc.py)")
+    print(f"  target: {STEP} V step to {BAND * 1e6:.0f} uV (eps {EPS:.2e}), CL {CL * 1e12:.2f} pF")
     print(f"  OTA bench, ss_hot ({MEASURED.name}): C1 {m['c1_ff']:.0f} fF, C2 {m['c2_ff']:.0f} fF, "
           f"Cgd(M10) {m['cgd10_ff']:.0f} fF, poles: fold {m['pfold_mhz']:.0f} MHz, stage-1 mirror "
-          f"{m['pm1_mhz']:.0f} MHz, stage-2 mirror {m['pm2_mhz']:.0f} MHz; eta1 {m['eta1']:.3f}")
-    print(f"  placement: alpha {pl.alpha:.3f}  zeta {pl.zeta:.3f}  z1 {pl.z1:.2f}  z2 {pl.z2:.2f}  "
-          f"wn*ts {s.wn_ts:.2f}")
-    print(f"  eq. 6-10 (C1 = C2 = 0): gm1 {ideal.gm1 * 1e3:.3f} mS  gm2 {ideal.gm2 * 1e3:.3f} mS  "
-          f"gm3 {ideal.gm3 * 1e3:.3f} mS  Cm1 {ideal.cm1 * 1e12:.3f} pF  Cm2 {ideal.cm2 * 1e12:.3f} pF")
-    print(f"  with C1, C2 (nodal model), wn x{r['k']:.3f}: gm1 {p.gm1 * 1e3:.3f} mS  "
-          f"gm2 {p.gm2 * 1e3:.3f} mS  gm3 {p.gm3 * 1e3:.3f} mS  Cm1 {p.cm1 * 1e12:.3f} pF  "
-          f"Cm2 {p.cm2 * 1e12:.3f} pF in the loop = {r['cm2_net'] * 1e12:.3f} pF capacitor + Cgd(M10)")
-    mg = loop_margins(p)
-    print(f"  model check: settles in {r['ts'] * 1e9:.1f} ns; loop crossover {mg['fc_hz'] / 1e6:.1f} MHz, "
-          f"phase margin {mg['pm_deg']:.1f} deg; with the measured stage poles added it settles in "
-          f"{r['ts_poles'] * 1e9:.1f} ns")
-    print(f"  slew rate of the linear trajectory: {r['sr'] / 1e6:.0f} V/us")
-    print(f"  slew floors: I1 >= {r['sr'] * p.cm1 * 1e6:.0f} uA  I2 >= {r['sr'] * (p.cm2 + p.c2) * 1e6:.0f} uA  "
-          f"I3 >= {r['sr'] * (CL + p.cm1 + p.cm2) * 1e6:.0f} uA")
-    print(f"  {'device':6s} {'type':5s} {'L um':>5s} {'gm/ID':>6s} {'I uA':>7s} {'W um':>7s} {'Cgg fF':>7s}  role")
-    for d in r["devices"].values():
-        print(f"  {d.name:6s} {d.kind:5s} {d.l_um:5.2f} {d.gm_id:6.1f} {d.i_a * 1e6:7.1f} {d.w_um:7.1f} "
-              f"{d.cgg_f * 1e15:7.1f}  {d.role}")
-    ts_row = T_CLK_P2 + r["ts"]
-    rows = [
-        ("gm1 (loop) mS", p.gm1 * 1e3, m["gm1_ms"], "ota bench: |A(1 MHz)| 2 pi 1 MHz Cm1"),
-        ("gm2 mS", p.gm2 * 1e3, m["gm2_ms"], "ota bench: gm of XM6 (1:1 mirror)"),
-        ("gm3 mS", p.gm3 * 1e3, m["gm3_ms"], "ota bench: gm of XM10"),
-        ("Cm1 pF", p.cm1 * 1e12, m["cm1_ff"] / 1e3, "ota bench: XCm1"),
-        ("Cm2 pF", r["cm2_net"] * 1e12, m["cm2_ff"] / 1e3, "ota bench: XCm2 (the loop adds Cgd(M10))"),
-        ("settling ns", ts_row * 1e9, m["settle_ns"],
-         f"settle bench, worse polarity; sizing {T_CLK_P2 * 1e9:.1f} ns clk to p2 + {r['ts'] * 1e9:.1f} ns"),
-    ]
-    print("  sizing beside the netlist at ss_hot (design review B7: within 15%)")
-    print(f"  {'figure':15s} {'sizing':>8s} {'netlist':>8s} {'diff %':>7s}  source of the netlist's figure")
-    worst = 0.0
-    for name, a, b, src in rows:
-        d = _pct(a, b)
-        worst = max(worst, abs(d))
-        print(f"  {name:15s} {a:8.3f} {b:8.3f} {d:+7.1f}  {src}")
-    print(f"  largest difference {worst:.1f}%: {'within' if worst <= 100 * AGREE else 'OUTSIDE'} 15%")
-    mn = loop_margins(r["net"])
+          f"{m['pm1_mhz']:.0f} MHz, stage-2 mirror {m['pm2_mhz']:.0f} MHz; eta1 {m['eta1']:.3f}, beta2 {m['beta2']:.4f}")
+    print(f"  model: transit zeros {net.wt1 / mhz:.0f} MHz (pair, gm/ID {mo.gmid1_net:.1f}) and "
+          f"{net.wt2 / mhz:.0f} MHz (XM6, gm/ID {mo.gmid6_net:.1f}); excess pole {mo.wx / mhz:.0f} MHz "
+          f"(fitted: phase margin {m['pm_deg']:.1f} deg); X island {mo.cx_rest * 1e15:.0f} fF + "
+          f"{mo.x_share(mo.gmid1_net) * 1e9:.2f} fF/um of pair width")
+    mn = loop_margins(net)
     print("  the model filled with the netlist's figures beside the transistors (OTA bench, ss_hot)")
     for name, a, b in (("crossover MHz", mn["fc_hz"] / 1e6, m["fc_mhz"]),
                        ("phase margin deg", mn["pm_deg"], m["pm_deg"]),
                        ("settling ns", r["ts_net"] * 1e9, m["settle_ota_ns"])):
         print(f"  {name:17s} {a:8.2f} {b:8.2f} {_pct(a, b):+7.1f}")
+    print(f"  its gain margin {mn['gm_db']:.2f} dB, stage noise {nq.noise_v * 1e6:.0f} uV, "
+          f"supply current of the stages {nq.i_supply * 1e6:.0f} uA, settling to eps {nq.ts * 1e9:.1f} ns")
+    print(f"  goals at ss_hot: phase margin >= {g['pm_deg']:.1f} deg, gain margin >= {g['gm_db']:.2f} dB "
+          f"({PM_GOAL:.0f} deg, {GM_GOAL:.0f} dB at the worst corner), stage noise <= "
+          f"{g['noise_v'] * 1e6:.0f} uV, current <= {g['i_supply'] * 1e6:.0f} uA (the netlist's)")
+    print(f"  placement: alpha {pl.alpha:.3f}  zeta {pl.zeta:.3f}  z1 {pl.z1:.2f}  z2 {pl.z2:.2f}  "
+          f"wn*ts {s.wn_ts:.2f}")
+    print(f"  eq. 6-10 (C1 = C2 = 0): gm1 {ideal.gm1 * 1e3:.3f} mS  gm2 {ideal.gm2 * 1e3:.3f} mS  "
+          f"gm3 {ideal.gm3 * 1e3:.3f} mS  Cm1 {ideal.cm1 * 1e12:.3f} pF  Cm2 {ideal.cm2 * 1e12:.3f} pF")
+    print(f"  with C1, C2 (nodal model; the search's start): gm1 {p0.gm1 * 1e3:.3f} mS  gm2 {p0.gm2 * 1e3:.3f} mS"
+          f"  gm3 {p0.gm3 * 1e3:.3f} mS  Cm1 {p0.cm1 * 1e12:.3f} pF  Cm2 {p0.cm2 * 1e12:.3f} pF (with Cgd)")
+    print(f"  search (least settling within the goals): pair {q.pair.w * 1e6:.1f} um at {q.pair.i * 1e6:.1f} uA "
+          f"(gm/ID {q.pair.gm_id:.1f}), beta2 {q.pair.beta:.4f}; settles in {q.ts * 1e9:.1f} ns, crossover "
+          f"{q.fc_hz / 1e6:.1f} MHz, phase margin {q.pm_deg:.1f} deg, gain margin {q.gm_db:.2f} dB, "
+          f"stage noise {q.noise_v * 1e6:.0f} uV, current {q.i_supply * 1e6:.0f} uA")
+    print(f"  slew rate of the linear trajectory: {q.sr / 1e6:.0f} V/us")
+    print(f"  {'device':6s} {'type':5s} {'L um':>5s} {'gm/ID':>6s} {'I uA':>7s} {'W um':>7s} {'Cgg fF':>7s}  role")
+    for d in r["devices"].values():
+        print(f"  {d.name:6s} {d.kind:5s} {d.l_um:5.2f} {d.gm_id:6.1f} {d.i_a * 1e6:7.1f} {d.w_um:7.1f} "
+              f"{d.cgg_f * 1e15:7.1f}  {d.role}")
+    print("  sizing beside the netlist and the transistors at ss_hot (design review B7: within 15%)")
+    print(f"  {'figure':15s} {'sizing':>8s} {'netlist':>8s} {'diff %':>7s}  source of the netlist's figure")
+    outside = []
+    for name, a, b, src in comparison(r):
+        d = _pct(a, b)
+        if abs(d) > 100 * AGREE:
+            outside.append(name.split(" (")[0])
+        print(f"  {name:15s} {a:8.3f} {b:8.3f} {d:+7.1f}  {src}")
+    if outside:
+        print(f"  OUTSIDE 15%: {', '.join(outside)}. Design review B7 stays pending: this sizing does not "
+              "reproduce the netlist.")
+    else:
+        print("  all seven figures within 15%")
     return 0
 
 
