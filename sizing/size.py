@@ -338,13 +338,13 @@ def design(tables: dict | None = None, measured: dict[str, float] | None = None)
                          (g["i_supply"] - q.i_supply) / g["i_supply"]])
 
     # least settling time that keeps the goals within the current budget (a missed goal costs
-    # 1000 ns per unit of relative slack squared), from the placement's scale and two around it
+    # 1e5 ns per unit of relative slack squared), from the placement's scale and two around it
     found = []
     for k in (1.0, 0.7, 1.4):
-        r = minimize(lambda x: ev(x).ts * 1e9 + 1e3 * np.sum(np.minimum(slack(x), 0) ** 2),
+        r = minimize(lambda x: ev(x).ts * 1e9 + 1e5 * np.sum(np.minimum(slack(x), 0) ** 2),
                      x0 + np.log([k, k, 1, 1, k, 1]), method="Nelder-Mead",
                      options={"maxiter": 1500, "xatol": 1e-3, "fatol": 1e-3})
-        if np.min(slack(r.x)) > -1e-2:
+        if np.min(slack(r.x)) > -1e-3:
             found.append(ev(r.x))
     if not found:
         raise ValueError("no design keeps the margins and the noise within the current budget at ss_hot")
