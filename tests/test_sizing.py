@@ -7,7 +7,7 @@ from scipy import signal
 
 from sizing import settle, size
 from sizing.gmid import COLUMNS, TableError, load_table
-from sizing.nmc import NMC, closed_loop, from_placement, Placement, recover
+from sizing.nmc import NMC, closed_loop, from_placement, loop_margins, noise_gain, Placement, recover, step_response
 
 
 def test_recover_gm_and_c_at_unity_feedback():
@@ -117,3 +117,35 @@ def test_slew_floors_hold_for_the_printed_sizing(tables):
     assert d["M10"].i_a >= sr * (size.CL + p.cm1 + p.cm2) * (1 - 1e-9)
     # and the sized loop settles as budgeted at ss_hot
     assert r["ts"] <= size.TS
+
+
+def test_step_response_by_residues_matches_scipy():
+    """(f) The residue step response of a loop with stage poles and transit zeros equals scipy's."""
+    w = 2e6 * np.pi
+    p = NMC(gm1=1.1e-3, gm2=0.37e-3, gm3=6.3e-3, cm1=1.24e-12, cm2=0.37e-12, cl=1.4e-12, beta=0.16,
+            c1=0.32e-12, c2=0.4e-12, wf=470 * w, wm1=105 * w, wm2=530 * w, wt1=1300 * w, wt2=520 * w, wx=470 * w)
+    t = np.linspace(0, 100e-9, 4001)
+    y, dy = step_response(p, t)
+    _, y_ref = signal.step(closed_loop(p), T=t)
+    assert np.max(np.abs(y - y_ref)) < 1e-6
+    assert np.max(np.abs(dy - np.gradient(y_ref, t))) < 1e-2 * np.max(np.abs(dy))   # finite differences
+
+
+def test_noise_of_a_stage1_current_is_divided_by_the_loop():
+    """(g) At low frequency a current into the stage-1 output reaches OUT as i / (beta gm1)."""
+    p = NMC(gm1=1.1e-3, gm2=0.37e-3, gm3=6.3e-3, cm1=1.24e-12, cm2=0.37e-12, cl=1.4e-12, beta=0.16,
+            c1=0.32e-12, c2=0.4e-12)
+    h = noise_gain(p, np.array([1e3]))
+    assert np.sqrt(h[0, 0]) == pytest.approx(1 / (p.beta * p.gm1), rel=1e-3)
+
+
+def test_a_wider_pair_costs_beta2():
+    """(h) At the same current a wider pair has more gm1 and less beta2 (its gate is on the X island);
+    the model filled with the netlist's figures has the OTA bench's phase margin."""
+    tables = _kit_tables()
+    m = size.read_measured()
+    model = size.Model(m, tables, size.netlist_width("XM1"), size.netlist_width("XM6"))
+    narrow, wide = model.pair(60e-6, 110e-6), model.pair(90e-6, 110e-6)
+    assert wide.gm1 > narrow.gm1 and wide.beta < narrow.beta
+    assert model.pair(size.netlist_width("XM1"), model.i_pair_net).beta == pytest.approx(m["beta2"], rel=1e-3)
+    assert loop_margins(model.netlist())["pm_deg"] == pytest.approx(m["pm_deg"], abs=0.05)
