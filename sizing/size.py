@@ -15,16 +15,18 @@ beta2. The loop model then carries:
     X island (its Cgs is half bootstrapped by the tail node, which follows X by half), Cgg/W and
     Cgd/W from the ss_hot gm/ID tables; the rest of the island from the bench's beta2;
   - the output noise of the three stages' noise currents in the closed loop.
-The search (least supply current of the three stages) chooses the pair's width and current
-(so gm1 with beta2), gm2, gm3, Cm1 and Cm2 such that at ss_hot the loop settles in TS, its phase
-and gain margins keep the loop bench's corner spread above the project's 58 deg and 8 dB, and
-the noise of the three stages stays in what the noise row leaves them. Slew floors (design
-review R4) set the stage currents, and the ss_hot gm/ID tables (build/gmid, python3 -m
-sizing.gmid) turn them into W/L. The printout ends with the sizing beside the netlist's
-figures from the same bench (and the settle bench), difference in %.
+The search (Nelder-Mead from the placement's sizing) chooses the pair's width and current (so
+gm1 with beta2), gm2, gm3, Cm1 and Cm2 for the least settling time at ss_hot such that the phase
+and gain margins keep the loop bench's corner spread above the project's 58 deg and 8 dB, the
+noise of the three stages stays in what the noise row leaves them, and the supply current of the
+stages stays within the netlist's (the current budget is the netlist's; the least current for a
+settling budget was tried and its design settled slower on transistors, docs/failures.md).
+Slew floors (design review R4) set the stage currents, and the ss_hot gm/ID tables (build/gmid,
+python3 -m sizing.gmid) turn them into W/L. The printout ends with the sizing beside the
+netlist's figures from the same bench (and the settle bench), difference in %.
 
 Sized at ss_hot: linear settling of a 0.41 V step (the 240 mV step plus the ADC kick) to
-240 uV within 26 ns.
+240 uV; TS = 26 ns is the budget of the paper's placement.
 
     python3 -m sizing.size
 """
@@ -248,11 +250,6 @@ def noise(p: NMC, i_pair: float, gm_pair: float, gm2: float, gm3: float) -> floa
     h = noise_gain(p, f)
     vo2 = np.trapezoid(4 * KT * GAMMA * (s1 * h[:, 0] + s2 * h[:, 1] + s3 * h[:, 2]), f)
     return float(np.sqrt(vo2)) / GAIN
-
-
-def supply_current(pr: Pair, gm2: float, gm3: float) -> float:
-    """Supply current of the three stages: both fold sides, stage 2, stage 3."""
-    return 2 * (pr.i + I_FOLD) + gm2 / GMID["M6"] + gm3 / GMID["M10"]
 
 
 def goals(m: dict[str, float]) -> dict[str, float]:
