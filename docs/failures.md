@@ -89,3 +89,42 @@ e9a5a6c that were not committed on their own. The final figures are those of the
     shifters' latches in the deck (a transient fallback left the bias starved while OUT still
     looked right). Fix: the switch gates take their phase levels from ideal sources in those two
     AC decks, and each deck checks that X sits at VCM and OUT at its target.
+
+## Sizing (design review B7)
+
+The seven figures of B7 set the sizing (build/sizing.txt) beside the netlist at ss_hot: gm1 to gm3,
+Cm1, Cm2 (OTA bench), the settling time (settle bench, 28.06 ns) and the model filled with the
+netlist's figures beside the OTA bench's settling (24.47 ns). Before B7 they read +54.7, -61.1,
+-19.5, +43.3, -13.6, -20.3 and +27.1%. Transistor checks below are a copy of kedge_ota resized to
+the sizing, in the OTA bench's network (benches/ota.sp) at ss_hot on the schematic, not committed;
+the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin 11.5 dB in it.
+
+22. **The loop model settled the netlist in 31.1 ns against the bench's 24.5 ns** (phase margin
+    71.6 against 67.8 deg). Cause: missing phase. The bench network's node voltages at ss_hot,
+    turned into stage transconductances with the model's capacitances, put stage 1 within 2 deg of
+    the model and stage 2 at about twice the lag of its mirror pole (-9.6 against -5.4 deg at
+    50 MHz). Fix (attempt 1, the model): the transit zero of the stage-2 input device (XM6,
+    L = 2 um, wT/0.4 = 518 MHz) and of the pair (1.3 GHz), and one stage-1 excess pole (470 MHz)
+    fitted to the bench's phase margin: 23.6 ns (-3.4%); the loop gain is within 10% and 4 deg of
+    the bench's up to 200 MHz. The excess pole alone gave 21.0 ns (-14%) by a band crossing of
+    its overshoot; stage output conductances from the gm/ID tables (Vds 0.35 V) were tried and
+    left out (27 to 28 ns for the netlist, +12 to +15%).
+23. **Attempt 2: least supply current for 26 ns of linear settling** within the goals (phase margin
+    >= 63.1 deg and gain margin >= 9.98 dB at ss_hot, the loop bench's spread to the worst corner
+    added to 58 deg and 8 dB; noise of the three stages <= 163 uV, what the noise row leaves at
+    ss_hot) with beta2 a function of the pair's width: gm1 -21.5, gm2 -63.8, gm3 -44.2, Cm1 +21.7,
+    Cm2 -2.4, settling +0.5, model -3.4%, at 561 uA against the netlist's 899 uA (the model's
+    count of the stages). Transistor check: 30.2 ns fall, 39.4 ns rise (6 mV steps: 30.7 and
+    30.3 ns against the model's 25.6 ns). Cause: the search lands in a family with a 14.5 MHz
+    crossover and a third of the netlist's gm2, where the model, fitted at the netlist, is
+    optimistic. Fix: the objective changed (item 24).
+24. **Attempt 3: least settling time within the netlist's supply current** (same goals): gm1 +8.7,
+    gm2 -36.6, gm3 -15.7, Cm1 +18.0, Cm2 -4.3, settling -12.7, model -3.4%. Transistor check:
+    27.1 ns fall, 23.7 ns rise, phase margin 68.1 deg, gain margin 11.9 dB, 966 against 1040 uA
+    of idd; the model predicts 21.9 ns for it (-19%). Cause of what stays outside: around the
+    netlist the model has a local optimum of settling (each of pair width, pair current, gm2, Cm1
+    and Cm2 moved by 20% either way slows it; noise and gain margin bind gm3 at 0.8 times, phase
+    margin binds gm2 at 0.6 to 0.7 times), but the search finds other optima of the same model
+    with gm2 a third lower, where the model is 17 to 19% optimistic on transistors. A settling
+    time made robust (worst of all gm at 0.9 and 1.1 times) moved gm2 to +78% and Cm2 to +71%.
+    Still outside 15%: gm2, gm3, Cm1; B7 stays pending and `make sizing` has no 15% gate.
