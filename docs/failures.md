@@ -122,9 +122,9 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     gm2 -36.6, gm3 -15.7, Cm1 +18.0, Cm2 -4.3, settling -12.7, model -3.4%. Transistor check:
     27.1 ns fall, 23.7 ns rise, phase margin 68.1 deg, gain margin 11.9 dB, 966 against 1040 uA
     of idd; the model predicts 21.9 ns for it (-19%). Cause of what stays outside: around the
-    netlist the model has a local optimum of settling (each of pair width, pair current, gm2, Cm1
-    and Cm2 moved by 20% either way slows it; noise and gain margin bind gm3 at 0.8 times, phase
-    margin binds gm2 at 0.6 to 0.7 times), but the search finds other optima of the same model
+    netlist the model has a local optimum of settling (pair width, pair current, gm2 and Cm2 moved
+    by 20% either way slow it, Cm1 20% lower misses the phase margin goal at 61.6 deg; noise and
+    gain margin bind gm3 at 0.8 times, phase margin binds gm2 between 0.6 and 0.8 times), but the search finds other optima of the same model
     with gm2 a third lower, where the model is 17 to 19% optimistic on transistors. A settling
     time made robust (worst of all gm at 0.9 and 1.1 times) moved gm2 to +78% and Cm2 to +71%.
     Still outside 15%: gm2, gm3, Cm1; B7 stays pending and `make sizing` has no 15% gate.
