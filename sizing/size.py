@@ -68,13 +68,13 @@ KT = 1.380649e-23 * (110 + 273.15)
 GAIN = 4.0           # the amplifier's gain: the noise row is referred to its input
 # The project's margin goals (architecture: phase margin 58 deg worst) and the loop bench's
 # spread from ss_hot to the worst corner on the netlist (signoff sim ... loop, extracted OTA, at
-# ss_hot, tt, ff_hot, ff_cold on this branch): pm_amplify 66.18 at ss_hot, worst 62.76 (ff_hot);
+# ss_hot, tt, ff_hot, ff_cold at commit 1e81b13): pm_amplify 66.18 at ss_hot, worst 62.76 (ff_hot);
 # gm_amplify 10.91 dB at ss_hot, worst 8.93 dB (ff_cold).
 PM_GOAL, GM_GOAL = 58.0, 8.0
 PM_LOOP, GM_LOOP = (66.18, 62.76), (10.91, 8.93)
 # The noise row (200 uV at most) less its terms outside the OTA's three stages, from the noise
-# bench at ss_hot on this branch: Cs 78.2, X island 39.6, bias 29.3, S4 59.8, ADC 15.0, source 15.1,
-# rest 28.6 uV.
+# bench at ss_hot (extracted OTA, commit 1e81b13): Cs 78.2, X island 39.6, bias 29.3, S4 59.8,
+# ADC 15.0, source 15.1, rest 28.6 uV.
 NOISE_ROW = 200e-6
 NOISE_OTHER = (78.2e-6, 39.6e-6, 29.3e-6, 59.8e-6, 15.0e-6, 15.1e-6, 28.6e-6)
 NEEDED = ("gm1_ms", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff", "c2_ff",
@@ -183,7 +183,7 @@ class Model:
     """The loop at ss_hot, built from the OTA bench's figures and the gm/ID tables."""
 
     def __init__(self, m: dict[str, float], tables: dict, w_pair_net: float, w_m6_net: float):
-        self.m, self.t = m, tables["nmos"]
+        self.m, self.t, self.w_pair_net = m, tables["nmos"], w_pair_net
         w = 2e6 * np.pi
         self.poles = {"wf": w * m["pfold_mhz"], "wm1": w * m["pm1_mhz"], "wm2": w * m["pm2_mhz"]}
         self.c1, self.c2, self.cgd = m["c1_ff"] * 1e-15, m["c2_ff"] * 1e-15, m["cgd10_ff"] * 1e-15
@@ -221,7 +221,7 @@ class Model:
     def netlist(self) -> NMC:
         """The loop filled with the netlist's figures from the bench (its own gm1 and beta2)."""
         m = self.m
-        pr = Pair(0.0, self.i_pair_net, self.gmid1_net, m["gm1_ms"] * 1e-3, m["beta2"],
+        pr = Pair(self.w_pair_net, self.i_pair_net, self.gmid1_net, m["gm1_ms"] * 1e-3, m["beta2"],
                   transit_zero(self.t, L_PAIR, self.gmid1_net))
         return self.loop(pr, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3, m["cm1_ff"] * 1e-15,
                          m["cm2_ff"] * 1e-15, self.gmid6_net)
@@ -308,7 +308,7 @@ def design(tables: dict | None = None, measured: dict[str, float] | None = None)
     model = Model(m, tables, netlist_width("XM1"), netlist_width("XM6"))
     g = goals(m)
     net = model.netlist()
-    x_net = np.log([netlist_width("XM1"), model.i_pair_net, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3,
+    x_net = np.log([model.w_pair_net, model.i_pair_net, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3,
                     m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15])
     g["i_supply"] = evaluate(model, x_net).i_supply      # the current budget: the netlist's
     # the paper's placement on the nodal model with C1, C2 at the bench's beta2: the start
