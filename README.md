@@ -28,7 +28,7 @@ Three-Stage NMC Amplifiers", IEICE Trans. Fundamentals, 2011, Sections 2 and 3).
                                   F ──o/o── OUT (Sfo, p2) ───────────────┘
                                   F ──o/o── VBASE (Sfb, p1)
 
- kedge_bias (10 uA bench current) ──► vbn vbnc vbp vbpc ──► kedge_ota
+ kedge_bias (10 uA bench current) ──► vbn vbnc vbp ──► kedge_ota
 ```
 
 phi1 (clk low): Cs takes vrail - VCM, Cf is reset to VCM - VBASE, and the OTA parks OUT near
@@ -121,21 +121,34 @@ every part of the specification not built yet.
 
 The two set-up commands (each installs the Python packages it needs):
 
-    make          # the main job: gm/ID tables swept with ngspice into build/gmid/, then the first-cut sizing (build/sizing.txt)
-    make test     # the tests: the gm/ID tables if missing, the sizing tests (pytest) and `signoff run signoff/kedgesense.toml`
+    make          # the main job: gm/ID tables swept with ngspice into build/gmid/, the sizing beside the netlist
+                  # (build/sizing.txt) and the drawn OTA's GDS (build/gds/kedge_ota.gds)
+    make test     # the tests: the gm/ID tables if missing, the sizing's and the layout rules' tests (pytest), the
+                  # GDS, and `signoff run` on each configuration in signoff/ (kedgesense.toml, kedge_ota.toml)
 
 CI (`.ci/run`) installs its apt and pip packages, runs `make test` and prints signoff/pending.
+Once, outside CI: `make crossings` (each block's shortest bench at the crossings of the
+specification's ranges that the five corners do not hold) and `make mismatch` (the gain bench over
+30 fixed seeds at tt); docs/corners.md records both.
 While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml settle --corner tt`.
 
 ## Layout of the repository
 
 - analog/: kedge_bias, kedge_ota, kedge_sc, kedge_lvl, kedge_noc (leaf cells) and kedge_top.
 - benches/: one plain ngspice deck for each transistor row (settle, gain, loop, supply, offset,
-  noise, idd, func), the shared fixture common.inc, and characterisation decks of single blocks
-  (ota, noc) that no row reads.
+  noise, idd, func), the shared fixture common.inc, the noise row's split by stage
+  (noise_split.py, run after the noise deck), the bench's ADC switch (adc), and characterisation
+  decks of single blocks (ota, noc).
 - sizing/: the NMC loop (nmc.py), the closed-form settling error and its search (settle.py), the
-  sizing (size.py) and the gm/ID sweep (gmid.py); tests/ holds their tests and the planted fault.
-- signoff/: the locked limits (an equal copy of the specification's check), the configuration,
-  and the pending list.
+  sizing (size.py, with the OTA bench's ss_hot figures in ota_ss_hot.txt) and the gm/ID sweep
+  (gmid.py).
+- layout/: the drawn OTA (kedge_ota.py) and the two kit rules measured on a GDS (rules.py).
+- tests/: the sizing's and the rules' tests, and the planted faults (tests/faults/, applied to a
+  copy by the sign-off run).
+- scripts/: crossings.py (`make crossings`).
+- signoff/: the locked limits (equal copies of the specification's check), the two
+  configurations (kedgesense.toml, the whole front end; kedge_ota.toml, the drawn OTA), and the
+  pending list.
 - docs/: blocks.md (ports and control signals), review.md (the review table), failures.md (design
-  failures, cause and fix).
+  failures, cause and fix), corners.md (crossings and mismatch), the layout's plot and its
+  generator (kedge_ota_layout.py), and the README table's generator (mktable.py).

@@ -26,8 +26,8 @@ S1's PMOS gate = outb of the p1 shifter (s1pb); S2's = outb of the p2 shifter (s
 
 ## Port orders
 ```
-.subckt kedge_bias avdd avss ibias vbn vbnc vbp vbpc
-.subckt kedge_ota  inp inn out avdd avss vbn vbnc vbp vbpc
+.subckt kedge_bias avdd avss ibias vbn vbnc vbp
+.subckt kedge_ota  inp inn out avdd avss vbn vbnc vbp
 .subckt kedge_sc   p n x f r out vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb avdd avss
 .subckt kedge_lvl  vrail avss in inb out outb
 .subckt kedge_noc  clk run avdd avss p1 p1b p1e p1eb p2 p2b p2e p2eb s4g srr srrb sro srob
