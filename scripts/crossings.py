@@ -11,6 +11,13 @@ and prints a table of each figure beside the locked row that reads it (met or mi
 Run from the project's root:  python3 scripts/crossings.py [-j 2] [--bench B ...] [--corner X ...]
 Standard library only. It judges nothing itself beyond the locked limits it quotes; the
 figures come from the benches as the tool runs them.
+
+A run counts as failed, and the script exits 1, when: the tool exits non-zero for another reason
+than a missed row, or reports a failed run or a figure that is no number; a line "name = value"
+in the run's log whose value is not a finite number; a bench that prints no figure; a locked row
+whose figure is missing; the tool's own verdict on a row disagreeing with the one printed here;
+or the OTA simulated from its schematic where the configuration gives its layout. A missed
+locked row also exits 1, after every run.
 """
 import argparse
 import concurrent.futures
@@ -47,15 +54,20 @@ CROSSINGS = [
 ]
 
 # Each block's shortest bench (the whole front end's shortest bench with a row at every corner
-# is gain; settle is added for the main row).
-BENCHES = ["noc", "adc", "ota", "gain", "settle"]
+# is gain; settle is added for the main row). The OTA with its bias is run in its amplify-phase
+# network by loop (the locked phase-margin row), and in the whole front end by gain and settle;
+# the OTA's own characterisation bench (ota) reads no row and probes the schematic's devices,
+# which the extracted OTA does not have.
+BENCHES = ["noc", "adc", "loop", "gain", "settle"]
 BLOCK_OF = {
     "noc": "kedge_noc, kedge_lvl and kedge_sc's switches",
     "adc": "the bench's ADC switch",
-    "ota": "kedge_ota with kedge_bias",
+    "loop": "kedge_ota with kedge_bias in the amplify network",
     "gain": "the whole front end",
     "settle": "the whole front end",
 }
+# Benches that hold the OTA: their runs must use its extracted netlist.
+WITH_OTA = {"loop", "gain", "settle", "ota", "supply", "offset", "noise", "idd", "func"}
 
 
 def write_toml():
@@ -84,23 +96,59 @@ def write_toml():
         f.write("\n".join(lines))
 
 
-FIG = re.compile(r"^([A-Za-z_]\w*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+# A figure line as the tool reads it: a name, "=", a value (echo and meas print these).
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+ROW = re.compile(r"^row (\w+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
+
+
+def parse_log(path):
+    """Every "name = value" of a run's log: ({name: [numbers]}, [lines whose value is no number])."""
+    figs, bad = {}, []
+    for line in open(path, errors="replace"):
+        m = LINE.match(line)
+        if not m:
+            continue
+        name, word = m.groups()
+        if NUMBER.fullmatch(word):
+            v = float(word)
+            if v == v and abs(v) != float("inf"):
+                figs.setdefault(name, []).append(v)
+                continue
+        bad.append(line.strip())
+    return figs, bad
 
 
 def run_one(corner, bench):
     out = os.path.join(OUT, corner, bench)
     cmd = ["signoff", "sim", TOML, bench, "--corner", corner, "--out", out, "-j", "1"]
     p = subprocess.run(cmd, capture_output=True, text=True)
-    figs = {}
+    text = p.stdout + p.stderr
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, "sim.txt"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + text)
+    figs, errors = {}, []
     log = os.path.join(out, "spec", bench, corner, "run.log")
     if os.path.exists(log):
-        for line in open(log, errors="replace"):
-            m = FIG.match(line.strip())
-            if m:
-                figs[m.group(1)] = float(m.group(2))
-    with open(os.path.join(out, "sim.txt"), "w") as f:
-        f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
-    return corner, bench, p.returncode, figs, (p.stdout + p.stderr).strip().splitlines()
+        figs, bad = parse_log(log)
+        errors += [f"not a number: {line}" for line in bad]
+    else:
+        errors.append(f"no log {log}")
+    if not figs:
+        errors.append("no figure printed")
+    tool_rows = {}
+    for line in text.splitlines():
+        m = ROW.match(line.strip())
+        if m:
+            tool_rows[m.group(1)] = m.group(2)
+        if line.startswith(f"{bench} ") and (" failed" in line or "=none" in line or "no line 'name = number'" in line):
+            errors.append(f"tool: {line.strip()}")
+        if line.startswith("Not a sign-off.") and bench in WITH_OTA and "kedge_ota" in line:
+            errors.append("the OTA was simulated from its schematic, not its layout")
+    missed_rows = [n for n, st in tool_rows.items() if st == "missed"]
+    if p.returncode != 0 and not missed_rows:
+        errors.append(f"signoff exited {p.returncode} with no missed row")
+    return corner, bench, p.returncode, figs, errors, tool_rows
 
 
 def rows_by_figure():
@@ -113,20 +161,38 @@ def rows_by_figure():
     return rows
 
 
-def judge(rows, bench, figs):
-    notes = []
+def judge(rows, bench, figs, tool_rows):
+    """Each locked row that reads this bench: its worst value, met or MISSED, and any fault."""
+    notes, missed, errors = [], 0, []
     for fig, specs in rows.items():
         b, n = fig.split(".", 1)
         if b != bench:
             continue
         for s in specs:
             if n not in figs:
-                notes.append(f"{s['name']}: no figure")
+                errors.append(f"{s['name']}: no figure {fig}")
                 continue
-            v = figs[n]
-            ok = ("min" not in s or v >= s["min"]) and ("max" not in s or v <= s["max"])
-            notes.append(f"{s['name']} {v:.4g} {'met' if ok else 'MISSED'}")
-    return notes
+            lo, hi = s.get("min"), s.get("max")
+
+            def margin(v):
+                return min([v - lo] * (lo is not None) + [hi - v] * (hi is not None))
+            v = min(figs[n], key=margin)
+            # a lone max met only by a negative value fails, as the tool has it
+            ok = margin(v) >= 0 and not (lo is None and hi is not None and v < 0)
+            lim = ", ".join(x for x in (f"min {lo:g}" * (lo is not None), f"max {hi:g}" * (hi is not None)) if x)
+            extra = f" (worst of {len(figs[n])})" if len(figs[n]) > 1 else ""
+            notes.append(f"{s['name']} {v:.5g} {s.get('unit', '')} [{lim}]{extra} {'met' if ok else 'MISSED'}")
+            missed += not ok
+            t = tool_rows.get(s["name"])
+            if t is None:
+                errors.append(f"{s['name']}: the tool printed no verdict")
+            elif (t == "met") != ok:
+                errors.append(f"{s['name']}: the tool says {t}")
+    # the project's own rows that the tool judged at this crossing (not locked): printed as it says
+    for name, t in tool_rows.items():
+        if not any(name == s["name"] for specs in rows.values() for s in specs):
+            notes.append(f"{name} (project row) {t} per the tool")
+    return notes, missed, errors
 
 
 def main():
@@ -138,18 +204,22 @@ def main():
     write_toml()
     rows = rows_by_figure()
     jobs = [(c, b) for c in a.corner for b in a.bench]
-    results = []
+    results, missed = [], 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=a.j) as ex:
         for r in ex.map(lambda cb: run_one(*cb), jobs):
-            corner, bench, rc, figs, msg = r
-            results.append(r)
-            status = "ran" if figs else "FAILED (no figure)"
-            print(f"{corner:14s} {bench:7s} {status}: " + ", ".join(f"{k}={v:.4g}" for k, v in figs.items()), flush=True)
-            for n in judge(rows, bench, figs):
+            corner, bench, rc, figs, errors, tool_rows = r
+            notes, m, errs = judge(rows, bench, figs, tool_rows)
+            errors = errors + errs
+            missed += m
+            results.append((corner, bench, errors))
+            status = f"FAILED ({'; '.join(errors)})" if errors else "ran"
+            shown = ", ".join(f"{k}={v[-1]:.5g}" + (f"(x{len(v)})" if len(v) > 1 else "") for k, v in figs.items())
+            print(f"{corner:14s} {bench:7s} {status}: {shown}", flush=True)
+            for n in notes:
                 print(f"{'':23s}{n}", flush=True)
-    bad = [r for r in results if not r[3]]
-    print(f"{len(results)} runs, {len(bad)} without figures; logs in {OUT}/CORNER/BENCH")
-    return 1 if bad else 0
+    bad = [r for r in results if r[2]]
+    print(f"{len(results)} runs, {len(bad)} failed, {missed} locked row(s) missed; logs in {OUT}/CORNER/BENCH")
+    return 1 if bad or missed else 0
 
 
 if __name__ == "__main__":
