@@ -97,8 +97,12 @@ def write_toml():
 
 
 # A figure line as the tool reads it: a name, "=", a value (echo and meas print these).
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+_N = NUMBER.pattern
+# ngspice's .meas/meas prints the value, then its window or its edges: "from= .. to= ..",
+# "targ= .. trig= ..", "at= .."; nothing else may follow a figure's value.
+VALUE = re.compile(rf"({_N})(?:\s+(?:from|to|targ|trig|at)=\s*{_N})*")
 ROW = re.compile(r"^row (\w+), (met|missed|measured|not measured)(?: on the schematic)?: (.*)$")
 
 
@@ -110,8 +114,9 @@ def parse_log(path):
         if not m:
             continue
         name, word = m.groups()
-        if NUMBER.fullmatch(word):
-            v = float(word)
+        m = VALUE.fullmatch(word)
+        if m:
+            v = float(m.group(1))
             if v == v and abs(v) != float("inf"):
                 figs.setdefault(name, []).append(v)
                 continue
