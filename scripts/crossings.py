@@ -145,12 +145,12 @@ def run_one(corner, bench):
     for line in text.splitlines():
         m = ROW.match(line.strip())
         if m:
-            tool_rows[m.group(1)] = m.group(2)
+            tool_rows[m.group(1)] = (m.group(2), m.group(3))
         if line.startswith(f"{bench} ") and (" failed" in line or "=none" in line or "no line 'name = number'" in line):
             errors.append(f"tool: {line.strip()}")
         if line.startswith("Not a sign-off.") and bench in WITH_OTA and "kedge_ota" in line:
             errors.append("the OTA was simulated from its schematic, not its layout")
-    missed_rows = [n for n, st in tool_rows.items() if st == "missed"]
+    missed_rows = [n for n, (st, _) in tool_rows.items() if st == "missed"]
     if p.returncode != 0 and not missed_rows:
         errors.append(f"signoff exited {p.returncode} with no missed row")
     return corner, bench, p.returncode, figs, errors, tool_rows
@@ -180,23 +180,23 @@ def judge(rows, bench, figs, tool_rows):
             lo, hi = s.get("min"), s.get("max")
 
             def margin(v):
-                return min([v - lo] * (lo is not None) + [hi - v] * (hi is not None))
+                return min([v - x for x in (lo,) if x is not None] + [x - v for x in (hi,) if x is not None])
             v = min(figs[n], key=margin)
             # a lone max met only by a negative value fails, as the tool has it
             ok = margin(v) >= 0 and not (lo is None and hi is not None and v < 0)
-            lim = ", ".join(x for x in (f"min {lo:g}" * (lo is not None), f"max {hi:g}" * (hi is not None)) if x)
+            lim = ", ".join(f"{w} {x:g}" for w, x in (("min", lo), ("max", hi)) if x is not None)
             extra = f" (worst of {len(figs[n])})" if len(figs[n]) > 1 else ""
             notes.append(f"{s['name']} {v:.5g} {s.get('unit', '')} [{lim}]{extra} {'met' if ok else 'MISSED'}")
             missed += not ok
             t = tool_rows.get(s["name"])
             if t is None:
                 errors.append(f"{s['name']}: the tool printed no verdict")
-            elif (t == "met") != ok:
-                errors.append(f"{s['name']}: the tool says {t}")
+            elif (t[0] == "met") != ok:
+                errors.append(f"{s['name']}: the tool says {t[0]}")
     # the project's own rows that the tool judged at this crossing (not locked): printed as it says
-    for name, t in tool_rows.items():
+    for name, (t, said) in tool_rows.items():
         if not any(name == s["name"] for specs in rows.values() for s in specs):
-            notes.append(f"{name} (project row) {t} per the tool")
+            notes.append(f"{name} (project row, not locked) {t}: {said}")
     return notes, missed, errors
 
 
