@@ -89,3 +89,11 @@ e9a5a6c that were not committed on their own. The final figures are those of the
     shifters' latches in the deck (a transient fallback left the bias starved while OUT still
     looked right). Fix: the switch gates take their phase levels from ideal sources in those two
     AC decks, and each deck checks that X sits at VCM and OUT at its target.
+22. **The crossings script could pass what it could not read.** scripts/crossings.py took only
+    lines of exactly "name = number" from a run's log, so a figure printed as nan, with a unit or
+    empty was dropped without a word, and a run whose tool exited non-zero still counted as run
+    when it printed any figure; its judgement also failed on a row with a lone min or max. Fix:
+    every "name = value" line must hold a finite number (ngspice's meas trailers "from= .. to=",
+    "targ= .. trig=" read as ngspice prints them), and a run fails on an unread line, a missing row
+    figure, a tool fault, a row verdict of the tool that differs from the script's, or an OTA
+    simulated from its schematic; a missed locked row exits 1.
