@@ -172,3 +172,15 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     with gm2 a third lower, where the model is 17 to 19% optimistic on transistors. A settling
     time made robust (worst of all gm at 0.9 and 1.1 times) moved gm2 to +78% and Cm2 to +71%.
     Still outside 15%: gm2, gm3, Cm1; B7 stays pending and `make sizing` has no 15% gate.
+
+
+## Scripts
+
+33. **The crossings script could pass what it could not read.** scripts/crossings.py took only
+    lines of exactly "name = number" from a run's log, so a figure printed as nan, with a unit or
+    empty was dropped without a word, and a run whose tool exited non-zero still counted as run
+    when it printed any figure; its judgement also failed on a row with a lone min or max. Fix:
+    every "name = value" line must hold a finite number (ngspice's meas trailers "from= .. to=",
+    "targ= .. trig=" read as ngspice prints them), and a run fails on an unread line, a missing row
+    figure, a tool fault, a row verdict of the tool that differs from the script's, or an OTA
+    simulated from its schematic; a missed locked row exits 1.
