@@ -47,7 +47,7 @@ import gdstk
 # ---- device sizes (total W and L in um, NG fingers), as analog/kedge_ota.sp has them ----
 W_PAIR, L_PAIR, NG_PAIR = 60, 1, 6        # XM1, XM2
 W_TAIL, L_TAIL, NG_TAIL = 210, 1, 21      # XM5
-W_FS, L_FS, NG_FS = 70, 1, 7              # XM3, XM4
+W_FS, L_FS, NG_FS = 72.8, 1, 7            # XM3, XM4
 W_CAS, L_CAS, NG_CAS = 60, 0.3, 6         # XM3c, XM4c
 W_M7, L_M7, NG_M7 = 10, 2, 1              # XM7a, XM7b
 W_FR, L_FR = 6, 1                         # XMfr and XMfw (one finger each)
@@ -56,7 +56,7 @@ W_FQ, NG_FQ = 10, 1                       # XMfq (L as XMfs)
 W_FP, L_FP, NG_FP = 10, 1, 2              # XMfp
 W_FD, L_FD, NG_FD = 16, 0.3, 2            # XMfd
 W_M6, L_M6, NG_M6 = 20, 2, 2              # XM6
-W_M8, L_M8, NG_M8 = 6, 0.5, 1             # XM8a, XM8b (each)
+W_M8, L_M8, NG_M8 = 4, 0.5, 1             # XM8a, XM8b (each)
 W_M9, L_M9, NG_M9 = 4, 3, 1               # XM9
 W_M10, L_M10, NG_M10 = 240, 0.25, 24      # XM10
 W_M11, L_M11, NG_M11 = 120, 0.5, 12       # XM11
