@@ -27,7 +27,7 @@
 XM5   s    vbn  avss avss sg13_lv_nmos w=210u l=1u ng=21 $ tail, 21 units of kedge_bias's 10 uA NMOS source: 221 uA (ss_hot op; sizing 309 uA for its gm1 of 1.67 mS)
 XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ X device, drain on the fold node f1: gm 1.29 mS at 110 uA (gm/ID 11.7, ss_hot op), loop gm1 1.07 mS (sizing 1.67 mS with Cm1 1.79 pF: the netlist keeps the sizing's gm1/Cm1 within 8% at about two thirds of its scale; the full scale, tried on this branch with a wider pair, lowered beta2 and the hot corners' crossover and missed the settle rows). 60 um rather than 90 um: less X-island capacitance (noise bench cx 324 against 435 fF at tt), so beta2 0.160 and the hot corners settle (settle bench ff_hot 33.7 -> 31.6 ns rise); 60 um2 for the offset row
 XM2   f2   inp  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ VCM device, matched to XM1 (separate instance, own mismatch draw)
-XM3   f1   vbp  avdd avdd sg13_lv_pmos w=72.8u l=1u ng=7 $ fold source, 14.56 PMOS units = 144 uA (110 pair + 34 fold, ss_hot op); 2.8 um over 14 units for the fold branch at ff_hot, where the tail runs 11.5 uA a unit (its Vds 0.41 V against the reference diode's 0.19 V): 14 units left the branch 19 uA, the stage-1 mirror pole 85 MHz (3.3x the crossover) and a ringing step (settle bench ff_hot fall 32.8 ns; now 25 uA); gm/ID 7.1 (Vdsat 0.25 V) is what its Vds of 0.38 V at ss_hot allows: the largest stage-1 noise term
+XM3   f1   vbp  avdd avdd sg13_lv_pmos w=72.8u l=1u ng=7 $ fold source, 14.56 PMOS units = 144 uA (110 pair + 34 fold, ss_hot op); 2.8 um over 14 units for the fold branch at ff_hot, where the tail runs 11.5 uA a unit (its Vds 0.41 V against the reference diode's 0.19 V): 14 units left the branch 19 uA, which bounds stage 1's output current while the X step holds the mirror off (settle bench ff_hot fall 32.8 ns; with 25 uA 28.9 ns); gm/ID 7.1 (Vdsat 0.25 V) is what its Vds of 0.38 V at ss_hot allows: the largest stage-1 noise term
 XM4   f2   vbp  avdd avdd sg13_lv_pmos w=72.8u l=1u ng=7 $ fold source, matched to XM3
 XM3c  g1   vbf  f1   f1   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, gate on vbf; own n-well tied to f1, so no body effect carries avdd into f1 (supply row); fold pole 466 MHz at ss_hot (OTA bench)
 XM4c  s1   vbf  f2   f2   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, output side, matched to XM3c (own n-well on f2)
@@ -43,7 +43,7 @@ XMfd  vbf  vbf  fa   fa   sg13_lv_pmos w=16u l=0.3u ng=2 $ replica of the cascod
 XMfq  vbf  vbn  avss avss sg13_lv_nmos w=10u l=1u ng=1 $ 1 NMOS unit = 10 uA out of vbf
 * ---- stage 2 ----
 XM6   h    s1   avss avss sg13_lv_nmos w=20u l=2u ng=2 $ stage-2 input, gm2 = gm6 = 0.37 mS at 43 uA (ss_hot op; sizing 0.145 mS): kept above the sizing for the loop bench's margins (on this branch, about half this gm2 with a 25 uA stage 2 cost 8 deg of phase margin at tt)
-XM8a  h    h    avdd avdd sg13_lv_pmos w=4u l=0.5u ng=1 $ mirror diode, gm/ID 4.5 (ss_hot op): narrow for a low gm (noise: 4 um rather than 6 um, noise bench tt 168.1 -> 165.7 uV, pays for XM3's extra 2.8 um), short for its pole; l=1u moved the pole down and the gain margin to 2 dB (loop bench tt)
+XM8a  h    h    avdd avdd sg13_lv_pmos w=4u l=0.5u ng=1 $ mirror diode, gm/ID 4.5 (ss_hot op): narrow for a low gm (noise: 4 um rather than 6 um pays for XM3's extra 2.8 um, noise bench tt 168.1 -> 167.1 uV with both), short for its pole; l=1u moved the pole down and the gain margin to 2 dB (loop bench tt)
 XM8b  s2   h    avdd avdd sg13_lv_pmos w=4u l=0.5u ng=1 $ mirror output, 1:1; Vds 0.50 V against Vdsat 0.36 V at ss_hot, least at ff_hot with OUT at 0.36 V: 0.38 V against 0.35 V
 XM9   s2   vbnc avss avss sg13_lv_nmos w=4u l=3u ng=1 $ sink, 4x the weak diode of kedge_bias (w=1u l=3u at 10 uA): 43 uA at gm/ID 3.5 (ss_hot op), a quarter of the gm of a sink on vbn at the same current (gm/ID 14 at ss_hot)
 * ---- stage 3 ----

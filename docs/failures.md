@@ -89,3 +89,62 @@ e9a5a6c that were not committed on their own. The final figures are those of the
     shifters' latches in the deck (a transient fallback left the bias starved while OUT still
     looked right). Fix: the switch gates take their phase levels from ideal sources in those two
     AC decks, and each deck checks that X sits at VCM and OUT at its target.
+
+## ff_hot settling tail
+
+22. **The settle row at ff_hot ran to 32.8 ns (fall; rise 29.1 ns) against the project's 31.5 ns**,
+    slowest of the five corners although its loop is not the slowest (crossover 24 MHz, 62.8 deg,
+    against 21.5 MHz at ss_hot, which settled in 26.7 / 24.9 ns). Settle, loop and OTA benches on
+    the extracted OTA of commit 1e81b13, and private copies of them (a variant named in each case is
+    edited into that extracted netlist; "short run": the settle bench cut to one measured cycle
+    after a zero drop, which gives the row's figure to 0.01 ns on that OTA).
+    Cause: not a slow node. Every OTA node (vbf, fa, fs, nb3, the bias lines) is back within
+    0.1 mV of its final value by 30 ns into the phase; OUT's error is a fast response that comes
+    late, an undershoot of 5.5 mV at 20 to 22 ns decaying by about half every 2 ns, plus a ramp:
+    - Stage 1 slews on the fold branch (fold source less the pair device's share). In the fall the
+      X step (+32 mV at 3 ns) takes the branch's whole current into the X device, the stage-1 mirror
+      diode turns off (g1 falls 87 mV, 3 to 12 ns) and s1 rises only on what the output-side
+      cascode gets. That branch carries 19 uA at ff_hot against 29 to 37 uA at the other corners
+      (OTA bench operating point): the tail's 21 NMOS units run 11.5 uA each there (Vds 0.41 V
+      against the reference diode's 0.19 V; 10.5 uA at ss_hot), the 14 PMOS fold units 10.0 uA.
+      s1 rose at 10 mV/ns; the X device also left saturation for about 5 ns (Vds 0.14 V against
+      its Vdsat of 0.19 V).
+    - A small linear undershoot stays at ff_hot: a step of a tenth the size undershoots by the same
+      2.2% (none at ss_hot), the stage-1 mirror pole being 85 MHz there (105 MHz at ss_hot) with the
+      bcs MIM corner's 18% smaller Cm1 raising the crossover.
+    - The X island leaks 0.20 nA at ff_hot (loop bench operating point; 0.11 nA of it the input
+      pair's gate current), which moves OUT by about 1 mV/us through the phase: the bench's final
+      value at 150 ns lies 0.11 mV from OUT at 30 ns, half the 0.24 mV band, worth about 0.9 ns of
+      the figure. Left as it is (physical; the ADC samples at 35 ns).
+    Attempts (short runs at ff_hot and ss_hot; noise bench at tt, 168.1 uV before):
+    (1) A narrower lift diode XMfw, 6 -> 3 um (pair Vds at ff_hot 0.23 -> 0.28 V): ff_hot 31.3 ns
+        fall, 28.1 ns rise; 2 um, 4 um and l = 2 um gave 31.7, 31.5 and 31.8 ns; noise 168.1 uV.
+        Too little margin (the undershoot grows to 8.8 mV); not kept.
+    (2) One more PMOS unit in each fold source (+10 uA): ff_hot 27.9 / 24.9 ns (fall / rise), but
+        ss_hot 30.5 / 29.4 ns (its response turns overdamped) and noise 171.0 uV. With Cm1 trimmed
+        to 26.5 um: ff_hot rise 30.0 ns (rings), noise 176.2 uV; with Cm1 at 28 um and XMfw at
+        3 um: ss_hot 33.7 / 33.1 ns. Not kept.
+    (3) Damping from elsewhere: Cm1 29 um (noise 160.8 uV) settles at ff_hot in 38.3 ns (a slow
+        decay); a stage-1 mirror of l = 1.5 um, ss_hot 33.4 ns; fold cascodes of 40 um, ff_hot
+        32.3 ns and ss_hot rise 29.6 ns; a stage-2 mirror of 3 um with the extra fold unit and
+        Cm1 at 27.8 um met the rows (ff_hot 27.2 / 25.7 ns, ss_hot 28.5 / 27.5 ns) but left XM8b
+        6 mV above its Vdsat at ff_hot. Not kept.
+    Every change that damps ff_hot also damps ss_hot, which had no overshoot to give; the fold
+    current is what ff_hot lacks, and noise is what it costs.
+    Fix (commits d8f55dc and the one adding this item): fold sources XM3/XM4 70 -> 72.8 um (fold
+    branch at ff_hot 19 -> 25 uA, at ss_hot 29 -> 34 uA; in the short run of this variant s1 rises at 12.6 mV/ns) and the stage-2
+    mirror XM8a/XM8b 6 -> 4 um, whose lower gm pays for the fold's noise; XM8b keeps 28 mV over its
+    Vdsat at ff_hot with OUT at 0.36 V (0.38 against 0.35 V). On the extracted OTA of the new
+    layout: settle bench rise / fall tt 19.6 / 17.3 ns (before 18.8 / 19.7), ss_hot 26.5 / 26.6
+    (26.7 / 24.9), ss_cold 23.8 / 23.6 (23.8 / 23.3), ff_cold 14.4 / 17.2 (15.8 / 19.5), ff_hot
+    26.5 / 28.9 (29.1 / 32.8); loop bench pm_amplify and gain margin tt 65.5 deg / 9.5 dB,
+    ss_hot 66.0 / 10.8, ss_cold 64.6 / 9.7, ff_cold 64.0 / 8.8, ff_hot 62.1 / 10.1; noise 167.1 uV
+    (168.1 before); idd 1.10 mA at tt.
+23. **The OTA bench read settle_rise 88 ns at ff_hot** (extracted OTA of commit 1e81b13): OUT crept
+    by about 2 mV over 100 ns while X stood within 0.02 mV. The creep is numerical: it changes with
+    the integrator (gear, reltol 1e-4: +2.2 mV from 40 to 300 ns; trap: +0.9 mV; gear, reltol
+    3e-5: -0.4 mV), and with the bench's 1 GH DC path replaced by 1 GOhm (its 0.11 V drop, the
+    pair's gate current, put into the shift) the same OTA settles in 26.2 ns (rise) in a private
+    copy. The inductor's branch on the floating island is the likely cause. benches/ota.sp is
+    unchanged here; the whole-circuit settle figure does not depend on it (32.746 ns with reltol
+    1e-4, 32.739 ns with 3e-5).
