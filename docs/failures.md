@@ -234,7 +234,10 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     (26.7 / 24.9), ss_cold 23.8 / 23.6 (23.8 / 23.3), ff_cold 14.4 / 17.2 (15.8 / 19.5), ff_hot
     26.5 / 28.9 (29.1 / 32.8); loop bench pm_amplify and gain margin tt 65.5 deg / 9.5 dB,
     ss_hot 66.0 / 10.8, ss_cold 64.6 / 9.7, ff_cold 64.0 / 8.8, ff_hot 62.1 / 10.1; noise 167.1 uV
-    (168.1 before); idd 1.10 mA at tt.
+    (168.1 before); idd 1.10 mA at tt; gain 3.9967 (tt), 3.9943 (ff_hot); function 0.073% (tt),
+    0.234% (ff_hot); supply step 1.32 mV at tt (1.32 before) and 2.29 mV at ff_hot, where the OTA
+    of commit 1e81b13 gave 2.44 mV: the supply row misses its 2 mV at ff_hot with or without this
+    change (item 36).
 35. **The OTA bench read settle_rise 88 ns at ff_hot** (extracted OTA of commit 1e81b13): OUT crept
     by about 2 mV over 100 ns while X stood within 0.02 mV. The creep is numerical: it changes with
     the integrator (gear, reltol 1e-4: +2.2 mV from 40 to 300 ns; trap: +0.9 mV; gear, reltol
@@ -243,3 +246,26 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     copy. The inductor's branch on the floating island is the likely cause. benches/ota.sp is
     unchanged here; the whole-circuit settle figure does not depend on it (32.746 ns with reltol
     1e-4, 32.739 ns with 3e-5).
+
+## Supply step at ff_hot
+
+36. **The supply row misses at ff_hot: 2.44 mV** (limit 2; 1.30 to 1.42 mV at the other four
+    corners; signoff run on the extracted OTA of commit f9f7ad0; 2.18 mV on the schematic, and
+    2.29 mV on the extracted OTA of commit d8f55dc). Found on the OTA bench with a 50 mV, 1 ns
+    step on avdd and no input step (a private copy of benches/ota.sp, schematic, ff_hot, OTA of
+    commit 1e81b13): OUT moves -1.6 mV by 35 ns after the step (-0.6 mV at tt) while X stays at
+    VCM, so about 0.3 fC reaches the island. The fold nodes rise 6 to 8 mV with the step (vbf
+    +4 mV, most of it coupled at the edge and decaying over 100 ns), and the X device's gate-drain
+    capacitance carries that into X; vbp follows avdd by 48.3 of the 50 mV at once and relaxes the
+    rest through its 10 uA diode on about 2.4 pF (about 34 ns). Three recorded attempts, none
+    kept:
+    (1) The replica device XMfr's drain on fa instead of avdd (XMfp 30 uA): XMfr then sits in
+        parallel with the lift diode and the replica collapses (f1 0.42 V, vbf 0.14 V at ff_hot).
+    (2) The vbp branch of kedge_bias at 40 uA (four units): vbp settles within 80 ns and OUT's move
+        at 35 ns falls from -1.6 to -1.1 mV; with the lift diode XMfw at 3 um as well, the supply
+        bench gives 1.92 mV at ff_hot (schematic), but that lift slowed ff_hot's rise to 33.5 ns.
+    (3) Longer replica and fold sources (XMfr l = 3 um, XMfp 2 um, XM3/XM4 2 um): vbf still moves
+        3.5 mV and OUT -1.5 mV: the fold nodes' move is not channel-length modulation.
+    The row stays pending; what is left is a fold-cascode bias that does not take the edge from
+    avdd (its replica's wells and the PMOS source's overlap), or a pair whose drain motion does
+    not reach X.
