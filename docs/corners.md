@@ -154,13 +154,22 @@ OTA's capacitors together. The row is unmet at this crossing until the OTA gives
 Vds at fast MOS, 110 C and 1.08 V. None of the locked corners holds this combination, so the
 sign-off run does not see it unless the crossing becomes a [[corner]] of signoff/kedgesense.toml.
 
+What followed. The crossing is kept as the project corner ff_hot_wcs of signoff/kedgesense.toml
+(the same values), so every sign-off run judges every row there. The OTA was then mended for
+ff_hot's settling (docs/failures.md, item 34: fold sources 70 to 72.8 um, which feed the starved
+fold branch, and the stage-2 mirror 6 to 4 um); on that OTA the settle bench gives 29.4 ns rise
+and 33.5 ns fall at this crossing (`signoff sim signoff/kedgesense.toml settle --corner
+ff_hot_wcs`, extracted OTA of commit d8f55dc), met. ff_hot_wcs's figures of the sign-off run of
+the README's table stand in the README. The other crossings and the mismatch run above were not
+run again on the mended OTA: their figures are of the OTA of commit 3ef1e94.
+
 Not run at the crossings: the supply, function and offset benches (their rows are judged at the
 locked corners only), and the OTA's characterisation bench.
 
 ## Gain over mismatch
 
 Command: `signoff sim signoff/kedgesense.toml gain --corner tt --samples 30 --out build/mismatch -j 2`
-(the Makefile's `make mismatch`, whose recipe has no `-j 2`): the gain bench over 30 fixed-seed
+(the Makefile's `make mismatch`): the gain bench over 30 fixed-seed
 mismatch samples at tt (seeds 1 to 30; the kit's mismatch libraries for MOS, resistors and
 cap_cmim, whose area term draws each capacitor on its own: 1%/sqrt(area in um2), 0.078% for a
 250 fF unit): the Cs:Cf unit ratio, the switches and the extracted OTA.
