@@ -53,7 +53,7 @@ pending:
 
 mismatch: build/.deps gds
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 30 --out build/mismatch 2>&1 | tee build/mismatch.txt
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 30 --out build/mismatch -j 2 2>&1 | tee build/mismatch.txt
 
 crossings: build/.deps gds
 	@mkdir -p build
