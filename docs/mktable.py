@@ -54,10 +54,11 @@ def figures(spec, vals):
 def main(extracted, schematic, commit):
     rows = {r["name"]: r for r in tomllib.load(open(LIMITS, "rb"))["spec"]}
     ext, sch = load(extracted), load(schematic)
-    print(f"Commit {commit}, the five locked corners. Schematic: every leaf from its schematic (the OTA\u0027s")
-    print("without wiring, the others with their estimated wire loads). Extracted OTA: kedge_ota extracted")
-    print("from its layout with its wiring, the other leaves as on the schematic (the sign-off run).")
-    print("The state is the extracted run's against the limit.\n")
+    print(f"Commit {commit}: the five locked corners and the project corner ff_hot_wcs. Schematic:")
+    print("every leaf from its schematic (the OTA's without wiring, the others with their estimated")
+    print("wire loads). Extracted OTA: kedge_ota extracted from its layout with its wiring, the other")
+    print("leaves as on the schematic (the sign-off run). The state is the extracted run's against the")
+    print("limit; the margin targets are set for the five locked corners.\n")
     print("| row | limit | margin target | schematic tt | schematic worst | extracted OTA tt | extracted OTA worst | state |")
     print("|---|---|---|---|---|---|---|---|")
     for name, spec in rows.items():

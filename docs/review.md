@@ -3,45 +3,51 @@
 Each finding of the design review of the plan (R1 to R8) and of its second review (S1), the test
 or run that covers it, its figure and its state. Figures are from
 `signoff run signoff/kedgesense.toml` (every listed corner; the per-corner figures are in
-spec/values.csv of that run) at commit 4ca1976 (the run of the README's table of results), unless a row
-names another run. "Met" means the row's limit holds at every corner the row names; "open" means
+spec/values.csv of that run) at commit f9571f4 (the run of the README's table of results: the OTA
+extracted from its layout, six corners), unless a row names another run. "Met" means the row's limit holds at every corner the row names; "open" means
 a figure misses and the item stands in signoff/pending.
 
 | finding | what the project does | covered by | figure | state |
 |---|---|---|---|---|
-| R1: charge on the X island reached the sample through 1/Cr | Cf has its own output plate F, reset to VBASE in phi1 (Sfb) and joined to OUT in phi2 (Sfo); Cr only parks OUT (analog/kedge_sc.sp) | offset bench, 30 fixed seeds at tt; noise bench with its explicit X-island kT/C term | see the offset and noise rows of the table of results; X-island term 38.4 uV | offset met; noise open (the OTA's own term, not the island) |
-| R2: a supply step charged the summing island through avdd-moving capacitance | S4 PMOS only, gate at avss while on, wells of S3/S4 at VCM, S3 small; the X device's drain is the fold node, held by a PMOS cascode whose gate is vbn and whose well is its source (no path from avdd); bias lines decoupled to their rails; junction areas on every switch | supply bench, steps up and down, three drops, every corner; the planted fault tests/faults/s4_nmos_half.patch (S4 as a transmission gate) which the supply row catches | supply.step_mv 1.36 (ss_cold); the planted fault fails the row (faults check passed) mV worst corner | met |
-| R3: at ss_hot the input switches could not turn off | S1/S2 PMOS gates from kedge_lvl in the vrail domain, their n-well at vrail; the shifters hold both switches off while avdd is absent | gain bench at ss_hot; function bench at every corner, which ramps vrail up before avdd | gain 3.9929 at ss_hot | met |
-| R4: stage 2 slewed and the ADC kick lengthened every step | slew floors in sizing/size.py (tests/test_sizing.py checks them); stage 2 at 60 uA (floor 38 uA) | settle bench, both polarities, each after a zero, the opposite and the same full-scale drop, every corner | settle 33.5 ns rise, 31.3 ns fall (ss_hot) | met |
+| R1: charge on the X island reached the sample through 1/Cr | Cf has its own output plate F, reset to VBASE in phi1 (Sfb) and joined to OUT in phi2 (Sfo); Cr only parks OUT (analog/kedge_sc.sp) | offset bench, 30 fixed seeds at tt; noise bench with its explicit X-island kT/C term | offset 5.33 mV (mean plus 3 sigma); noise 167.1 uV, X-island term 38.3 uV | met |
+| R2: a supply step charged the summing island through avdd-moving capacitance | S4 PMOS only, gate at avss while on, wells of S3/S4 at VCM, S3 small; the X device's drain is the fold node, held by a PMOS cascode whose gate is vbn and whose well is its source (no path from avdd); bias lines decoupled to their rails; junction areas on every switch | supply bench, steps up and down, three drops, every corner; the planted fault tests/faults/s4_nmos_half.patch (S4 as a transmission gate) which the supply row catches | supply.step_mv 1.32 at tt, 1.44 at ss_hot, 2.29 at ff_hot (limit 2); the planted fault fails the row (faults check) | open at ff_hot (signoff/pending; docs/failures.md item 36) |
+| R3: at ss_hot the input switches could not turn off | S1/S2 PMOS gates from kedge_lvl in the vrail domain, their n-well at vrail; the shifters hold both switches off while avdd is absent | gain bench at ss_hot; function bench at every corner, which ramps vrail up before avdd | gain 3.9977 at ss_hot | met |
+| R4: stage 2 slewed and the ADC kick lengthened every step | slew floors in sizing/size.py (tests/test_sizing.py checks them); stage 2 at 60 uA (floor 38 uA) | settle bench, both polarities, each after a zero, the opposite and the same full-scale drop, every corner | settle 26.5 / 26.6 ns (ss_hot), 26.5 / 28.9 ns (ff_hot), 29.4 / 33.5 ns (ff_hot_wcs), rise / fall | met |
 | R5: the settling split did not close | settling measured from the clk edge, clk-to-p2 included (benches/noc.sp: 1.27 ns tt, 1.95 ns ss_hot) | settle bench at every corner | as R4 | met |
-| R6: start-up left an undefined island charge; loop benches sat at the wrong point | reset state while run is low (S1, S3, S4, Sfb, Srr closed); every transient bench starts from a supply ramp in reset; loop and noise benches hold OUT by a noiseless path of 1 kOhm at DC and 1 TOhm in AC (the input pair's gate current, about 22 pA, rules out 1 TOhm at DC) at 0.36, 0.6 and 0.84 V | function bench at every corner; loop bench at three output levels; benches/noc.sp counts control levels wrong in reset (0 at every corner) | function 0.72 % worst (ff_cold) | met |
-| R7: the gain bench would measure the ADC switch's injection | gain, offset, supply and function read OUT at the falling edge of p2e; kedge_top exports p2 | gain bench | gain 3.9929 to 4.0003 over the corners | met |
-| R8: the offset split did not add up | OTA input pair of 70 um2 a device and load mirrors at low gm/ID; S4 kept small for its island charge. An OTA-alone sigma of 0.74 mV (30 seeds at tt) was measured on the first-cut OTA only, not on the present one; the row's whole-circuit figure is the one that counts | offset bench, 30 fixed seeds at tt | offset 4.57 mV (mean plus 3 sigma) | met |
-| S1 (second review, case 1): the settle bench left out the row's own transition, and the ADC kick could hide a failure | the settle bench measures each polarity after a zero drop, the opposite full-scale drop and the same full-scale drop, and reports the longest as rise_ns and fall_ns; all six times are printed | settle bench, every corner | see R4; the worst case is the one that holds the row | met; on these blocks the zero-drop case is never the slowest (it is 0.1 to 2.7 ns under the worst case), and the zero-drop times are also bounded on their own by two rows of the project's own configuration (settle_rise_zero, settle_fall_zero: 32.8 and 30.2 ns worst, at ss_hot) |
+| R6: start-up left an undefined island charge; loop benches sat at the wrong point | reset state while run is low (S1, S3, S4, Sfb, Srr closed); every transient bench starts from a supply ramp in reset; loop and noise benches hold OUT by a noiseless path of 1 kOhm at DC and 1 TOhm in AC (the input pair's gate current, about 22 pA, rules out 1 TOhm at DC) at 0.36, 0.6 and 0.84 V | function bench at every corner; loop bench at three output levels; benches/noc.sp counts control levels wrong in reset (0 at every corner) | function 0.23 % worst (ff_hot) | met |
+| R7: the gain bench would measure the ADC switch's injection | gain, offset, supply and function read OUT at the falling edge of p2e; kedge_top exports p2 | gain bench | gain 3.9943 to 3.9984 over the corners | met |
+| R8: the offset split did not add up | OTA input pair of 60 um2 a device and load mirrors at low gm/ID; S4 kept small for its island charge. An OTA-alone sigma of 0.74 mV (30 seeds at tt) was measured on the first-cut OTA only, not on the present one; the row's whole-circuit figure is the one that counts | offset bench, 30 fixed seeds at tt | offset 5.33 mV (mean plus 3 sigma) | met |
+| S1 (second review, case 1): the settle bench left out the row's own transition, and the ADC kick could hide a failure | the settle bench measures each polarity after a zero drop, the opposite full-scale drop and the same full-scale drop, and reports the longest as rise_ns and fall_ns; all six times are printed | settle bench, every corner | see R4; the worst case is the one that holds the row | met; on these blocks the zero-drop case is never the slowest (it is 0.1 to 2.7 ns under the worst case), and the zero-drop times are also bounded on their own by two rows of the project's own configuration (settle_rise_zero, settle_fall_zero: 29.0 and 33.5 ns worst, at ff_hot_wcs) |
 
 ## Review of the first build (B1 to B8)
 
-Figures of these rows: RUNB (the extracted OTA in the whole circuit, five corners), unless a row
+Figures of these rows: `signoff run signoff/kedgesense.toml` at commit f9571f4 (the run of the README's table: the OTA extracted from its layout, the other leaves from their schematics; six corners, the five locked ones and the project corner ff_hot_wcs) (the extracted OTA in the whole circuit, five corners), unless a row
 names another run.
 
 | finding | what the project does | covered by | figure | state |
 |---|---|---|---|---|
-| B1: the bench's ADC switch could not acquire; the noise row read OUT; the OTA was too noisy | the ADC's switch sized once for Ron x 1 pF <= 1 ns at every corner (96 um halves, strong matched drivers in kedge_noc), then fixed; the noise row reads .noise on the ADC's capacitor behind it plus the kT/C terms, with a split by stage (benches/noise_split.py sorts the OTA's devices by their nets, so it runs on the extracted OTA too); stage 2 redesigned for low noise current (1:1 mirror of narrow short devices, low-gm sink, no fixed share), driver doubled | project row adc_acquire (benches/adc.sp, every corner); noise row | B1FIG | B1STATE |
-| B2: a sample remembered the previous cycle | S4 opens on phase 2's early edge, three stages ahead of the ADC's switch, while the loop is still settled (kedge_noc); docs/failures.md item 27 | project row memory (func.mem_uv_per_mv, every corner) | B2FIG | met |
-| B3: OUT parked 75 mV under VBASE | a PMOS dummy on X turns on as S4 turns off and takes back its charge; its gate swings avss to vcm (no avdd-moving capacitance on X) | project row park (settle.park_mv, every corner); settle rows; pm_reset; offset | B3FIG | met |
+| B1: the bench's ADC switch could not acquire; the noise row read OUT; the OTA was too noisy | the ADC's switch sized once for Ron x 1 pF <= 1 ns at every corner (96 um halves, strong matched drivers in kedge_noc), then fixed; the noise row reads .noise on the ADC's capacitor behind it plus the kT/C terms, with a split by stage (benches/noise_split.py sorts the OTA's devices by their nets, so it runs on the extracted OTA too); stage 2 redesigned for low noise current (1:1 mirror of narrow short devices, low-gm sink, no fixed share), driver doubled | project row adc_acquire (benches/adc.sp, every corner); noise row | ADC switch tau 0.078 ns at tt, 0.645 ns worst (ss_cold); noise 167.1 uV at tt (OTA term 145.6, Cs 72.6, X island 38.3 uV; 166.9 uV on the schematic) | met for the switch and the noise row; the project's 160 uV margin missed (167 uV): the noise current left is stage 1's fold sources and pair (100.9 uV) and S4 (59.2 uV), docs/failures.md items 17, 23 and 34 |
+| B2: a sample remembered the previous cycle | S4 opens on phase 2's early edge, three stages ahead of the ADC's switch, while the loop is still settled (kedge_noc); docs/failures.md item 27 | project row memory (func.mem_uv_per_mv, every corner) | mem_uv_per_mv -0.29 at tt, -1.53 worst of the locked corners (ff_hot), -1.29 at ff_hot_wcs (-1.86 there on the schematic) | met |
+| B3: OUT parked 75 mV under VBASE | a PMOS dummy on X turns on as S4 turns off and takes back its charge; its gate swings avss to vcm (no avdd-moving capacitance on X) | project row park (settle.park_mv, every corner); settle rows; pm_reset; offset | park_mv -1.7 at tt, -8.2 (ff_cold) to +8.2 (ff_hot) | met |
 | B4: no estimated wire loads | every leaf not drawn carries cw_NET capacitors with length and fF/um beside them; the OTA's went with its drawing, and its extracted netlist carries its wiring | every row, re-run | OTA wiring 456 fF extracted (signoff run signoff/kedge_ota.toml, pex) | met |
 | B5: benches drove the IP from ideal sources | one fixture (benches/common.inc, kb_fe): vrail and vgated 1 ohm, vcm and vbase 100 ohm, clk and run 50 ohm with 200 ps edges, 10 Mohm beside the bias current; the loop and noise decks carry the same; the README's conditions of use repeat them | every transient row, re-run | see the README's table | met |
 | B6: loose ends | S1 and S2 PMOS only; the OTA's vbpc port removed; the bias decaps' bottom plates on the supplies; the OTA's 2 pF sink-bias filter kept with its reason beside it (stage-3 noise term 34 against 62 uV without it) and drawn with the OTA; the S4 dummy, p2eb branch and unused level-shifter output carry their reasons | LVS of the drawn OTA; the netlists' comments | LVS match (kedge_ota) | met |
-| B7: the sizing did not produce the netlist | sizing/ takes the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt: C1, C2, Cgd, fold and mirror poles, eta1, beta2) and prints its sizing beside the netlist's and the transistors' figures (build/sizing.txt) | `make sizing`; tests/test_sizing.py | B7FIG | B7STATE |
-| B8: at ff_hot the input pair left saturation | the fold cascodes' gate vbf from a replica of the pair's source, lifted by a diode and dropped by a replica of the cascode: f1 one diode Vgs above the tail at every corner, no avdd-referenced device on f1 (R2) | every row at ff_hot (a locked corner) | B8FIG | B8STATE |
+| B7: the sizing did not produce the netlist | sizing/ takes the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt: C1, C2, Cgd, fold and mirror poles, eta1, beta2) and prints its sizing beside the netlist's and the transistors' figures (build/sizing.txt) | `make sizing`; tests/test_sizing.py | build/sizing.txt against the OTA bench at ss_hot: gm1 -13.2%, gm2 -55.3%, gm3 -15.5%, Cm1 +7.0%, Cm2 -28.9%, settling -15.7% (24.1 against 28.6 ns), the model filled with the netlist's figures -1.1% (`make sizing`, commit f9571f4) | open: three recorded attempts (docs/failures.md items 30 to 32) leave gm2, gm3, Cm2 and the settling time outside 15%; `make sizing` says so and has no 15% gate |
+| B8: at ff_hot the input pair left saturation | the fold cascodes' gate vbf from a replica of the pair's source, lifted by a diode and dropped by a replica of the cascode: f1 one diode Vgs above the tail at every corner, no avdd-referenced device on f1 (R2) | every row at ff_hot (a locked corner) | at ff_hot: settle 26.5 / 28.9 ns, gain 3.994, function 0.23%, pm 62.1 deg, supply 2.29 mV (9.0 mV before); the pair's Vds 0.24 V at ff_hot (OTA bench operating point) | met for the pair's headroom and every row but the supply step at ff_hot (2.29 mV against 2 mV, pending: docs/failures.md item 36) |
 
 Found on the way and not in the review:
 - The phase margin at the first crossover hid a peaking loop in two trimmed OTA variants (loop gain
   back near 0 dB at 150 to 200 MHz). The loop bench now prints the gain margin and the highest loop
   gain above twice the crossover (loop.gm_amplify_db, loop.peak_above_crossover_db); no locked row
-  bounds them. Figures: gain margin 8.0 dB at tt, 6.8 dB at ff_cold; peak -5.2 dB at ff_cold.
-- The X island is 0.27 pF of OTA input capacitance, not the plan's 0.15 pF: beta2 is 0.16, Cr is
+  bounds them. Figures (run of the table): gain margin 9.5 dB at tt, 8.78 dB worst (ff_cold; 8.50 dB on the
+  schematic), the project's margin being 8 dB.
+- The X island (first build) is 0.27 pF of OTA input capacitance, not the plan's 0.15 pF: beta2 is 0.16, Cr is
   49 fF (beta1 0.15), and R_S4 Cx is 0.36 ns at ss_cold against the plan's 0.2 ns budget (S4 kept
   small for its charge on the island; its pole is inside the loop bench's phase margin).
 - Sfo's R C at ss_cold is 0.29 ns against the plan's 0.1 ns (a mid-rail hole of the transmission
   gate at avdd 1.08 V, -10 C); inside the loop bench's phase margin at ss_cold.
+- Before the OTA's ff_hot fix, ff_hot, not ss_hot, settled slowest: the fold branch starved there
+  (docs/failures.md item 34), which the ss_hot sizing cannot see; the crossing ff_hot_wcs is kept
+  as a project corner (docs/corners.md).
+- The OTA bench's settling at ff_hot reads a numerical creep of its 1 GH DC path (docs/failures.md
+  item 35); no row reads that bench.
