@@ -32,7 +32,7 @@ XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ X device, drain on the 
 XM2   f2   inp  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ VCM device, matched to XM1 (separate instance, own mismatch draw)
 XM3   f1   vbp  avdd avdd sg13_lv_pmos w=72.8u l=1u ng=7 $ fold source, 14.56 PMOS units = 144 uA (110 pair + 34 fold, ss_hot op); 2.8 um over 14 units for the fold branch at ff_hot, where the tail runs 11.5 uA a unit (its Vds 0.41 V against the reference diode's 0.19 V): 14 units left the branch 19 uA, which bounds stage 1's output current while the X step holds the mirror off (settle bench ff_hot fall 32.8 ns; with 25 uA 28.9 ns); gm/ID 7.1 (Vdsat 0.25 V) is what its Vds of 0.38 V at ss_hot allows: the largest stage-1 noise term
 XM4   f2   vbp  avdd avdd sg13_lv_pmos w=72.8u l=1u ng=7 $ fold source, matched to XM3
-XM3c  g1   vbf  f1   f1   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, gate on vbf; own n-well tied to f1, so no body effect carries avdd into f1 (supply row); fold pole 522 MHz at ss_hot (OTA bench, sizing/ota_ss_hot.txt) (OTA bench)
+XM3c  g1   vbf  f1   f1   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, gate on vbf; own n-well tied to f1, so no body effect carries avdd into f1 (supply row); fold pole 522 MHz at ss_hot (OTA bench, sizing/ota_ss_hot.txt)
 XM4c  s1   vbf  f2   f2   sg13_lv_pmos w=60u l=0.3u ng=6 $ PMOS cascode, output side, matched to XM3c (own n-well on f2)
 XM7a  g1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror diode: gm/ID 7.6 at ss_hot, so g1 sits near s1 (XM6's Vgs); l=2u for the stage-1 gain; mirror pole 105 MHz at ss_hot (OTA bench)
 XM7b  s1   g1   avss avss sg13_lv_nmos w=10u l=2u ng=1 $ mirror output, matched to XM7a
@@ -56,7 +56,7 @@ XM11d nb3  nb3  avss avss sg13_lv_nmos w=10u l=0.5u ng=1 $ local diode: out's st
 XM11p nb3  vbp  avdd avdd sg13_lv_pmos w=20u l=1u ng=4  $ 4 PMOS units = 40 uA into the local diode
 * ---- compensation ----
 XCm1  s1   out  cap_cmim w=27.4u l=27.4u $ Cm1 1.24 pF at ss_hot (OTA bench; sizing 1.33 pF), top plate on s1
-XCm2  s2   out  cap_cmim w=13u l=13u $ Cm2 0.28 pF at ss_hot, with Cgd(XM10) 0.09 pF 0.37 pF in the loop (OTA bench; sizing 0.200 pF + Cgd), top plate on s2
+XCm2  s2   out  cap_cmim w=13u l=13u $ Cm2 0.28 pF at ss_hot, with Cgd(XM10) 0.09 pF, 0.37 pF in the loop (OTA bench; sizing 0.200 pF + Cgd), top plate on s2
 XCnb3 nb3 avss cap_cmim w=36u l=36u $ 2 pF on the local sink bias (about 1300 um2, kept): it filters the local diode's noise, which XM11 copies twelve times into OUT (noise bench, tt, on this branch: stage-3 term 34 uV with it, 62 uV without); top plate on nb3, bottom on avss
 * Wire loads: none drawn here. The OTA's straps are in its layout (layout/kedge_ota.py), and
 * every whole-circuit row simulates the netlist extracted from it (the layout key of kedge_ota in

@@ -11,6 +11,9 @@
 * OTA output), psrr_db (avdd to input at 1 Hz), idd_ma (OTA and bias), settle_ns (0.1% of a
 * 240 mV output step, worse polarity, step of the input plate with 0.1 ns edges). These hold on
 * the schematic and on the netlist extracted from the layout alike.
+* At ff_hot settle_ns reads a numerical creep of the 1 GH DC path on the floating island (it
+* moves with the integrator and its tolerance: docs/failures.md item 35); no row reads this bench,
+* and the settle rows come from benches/settle.sp.
 * With opdev=1 (signoff sim ... ota --schematic --at opdev=1) also the sizing's inputs
 * (sizing/size.py, design review B7), from device probes of the schematic's operating point:
 * gm1dev_ms, gm1_ms (the loop's), eta1, gm2_ms, gm3_ms, cm1_ff, cm2_ff, cgd10_ff, c1_ff, c2_ff,
