@@ -62,6 +62,8 @@ foreach d -0.06 -0.04 -0.02 0 0.02 0.04 0.06
     let sy = sy + v_s
     let sxx = sxx + $d * $d
     let sxy = sxy + $d * v_s
+* each sample for the datasheet's plot (docs/curves.py), into the run's folder
+    print xs[$&n] ys[$&n] >> gain_samples.txt
   end
   let n = n + 1
   let c = c + 2

@@ -120,6 +120,9 @@ while j < 4
   let tl = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
+* the loop gain (dB) and phase (deg) of case j for the datasheet's plot (docs/curves.py), into
+* the run's folder: columns frequency, tdb, frequency, tph
+  wrdata loop_case{$&j}.dat tdb tph
   let f_u = -1
   let p_u = -1000
   meas ac f_u when tdb=0 fall=1

@@ -155,6 +155,12 @@ let c_s = abs(i(vcmc)) / w
 * the current plot after noise holds the integrated totals and, with a summary point, each
 * device's component vectors
 noise v(xadc.cadc) Vg dec 20 1k 10G 1
+* the output noise spectrum for the datasheet's plot (docs/curves.py), into the run's folder
+* (columns frequency, V/sqrt(Hz)): it is in the plot before the current one (the integrated
+* totals); the current plot is set back at once
+setplot previous
+wrdata noise_spectrum.dat onoise_spectrum
+setplot next
 let v_ota = onoise_total
 if (g_lf < 1) | (v_ota <= 0)
   echo "noise: no gain or no output noise found"

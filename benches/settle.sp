@@ -51,6 +51,9 @@ Xfe  avdd vrail drop clk run vout smp p2 kb_fe
 set num_threads=1
 save v(vout) v(clk)
 tran 50p 2720n 0 50p
+* the waveforms for the datasheet's plot (docs/curves.py), into the run's folder: columns
+* time, v(vout), time, v(clk)
+wrdata settle_wave.dat v(vout) v(clk)
 
 let h = 0.5*vecmax(v(clk))
 let band = 240e-6
