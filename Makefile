@@ -5,6 +5,9 @@
 #   make crossings  once, outside CI: each block's shortest bench at the crossings of the
 #                   specification's ranges that the five corners do not hold (build/crossings.txt)
 #   make mismatch   once, outside CI: the gain bench over 30 fixed seeds at tt (build/mismatch.txt)
+#   make curves RUN="FOLDER ..." COMMIT=C      the datasheet's plots (docs/curve_*.png) from run
+#                   folders (--out folders of signoff sim or signoff run) made at commit C
+#   make datasheet VALUES="FOLDER/spec/values.csv ..." COMMIT=C   the datasheet's table of figures
 # a failed command before a tee fails its target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -15,7 +18,7 @@ CONFIG := signoff/kedgesense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/kedge_ota.gds
 
-.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch clean
+.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch curves datasheet clean
 
 all: sizing gds
 
@@ -58,6 +61,16 @@ mismatch: build/.deps gds
 crossings: build/.deps gds
 	@mkdir -p build
 	$(PYTHON) scripts/crossings.py -j 2 2>&1 | tee build/crossings.txt
+
+# The datasheet (docs/datasheet.md): its curves from the runs' folders and the sizing, and its
+# table from the runs' spec/values.csv; both generators stop on a missing file or an unparsed line
+curves: build/.deps sizing
+	@test -n "$(RUN)" -a -n "$(COMMIT)" || { echo "usage: make curves RUN='FOLDER ...' COMMIT=C"; exit 1; }
+	$(PYTHON) docs/curves.py --commit $(COMMIT) --sizing build/sizing.txt $(RUN)
+
+datasheet:
+	@test -n "$(VALUES)" -a -n "$(COMMIT)" || { echo "usage: make datasheet VALUES='FILE ...' COMMIT=C"; exit 1; }
+	$(PYTHON) docs/mkdatasheet.py --write docs/datasheet.md $(foreach v,$(VALUES),$(v) $(COMMIT))
 
 clean:
 	rm -rf build spec

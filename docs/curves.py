@@ -107,6 +107,11 @@ def crossing(t, y, level, t0, rising):
     return t[k] + (t[k + 1] - t[k]) * (level - y[k]) / (y[k + 1] - y[k])
 
 
+def not_run(ax, x, y, text, ha="center", va="bottom"):
+    ax.text(x, y, text, transform=ax.transAxes, ha=ha, va=va, fontsize=8, color="0.3",
+            bbox=dict(fc="w", ec="0.6"))
+
+
 def model_folder(runs, corner):
     run = find(runs, MODEL, corner, required=False)
     return run.folder(MODEL, corner) if run else None
@@ -160,8 +165,7 @@ def plot_settle(runs, corners, out, commit):
         mdir = model_folder(runs, corner)
         if mdir is None:
             print(f"model not run at {corner}: no {MODEL} bench in the run folders given")
-            top.text(0.97, 0.5, "model not run", transform=top.transAxes, ha="right", fontsize=8,
-                     color="0.3", bbox=dict(fc="w", ec="0.6"))
+            not_run(top, 0.97, 0.5, "model not run", ha="right")
         else:
             rows = read_csv(mdir / MODEL_SETTLE[0], MODEL_SETTLE[1])
             for pol in ("rise", "fall"):
@@ -170,9 +174,9 @@ def plot_settle(runs, corners, out, commit):
                     die(f"{mdir / MODEL_SETTLE[0]}: no {pol} rows")
                 tm = np.array([r["t_ns"] for r in pr])
                 vm = np.array([r["out_model_v"] for r in pr])
-                top.plot(tm, vm, ":", color="k", lw=1.0, label=f"model, {pol}" if pol == "rise" else None)
+                top.plot(tm, vm, ":", color="k", lw=1.0)
                 bot.semilogy(tm, np.maximum(np.abs(vm - vm[-1]) * 1e3, 1e-4), ":", color="k", lw=1.0)
-            top.plot([], [], ":", color="k", label="model (model bench)")
+            top.plot([], [], ":", color="k", label="model, both polarities (model bench)")
         bot.axhline(BAND * 1e3, color="k", lw=0.6)
         bot.text(40, BAND * 1e3 * 1.4, "0.1% band (240 uV)", fontsize=6)
         for ax in (top, bot):
@@ -220,9 +224,22 @@ def gain_samples(run, corner):
     return d, y, g, b
 
 
+def band(ax, lim, text, ylabel, title):
+    """A gain panel's +-lim lines, labels and legend."""
+    for v in (lim, -lim):
+        ax.axhline(v, color="r", lw=0.6)
+    ax.text(-58, lim * 1.06, text, fontsize=6, color="r")
+    ax.set_ylim(-1.6 * lim, 1.6 * lim)
+    ax.set_xlabel("drop (mV)", fontsize=7)
+    ax.set_ylabel(ylabel, fontsize=7)
+    ax.set_title(title, fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.tick_params(labelsize=7)
+    ax.legend(fontsize=5.5, loc="lower right")
+
+
 def plot_gain(runs, corners, out, commit):
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8.2, 3.4))
-    names = []
     for i, corner in enumerate(corners):
         run = find(runs, "gain", corner)
         d, y, g, b = gain_samples(run, corner)
@@ -233,14 +250,8 @@ def plot_gain(runs, corners, out, commit):
                 label=f"{corner} (fit {g:.4f} V/V, OTA {run.netlist('gain', corner)})")
         res = (y - (b + g * d)) / 0.24 * 100
         a2.plot(d * 1e3, res, "o-", ms=3, lw=0.8, color=f"C{i}", label=f"{corner}, transistors")
-        names.append(corner)
-    a1.axhline(0.5, color="r", lw=0.6)
-    a1.axhline(-0.5, color="r", lw=0.6)
-    a1.text(-58, 0.42, "row limit +-0.5% (on the fitted gain)", fontsize=6, color="r")
-    a1.set_ylim(-0.6, 0.6)
-    a1.set_xlabel("drop (mV)", fontsize=7)
-    a1.set_ylabel("(OUT(drop) - OUT(0)) / (4 drop) - 1  (%)", fontsize=7)
-    a1.set_title("gain error against the drop, gain bench samples", fontsize=8)
+    band(a1, 0.5, "row limit +-0.5% (on the fitted gain)", "(OUT(drop) - OUT(0)) / (4 drop) - 1  (%)",
+         "gain error against the drop, gain bench samples")
     model_drawn = False
     for corner in corners:
         mdir = model_folder(runs, corner)
@@ -252,19 +263,9 @@ def plot_gain(runs, corners, out, commit):
         model_drawn = True
     if not model_drawn:
         print(f"model not run at {', '.join(corners)}: no {MODEL} bench in the run folders given")
-        a2.text(0.5, 0.9, "model not run", transform=a2.transAxes, ha="center", fontsize=8,
-                color="0.3", bbox=dict(fc="w", ec="0.6"))
-    a2.axhline(0.05, color="r", lw=0.6)
-    a2.axhline(-0.05, color="r", lw=0.6)
-    a2.text(-58, 0.053, "INL stretch row +-0.05% FS", fontsize=6, color="r")
-    a2.set_ylim(-0.08, 0.08)
-    a2.set_xlabel("drop (mV)", fontsize=7)
-    a2.set_ylabel("residual from the straight-line fit (% of 240 mV)", fontsize=7)
-    a2.set_title("straight-line residual (transistors) and the model's INL", fontsize=8)
-    for ax in (a1, a2):
-        ax.grid(alpha=0.3)
-        ax.tick_params(labelsize=7)
-        ax.legend(fontsize=5.5, loc="lower right")
+        not_run(a2, 0.5, 0.9, "model not run")
+    band(a2, 0.05, "INL stretch row +-0.05% FS", "residual from the straight-line fit (% of 240 mV)",
+         "straight-line residual (transistors) and the model's INL")
     fig.tight_layout()
     save(fig, out, "curve_gain.png", commit)
 
@@ -446,8 +447,7 @@ def plot_sizing(runs, sizing_txt, ota_txt, out, commit):
     for b, r in zip(bars, r_siz):
         ax.text(b.get_x() + b.get_width() / 2, r + 0.02, f"{(r - 1) * 100:+.0f}%", ha="center", fontsize=6)
     if r_mod is None:
-        ax.text(0.02, 0.95, "real-number model: not run", transform=ax.transAxes, fontsize=7,
-                va="top", color="0.3", bbox=dict(fc="w", ec="0.6"))
+        not_run(ax, 0.02, 0.95, "real-number model: not run", ha="left", va="top")
     else:
         ax.bar(x + w / 2, r_mod, w, color="C1", label="real-number model (model bench) / OTA")
     ax.set_xticks(x)
@@ -470,6 +470,7 @@ def main():
     ap.add_argument("--ota", default="sizing/ota_ss_hot.txt")
     ap.add_argument("runs", nargs="+")
     a = ap.parse_args()
+    need(a.out)
     runs = [Run(p) for p in a.runs]
     locked = [c["name"] for c in tomllib.load(open(LIMITS, "rb"))["corner"]]
     plot_settle(runs, ["tt", "ss_hot"], a.out, a.commit)

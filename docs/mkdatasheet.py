@@ -10,7 +10,7 @@ Usage: python3 docs/mkdatasheet.py [--write docs/datasheet.md] VALUES.csv COMMIT
 Every row of signoff/kedgesense.limits.toml, then the project's own rows of
 signoff/kedgesense.toml, each with its limit, its figure at tt, its worst figure with the corner,
 the netlist (OTA extracted, OTA schematic, model, or a bench without the OTA), the runs it comes
-from and its state against the limit. A row's figures from runs with the same netlist are taken
+from and its state against the limit (with the corners that the row names and no run holds). A row's figures from runs with the same netlist are taken
 together, the first run given that holds a corner of a row giving it there; runs with other
 netlists give the row another line.
 A row that no run holds is "not measured", as signoff/pending lists it. Standard library only.
@@ -80,6 +80,7 @@ def shown(path):
 def table(pairs):
     limits = tomllib.load(open(LIMITS, "rb"))
     config = tomllib.load(open(CONFIG, "rb"))
+    all_corners = [c["name"] for c in limits["corner"]] + [c["name"] for c in config.get("corner", [])]
     pending = {line.split()[0] for line in open(PENDING) if line.strip() and not line.startswith("#")}
     rows = [(s, "locked") for s in limits["spec"]] + [(s, "project") for s in config.get("spec", [])]
     runs = []
@@ -119,6 +120,12 @@ def table(pairs):
             state = ("met" if ok else "missed") + (" (stretch)" if spec.get("stretch") else "")
             if not ok and f"kedgesense:spec:{spec['name']}" in pending:
                 state += ": see signoff/pending"
+            held = {w.split(",")[0] for w, _, _ in vals}
+            # a mismatch row runs its samples at the typical corner
+            named = spec.get("corners", ["tt"] if "samples" in spec else all_corners)
+            absent = [c for c in named if c not in held]
+            if absent:
+                state += f"; not run at {', '.join(absent)}"
             out.append(f"| {name} | {what} | {limit_text(spec)} | {tt} | {worst} | "
                        f"{NETLIST_WORDS.get(kind, kind)} | {ids} | {state} |")
     out.append("")

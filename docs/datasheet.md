@@ -1,0 +1,223 @@
+# kedgesense datasheet
+
+kedgesense is a switched-capacitor current-sense front end for a processor's power-gate header,
+on IHP SG13G2 (sg13_lv MOS and cap_cmim only). Every 100 ns it samples the drop across the
+header (up to +-60 mV, with its common mode on the processor rail, 1.08 to 1.32 V), amplifies it
+by 4 about a 0.6 V baseline with a three-stage nested-Miller OTA, and hands the power manager's
+ADC a sample settled to 0.1% within 35 ns of the start of the amplify phase. It runs from its own
+analog supply of 1.08 to 1.32 V over -10 to 110 C junction temperature, draws 1.10 mA from it at
+typical, and takes a 10 uA bias current. The front end is hand-written SPICE (analog/, one block
+a file; docs/blocks.md); its OTA is drawn (layout/kedge_ota.py) and every whole-circuit figure
+below is simulated on the OTA extracted from that layout unless the table says otherwise.
+
+## Pins
+
+The pins of kedge_top (analog/kedge_top.sp), in its port order.
+
+| pin | kind | what it is |
+|---|---|---|
+| avdd | supply | the analog supply, 1.08 to 1.32 V; 1.10 mA average at tt (idd row) |
+| avss | ground | 0 V |
+| vrail | sense input and supply | the header's supply-side tap (the processor rail, 1.08 to 1.32 V); S1 samples it onto Cs, and it supplies the two level shifters that drive the PMOS gates of S1 and S2 (1.16 uA drawn at tt, idd bench) |
+| vgated | sense input | the header's gated-side tap; the drop is vrail - vgated, -60 to +60 mV |
+| vcm | reference input | 0.7 V: the OTA's input common mode and the bottom-plate level of Cs |
+| vbase | reference input | 0.6 V: the output baseline (OUT at zero drop, less the offset) |
+| ibias | bias input | 10 uA flowing from avdd into the pin (a diode-connected NMOS stack in kedge_bias) |
+| clk | logic input (avdd domain) | 10 MHz; low = phase 1 (sample, park), high = phase 2 (amplify) |
+| run | logic input (avdd domain) | low holds the network in reset; it may rise only while clk is low |
+| vout | analog output | OUT = VBASE + 4 (vrail - vgated) + offset, held for the ADC at the end of phase 2 |
+| smp, smpb | logic outputs | p2e and its complement: the gates of the ADC's sampling switch; the start of smp's fall is the sample instant |
+| p2, p2b | logic outputs | the amplify phase and its complement, exported for the ADC |
+
+run comes from the bench today. The control logic, rtl/kedge_ctrl.sv (not built yet: see
+signoff/pending), will synchronise run to clk low and flag the valid samples.
+
+## Conditions of use
+
+The figures hold for the sources and load of the benches' one fixture (benches/common.inc, kb_fe
+and kb_adc):
+
+| pin | source or load | impedance, edges |
+|---|---|---|
+| avdd | 1.08 to 1.32 V (corners 1.08, 1.2, 1.32 V) | ideal; a 50 mV step with 1 ns edges moves the sample as the supply_step row says |
+| vrail, vgated | the header's taps, vgated = vrail - drop, vrail 1.08 to 1.32 V, drop -60 to +60 mV | 1 ohm each |
+| vcm, vbase | a reference buffer's outputs, 0.7 V and 0.6 V (their noise is counted in the noise row) | 100 ohm each; the IP needs no decoupling on them |
+| ibias | 10 uA bench current from avdd | 10 Mohm beside it |
+| clk, run | the clock driver, 10 MHz, 200 ps edges | 50 ohm each |
+| vout | the ADC's sampling switch (a transmission gate of 96 um halves on smp/smpb) and its 1 pF cap_cmim | the switch's Ron x 1 pF at most 1 ns over OUT 0.36 to 0.84 V at every corner (adc_acquire) |
+
+Junction temperature -10 to 110 C. The corners: tt (1.2 V, 27 C, vrail 1.2 V), ss_hot (1.08 V,
+110 C, vrail 1.32 V), ss_cold (1.08 V, -10 C, vrail 1.08 V), ff_cold (1.32 V, -10 C, vrail
+1.08 V), ff_hot (1.08 V, 110 C, vrail 1.32 V), and the project corner ff_hot_wcs (ff_hot with the
+worst-case passives). vrail rises before avdd at power-up (the level shifters hold S1 and S2 off
+while avdd is absent); run is low through the supply ramp.
+
+## Timing
+
+Each clk cycle is one sample. clk low is phase 1: P takes vrail, Cs charges to vrail - VCM, Cf is
+reset to VCM - VBASE and the OTA parks OUT near VBASE through Cr. clk high is phase 2: P moves to
+vgated, Cf joins OUT, and OUT settles to VBASE + 4 drop. kedge_noc makes the phases (docs/blocks.md).
+
+| event | tt | over the five locked corners | source |
+|---|---|---|---|
+| clk rising (50%) to p2 rising (50%) | NOC_TT_P2 ns | NOC_P2_RANGE ns | noc bench, clk_p2_ns |
+| smallest non-overlap of the p1 and p2 families | NOC_TT_GAP ns | NOC_GAP_MIN ns at the least (NOC_GAP_WHERE) | noc bench, gap_min_ns |
+| p1e (S3, the bottom plate) opens before p1 | NOC_TT_P1E ns | | noc bench, lead_p1e_ns |
+| S4 opens before p2e (smp) falls | NOC_TT_S4 ns | NOC_S4_RANGE ns | noc bench, lead_s4_ns |
+| 0.1% settling, from clk rising (50%) | 19.6 / 17.3 ns (rise / fall) | the settle rows below | settle bench |
+| the sample instant: the start of smp's fall, after clk falling (50%) | 0.43 ns | 0.30 (ff_cold) to 0.66 ns (ss_cold) | gain bench, t_s of its first sample less 600.1 ns |
+
+The noc bench's figures: `signoff sim signoff/kedgesense.toml noc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`
+at commit 1cf4796 (kedge_noc and the two kedge_lvl on their schematics with their estimated wire
+loads, the switches of kedge_sc as their load). The sample instants: the gain bench of
+`signoff run signoff/kedgesense.toml` at commit f9571f4 (the circuit of 1cf4796). The settling
+figures: the settle bench at tt, commit 1cf4796 (curve below).
+
+The vrail sample is frozen when p1e falls, just after clk rises; the vgated sample and the
+output are taken at the end of the same cycle's phase 2, when smp starts to fall. The first
+valid sample is that of the third amplify phase after run rises (the cycle in which run rises
+counts as the first): the function rows judge every sample from there on. The ADC samples vout
+through its own switch on smp/smpb and must not load OUT more than the fixture's 1 pF through
+that switch.
+
+## Figures
+
+Every row of the locked specification (signoff/kedgesense.limits.toml) and the project's own rows
+(signoff/kedgesense.toml), with its figure at tt and its worst over the corners the row names.
+"OTA extracted": kedge_ota from its layout with its wiring, the other leaves on their schematics
+with estimated wire loads; "OTA schematic": every leaf on its schematic; "bench, no OTA": a
+bench of the fixture's ADC switch alone. The table is generated; the runs it names are listed
+under it.
+
+<!-- generated by docs/mkdatasheet.py from here to its end marker; generated by `python3 docs/mkdatasheet.py --write docs/datasheet.md R1's spec/values.csv f9571f4 R2's spec/values.csv f9571f4`: do not edit by hand -->
+| row | what | limit | tt | worst (corner) | netlist | run | state |
+|---|---|---|---|---|---|---|---|
+| settle_rise | 0.1% settling of a +240 mV output step (drop 0 to +60 mV), from the start of the amplify phase; whole circuit on transistors | <= 35 ns | 19.6 | 29.42 (ff_hot_wcs) | OTA extracted | R1 | met |
+| settle_rise | 0.1% settling of a +240 mV output step (drop 0 to +60 mV), from the start of the amplify phase; whole circuit on transistors | <= 35 ns | 20.12 | 28.02 (ff_hot_wcs) | OTA schematic | R2 | met |
+| settle_fall | 0.1% settling of a -240 mV output step (drop 0 to -60 mV), from the start of the amplify phase; whole circuit on transistors | <= 35 ns | 17.33 | 33.45 (ff_hot_wcs) | OTA extracted | R1 | met |
+| settle_fall | 0.1% settling of a -240 mV output step (drop 0 to -60 mV), from the start of the amplify phase; whole circuit on transistors | <= 35 ns | 19.59 | 32.22 (ff_hot_wcs) | OTA schematic | R2 | met |
+| gain | gain fitted over drops of -60 to +60 mV, end-of-phase samples; 4 within 0.5% | 3.98 to 4.02 V/V | 3.997 | 3.994 (ff_hot) | OTA extracted | R1 | met |
+| gain | gain fitted over drops of -60 to +60 mV, end-of-phase samples; 4 within 0.5% | 3.98 to 4.02 V/V | 3.997 | 3.994 (ff_hot) | OTA schematic | R2 | met |
+| pm_amplify | phase margin of the OTA loop in the amplify-phase feedback network, real switches, caps and load | >= 55 deg | 65.54 | 62.13 (ff_hot) | OTA extracted | R1 | met |
+| pm_amplify | phase margin of the OTA loop in the amplify-phase feedback network, real switches, caps and load | >= 55 deg | 65.69 | 62.1 (ff_hot) | OTA schematic | R2 | met |
+| supply_step | worst move of the end-of-phase output for a 50 mV step (1 ns edges, up and down) on the analog supply, 10 ns into the amplify phase; sensed nodes and references steady | <= 2 mV | 1.321 | 2.286 (ff_hot) | OTA extracted | R1 | missed: see signoff/pending |
+| supply_step | worst move of the end-of-phase output for a 50 mV step (1 ns edges, up and down) on the analog supply, 10 ns into the amplify phase; sensed nodes and references steady | <= 2 mV | 1.157 | 2.04 (ff_hot) | OTA schematic | R2 | missed: see signoff/pending |
+| offset | input-referred offset before trim, mean and 3 sigma over fixed-seed mismatch samples, typical | -8 to 8 mV | -1.406 to 5.334 (mean -+ 3 sigma) | 5.334 (tt, 3sigma of 30 samples) | OTA extracted | R1 | met |
+| offset | input-referred offset before trim, mean and 3 sigma over fixed-seed mismatch samples, typical | -8 to 8 mV | -0.6565 to 5.156 (mean -+ 3 sigma) | 5.156 (tt, 3sigma of 30 samples) | OTA schematic | R2 | met |
+| noise | input-referred noise of one sample: an estimate from .noise of the amplify-phase network plus kT/C of sampling | <= 200 uV rms | 167.1 | 167.1 (tt) | OTA extracted | R1 | met |
+| noise | input-referred noise of one sample: an estimate from .noise of the amplify-phase network plus kT/C of sampling | <= 200 uV rms | 166.9 | 166.9 (tt) | OTA schematic | R2 | met |
+| idd | average analog supply current over whole clock cycles, from a transient | <= 1.5 mA | 1.104 | 1.104 (tt) | OTA extracted | R1 | met |
+| idd | average analog supply current over whole clock cycles, from a transient | <= 1.5 mA | 1.104 | 1.104 (tt) | OTA schematic | R2 | met |
+| inl | integral nonlinearity over the full input range, from the real-number model | <= 0.05 % FS |  |  |  |  | stretch, not measured: see signoff/pending |
+| function_tt | from a supply ramp, a sequence of drops including alternating full scale; worst sample error from the third cycle on, mean offset removed | <= 1.0 % of 240 mV | 0.07258 | 0.07258 (tt) | OTA extracted | R1 | met |
+| function_tt | from a supply ramp, a sequence of drops including alternating full scale; worst sample error from the third cycle on, mean offset removed | <= 1.0 % of 240 mV | 0.0848 | 0.0848 (tt) | OTA schematic | R2 | met |
+| function | the same run at every corner | <= 1.0 % of 240 mV | 0.07258 | 0.2337 (ff_hot) | OTA extracted | R1 | met |
+| function | the same run at every corner | <= 1.0 % of 240 mV | 0.0848 | 0.2456 (ff_hot) | OTA schematic | R2 | met |
+| model_settle | the model's 0.1% settling time against the transistors' at the same corner, worse polarity | <= 15 % |  |  |  |  | not measured: see signoff/pending |
+| logic_bench | failed checks of the self-checking bench around the model | <= 0 count |  |  |  |  | not measured: see signoff/pending |
+| logic_reset | outputs unknown after reset | <= 0 count |  |  |  |  | not measured: see signoff/pending |
+| flow_slack_slow | worst setup and hold slack at the slow corner, 5% derate | >= 0 ns |  |  |  |  | not measured: see signoff/pending |
+| flow_slack_fast | worst setup and hold slack at the fast corner, 5% derate | >= 0 ns |  |  |  |  | not measured: see signoff/pending |
+| flow_violations | routing and DRC violations of the routed control logic | <= 0 count |  |  |  |  | not measured: see signoff/pending |
+| settle_rise_zero (project) | 0.1% settling of the +240 mV step after a zero drop (the row's own transition), from the clk edge | <= 35 ns | 19.52 | 29.04 (ff_hot_wcs) | OTA extracted | R1 | met |
+| settle_rise_zero (project) | 0.1% settling of the +240 mV step after a zero drop (the row's own transition), from the clk edge | <= 35 ns | 20.03 | 27.56 (ff_hot_wcs) | OTA schematic | R2 | met |
+| settle_fall_zero (project) | 0.1% settling of the -240 mV step after a zero drop (the row's own transition), from the clk edge | <= 35 ns | 15.71 | 33.45 (ff_hot_wcs) | OTA extracted | R1 | met |
+| settle_fall_zero (project) | 0.1% settling of the -240 mV step after a zero drop (the row's own transition), from the clk edge | <= 35 ns | 18.97 | 32.22 (ff_hot_wcs) | OTA schematic | R2 | met |
+| pm_reset (project) | phase margin of the parking loop (clk low, OUT at 0.6 V through Cr) | >= 45 deg | 69.04 | 65.66 (ss_cold) | OTA extracted | R1 | met |
+| pm_reset (project) | phase margin of the parking loop (clk low, OUT at 0.6 V through Cr) | >= 45 deg | 68.31 | 64.7 (ss_cold) | OTA schematic | R2 | met |
+| adc_acquire (project) | time constant of the bench's ADC switch on its 1 pF, worst over OUT 0.36 to 0.84 V (B1) | <= 1 ns | 0.07791 | 0.6448 (ss_cold) | bench, no OTA | R1 | met |
+| memory (project) | slope of each sample's residual against the previous cycle's drop (B2) | -2 to 2 uV/mV | -0.2873 | -1.53 (ff_hot) | OTA extracted | R1 | met |
+| memory (project) | slope of each sample's residual against the previous cycle's drop (B2) | -2 to 2 uV/mV | -0.401 | -1.857 (ff_hot_wcs) | OTA schematic | R2 | met |
+| park (project) | OUT - VBASE just before each measured amplify phase, the worst (B3) | -20 to 20 mV | -1.686 | 8.165 (ff_hot) | OTA extracted | R1 | met |
+| park (project) | OUT - VBASE just before each measured amplify phase, the worst (B3) | -20 to 20 mV | -1.564 | 8.23 (ff_hot) | OTA schematic | R2 | met |
+
+R1: `signoff run signoff/kedgesense.toml` at commit f9571f4; corners ff_cold, ff_hot, ff_hot_wcs, ss_cold, ss_hot, tt.
+R2: `signoff sim signoff/kedgesense.toml adc func gain idd loop noise offset settle supply --schematic` at commit f9571f4; corners ff_cold, ff_hot, ff_hot_wcs, ss_cold, ss_hot, tt.
+<!-- generated part ends -->
+
+## Known limits
+
+- **vrail and vgated are not sampled at one instant.** vrail is frozen on Cs as phase 1 ends and
+  vgated about 50 ns later, at the end of phase 2. A change of the rail in those 50 ns appears in
+  the sample as a drop of the same size (times 4 at OUT).
+- **Offset.** The input-referred offset is up to 5.3 mV (|mean| + 3 sigma, 30 fixed-seed samples
+  at tt, offset row) before any trim; the power manager removes it. OUT at zero drop sits at VBASE
+  plus four times that offset.
+- **Supply step at ff_hot.** A 50 mV step with 1 ns edges on avdd, 10 ns into phase 2, moves the
+  sample by 2.29 mV at ff_hot (limit 2 mV; 1.30 to 1.44 mV at the other locked corners) on the
+  extracted OTA: the row is missed there and stands on signoff/pending, with the three attempts
+  recorded in docs/failures.md.
+- **Noise is an estimate.** The noise row is the .noise of the amplify-phase network at the ADC's
+  capacitor (1 kHz to 10 GHz, referred to the input by the low-frequency gain) plus the kT/C of
+  the two islands frozen by sampling (Cs and the X island), added as uncorrelated terms; it is
+  stated at tt only. The project's 160 uV margin is missed (167 uV against the row's 200 uV).
+- **Not built yet** (signoff/pending): the real-number model (so the model_settle and inl rows
+  and the model's curves), the control logic rtl/kedge_ctrl.sv and its flow.
+
+## Curves
+
+Each plot names its bench, corner and netlist, and carries the commit of its runs in its corner.
+They are generated by docs/curves.py from the run folders (the PNGs are not edited by hand):
+
+    python3 docs/curves.py --commit COMMIT --sizing build/sizing.txt RUN [RUN ...]
+
+The curves below are from these runs at commit 1cf4796 (the OTA extracted from its layout, the
+other leaves on their schematics), each `signoff sim signoff/kedgesense.toml BENCH --corner C -j 1`:
+settle at tt and at ss_hot; loop at tt and at ss_hot, ss_cold, ff_cold, ff_hot (one run of four
+corners); noise at tt; gain at tt. The sizing's plot reads build/sizing.txt (`make sizing` at
+commit 3a8fec9) and sizing/ota_ss_hot.txt.
+
+### Settling
+
+![settling at tt and ss_hot](curve_settle.png)
+
+OUT after the clk rising edge for each polarity after a zero, the opposite and the same
+full-scale drop (the ADC's capacitor holds the previous sample and kicks OUT as its switch
+closes), and the distance from the final value on a log scale with the 0.1% band. The settle
+bench at tt and at ss_hot, OTA extracted. The real-number model's step is drawn beside the
+transistors' once the model bench has run; in these runs it had not (the plot says "model not
+run").
+
+### Gain and linearity
+
+![gain error and straight-line residual](curve_gain.png)
+
+Left: each sample's gain error against the drop, (OUT(drop) - OUT(0)) / (4 drop) - 1; the row's
++-0.5% is on the gain fitted over the seven drops. Right: each sample's residual from the
+straight-line fit in % of 240 mV, with the inl stretch row's 0.05% and, once the model bench has
+run, the model's INL (not run in these runs). The gain bench at tt, OTA extracted.
+
+### Loop gain and phase
+
+![loop gain and phase at the corners](curve_loop.png)
+
+The return ratio of the amplify-phase loop (Tian's two injections at the OTA output, real
+switches, caps and the ADC load, clk held high), OUT held at 0.6 V, at the five locked corners;
+the legend gives the crossover and phase margin of this curve, and the row's worst over OUT 0.36,
+0.6 and 0.84 V with its gain margin. The loop bench, OTA extracted.
+
+### Noise
+
+![noise density and running total](curve_noise.png)
+
+The output noise density on the ADC's capacitor behind its closed switch (the held sample),
+divided by the low-frequency gain, and its running total from 1 kHz; the text gives the terms of
+the noise row and the split of the OTA term by source (benches/noise_split.py). The noise bench
+at tt, OTA extracted.
+
+### Sizing against the OTA
+
+![sizing and model against the OTA](curve_sizing.png)
+
+The sizing's gm1, gm2, gm3, Cm1, Cm2 and settling time (build/sizing.txt) against the OTA's at
+ss_hot (the OTA bench on the schematic, sizing/ota_ss_hot.txt; the settling time is the settle
+bench's at ss_hot on the schematic), as ratios with the 15% band of design review B7; gm2, gm3,
+Cm2 and the settling time are outside it (B7 open, docs/review.md). The real-number model's
+block figures at ss_hot join them once the model bench has run (not run here).
+
+### Layout
+
+![kedge_ota layout](kedge_ota_layout.png)
+
+The drawn OTA (docs/kedge_ota_layout.py from the GDS that layout/kedge_ota.py writes): DRC clean,
+LVS match, 22033 um2 (`signoff run signoff/kedge_ota.toml` at commit f9571f4).
