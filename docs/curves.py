@@ -62,8 +62,13 @@ LOOP_CASES = {0: "OUT 0.36 V", 1: "OUT 0.6 V", 2: "OUT 0.84 V", 3: "parking (clk
 
 # The model's command bench (bench "model"): files in its run folder and its printed figures
 MODEL = "model"
-MODEL_SETTLE = ("model_settle.csv", ["polarity", "t_ns", "out_transistor_v", "out_model_v"])
-MODEL_INL = ("model_inl.csv", ["drop_mv", "out_model_v", "err_pct_fs"])
+# model_settle.csv: OUT of the transistors and of the model after the clk rising edge, each
+# polarity (drop -60 -> +60 mV and +60 -> -60 mV); model_inl.csv: the model's sample at each drop
+# and its distance from the least-squares line (the inl row: in % of FS_OUT)
+MODEL_SETTLE = ("model_settle.csv", ["t_ns", "tran_rise_v", "model_rise_v", "tran_fall_v", "model_fall_v"])
+MODEL_INL = ("model_inl.csv", ["drop_mv", "vout_v", "err_uv"])
+FS_OUT = 0.48                   # the output's full scale, 4 x 120 mV (the inl row's % FS)
+MODEL_TS_TOL = 0.5              # ns: the CSV's 50 ps grid against the model bench's own times
 # sizing/ota_ss_hot.txt's names, which the model bench prints at ss_hot for its block figures;
 # scale to the unit of build/sizing.txt's table
 MODEL_FIGURES = {"gm1_ms": 1, "gm2_ms": 1, "gm3_ms": 1, "cm1_ff": 1e-3, "cm2_ff": 1e-3}
@@ -119,6 +124,16 @@ def model_folder(runs, corner):
 
 # ---- (a) settling ----
 
+def last_exit(t, v, v_fin, t0, t1):
+    """The settle bench's rule: the last exit of v from v_fin +- BAND within [t0, t1], interpolated."""
+    outside = (t >= t0) & (t <= t1) & (np.abs(v - v_fin) > BAND)
+    if not outside.any():
+        return t0
+    k = int(np.nonzero(outside)[0].max())
+    e1, e2 = abs(v[k] - v_fin) - BAND, abs(v[k + 1] - v_fin) - BAND
+    return t[k] + (t[k + 1] - t[k]) * e1 / (e1 - e2)
+
+
 def settle_cases(run, corner):
     """The six cases of one settle run: {case: (t from clk edge ns, OUT V, final V, settling ns)}."""
     folder = run.folder("settle", corner)
@@ -135,10 +150,7 @@ def settle_cases(run, corner):
         if t_amp is None or t_fin is None or t_fin < t_amp + 140e-9:
             die(f"{folder}: cycle at {m} ns: no amplify start or end in the wave")
         v_fin = np.interp(t_fin, t, v)
-        outside = (t >= t_amp) & (t <= t_fin) & (np.abs(v - v_fin) > BAND)
-        k = int(np.nonzero(outside)[0].max())
-        e1, e2 = abs(v[k] - v_fin) - BAND, abs(v[k + 1] - v_fin) - BAND
-        ts = (t[k] + (t[k + 1] - t[k]) * e1 / (e1 - e2) - t_amp) * 1e9
+        ts = (last_exit(t, v, v_fin, t_amp, t_fin) - t_amp) * 1e9
         name = f"{case}_ns"
         if name not in figs:
             die(f"{folder}/run.log: no figure {name}")
@@ -168,15 +180,21 @@ def plot_settle(runs, corners, out, commit):
             not_run(top, 0.97, 0.5, "model not run", ha="right")
         else:
             rows = read_csv(mdir / MODEL_SETTLE[0], MODEL_SETTLE[1])
+            figs = read_figures(mdir / "run.log")
+            tm = np.array([r["t_ns"] for r in rows])
+            times = {}
             for pol in ("rise", "fall"):
-                pr = [r for r in rows if r["polarity"] == pol]
-                if not pr:
-                    die(f"{mdir / MODEL_SETTLE[0]}: no {pol} rows")
-                tm = np.array([r["t_ns"] for r in pr])
-                vm = np.array([r["out_model_v"] for r in pr])
-                top.plot(tm, vm, ":", color="k", lw=1.0)
-                bot.semilogy(tm, np.maximum(np.abs(vm - vm[-1]) * 1e3, 1e-4), ":", color="k", lw=1.0)
-            top.plot([], [], ":", color="k", label="model, both polarities (model bench)")
+                vm = np.array([r[f"model_{pol}_v"] for r in rows])
+                times[pol] = last_exit(tm, vm, vm[-1], 0.0, tm[-1])
+                printed = figs.get(f"{pol}_model_ns")
+                if printed is None or abs(times[pol] - printed) > MODEL_TS_TOL:
+                    die(f"{mdir}: the model's {pol} settles in {times[pol]:.2f} ns on {MODEL_SETTLE[0]}, "
+                        f"the model bench printed {printed}")
+                win = tm <= 60
+                top.plot(tm[win], vm[win], ":", color="k", lw=1.0)
+                bot.semilogy(tm[win], np.maximum(np.abs(vm[win] - vm[-1]) * 1e3, 1e-4), ":", color="k", lw=1.0)
+            top.plot([], [], ":", color="k", label=f"model (model bench): rise {times['rise']:.1f}, "
+                     f"fall {times['fall']:.1f} ns")
         bot.axhline(BAND * 1e3, color="k", lw=0.6)
         bot.text(40, BAND * 1e3 * 1.4, "0.1% band (240 uV)", fontsize=6)
         for ax in (top, bot):
@@ -248,7 +266,7 @@ def plot_gain(runs, corners, out, commit):
         err = ((y[nz] - y0) / (4 * d[nz]) - 1) * 100
         a1.plot(d[nz] * 1e3, err, "o-", ms=3, lw=0.8, color=f"C{i}",
                 label=f"{corner} (fit {g:.4f} V/V, OTA {run.netlist('gain', corner)})")
-        res = (y - (b + g * d)) / 0.24 * 100
+        res = (y - (b + g * d)) / FS_OUT * 100
         a2.plot(d * 1e3, res, "o-", ms=3, lw=0.8, color=f"C{i}", label=f"{corner}, transistors")
     band(a1, 0.5, "row limit +-0.5% (on the fitted gain)", "(OUT(drop) - OUT(0)) / (4 drop) - 1  (%)",
          "gain error against the drop, gain bench samples")
@@ -258,13 +276,14 @@ def plot_gain(runs, corners, out, commit):
         if mdir is None:
             continue
         rows = read_csv(mdir / MODEL_INL[0], MODEL_INL[1])
-        a2.plot([r["drop_mv"] for r in rows], [r["err_pct_fs"] for r in rows], "k:", lw=1.0,
+        inl = [r["err_uv"] * 1e-6 / FS_OUT * 100 for r in rows]
+        a2.plot([r["drop_mv"] for r in rows], inl, "k:", lw=1.0,
                 label=f"{corner}, model INL (model bench)")
         model_drawn = True
     if not model_drawn:
         print(f"model not run at {', '.join(corners)}: no {MODEL} bench in the run folders given")
         not_run(a2, 0.5, 0.9, "model not run")
-    band(a2, 0.05, "INL stretch row +-0.05% FS", "residual from the straight-line fit (% of 240 mV)",
+    band(a2, 0.05, "INL stretch row +-0.05% FS", "residual from the straight-line fit (% of 480 mV FS)",
          "straight-line residual (transistors) and the model's INL")
     fig.tight_layout()
     save(fig, out, "curve_gain.png", commit)
@@ -443,13 +462,16 @@ def plot_sizing(runs, sizing_txt, ota_txt, out, commit):
     w = 0.38
     ax.axhspan(1 - AGREE, 1 + AGREE, color="g", alpha=0.12, label="within 15% (design review B7)")
     ax.axhline(1, color="k", lw=0.6)
-    bars = ax.bar(x - w / 2, r_siz, w, color="C0", label="sizing (build/sizing.txt) / OTA")
-    for b, r in zip(bars, r_siz):
-        ax.text(b.get_x() + b.get_width() / 2, r + 0.02, f"{(r - 1) * 100:+.0f}%", ha="center", fontsize=6)
+    bars = [ax.bar(x - w / 2, r_siz, w, color="C0", label="sizing (build/sizing.txt) / OTA")]
     if r_mod is None:
         not_run(ax, 0.02, 0.95, "real-number model: not run", ha="left", va="top")
     else:
-        ax.bar(x + w / 2, r_mod, w, color="C1", label="real-number model (model bench) / OTA")
+        bars.append(ax.bar(x + w / 2, r_mod, w, color="C1", label="real-number model (model bench) / OTA"))
+    for bs in bars:
+        for b in bs:
+            r = b.get_height()
+            if r == r:
+                ax.text(b.get_x() + b.get_width() / 2, r + 0.02, f"{(r - 1) * 100:+.0f}%", ha="center", fontsize=6)
     ax.set_xticks(x)
     ax.set_xticklabels(names, fontsize=6.5)
     ax.set_ylabel("ratio to the OTA's figure", fontsize=7)

@@ -64,8 +64,7 @@ def read_columns(path, ncols):
 
 
 def read_csv(path, columns):
-    """Rows of a CSV file with a header naming at least the given columns, as {column: float}
-    (a column named "polarity" is kept as text)."""
+    """Rows of a CSV file with a header naming at least the given columns, as {column: float}."""
     with open(need(path), newline="") as f:
         rd = csv.DictReader(f)
         missing = [c for c in columns if c not in (rd.fieldnames or [])]
@@ -74,8 +73,8 @@ def read_csv(path, columns):
         rows = []
         for n, r in enumerate(rd, 2):
             try:
-                rows.append({c: (r[c].strip() if c == "polarity" else float(r[c])) for c in columns})
-            except (ValueError, AttributeError):
+                rows.append({c: float(r[c]) for c in columns})
+            except (ValueError, TypeError):
                 die(f"{path}:{n}: unparsed line: {r}")
     if not rows:
         die(f"{path}: no data")

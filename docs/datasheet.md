@@ -186,8 +186,8 @@ run").
 
 Left: each sample's gain error against the drop, (OUT(drop) - OUT(0)) / (4 drop) - 1; the row's
 +-0.5% is on the gain fitted over the seven drops. Right: each sample's residual from the
-straight-line fit in % of 240 mV, with the inl stretch row's 0.05% and, once the model bench has
-run, the model's INL (not run in these runs). The gain bench at tt, OTA extracted.
+straight-line fit in % of the output's 480 mV full scale, with the inl stretch row's 0.05% and,
+once the model bench has run, the model's INL over drops in 2 mV steps (not run in these runs). The gain bench at tt, OTA extracted.
 
 ### Loop gain and phase
 
