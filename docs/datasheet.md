@@ -76,9 +76,9 @@ loads, the switches of kedge_sc as their load). The sample instants: the gain be
 figures: the settle bench at tt, commit 1cf4796 (curve below).
 
 The vrail sample is frozen when p1e falls, just after clk rises; the vgated sample and the
-output are taken at the end of the same cycle's phase 2, when smp starts to fall. The first
-valid sample is that of the third amplify phase after run rises (the cycle in which run rises
-counts as the first): the function rows judge every sample from there on. The ADC samples vout
+output are taken at the end of the same cycle's phase 2, when smp starts to fall. Samples are
+valid from the third amplify phase after run rises (the cycle in which run rises counts as the
+first): the function rows judge every sample from there on, and none before it. The ADC samples vout
 through its own switch on smp/smpb; the figures hold for the fixture's switch and 1 pF.
 
 ## Figures
@@ -142,11 +142,12 @@ R2: `signoff sim signoff/kedgesense.toml adc func gain idd loop noise offset set
   vgated about 50 ns later, at the end of phase 2. A change of the rail in those 50 ns appears in
   the sample as a drop of the same size (times 4 at OUT).
 - **Offset.** The input-referred offset is up to 5.3 mV (|mean| + 3 sigma, 30 fixed-seed samples
-  at tt, offset row) before any trim; the power manager removes it. OUT at zero drop sits at VBASE
+  at tt, offset row of `signoff run signoff/kedgesense.toml` at commit f9571f4) before any trim;
+  the power manager removes it. OUT at zero drop sits at VBASE
   plus four times that offset.
 - **Supply step at ff_hot.** A 50 mV step with 1 ns edges on avdd, 10 ns into phase 2, moves the
   sample by 2.29 mV at ff_hot (limit 2 mV; 1.30 to 1.44 mV at the other locked corners) on the
-  extracted OTA: the row is missed there and stands on signoff/pending, with the three attempts
+  extracted OTA (the same sign-off run): the row is missed there and stands on signoff/pending, with the three attempts
   recorded in docs/failures.md.
 - **Noise is an estimate.** The noise row is the .noise of the amplify-phase network at the ADC's
   capacitor (1 kHz to 10 GHz, referred to the input by the low-frequency gain) plus the kT/C of
