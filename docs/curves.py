@@ -18,9 +18,10 @@ its printed figures at ss_hot (MODEL_FIGURES).
 
 PNGs:
   curve_settle.png  settling of both polarities at tt and ss_hot (settle bench; the model beside it)
-  curve_gain.png    gain error and straight-line residual against the drop (gain bench), the
-                    model's INL beside it
-  curve_loop.png    loop gain and phase of the amplify loop at the corners (loop bench, OUT 0.6 V)
+  curve_gain.png    gain error and straight-line residual against the drop (gain bench at tt and
+                    any other corner the runs hold), the model's INL beside it
+  curve_loop.png    loop gain and phase of the amplify loop at the five locked corners and any
+                    project corner the runs hold (loop bench, OUT 0.6 V)
   curve_noise.png   input-referred noise density at the held sample and its running total
                     (noise bench, tt)
   curve_sizing.png  the sizing's figures (build/sizing.txt) and the model's against the OTA's at
@@ -51,6 +52,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from runs import ROOT, Run, die, find, need, read_columns, read_csv, read_figures  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "kedgesense.limits.toml"
+CONFIG = ROOT / "signoff" / "kedgesense.toml"
 DPI = 100
 
 # benches/settle.sp: the measured cycles (start, ns) in the order of its six cases
@@ -495,10 +497,12 @@ def main():
     need(a.out)
     runs = [Run(p) for p in a.runs]
     locked = [c["name"] for c in tomllib.load(open(LIMITS, "rb"))["corner"]]
+    project = [c["name"] for c in tomllib.load(open(CONFIG, "rb")).get("corner", [])]
     plot_settle(runs, ["tt", "ss_hot"], a.out, a.commit)
-    gain_corners = ["tt"] + [c for c in locked if c != "tt" and find(runs, "gain", c, required=False)]
+    # gain: tt and any other corner the runs hold; loop: the locked corners and any project corner held
+    gain_corners = ["tt"] + [c for c in locked + project if c != "tt" and find(runs, "gain", c, required=False)]
     plot_gain(runs, gain_corners, a.out, a.commit)
-    plot_loop(runs, locked, a.out, a.commit)
+    plot_loop(runs, locked + [c for c in project if find(runs, "loop", c, required=False)], a.out, a.commit)
     plot_noise(runs, "tt", a.out, a.commit)
     plot_sizing(runs, a.sizing, a.ota, a.out, a.commit)
 
