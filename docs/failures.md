@@ -273,10 +273,11 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
 ## Datasheet curves
 
 37. **The noise bench's spectrum output voided its run** (`signoff sim signoff/kedgesense.toml
-    noise --corner tt`, commit before 1cf4796): the added line wrote `noise1.onoise_spectrum`,
-    the name the spectrum plot takes in a plain ngspice session, but under the sign-off tool the
-    deck's plots were const, op1, ac1, ac2, noise2, noise3, so the vector was not found and
-    ngspice's error voided the run (its figures were still printed). Fix: the deck steps to the
-    plot before the current one (`setplot previous`), writes `onoise_spectrum`, and steps back
-    (`setplot next`), naming no plot; docs/curves.py checks that the written spectrum is the
-    bench's 1 kHz to 10 GHz sweep and that it integrates to the printed noise_ota_uv within 2%.
+    noise --corner tt`, the first version of the line that commit 1cf4796 adds): it wrote
+    `noise1.onoise_spectrum`, the name the spectrum plot takes in a plain ngspice session, but
+    under the sign-off tool the deck's plots were const, op1, ac1, ac2, noise2, noise3, so the
+    vector was not found and ngspice's error voided the run (its figures were still printed).
+    Fix: the deck steps to the plot before the current one (`setplot previous`), writes
+    `onoise_spectrum`, and steps back (`setplot next`), naming no plot; docs/curves.py checks
+    that the written spectrum is the bench's 1 kHz to 10 GHz sweep and that it integrates to the
+    printed noise_ota_uv within 2%.
