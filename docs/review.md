@@ -13,7 +13,7 @@ a figure misses and the item stands in signoff/pending.
 | R2: a supply step charged the summing island through avdd-moving capacitance | S4 PMOS only, gate at avss while on, wells of S3/S4 at VCM, S3 small; the X device's drain is the fold node, held by a PMOS cascode whose gate is vbn and whose well is its source (no path from avdd); bias lines decoupled to their rails; junction areas on every switch | supply bench, steps up and down, three drops, every corner; the planted fault tests/faults/s4_nmos_half.patch (S4 as a transmission gate) which the supply row catches | supply.step_mv 1.32 at tt, 1.44 at ss_hot, 2.29 at ff_hot (limit 2); the planted fault fails the row (faults check) | open at ff_hot (signoff/pending; docs/failures.md item 36) |
 | R3: at ss_hot the input switches could not turn off | S1/S2 PMOS gates from kedge_lvl in the vrail domain, their n-well at vrail; the shifters hold both switches off while avdd is absent | gain bench at ss_hot; function bench at every corner, which ramps vrail up before avdd | gain 3.9977 at ss_hot | met |
 | R4: stage 2 slewed and the ADC kick lengthened every step | slew floors in sizing/size.py (tests/test_sizing.py checks them); stage 2 at 60 uA (floor 38 uA) | settle bench, both polarities, each after a zero, the opposite and the same full-scale drop, every corner | settle 26.5 / 26.6 ns (ss_hot), 26.5 / 28.9 ns (ff_hot), 29.4 / 33.5 ns (ff_hot_wcs), rise / fall | met |
-| R5: the settling split did not close | settling measured from the clk edge, clk-to-p2 included (benches/noc.sp: 1.27 ns tt, 1.95 ns ss_hot) | settle bench at every corner | as R4 | met |
+| R5: the settling split did not close | settling measured from the clk edge, clk-to-p2 included (benches/noc.sp: 1.43 ns tt, 2.20 ns ss_hot; `signoff sim signoff/kedgesense.toml noc` at each corner, commit 1cf4796, whose circuit is that of f9571f4) | settle bench at every corner | as R4 | met |
 | R6: start-up left an undefined island charge; loop benches sat at the wrong point | reset state while run is low (S1, S3, S4, Sfb, Srr closed); every transient bench starts from a supply ramp in reset; loop and noise benches hold OUT by a noiseless path of 1 kOhm at DC and 1 TOhm in AC (the input pair's gate current, about 22 pA, rules out 1 TOhm at DC) at 0.36, 0.6 and 0.84 V | function bench at every corner; loop bench at three output levels; benches/noc.sp counts control levels wrong in reset (0 at every corner) | function 0.23 % worst (ff_hot) | met |
 | R7: the gain bench would measure the ADC switch's injection | gain, offset, supply and function read OUT at the falling edge of p2e; kedge_top exports p2 | gain bench | gain 3.9943 to 3.9984 over the corners | met |
 | R8: the offset split did not add up | OTA input pair of 60 um2 a device and load mirrors at low gm/ID; S4 kept small for its island charge. An OTA-alone sigma of 0.74 mV (30 seeds at tt) was measured on the first-cut OTA only, not on the present one; the row's whole-circuit figure is the one that counts | offset bench, 30 fixed seeds at tt | offset 5.33 mV (mean plus 3 sigma) | met |
