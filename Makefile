@@ -5,6 +5,8 @@
 #   make crossings  once, outside CI: each block's shortest bench at the crossings of the
 #                   specification's ranges that the five corners do not hold (build/crossings.txt)
 #   make mismatch   once, outside CI: the gain bench over 30 fixed seeds at tt (build/mismatch.txt)
+#   make rtl        the control logic compiled for ngspice's d_cosim (build/kedge_ctrl.vvp), which
+#                   the function bench runs
 # a failed command before a tee fails its target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -15,9 +17,9 @@ CONFIG := signoff/kedgesense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/kedge_ota.gds
 
-.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch clean
+.PHONY: all deps tables sizing gds rtl test pytest signoff pending crossings mismatch clean
 
-all: sizing gds
+all: sizing gds rtl
 
 # Python packages the project imports; apt packages are installed by .ci/run.
 deps: build/.deps
@@ -39,11 +41,17 @@ $(GDS): layout/kedge_ota.py build/.deps
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/kedge_ota.py $@
 
+# The control logic for the function bench's d_cosim (Icarus); the logic benches compile their own
+rtl: build/kedge_ctrl.vvp
+build/kedge_ctrl.vvp: rtl/kedge_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
 pytest: build/.deps tables
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its own folder; a failed one fails the target after all have run
-signoff: gds
+signoff: gds rtl
 	@st=0; for c in $(CONFIGS); do echo "==== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || st=1; done; exit $$st
 
 test: pytest signoff

@@ -9,12 +9,23 @@ kedgesense func: the whole front end from a supply ramp through reset, a sequenc
 * previous drop that its own drop does not explain (the alternating cycles hold the previous
 * drop at minus the present one); this is the previous drop's coefficient in a least-squares fit
 * of the sample on 1, its own drop and the previous drop.
-* vrail ramps 0..10 ns before avdd 10..20 ns (design review R3); run is low (reset, R6) until
-* 220 ns, inside cycle 2's low clock phase; then one drop per cycle:
-*   cycle  2..8   +60 -60 +60 -60 +60 -60 +60 mV (alternating full scale: the ADC cap kicks OUT)
-*   cycle  9..19  0 +30 -30 -60 +15 -45 +45 -15 +60 -60 0 mV
-* Cycle 2 is the partial one in which run rises, so cycle 4 is the third: samples of cycles
-* 4..19, each OUT at the start of p2e's (smp) fall, the ADC's sampling instant (R7, common.inc).
+* run comes from the control logic (rtl/kedge_ctrl.sv, compiled by `make rtl` into
+* build/kedge_ctrl.vvp) through ngspice's d_cosim with Icarus: clk enters it through a bridge at half
+* of {vdd}, and its run leaves through a bridge of 0..{vdd} with 200 ps edges into the fixture's
+* 50 ohm (the clock driver's); rst_n and en come from the bench. So the logic that acts during the
+* run is in the whole circuit: its synchronisers set when run rises, and its valid output is read at
+* every sample.
+* Timeline: vrail ramps 0..10 ns before avdd 10..20 ns (design review R3); rst_n is low until 130 ns
+* (it holds the logic through clk's first falling edge, at 100 ns) and en rises at 350 ns. The
+* reset synchroniser releases at the falling edge at 300 ns, en's synchroniser sees en at 400 ns, and
+* run rises one falling edge later, at 500 ns plus the logic's and the bridge's delay (about 1.2 ns),
+* while clk is low: cycles 0..4 are reset (R6) and cycle 5 is the one in which run rises. Then one
+* drop per cycle, changing 20 ns into its phi1:
+*   cycle  5..11  +60 -60 +60 -60 +60 -60 +60 mV (alternating full scale: the ADC cap kicks OUT)
+*   cycle 12..22  0 +30 -30 -60 +15 -45 +45 -15 +60 -60 0 mV
+* The third cycle after run rises is cycle 7: samples of cycles 7..22, each OUT at the start of
+* p2e's (smp) fall, the ADC's sampling instant (R7, common.inc). kedge_ctrl's valid must be high at
+* each of them and low at that of cycle 6 (the second cycle of run); if not, no figure is printed.
 
 .include $ROOT/analog/kedge_top.sp
 .include $ROOT/benches/common.inc
@@ -23,20 +34,32 @@ kedgesense func: the whole front end from a supply ramp through reset, a sequenc
 
 Vavdd avdd 0 PWL(0 0 {kb_tr} 0 {2*kb_tr} {vdd})
 Vrail vrail 0 PWL(0 0 {kb_tr} {vrail})
-Vdrop drop 0 PWL(0 0 220n 0 221n 0.06 320n 0.06 321n -0.06 420n -0.06 421n 0.06 520n 0.06
-+ 521n -0.06 620n -0.06 621n 0.06 720n 0.06 721n -0.06 820n -0.06 821n 0.06 920n 0.06 921n 0
-+ 1020n 0 1021n 0.03 1120n 0.03 1121n -0.03 1220n -0.03 1221n -0.06 1320n -0.06 1321n 0.015
-+ 1420n 0.015 1421n -0.045 1520n -0.045 1521n 0.045 1620n 0.045 1621n -0.015 1720n -0.015
-+ 1721n 0.06 1820n 0.06 1821n -0.06 1920n -0.06 1921n 0)
+Vdrop drop 0 PWL(0 0 520n 0 521n 0.06 620n 0.06 621n -0.06 720n -0.06 721n 0.06 820n 0.06
++ 821n -0.06 920n -0.06 921n 0.06 1020n 0.06 1021n -0.06 1120n -0.06 1121n 0.06 1220n 0.06
++ 1221n 0 1320n 0 1321n 0.03 1420n 0.03 1421n -0.03 1520n -0.03 1521n -0.06 1620n -0.06
++ 1621n 0.015 1720n 0.015 1721n -0.045 1820n -0.045 1821n 0.045 1920n 0.045 1921n -0.015
++ 2020n -0.015 2021n 0.06 2120n 0.06 2121n -0.06 2220n -0.06 2221n 0)
 Vfill fill 0 0
 
-Xclk clk run fill kb_clk
+* the fixture's clock; its own run (kb_clk's PWL) is left unused: run comes from kedge_ctrl
+Xclk clk run_pwl fill kb_clk
 Xfe  avdd vrail drop clk run vout smp p2 kb_fe
+
+* ---- the control logic, rtl/kedge_ctrl.sv in Icarus (d_cosim): ports clk rst_n en -> run valid
+* stb busy, in that order; stb and busy are left on digital nodes ----
+Vrst rst_n 0 PWL(0 0 130n 0 130.2n {vdd})
+Ven  en    0 PWL(0 0 350n 0 350.2n {vdd})
+.model kc_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model kc_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)
+.model kc_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/kedge_ctrl.vvp"]
+Akc_in  [clk rst_n en] [kc_clk kc_rst_n kc_en] kc_in
+Akc     [kc_clk kc_rst_n kc_en] [kc_run kc_valid kc_stb kc_busy] kc_vlog
+Akc_out [kc_run kc_valid] [run valid] kc_out
 
 .control
 set num_threads=1
-save v(vout) v(clk) v(smp) v(xfe.smpb)
-tran 100p 2010n 0 100p
+save v(vout) v(clk) v(smp) v(xfe.smpb) v(valid) v(run)
+tran 100p 2310n 0 100p
 
 let h = 0.5*vecmax(v(clk))
 let lim = 0.01*vecmax(v(clk))
@@ -49,14 +72,39 @@ let dsa = vector(16)
 let dpa = vector(16)
 let dprev = -0.06
 let n = 0
-let c = 4
+* run rises while clk is low in cycle 5 (before 510 ns), and not earlier
+let t_run = -1
+meas tran t_run when v(run)=$&h rise=1
+if (t_run < 500e-9) | (t_run > 510e-9)
+  echo "func: run did not rise early in cycle 5 (at $&t_run s)"
+  let ok = 0
+end
+* cycle 6's sample (the second cycle of run) is not valid
+let t6 = 660e-9
+let t_s6 = -1
+meas tran t_s6 when dev=$&lim rise=1 from=$&t6
+let v6 = vecmax(v(clk))
+if (t_s6 > t6) & (t_s6 < t6 + 45e-9)
+  meas tran v6 find v(valid) at=$&t_s6
+end
+if v6 > h
+  echo "func: valid is not low at cycle 6's sample"
+  let ok = 0
+end
+let c = 7
 foreach d 0.06 -0.06 0.06 -0.06 0.06 0 0.03 -0.03 -0.06 0.015 -0.045 0.045 -0.015 0.06 -0.06 0
   let tph = (100 * c + 60) * 1e-9
   let t_s = -1
   meas tran t_s when dev=$&lim rise=1 from=$&tph
   let v_s = -1
+  let v_v = 0
   if (t_s > tph) & (t_s < tph + 45e-9)
     meas tran v_s find v(vout) at=$&t_s
+    meas tran v_v find v(valid) at=$&t_s
+  end
+  if v_v < h
+    echo "func: valid is not high at the sample of cycle $&c"
+    let ok = 0
   end
   if v_s < 0
     echo "func: no sample found in cycle $&c"

@@ -9,8 +9,8 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 set_clock_transition 0.2 [get_clocks clk]
 
-# Drivers and loads at the ports: the power manager's buffers, and for run kedge_noc's input
-# (about 3 fF of gates and 2.25 fF of wire) plus the 50 ohm of the clock driver's model.
+# Drivers and loads at the ports: the power manager's buffers drive en and rst_n; every output
+# carries 10 fF (run: kedge_noc's run input, 7.5 um of gate and 15 um of wire, about 10 fF).
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {en rst_n}]
 set_load 0.010 [all_outputs]
 

@@ -21,11 +21,12 @@
 //   valid   out  the sample of this cycle is settled: a flop launched from clk's rising edge,
 //                high from the rising edge inside cycle j to the rising edge inside cycle j+1
 //                (the ADC's sampling edge in the middle of that window) for every cycle j that
-//                is the third or a later cycle of a run: j >= k + 2, where run rose in cycle k
-//                (cycle k, which run enters just after its start, and k+1 are the two cycles in
-//                which the loop leaves reset; k+1 is the first whole one). ANDed with en, so that
-//                valid falls at once when en falls, and its sample is not taken; it rises only
-//                from the flop.
+//                is the third or a later cycle of a run: j >= k + 2, where run rose in cycle k.
+//                run rises just after the falling edge that starts cycle k, so cycle k is a
+//                partial cycle of run, k+1 and k+2 are its first two whole cycles, and the sample
+//                of k+2, at the end of the second, is the first valid one. ANDed with en, so that
+//                valid falls at once when en falls (a sample taken after that is not flagged);
+//                it rises only from the flop, or with en while the flop is high.
 //   stb     out  sample strobe: high through phi2 (from clk's rise to its fall, each one flop's
 //                clock-to-output later) of every cycle whose sample is settled, as the flop behind
 //                valid says (without en); its fall comes with the ADC's sampling edge. It is the
@@ -35,7 +36,9 @@
 //                which run rises to the falling edge after the one at which run falls (busy = run
 //                or run one cycle before). When busy is low, run has been low for a whole cycle,
 //                kedge_noc is in its reset state and the front end may be powered down.
-// Reset state (rst_n low): run = 0, valid = 0, stb = 0, busy = 0, whatever clk and en do.
+// Reset state (rst_n low): run = 0, valid = 0, stb = 0, busy = 0, whatever clk and en do. (In a
+// simulation where rst_n starts low with no edge, as d_cosim's inputs do, the registers clear at
+// clk's first falling edge: keep rst_n low through it.)
 // Timing: clk period 100 ns; every path is a full or a half period (falling to rising edge); en and
 // rst_n are asynchronous and enter through their synchronisers only (en also gates valid).
 `timescale 1ns/1ps

@@ -269,3 +269,14 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     The row stays pending; what is left is a fold-cascode bias that does not take the edge from
     avdd (its replica's wells and the PMOS source's overlap), or a pair whose drain motion does
     not reach X.
+
+## Control logic
+
+37. **The strobe stayed unknown in the function bench's d_cosim run** (kedge_ctrl's stb never rose;
+    run and valid were right). Cause: rst_n was low from time 0, and d_cosim hands Icarus an input
+    that starts low with no edge, so `negedge rst_n` never fired; the registers that the clock
+    alone does not set (the strobe's toggle pair) stayed x. The same start, by a variable's
+    initial value, left stb x in the first cut of the Icarus bench. Fix: the function bench holds
+    rst_n low through clk's first falling edge (until 130 ns), where the reset synchroniser's
+    registers take the low level and clear the rest; the Icarus bench drives rst_n from x to 0 at
+    1 ns; kedge_ctrl's header says so.
