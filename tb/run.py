@@ -4,7 +4,7 @@
 
 Compiles and runs, in DIR (default $SIGNOFF_DIR):
   tb/kedge_tb.sv        kedge_ctrl driving the real-number model (model/kedge_model.sv, its
-                        parameters from model/params_tt.txt through +params=): prints failures
+                        parameters from model/params_tt.txt through +kedge_params=): prints failures
   tb/kedge_reset_tb.sv  the reset test of kedge_ctrl alone: prints unknown_outputs
 and prints both figures as name = number (the bench is "logic": logic.failures,
 logic.unknown_outputs), with the counts beside them. Exits non-zero when a tool is missing, a
@@ -66,7 +66,7 @@ def main():
 
     run(["iverilog", "-g2012", "-Wall", "-o", "kedge_tb.vvp", "-s", "kedge_tb",
          str(ROOT / "tb/kedge_tb.sv"), str(rtl), a.model], work, "kedge_tb_compile.log", 120)
-    out = run(["vvp", "-n", "kedge_tb.vvp", "+seed=1", f"+params={a.params}"], work,
+    out = run(["vvp", "-n", "kedge_tb.vvp", "+seed=1", f"+kedge_params={a.params}"], work,
               "kedge_tb.log", 600)
     failures = figure("failures", out)
     for line in out.splitlines():
