@@ -7,6 +7,7 @@ Prints, as name = number:
   violations                    the detailed router's DRC count (its last 'Number of violations'
                                 line, checked against the entries of 5_route_drc.rpt) plus the
                                 nets with antenna violations (the route log's last ANT-0002 line)
+  gate_unknown_outputs          the reset test on the routed netlist (reset_gl.log)
 Exits non-zero when a log or a line is missing or unparsed.
 """
 import re
@@ -51,9 +52,17 @@ def main(work):
     out["drc_violations"] = max(drt, rpt)
     out["antenna_nets"] = ant
     out["violations"] = max(drt, rpt) + ant
+    gl = work / "reset_gl.log"
+    if not gl.is_file():
+        sys.exit("flow: reset_gl.log is missing")
+    gltext = gl.read_text()
+    out["gate_unknown_outputs"] = int(last(r"(?m)^unknown_outputs = ([0-9]+)\s*$", gltext,
+                                           "gate-level reset test"))
+    if int(last(r"(?m)^instants = ([0-9]+)\s*$", gltext, "gate-level reset test's count")) < 40000:
+        sys.exit("flow: the gate-level reset test examined too few instants")
     for name in ("slack_slow_ns", "slack_fast_ns", "setup_slow_ns", "hold_slow_ns",
                  "setup_fast_ns", "hold_fast_ns", "violations", "drc_violations",
-                 "antenna_nets"):
+                 "antenna_nets", "gate_unknown_outputs"):
         print(f"{name} = {out[name]}")
 
 

@@ -70,7 +70,8 @@ def main():
               "kedge_tb.log", 600)
     failures = figure("failures", out)
     for line in out.splitlines():
-        if line.startswith("FAIL") or re.match(r"^(valid_samples|runs|resets) = ", line):
+        if line.startswith("FAIL") or re.match(
+                r"^(cycles|valid_samples|runs|resets|offset_out_mv|spread_mv) = ", line):
             print(line)
 
     run(["iverilog", "-g2012", "-Wall", "-o", "kedge_reset_tb.vvp", "-s", "kedge_reset_tb",
