@@ -54,9 +54,10 @@ module kedge_tb;
     real  vout;
 
     // run reaches the front end 1.1 ns after kedge_ctrl drives it: the controller's output and
-    // route, as the function bench's d_cosim bridge gives it (run at kedge_top 1.13 ns after clk's
-    // fall, func bench at tt). So the model's sampling edge (smp falls 0.43 ns after clk falls,
-    // model/params_tt.txt) comes before a run that falls at the same clock edge.
+    // route, as the function bench's d_cosim bridge gives it (run crosses half of avdd 1.13 ns
+    // after clk does: func bench at tt, its t_run). So the model's sampling edge (smp falls
+    // 0.43 ns after clk falls, model/params_tt.txt at tt) comes before a run that falls at the
+    // same clock edge.
     localparam real T_RUN = 1.1;
     logic run_fe;
     assign #(T_RUN) run_fe = run;

@@ -280,3 +280,12 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     rst_n low through clk's first falling edge (until 130 ns), where the reset synchroniser's
     registers take the low level and clear the rest; the Icarus bench drives rst_n from x to 0 at
     1 ns; kedge_ctrl's header says so.
+
+38. **The logic bench read 0.6 V as the last sample of every run** (first cut against the model:
+    90 failures in 300 cycles). Cause: in zero delay, kedge_ctrl's run fell at the very clock
+    edge that ends the last amplify phase, and the model resets at its next 10 ps step (OUT to
+    VBASE, smp low), before its own sampling edge 0.43 ns after clk falls. In the circuit run
+    reaches kedge_noc about 1.1 ns after the edge (the function bench's d_cosim bridge), after
+    the ADC's switch has opened. Fix: the bench delays run to the model by 1.1 ns, and judges
+    only smp's first fall within 10 ns of the edge (a reset that cuts an amplify phase short
+    makes a later fall that is no sample).
