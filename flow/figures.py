@@ -3,7 +3,8 @@
 Prints, as name = number:
   slack_slow_ns, slack_fast_ns  worst of setup and hold at each Liberty corner (flow/sta.tcl's
                                 'sta: setup = S' and 'sta: hold = H' lines), and beside them the
-                                four slacks on their own
+                                four slacks on their own, and the slew, capacitance and fanout
+                                violators at each corner (electrical_slow, electrical_fast)
   violations                    the detailed router's DRC count (its last 'Number of violations'
                                 line, checked against the entries of 5_route_drc.rpt) plus the
                                 nets with antenna violations (the route log's last ANT-0002 line)
@@ -38,6 +39,8 @@ def main(work):
         out[f"setup_{corner}_ns"] = setup
         out[f"hold_{corner}_ns"] = hold
         out[f"slack_{corner}_ns"] = min(setup, hold)
+        out[f"electrical_{corner}"] = int(last(r"(?m)^sta: electrical = ([0-9]+)\s*$", text,
+                                               f"{corner} electrical count"))
     route = logs / "5_2_route.log"
     drc_rpt = reps / "5_route_drc.rpt"
     for f in (route, drc_rpt):
@@ -62,7 +65,7 @@ def main(work):
         sys.exit("flow: the gate-level reset test examined too few instants")
     for name in ("slack_slow_ns", "slack_fast_ns", "setup_slow_ns", "hold_slow_ns",
                  "setup_fast_ns", "hold_fast_ns", "violations", "drc_violations",
-                 "antenna_nets", "gate_unknown_outputs"):
+                 "antenna_nets", "electrical_slow", "electrical_fast", "gate_unknown_outputs"):
         print(f"{name} = {out[name]}")
 
 
