@@ -5,7 +5,7 @@
 // cycle j spans [100j, 100j+100) ns, clk low (phi1) first. The drop vrail - vgated changes 20 ns
 // into each cycle's phi1, to a draw from a fixed seed (+seed=N, default 1) over +-60 mV, a third of
 // the draws at +-60 mV. The bench runs +cycles=N cycles (default 300; the model integrates at a
-// fixed 10 ps step, about 0.5 s of Icarus a cycle). After the reset's release, en runs scenarios in
+// fixed 10 ps step: about 0.56 s of Icarus a cycle). After the reset's release, en runs scenarios in
 // turn at random times (see the stimulus): plain runs, short pulses inside one cycle or across a
 // falling edge, a reset while running, a low glitch of en inside a run, a reset while idle with en
 // rising inside it.
@@ -24,12 +24,13 @@
 //   valid_en    valid is low just after every fall of en
 //   valid_rise  valid rises only at a rising edge of clk or with en
 //   value       each valid cycle has its sample (smp falls within 10 ns of the falling edge that
-//               ends it; the first such fall is the sample), each valid sample (vout at smp's fall) is 0.6 V + 4 x drop within
-//               32 mV (the offset row's 8 mV at the input, times 4: the front end's own offset,
-//               about 7 to 9 mV at OUT at tt, stays in it), and each lies within 0.24 mV (0.1% of
-//               the 240 mV full scale, the settling that the ADC is promised) of the mean error
-//               of all valid samples (the offset; printed as offset_out_mv, and the largest
-//               distance from it as spread_mv)
+//               ends it; the first such fall is the sample); each valid sample (vout at smp's
+//               fall) is 0.6 V + 4 x drop within 32 mV (the offset row's 8 mV at the input,
+//               times 4; the front end's own offset at OUT is 6.9 mV in the model, this bench at
+//               tt, and 8.8 mV on the transistors, func bench at tt), and lies within 0.24 mV
+//               (0.1% of the 240 mV full scale, the settling that the ADC is promised) of the
+//               mean error of all valid samples (the offset; printed as offset_out_mv, and the
+//               largest distance from it as spread_mv)
 //   stb         stb is high just before every falling edge exactly when that cycle's sample is
 //               settled (the valid reference without en), and low just before every rising edge;
 //               it falls only at a falling edge of clk or with rst_n
