@@ -20,4 +20,6 @@ report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "sta: setup = [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "sta: hold = [sta::format_time [sta::worst_slack_cmd min] 4]"
-puts "sta: electrical = [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]"
+set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
+                        + [sta::max_fanout_violation_count]}]
+puts "sta: electrical = $electrical"
