@@ -8,6 +8,8 @@
 #   make curves RUN="FOLDER ..." COMMIT=C      the datasheet's plots (docs/curve_*.png) from run
 #                   folders (--out folders of signoff sim or signoff run) made at commit C
 #   make datasheet VALUES="FOLDER/spec/values.csv ..." COMMIT=C   the datasheet's table of figures
+#   make rtl        the control logic compiled for ngspice's d_cosim (build/kedge_ctrl.vvp), which
+#                   the function bench runs
 # a failed command before a tee fails its target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -18,9 +20,9 @@ CONFIG := signoff/kedgesense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/kedge_ota.gds
 
-.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch curves datasheet clean
+.PHONY: all deps tables sizing gds rtl test pytest signoff pending crossings mismatch curves datasheet clean
 
-all: sizing gds
+all: sizing gds rtl
 
 # Python packages the project imports; apt packages are installed by .ci/run.
 deps: build/.deps
@@ -42,11 +44,17 @@ $(GDS): layout/kedge_ota.py build/.deps
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/kedge_ota.py $@
 
+# The control logic for the function bench's d_cosim (Icarus); the logic benches compile their own
+rtl: build/kedge_ctrl.vvp
+build/kedge_ctrl.vvp: rtl/kedge_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
 pytest: build/.deps tables
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its own folder; a failed one fails the target after all have run
-signoff: gds
+signoff: gds rtl
 	@st=0; for c in $(CONFIGS); do echo "==== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || st=1; done; exit $$st
 
 test: pytest signoff

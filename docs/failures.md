@@ -281,3 +281,23 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     `onoise_spectrum`, and steps back (`setplot next`), naming no plot; docs/curves.py checks
     that the written spectrum is the bench's 1 kHz to 10 GHz sweep and that it integrates to the
     printed noise_ota_uv within 2%.
+
+## Control logic
+
+38. **The strobe stayed unknown in the function bench's d_cosim run** (kedge_ctrl's stb never rose;
+    run and valid were right). Cause: rst_n was low from time 0, and d_cosim hands Icarus an input
+    that starts low with no edge, so `negedge rst_n` never fired; the registers that the clock
+    alone does not set (the strobe's toggle pair) stayed x. The same start, by a variable's
+    initial value, left stb x in the first cut of the Icarus bench. Fix: the function bench holds
+    rst_n low through clk's first falling edge (until 130 ns), where the reset synchroniser's
+    registers take the low level and clear the rest; the Icarus bench drives rst_n from x to 0 at
+    1 ns; kedge_ctrl's header says so.
+
+39. **The logic bench read 0.6 V as the last sample of every run** (first cut against the model:
+    90 failures in 300 cycles). Cause: in zero delay, kedge_ctrl's run fell at the very clock
+    edge that ends the last amplify phase, and the model resets at its next 10 ps step (OUT to
+    VBASE, smp low), before its own sampling edge 0.43 ns after clk falls. In the circuit run
+    reaches kedge_noc about 1.1 ns after the edge (the function bench's d_cosim bridge), after
+    the ADC's switch has opened. Fix: the bench delays run to the model by 1.1 ns, and judges
+    only smp's first fall within 10 ns of the edge (a reset that cuts an amplify phase short
+    makes a later fall that is no sample).
