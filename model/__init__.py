@@ -1,0 +1,1 @@
+"""The real-number model of kedgesense and its parameter extraction."""

@@ -1,0 +1,357 @@
+// kedge_model: real-number model of the kedgesense front end (Icarus, iverilog -g2012).
+//
+// What it models, each with its equation below:
+//   - the amplify loop: the three-stage nested-Miller OTA as the node equations of its stage
+//     outputs v1 (C1), v2 (C2) and vout (C3 plus the network's load), with Cm1 from vout to v1 and
+//     Cm2 from vout to v2: three poles, two zeros ("A Design Procedure for CMOS Three-Stage NMC
+//     Amplifiers", IEICE Trans. Fundamentals, 2011, Sect. 2, the nodal form of sizing/nmc.py),
+//     plus the measured lag of stage 1 (one pole, tau1) and the transit of stage 2 (first-order
+//     all-pass, tau2); integrated by the classical fourth-order Runge-Kutta rule at a fixed step;
+//   - stage slew limits: each stage's output current saturates at its measured largest currents;
+//   - offset and the OTA's static curve (the input it needs for each output level);
+//   - the switched-capacitor network as charge on two islands (X and N), with Cs, Cf, Cr and the
+//     island's parasitic Cxp; the OTA's input follows the island's voltage through S4's lag taux;
+//     the parking level in phi1 (OUT parked through Cr near VBASE);
+//   - the ADC kick: the ADC's 1 pF, holding the previous sample, joins OUT through its switch at
+//     the start of phi2;
+//   - the phase timing from clk (clk to p2, S4 and the ADC switch smp, the early copy p2e);
+//   - full-range linearity: the OTA's static curve and the network's charge error against the
+//     output level, as tables.
+// Every figure is a parameter read from the file named by +kedge_params=FILE (lines "name value",
+// SI units, '#' starts a comment), written by the extraction (model/extract.py) from block
+// simulations at one corner. A missing file, a missing name or a garbled value stops the
+// simulation with $fatal.
+`timescale 1ns/1ps
+module kedge_model (
+  input  logic clk,     // 10 MHz: low = phi1 (sample, park), high = phi2 (amplify)
+  input  logic run,     // low holds the network in reset
+  input  real  vrail,   // V, the rail tap
+  input  real  vgated,  // V, the gated tap; the drop is vrail - vgated
+  output real  vout,    // V, the OTA output
+  output logic smp      // the ADC sampling switch (p2e): high while it tracks; the sample is vout at its fall
+);
+
+  // ---------------- parameters from the file ----------------
+  localparam int NMAX = 256;
+  localparam int TMAX = 64;
+  string pname [0:NMAX-1];
+  real   pval  [0:NMAX-1];
+  int    npar = 0;
+
+  function automatic bit is_number(input string s);
+    int i, digits;
+    byte c;
+    digits = 0;
+    if (s.len() == 0) return 0;
+    for (i = 0; i < s.len(); i++) begin
+      c = s[i];
+      if (c >= "0" && c <= "9") digits++;
+      else if (!(c == "+" || c == "-" || c == "." || c == "e" || c == "E")) return 0;
+    end
+    return digits > 0;
+  endfunction
+
+  function automatic real par(input string name);
+    int i;
+    for (i = 0; i < npar; i++)
+      if (pname[i] == name) return pval[i];
+    $fatal(1, "kedge_model: parameter %s missing from the parameter file", name);
+    return 0.0;
+  endfunction
+
+  task automatic read_params();
+    string fname, line, a, b;
+    int fd, r;
+    if (!$value$plusargs("kedge_params=%s", fname))
+      $fatal(1, "kedge_model: no +kedge_params=FILE given");
+    fd = $fopen(fname, "r");
+    if (fd == 0) $fatal(1, "kedge_model: cannot open parameter file %s", fname);
+    while (!$feof(fd)) begin
+      line = "";
+      r = $fgets(line, fd);
+      if (r == 0) break;
+      a = ""; b = "";
+      r = $sscanf(line, "%s %s", a, b);
+      if (r <= 0 || a.len() == 0 || a[0] == "#") continue;
+      if (r != 2 || !is_number(b))
+        $fatal(1, "kedge_model: garbled line in %s: %s", fname, line);
+      if (npar >= NMAX) $fatal(1, "kedge_model: more than %0d parameters", NMAX);
+      pname[npar] = a;
+      pval[npar] = b.atoreal();
+      npar++;
+    end
+    $fclose(fd);
+  endtask
+
+  // small-signal stage figures (S, F, s)
+  real gm1, g1, c1, cm1, tau1;       // stage 1: transconductance, output conductance, node cap, Miller cap, lag
+  real gm2, g2, c2, cm2, tau2;       // stage 2: the same, tau2 its transit (all-pass)
+  real gm3, g3, c3;                  // stage 3: transconductance, output conductance, OTA output cap
+  // largest stage currents (A, magnitudes; "p" into the node, "n" out of it)
+  real i1p, i1n, i2p, i2n, i3p, i3n;
+  // network (F, ohm, V)
+  real cs, cf, cr, cxp, cld, cadc, ron, taux;
+  real vcm, vbase, vo_op, vos, park, tin;
+  // phase delays from the clk edge at 50% (ns)
+  real d_p2_on, d_p2_off, d_s4_on, d_s4_off, d_smp_on, d_smp_off, d_p1_on, d_p1_off;
+  real dt_ns;                        // integration step (ns)
+  // tables against the output level: the OTA's static input beyond its linear part (V) and the
+  // network's charge error as an output error (V)
+  int  n_ota, n_net;
+  real ota_vo [0:TMAX-1];
+  real ota_de [0:TMAX-1];
+  real net_vo [0:TMAX-1];
+  real net_err[0:TMAX-1];
+
+  task automatic load_params();
+    int k;
+    read_params();
+    gm1 = par("gm1"); g1 = par("g1"); c1 = par("c1"); cm1 = par("cm1"); tau1 = par("tau1");
+    gm2 = par("gm2"); g2 = par("g2"); c2 = par("c2"); cm2 = par("cm2"); tau2 = par("tau2");
+    gm3 = par("gm3"); g3 = par("g3"); c3 = par("c3");
+    i1p = par("i1p"); i1n = par("i1n"); i2p = par("i2p"); i2n = par("i2n");
+    i3p = par("i3p"); i3n = par("i3n");
+    cs = par("cs"); cf = par("cf"); cr = par("cr"); cxp = par("cxp"); cld = par("cld");
+    cadc = par("cadc"); ron = par("ron"); taux = par("taux");
+    vcm = par("vcm"); vbase = par("vbase"); vo_op = par("vo_op"); vos = par("vos");
+    park = par("park"); tin = par("tin");
+    d_p2_on = par("d_p2_on"); d_p2_off = par("d_p2_off");
+    d_s4_on = par("d_s4_on"); d_s4_off = par("d_s4_off");
+    d_smp_on = par("d_smp_on"); d_smp_off = par("d_smp_off");
+    d_p1_on = par("d_p1_on"); d_p1_off = par("d_p1_off");
+    dt_ns = par("dt") * 1e9;
+    n_ota = $rtoi(par("ota_n")); n_net = $rtoi(par("net_n"));
+    if (n_ota < 2 || n_ota > TMAX || n_net < 2 || n_net > TMAX)
+      $fatal(1, "kedge_model: table sizes out of range (ota_n %0d, net_n %0d)", n_ota, n_net);
+    for (k = 0; k < n_ota; k++) begin
+      ota_vo[k] = par($sformatf("ota_vo_%0d", k));
+      ota_de[k] = par($sformatf("ota_de_%0d", k));
+    end
+    for (k = 0; k < n_net; k++) begin
+      net_vo[k] = par($sformatf("net_vo_%0d", k));
+      net_err[k] = par($sformatf("net_err_%0d", k));
+    end
+    if (dt_ns <= 0.0 || tin <= 0.0 || ron <= 0.0 || cadc <= 0.0 || tau1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0)
+      $fatal(1, "kedge_model: dt, tin, ron, cadc, tau1, tau2 and taux must be positive");
+  endtask
+
+  // linear interpolation in a table, held flat beyond its ends
+  function automatic real lin(input real x, x0, x1, y0, y1);
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+  endfunction
+  // de(vo): the OTA's static input beyond its linear part
+  function automatic real ota_curve(input real x);
+    int k;
+    if (x <= ota_vo[0]) return ota_de[0];
+    for (k = 1; k < n_ota; k++)
+      if (x <= ota_vo[k]) return lin(x, ota_vo[k-1], ota_vo[k], ota_de[k-1], ota_de[k]);
+    return ota_de[n_ota-1];
+  endfunction
+  // err_net(vo): the network's charge error, as an error of OUT
+  function automatic real net_curve(input real x);
+    int k;
+    if (x <= net_vo[0]) return net_err[0];
+    for (k = 1; k < n_net; k++)
+      if (x <= net_vo[k]) return lin(x, net_vo[k-1], net_vo[k], net_err[k-1], net_err[k]);
+    return net_err[n_net-1];
+  endfunction
+
+  // slew limit: a stage's current i = I tanh(x / I), with I the largest current in x's direction
+  function automatic real slew(input real x, input real ip, input real in_);
+    real y;
+    if (x >= 0.0) begin y = x / ip; return ip * (1.0 - 2.0 / ($exp(2.0 * y) + 1.0)); end
+    y = -x / in_;
+    return -in_ * (1.0 - 2.0 / ($exp(2.0 * y) + 1.0));
+  endfunction
+
+  // ---------------- phases from clk ----------------
+  // p2:  S2, Sfo and Srr closed (amplify);  s4: S4 closed (N joins X);  p1: S1, S3, Sfb, Sro
+  // closed (sample, park);  smp: the ADC switch (p2e). Each follows its clk edge (50%) by the
+  // delay that the network's block simulation measured.
+  logic p2 = 0, s4 = 0, p1 = 1;
+  initial smp = 0;
+  always @(posedge clk) if (run) begin
+    p1  <= #(d_p1_off) 1'b0;
+    p2  <= #(d_p2_on)  1'b1;
+    s4  <= #(d_s4_on)  1'b1;
+    smp <= #(d_smp_on) 1'b1;
+  end
+  always @(negedge clk) if (run) begin
+    s4  <= #(d_s4_off)  1'b0;
+    smp <= #(d_smp_off) 1'b0;
+    p2  <= #(d_p2_off)  1'b0;
+    p1  <= #(d_p1_on)   1'b1;
+  end
+
+  // ---------------- state ----------------
+  real v1, v2, vo, va, i1, w2, vp;   // v1, v2: moves of the stage outputs from their operating points
+  real vxl;                          // the OTA's inverting input: the island's voltage through S4's lag
+  real qx, qn;                       // charge on the X island (Cr, Cxp) and the N island (Cs, Cf)
+  real vr, vf;                       // held plates of Cr (r) and Cf (f) while their switches are open
+  bit  c_p2, c_s4, c_p1, c_smp, c_run;  // switch states the integrator last acted on
+
+  // ---------------- the equations ----------------
+  // Island voltages by charge: with S4 closed, X and N are one island,
+  //   vx = (qx + qn + Cr vr + Cs vp + Cf vf) / (Cr + Cxp + Cs + Cf);
+  // with S4 open, X alone: vx = (qx + Cr vr) / (Cr + Cxp). A plate on OUT (vr with Sro, vf with
+  // Sfo) follows vo. The network's static charge error acts as Cf's plate sitting err_net(vo)
+  // under OUT in phase 2 (the island's charge short by Cf err_net): OUT settles err_net higher,
+  // and the island's own voltage, which X keeps when S4 opens, is not moved.
+  real err_now, de_now;              // the two tables at this step's vo (read once a step)
+  function automatic real plate_f(input real vo_);
+    if (!c_p2) return vf;
+    if (c_s4) return vo_ - err_now;
+    return vo_;
+  endfunction
+  function automatic real island(input real vo_, input real vp_);
+    real r_;
+    r_ = c_p1 ? vo_ : vr;
+    if (c_s4) return (qx + qn + cr * r_ + cs * vp_ + cf * plate_f(vo_)) / (cr + cxp + cs + cf);
+    return (qx + cr * r_) / (cr + cxp);
+  endfunction
+
+  // OUT's capacitance to the network and the feed-through of the input plate:
+  //   a plate Cq on OUT, of an island of total capacitance Ct, loads OUT with Cq (1 - Cq/Ct) and
+  //   drives it by Cq (Cs/Ct) dvp/dt when Cs is on the same island.
+  real c_net, k_feed;
+  task automatic network_load();
+    real ct;
+    c_net = cld; k_feed = 0.0;
+    if (c_p2) begin
+      if (c_s4) begin
+        ct = cr + cxp + cs + cf;
+        c_net = c_net + cf * (1.0 - cf / ct);
+        k_feed = cf * cs / ct;
+      end else begin
+        // N floating (S3 open) with Cs to the driven plate: Cf in series with Cs
+        c_net = c_net + cf * cs / (cs + cf);
+        k_feed = cf * cs / (cs + cf);
+      end
+    end
+    if (c_p1) c_net = c_net + cr * (1.0 - cr / (cr + cxp));
+  endtask
+
+  // Node equations (currents into each node), with e the OTA's input:
+  //   taux dvxl/dt = vx - vxl                            (S4 and the island: the input's lag)
+  //   e   = vcm - vxl - vos - de(vo)                     (de: the OTA's static curve, table;
+  //                                                        both tables are read once a step)
+  //   i1  : tau1 di1/dt = slew(-gm1 e) - i1               (stage 1, inverting, lag tau1)
+  //   u2  = 2 w2 - v1, tau2/2 dw2/dt = v1 - w2            (stage 2's transit, all-pass)
+  //   (C1 + Cm1) dv1/dt - Cm1 dvo/dt = i1 - g1 v1
+  //   (C2 + Cm2) dv2/dt - Cm2 dvo/dt = slew(gm2 u2) - g2 v2
+  //   -Cm1 dv1/dt - Cm2 dv2/dt + (C3 + Cm1 + Cm2 + Cnet) dvo/dt
+  //        = slew(-gm3 v2) - g3 (vo - vo_op) - (vo - va)/Ron + k_feed dvp/dt
+  //   Cadc dva/dt = (vo - va)/Ron while smp is high
+  //   tin dvp/dt = vin - vp, vin = vgated in phase 2, vrail in phase 1 (the input plate's switch)
+  real m11, m12, m13, m21, m22, m23, m31, m32, m33, det;   // inverse of the capacitance matrix
+  task automatic cap_matrix();
+    real a11, a13, a22, a23, a31, a32, a33;
+    network_load();
+    a11 = c1 + cm1; a13 = -cm1;
+    a22 = c2 + cm2; a23 = -cm2;
+    a31 = -cm1; a32 = -cm2; a33 = c3 + cm1 + cm2 + c_net;
+    // A = [[a11 0 a13] [0 a22 a23] [a31 a32 a33]]; its inverse by cofactors
+    det = a11 * (a22 * a33 - a23 * a32) + a13 * (-a22 * a31);
+    m11 = (a22 * a33 - a23 * a32) / det; m12 = (a13 * a32) / det;        m13 = (-a13 * a22) / det;
+    m21 = (a23 * a31) / det;             m22 = (a11 * a33 - a13 * a31) / det; m23 = (-a11 * a23) / det;
+    m31 = (-a22 * a31) / det;            m32 = (-a11 * a32) / det;       m33 = (a11 * a22) / det;
+  endtask
+
+  // derivatives of the state [v1 v2 vo va i1 w2 vp vxl] (per second)
+  real k_v1, k_v2, k_vo, k_va, k_i1, k_w2, k_vp, k_xl;
+  task automatic deriv(input real v1_, v2_, vo_, va_, i1_, w2_, vp_, xl_);
+    real e, u2, iadc, vin, r1, r2, r3;
+    k_xl = (island(vo_, vp_) - xl_) / taux;
+    e = vcm - xl_ - vos - de_now;
+    vin = c_p2 ? vgated : (c_p1 ? vrail : vp_);
+    k_vp = (vin - vp_) / tin;
+    k_i1 = (slew(-gm1 * e, i1p, i1n) - i1_) / tau1;
+    k_w2 = (v1_ - w2_) * 2.0 / tau2;
+    u2 = 2.0 * w2_ - v1_;
+    iadc = c_smp ? (vo_ - va_) / ron : 0.0;
+    k_va = iadc / cadc;
+    r1 = i1_ - g1 * v1_;
+    r2 = slew(gm2 * u2, i2p, i2n) - g2 * v2_;
+    r3 = slew(-gm3 * v2_, i3p, i3n) - g3 * (vo_ - vo_op) - iadc + k_feed * k_vp;
+    k_v1 = m11 * r1 + m12 * r2 + m13 * r3;
+    k_v2 = m21 * r1 + m22 * r2 + m23 * r3;
+    k_vo = m31 * r1 + m32 * r2 + m33 * r3;
+  endtask
+
+  // switch actions at the integrator's step: plates follow their switches, islands split and merge
+  task automatic switches();
+    real vxo;
+    if (p2 == c_p2 && s4 == c_s4 && p1 == c_p1 && smp == c_smp && run == c_run) return;
+    err_now = net_curve(vo);
+    vxo = island(vo, vp);
+    // S4 opens: X keeps its share of the island's charge, N its own
+    if (c_s4 && !s4) begin
+      qx = (cr + cxp) * vxo - cr * (c_p1 ? vo : vr);
+      // charge left on X as S4 opens (its channel, less the dummy's): it parks OUT at VBASE + park
+      qx = qx - cr * park;
+      qn = (cs + cf) * vxo - cs * vp - cf * plate_f(vo);
+    end
+    // S4 closes: N (reset to vcm while S3 was closed) joins X
+    if (!c_s4 && s4) qn = (cs + cf) * vcm - cs * vp - cf * vf;
+    // Cr's plate r: on OUT through Sro in phi1, on VBASE through Srr in phi2; held between
+    if (c_p1 && !p1) vr = vo;
+    if (p2) vr = vbase;
+    // Cf's plate f: on VBASE through Sfb in phi1, on OUT through Sfo in phi2; held between
+    if (c_p2 && !p2) vf = vo;
+    if (p1) vf = vbase;
+    c_p2 = p2; c_s4 = s4; c_p1 = p1; c_smp = smp; c_run = run;
+    // an island's charge is held across the change: re-reference X if it is alone
+    cap_matrix();
+  endtask
+
+  // reset (run low): S1, S3, S4, Sfb, Srr closed; the OTA is held at its operating point
+  task automatic hold_reset();
+    v1 = 0.0; v2 = 0.0; vo = vbase; i1 = 0.0; w2 = 0.0; vp = vrail; vxl = vcm;
+    vr = vbase; vf = vbase;
+    qx = (cr + cxp) * vcm - cr * vbase;
+    qn = (cs + cf) * vcm - cs * vrail - cf * vbase;
+    c_p2 = 0; c_s4 = 0; c_p1 = 1; c_smp = 0; c_run = 0;
+    p2 = 0; s4 = 0; p1 = 1; smp = 0;
+    cap_matrix();
+  endtask
+
+  // one fourth-order Runge-Kutta step of h seconds over the state x = [v1 v2 vo va i1 w2 vp vxl]
+  localparam int NS = 8;
+  task automatic rk4_step(input real h);
+    real x[0:NS-1], k1[0:NS-1], k2[0:NS-1], k3[0:NS-1], k4[0:NS-1], y[0:NS-1];
+    int j;
+    x[0] = v1; x[1] = v2; x[2] = vo; x[3] = va; x[4] = i1; x[5] = w2; x[6] = vp; x[7] = vxl;
+    err_now = net_curve(vo);
+    de_now = ota_curve(vo);
+    deriv(x[0], x[1], x[2], x[3], x[4], x[5], x[6], x[7]);
+    k1[0] = k_v1; k1[1] = k_v2; k1[2] = k_vo; k1[3] = k_va; k1[4] = k_i1; k1[5] = k_w2; k1[6] = k_vp; k1[7] = k_xl;
+    for (j = 0; j < NS; j++) y[j] = x[j] + 0.5 * h * k1[j];
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7]);
+    k2[0] = k_v1; k2[1] = k_v2; k2[2] = k_vo; k2[3] = k_va; k2[4] = k_i1; k2[5] = k_w2; k2[6] = k_vp; k2[7] = k_xl;
+    for (j = 0; j < NS; j++) y[j] = x[j] + 0.5 * h * k2[j];
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7]);
+    k3[0] = k_v1; k3[1] = k_v2; k3[2] = k_vo; k3[3] = k_va; k3[4] = k_i1; k3[5] = k_w2; k3[6] = k_vp; k3[7] = k_xl;
+    for (j = 0; j < NS; j++) y[j] = x[j] + h * k3[j];
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7]);
+    k4[0] = k_v1; k4[1] = k_v2; k4[2] = k_vo; k4[3] = k_va; k4[4] = k_i1; k4[5] = k_w2; k4[6] = k_vp; k4[7] = k_xl;
+    for (j = 0; j < NS; j++) x[j] = x[j] + h / 6.0 * (k1[j] + 2.0 * k2[j] + 2.0 * k3[j] + k4[j]);
+    v1 = x[0]; v2 = x[1]; vo = x[2]; va = x[3]; i1 = x[4]; w2 = x[5]; vp = x[6]; vxl = x[7];
+  endtask
+
+  initial begin
+    load_params();
+    va = vbase;
+    hold_reset();
+    vout = vo;
+    forever begin
+      #(dt_ns);
+      if (!run) hold_reset();
+      else begin
+        switches();
+        rk4_step(dt_ns * 1e-9);
+      end
+      vout = vo;
+    end
+  end
+
+endmodule
