@@ -21,7 +21,7 @@ Figures (printed as 'name = number'):
                    line, in % of the 480 mV output full scale
   rise_model_ns, fall_model_ns, rise_tran_ns, fall_tran_ns   the four settling times
   model_gain       the slope of that line (V/V)
-  gm1_ms gm2_ms gm3_ms g1_us g2_us g3_us c1_ff c2_ff c3_ff cm1_ff cm2_ff tau1_ns tau2_ns a0_db
+  gm1_ms gm2_ms gm3_ms g1_us g2_us g3_us c1_ff c2_ff c3_ff cm1_ff cm2_ff taum1_ns tauf1_ns tau2_ns a0_db
                    (cm1_ff, cm2_ff: the loop's Miller admittances, with wiring and XM10's Cgd;
                    cm1_cap_ff, cm2_cap_ff: the netlist's two capacitors alone, at the corner)
   cld_ff cl_ff cxp_ff taux_ns beta2 ron_adc_ohm   (cl_ff: all of OUT's load in phi2 that the loop sees:
@@ -153,7 +153,10 @@ AC_NAMES = ["v1", "v2", "vo", "vx", "vcm", "io", "vp", "vn", "vf", "vr", "va"]
 
 
 def block_ac(d: Path) -> dict:
-    sizes = ex.ota_miller_sizes(Path(env("SIGNOFF_NETLIST")).read_text())
+    netlist = Path(env("SIGNOFF_NETLIST")).read_text()
+    sizes = {k: (w, l) for k, (w, l) in ex.ota_miller_sizes(netlist).items()}
+    net_caps = ex.network_cap_sizes(netlist, (ROOT / "benches/common.inc").read_text())
+    sizes.update({k: (w, l) for k, (w, l, _) in net_caps.items()})
     deck = write_deck("model_ac.sp", d / "model_ac.sp",
                       {k.upper(): f"w={w:g}u l={l:g}u" for k, (w, l) in sizes.items()})
     text = ngspice(deck, "model_ac_done")
@@ -176,8 +179,9 @@ def block_ac(d: Path) -> dict:
         exc_.append(v)
     ident = ex.identify(freq, exc_, [(0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (0.0, 0.0)])
     st = ex.stage_figures(freq, ident)
-    cu, cr, ca = ex.need(figs, "cap_unit", "cap_cr", "cap_adc")
-    caps = {"cs": 4 * cu, "cf": cu, "cr": cr, "cadc": ca}
+    cu, cf, cr, ca = ex.need(figs, "cap_unit", "cap_cf", "cap_cr", "cap_adc")
+    caps = {"cs": net_caps["cs"][2] * cu, "cf": net_caps["cf"][2] * cf,
+            "cr": net_caps["cr"][2] * cr, "cadc": net_caps["cadc"][2] * ca}
     net = ex.network_figures(freq, exc_[0], exc_[3], caps)
     i1 = ex.need(figs, "i1_ep", "i1_em")
     i2 = ex.need(figs, "i2_up", "i2_dn")
@@ -357,7 +361,7 @@ def main() -> None:
         "cm1_cap_ff": ac["cap_cm"][0] * 1e15, "cm2_cap_ff": ac["cap_cm"][1] * 1e15,
         "cld_ff": p["cld"] * 1e15, "cxp_ff": p["cxp"] * 1e15, "taux_ns": p["taux"] * 1e9,
         "cl_ff": (p["c3"] + p["cld"] + p["cadc"] + p["cf"] * (1 - b2)) * 1e15,
-        "tau1_ns": p["tau1"] * 1e9, "tau2_ns": p["tau2"] * 1e9,
+        "taum1_ns": p["taum1"] * 1e9, "tauf1_ns": p["tauf1"] * 1e9, "tau2_ns": p["tau2"] * 1e9,
         "beta2": b2, "a0_db": ex.a0_db(ac["st"]), "ron_adc_ohm": p["ron"],
         "i1p_ua": p["i1p"] * 1e6, "i1n_ua": p["i1n"] * 1e6, "i2p_ua": p["i2p"] * 1e6,
         "i2n_ua": p["i2n"] * 1e6, "i3p_ua": p["i3p"] * 1e6, "i3n_ua": p["i3n"] * 1e6,

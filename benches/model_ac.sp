@@ -10,9 +10,9 @@ kedgesense model, block 1: the OTA in its amplify-phase loading (AC identificati
 * kb_a3 into OUT on the network side.
 * Forcing paths Rf1..Rf3 (1 ohm when on, 1 TOhm when off) hold s1, s2 or OUT at a source for the
 * stages' largest currents.
-* Capacitors of the kit's sizes at the corner, each on its own AC source (read in the first run):
-* 12.85 um (the Cs unit and Cf), 5.7 um (Cr), 25.8 um (the ADC's cap), and the OTA's Miller caps at
-* the sizes of its netlist (@CM1@, @CM2@, filled by benches/model.py).
+* Capacitors at the corner, each on its own AC source (read in the first run), at the sizes that
+* benches/model.py reads from the netlist and fills in: one Cs unit, Cf and Cr of kedge_sc, the
+* ADC's cap of benches/common.inc, and the OTA's Cm1 and Cm2.
 * Writes ac0.txt .. ac3.txt (wrdata) and prints "dc VO E" lines, "op" lines and figures.
 
 .include $ROOT/analog/kedge_top.sp
@@ -75,11 +75,13 @@ Rf3 vout nf3 {1 + 1e12*(1-kb_f3)}
 Vf3 nf3 0 {kb_v3}
 
 * capacitors of the kit's sizes (PLUS on the source, MINUS on ground)
-XCu cu 0 cap_cmim w=12.85u l=12.85u
+XCu cu 0 cap_cmim @CS@
 Vcu cu 0 DC 0 AC {kb_a0}
-XCr cq 0 cap_cmim w=5.7u l=5.7u
-Vcr cq 0 DC 0 AC {kb_a0}
-XCa ca 0 cap_cmim w=25.8u l=25.8u
+XCf cq 0 cap_cmim @CF@
+Vcf cq 0 DC 0 AC {kb_a0}
+XCr cr 0 cap_cmim @CR@
+Vcr cr 0 DC 0 AC {kb_a0}
+XCa ca 0 cap_cmim @CADC@
 Vca ca 0 DC 0 AC {kb_a0}
 XCm1 cm1 0 cap_cmim @CM1@
 Vcm1 cm1 0 DC 0 AC {kb_a0}
@@ -170,16 +172,19 @@ wrdata ac0.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v
 * each capacitor's current over its 1 V at 1 MHz
 let w = 2 * pi * 1e6
 let mcu = mag(i(vcu)) / w
+let mcf = mag(i(vcf)) / w
 let mcr = mag(i(vcr)) / w
 let mca = mag(i(vca)) / w
 let mcm1 = mag(i(vcm1)) / w
 let mcm2 = mag(i(vcm2)) / w
 meas ac c_unit find mcu at=1e6
+meas ac c_f find mcf at=1e6
 meas ac c_r find mcr at=1e6
 meas ac c_adc find mca at=1e6
 meas ac c_m1 find mcm1 at=1e6
 meas ac c_m2 find mcm2 at=1e6
 echo "cap_unit = $&c_unit"
+echo "cap_cf = $&c_f"
 echo "cap_cr = $&c_r"
 echo "cap_adc = $&c_adc"
 echo "cap_cm1 = $&c_m1"

@@ -14,8 +14,9 @@ Method (one corner, the OTA as drawn: its extracted netlist):
      transadmittance a, its own admittance Y, the Miller admittance Yc) are solved by least squares
      over the four excitations: an identification, not a fit of a chosen shape.
      The figures: gm = |a| and g = Re Y at the lowest frequencies; C = Im Y / w, Cm = Im Yc / w
-     over the band 1 to 200 MHz (median); stage 1's lag tau1 from a1(0)/a1(f) = 1 + s tau1; stage
-     2's transit tau2 from the phase of a2, an all-pass (1 - s tau2/2)/(1 + s tau2/2). The network:
+     over the band 1 to 200 MHz (median); stage 1's mirror and fold poles from a1(f)/a1(0) =
+     (1 + s taum1/2)/((1 + s taum1)(1 + s tauf1)); stage 2's transit tau2 from the phase of a2, an
+     all-pass (1 - s tau2/2)/(1 + s tau2/2); OUT's own capacitance c3 over 20 to 200 MHz. The network:
      Cs, Cf, Cr and the ADC's Cadc from capacitors of the same sizes at the corner; the ADC switch's
      Ron from its own node; the OUT wiring's load Cld from the branch currents; the island's
      divider vx = b(f) vo + k(f) vp from two excitations: its parasitic Cxp from b at low
@@ -44,7 +45,7 @@ class ExtractError(RuntimeError):
     """A block simulation's output is missing, garbled or does not fit the model."""
 
 
-BAND = (1e6, 200e6)      # Hz: where C, Cm, tau1 and tau2 are read (crossover and the poles above)
+BAND = (1e6, 200e6)      # Hz: where C, Cm and the stage poles are read (crossover and the poles above)
 LOW_F = 1e4              # Hz: gm and g are read below this frequency
 BAND3 = (20e6, 200e6)    # Hz: where OUT's own capacitance c3 is read
 
@@ -114,15 +115,36 @@ def ota_miller_sizes(netlist_text: str) -> dict[str, tuple[float, float]]:
     """The (w, l) of Cm1 (s1 to out) and Cm2 (s2 to out) in the netlist's kedge_ota subcircuit.
 
     ExtractError if the subcircuit is missing or has not exactly one capacitor on each pair."""
-    m = re.search(r"^\.subckt\s+kedge_ota\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
-    if not m:
-        raise ExtractError("the netlist has no kedge_ota subcircuit")
+    body = subckt_text(netlist_text, "kedge_ota")
     out = {}
     for name, node in (("cm1", "s1"), ("cm2", "s2")):
-        sizes = cmim_sizes(m.group(1), node, "out")
+        sizes = cmim_sizes(body, node, "out")
         if len(sizes) != 1:
             raise ExtractError(f"kedge_ota has {len(sizes)} cap_cmim between {node} and out, expected 1")
         out[name] = sizes[0]
+    return out
+
+
+def subckt_text(netlist_text: str, name: str) -> str:
+    """The body of subcircuit NAME in a netlist's text; ExtractError if it is missing."""
+    m = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if not m:
+        raise ExtractError(f"the netlist has no {name} subcircuit")
+    return m.group(1)
+
+
+def network_cap_sizes(netlist_text: str, common_text: str) -> dict[str, tuple[float, float, int]]:
+    """(w, l, count) of the network's capacitors: the Cs units (n to p, all of one size), Cf (n to
+    f), Cr (x to r) in kedge_sc, and the ADC's capacitor (cadc to avss) in the benches' kb_adc."""
+    sc = subckt_text(netlist_text, "kedge_sc")
+    adc = subckt_text(common_text, "kb_adc")
+    out = {}
+    for name, text, a, b in (("cs", sc, "n", "p"), ("cf", sc, "n", "f"), ("cr", sc, "x", "r"),
+                             ("cadc", adc, "cadc", "avss")):
+        sizes = cmim_sizes(text, a, b)
+        if not sizes or len(set(sizes)) != 1:
+            raise ExtractError(f"{name}: {len(sizes)} cap_cmim between {a} and {b}, expected units of one size")
+        out[name] = (sizes[0][0], sizes[0][1], len(sizes))
     return out
 
 
@@ -173,7 +195,7 @@ def _band(freq: np.ndarray, lo: float, hi: float) -> np.ndarray:
 
 
 def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
-    """gm, g, C, Cm of each stage, stage 1's lag tau1 and stage 2's transit tau2 (SI units).
+    """gm, g, C, Cm of each stage, stage 1's mirror and fold poles and stage 2's transit (SI units).
 
     Stage 1 and stage 3 invert: their transadmittances come out negative, and gm is the magnitude."""
     w = 2 * np.pi * freq
@@ -187,16 +209,17 @@ def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
         f[f"gm{k}"] = float(np.median(np.abs(a[lo])))
         f[f"g{k}"] = float(np.median(ident[f"Y{k}"][lo].real))
         f[f"c{k}"] = float(np.median(ident[f"Y{k}"][b].imag / w[b]))
-    # OUT's own capacitance falls with frequency (its sink's bias node: XM11's Cgd times the
-    # mirror's ratio below that node's pole): read it where the loop's output pole lies
+    # OUT's own capacitance falls with frequency (the sink's local bias node nb3: XM11's Cgd times
+    # the mirror's ratio of 12 below that node's pole, near 40 MHz at tt): read where the loop's
+    # crossover and output pole lie (model/README.md: why no RC branch stands for it)
     b3 = _band(freq, *BAND3)
     f["c3"] = float(np.median(ident["Y3"][b3].imag / w[b3]))
     f["cm1"] = float(np.median(ident["Yc1"][b].imag / w[b]))
     f["cm2"] = float(np.median(ident["Yc2"][b].imag / w[b]))
-    # stage 1: a1(0)/a1(jw) = 1 + jw tau1 (least squares over the band)
-    a10 = np.median(ident["a1"][lo])
-    r = a10 / ident["a1"][b] - 1.0
-    f["tau1"] = float(np.sum(r.imag * w[b]) / np.sum(w[b] ** 2))
+    # stage 1: a1(jw)/a1(0) = (1 + s taum1/2) / ((1 + s taum1)(1 + s tauf1)): half the signal
+    # passes the stage-1 mirror (taum1), all of it the fold node (tauf1); searched on a grid
+    # with the mirror the slower (sizing/nmc.py's stage-1 factors)
+    f["taum1"], f["tauf1"] = stage1_poles(freq, ident["a1"])
     # stage 2: phase of a2 = -2 atan(w tau2 / 2)
     a20 = np.median(ident["a2"][lo])
     ph = np.angle(ident["a2"][b] / a20)
@@ -205,10 +228,32 @@ def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
     for k, v in f.items():
         if not math.isfinite(v):
             raise ExtractError(f"stage figure {k} is not finite")
-    for k in ("gm1", "gm2", "gm3", "c1", "c2", "cm1", "cm2", "tau1", "tau2"):
+    for k in ("gm1", "gm2", "gm3", "c1", "c2", "cm1", "cm2", "taum1", "tauf1", "tau2"):
         if f[k] <= 0:
             raise ExtractError(f"stage figure {k} = {f[k]:g} is not positive: the node equations do not fit")
     return f
+
+
+def stage1_poles(freq: np.ndarray, a1: np.ndarray) -> tuple[float, float]:
+    """(taum1, tauf1) of a1/a1(0) = (1 + s taum1/2) / ((1 + s taum1)(1 + s tauf1)), taum1 >= tauf1,
+    least squares over the band on a logarithmic grid of both."""
+    lo = freq <= LOW_F
+    m = _band(freq, *BAND)
+    h = a1[m] / np.median(a1[lo])
+    s = 2j * np.pi * freq[m]
+    def search(tms: np.ndarray, tfs: np.ndarray, best=None):
+        for tm in tms:
+            for tf in tfs[tfs <= tm]:
+                r = float(np.sum(np.abs((1 + s * tm / 2) / ((1 + s * tm) * (1 + s * tf)) - h) ** 2))
+                if best is None or r < best[0]:
+                    best = (r, tm, tf)
+        return best
+    grid = np.logspace(np.log10(3e-12), np.log10(10e-9), 160)
+    best = search(grid, grid)
+    for _ in range(2):          # refine around the best point (the grid's step, then a tenth of it)
+        fine = np.logspace(-0.06, 0.06, 25)
+        best = search(best[1] * fine, best[2] * fine, best)
+    return float(best[1]), float(best[2])
 
 
 def a0_db(st: dict[str, float]) -> float:
@@ -340,7 +385,7 @@ def inl_pct(drop: np.ndarray, vout: np.ndarray, full_scale: float = 0.48) -> tup
 
 # ---------------- the parameter file ----------------
 
-MODEL_NAMES = ["gm1", "g1", "c1", "cm1", "tau1", "gm2", "g2", "c2", "cm2", "tau2", "gm3", "g3", "c3",
+MODEL_NAMES = ["gm1", "g1", "c1", "cm1", "taum1", "tauf1", "gm2", "g2", "c2", "cm2", "tau2", "gm3", "g3", "c3",
                "i1p", "i1n", "i2p", "i2n", "i3p", "i3n", "cs", "cf", "cr", "cxp", "cld", "cadc", "ron", "taux",
                "vcm", "vbase", "vo_op", "vos", "park", "tin", "d_p2_on", "d_p2_off", "d_s4_on",
                "d_s4_off", "d_smp_on", "d_smp_off", "d_p1_on", "d_p1_off", "dt"]

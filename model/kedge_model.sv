@@ -5,8 +5,9 @@
 //     outputs v1 (C1), v2 (C2) and vout (C3 plus the network's load), with Cm1 from vout to v1 and
 //     Cm2 from vout to v2: three poles, two zeros ("A Design Procedure for CMOS Three-Stage NMC
 //     Amplifiers", IEICE Trans. Fundamentals, 2011, Sect. 2, the nodal form of sizing/nmc.py),
-//     plus the measured lag of stage 1 (one pole, tau1) and the transit of stage 2 (first-order
-//     all-pass, tau2); integrated by the classical fourth-order Runge-Kutta rule at a fixed step;
+//     plus stage 1's fold and mirror poles (half its signal passes the mirror) and stage 2's
+//     transit (first-order all-pass), as measured;
+//     integrated by the classical fourth-order Runge-Kutta rule at a fixed step;
 //   - stage slew limits: each stage's output current saturates at its measured largest currents;
 //   - offset and the OTA's static curve (the input it needs for each output level);
 //   - the switched-capacitor network as charge on two islands (X and N), with Cs, Cf, Cr and the
@@ -84,7 +85,8 @@ module kedge_model (
   endtask
 
   // small-signal stage figures (S, F, s)
-  real gm1, g1, c1, cm1, tau1;       // stage 1: transconductance, output conductance, node cap, Miller cap, lag
+  real gm1, g1, c1, cm1;             // stage 1: transconductance, output conductance, node cap, Miller cap
+  real taum1, tauf1;                 // stage 1: its mirror's and its fold node's time constants
   real gm2, g2, c2, cm2, tau2;       // stage 2: the same, tau2 its transit (all-pass)
   real gm3, g3, c3;                  // stage 3: transconductance, output conductance, OTA output cap
   // largest stage currents (A, magnitudes; "p" into the node, "n" out of it)
@@ -106,7 +108,8 @@ module kedge_model (
   task automatic load_params();
     int k;
     read_params();
-    gm1 = par("gm1"); g1 = par("g1"); c1 = par("c1"); cm1 = par("cm1"); tau1 = par("tau1");
+    gm1 = par("gm1"); g1 = par("g1"); c1 = par("c1"); cm1 = par("cm1");
+    taum1 = par("taum1"); tauf1 = par("tauf1");
     gm2 = par("gm2"); g2 = par("g2"); c2 = par("c2"); cm2 = par("cm2"); tau2 = par("tau2");
     gm3 = par("gm3"); g3 = par("g3"); c3 = par("c3");
     i1p = par("i1p"); i1n = par("i1n"); i2p = par("i2p"); i2n = par("i2n");
@@ -131,8 +134,8 @@ module kedge_model (
       net_vo[k] = par($sformatf("net_vo_%0d", k));
       net_err[k] = par($sformatf("net_err_%0d", k));
     end
-    if (dt_ns <= 0.0 || tin <= 0.0 || ron <= 0.0 || cadc <= 0.0 || tau1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0)
-      $fatal(1, "kedge_model: dt, tin, ron, cadc, tau1, tau2 and taux must be positive");
+    if (dt_ns <= 0.0 || tin <= 0.0 || ron <= 0.0 || cadc <= 0.0 || taum1 <= 0.0 || tauf1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0)
+      $fatal(1, "kedge_model: dt, tin, ron, cadc, taum1, tauf1, tau2, and taux must be positive");
   endtask
 
   // linear interpolation in a table, held flat beyond its ends
@@ -184,7 +187,8 @@ module kedge_model (
   end
 
   // ---------------- state ----------------
-  real v1, v2, vo, va, i1, w2, vp;   // v1, v2: moves of the stage outputs from their operating points
+  real v1, v2, vo, va, w2, vp;       // v1, v2: moves of the stage outputs from their operating points
+  real i1, im;                       // stage 1: the fold node's current and the mirror's
   real vxl;                          // the OTA's inverting input: the island's voltage through S4's lag
   real qx, qn;                       // charge on the X island (Cr, Cxp) and the N island (Cs, Cf)
   real vr, vf;                       // held plates of Cr (r) and Cf (f) while their switches are open
@@ -235,9 +239,10 @@ module kedge_model (
   //   taux dvxl/dt = vx - vxl                            (S4 and the island: the input's lag)
   //   e   = vcm - vxl - vos - de(vo)                     (de: the OTA's static curve, table;
   //                                                        both tables are read once a step)
-  //   i1  : tau1 di1/dt = slew(-gm1 e) - i1               (stage 1, inverting, lag tau1)
+  //   tauf1 di1/dt = slew(-gm1 e) - i1                   (stage 1, inverting: the fold node)
+  //   taum1 dim/dt = i1 - im                             (the half that passes the stage-1 mirror)
   //   u2  = 2 w2 - v1, tau2/2 dw2/dt = v1 - w2            (stage 2's transit, all-pass)
-  //   (C1 + Cm1) dv1/dt - Cm1 dvo/dt = i1 - g1 v1
+  //   (C1 + Cm1) dv1/dt - Cm1 dvo/dt = (i1 + im)/2 - g1 v1
   //   (C2 + Cm2) dv2/dt - Cm2 dvo/dt = slew(gm2 u2) - g2 v2
   //   -Cm1 dv1/dt - Cm2 dv2/dt + (C3 + Cm1 + Cm2 + Cnet) dvo/dt
   //        = slew(-gm3 v2) - g3 (vo - vo_op) - (vo - va)/Ron + k_feed dvp/dt
@@ -257,20 +262,21 @@ module kedge_model (
     m31 = (-a22 * a31) / det;            m32 = (-a11 * a32) / det;       m33 = (a11 * a22) / det;
   endtask
 
-  // derivatives of the state [v1 v2 vo va i1 w2 vp vxl] (per second)
-  real k_v1, k_v2, k_vo, k_va, k_i1, k_w2, k_vp, k_xl;
-  task automatic deriv(input real v1_, v2_, vo_, va_, i1_, w2_, vp_, xl_);
+  // derivatives of the state [v1 v2 vo va i1 w2 vp vxl im] (per second)
+  real k_v1, k_v2, k_vo, k_va, k_i1, k_w2, k_vp, k_xl, k_im;
+  task automatic deriv(input real v1_, v2_, vo_, va_, i1_, w2_, vp_, xl_, im_);
     real e, u2, iadc, vin, r1, r2, r3;
     k_xl = (island(vo_, vp_) - xl_) / taux;
     e = vcm - xl_ - vos - de_now;
     vin = c_p2 ? vgated : (c_p1 ? vrail : vp_);
     k_vp = (vin - vp_) / tin;
-    k_i1 = (slew(-gm1 * e, i1p, i1n) - i1_) / tau1;
+    k_i1 = (slew(-gm1 * e, i1p, i1n) - i1_) / tauf1;
+    k_im = (i1_ - im_) / taum1;
     k_w2 = (v1_ - w2_) * 2.0 / tau2;
     u2 = 2.0 * w2_ - v1_;
     iadc = c_smp ? (vo_ - va_) / ron : 0.0;
     k_va = iadc / cadc;
-    r1 = i1_ - g1 * v1_;
+    r1 = 0.5 * (i1_ + im_) - g1 * v1_;
     r2 = slew(gm2 * u2, i2p, i2n) - g2 * v2_;
     r3 = slew(-gm3 * v2_, i3p, i3n) - g3 * (vo_ - vo_op) - iadc + k_feed * k_vp;
     k_v1 = m11 * r1 + m12 * r2 + m13 * r3;
@@ -306,7 +312,7 @@ module kedge_model (
 
   // reset (run low): S1, S3, S4, Sfb, Srr closed; the OTA is held at its operating point
   task automatic hold_reset();
-    v1 = 0.0; v2 = 0.0; vo = vbase; i1 = 0.0; w2 = 0.0; vp = vrail; vxl = vcm;
+    v1 = 0.0; v2 = 0.0; vo = vbase; i1 = 0.0; im = 0.0; w2 = 0.0; vp = vrail; vxl = vcm;
     vr = vbase; vf = vbase;
     qx = (cr + cxp) * vcm - cr * vbase;
     qn = (cs + cf) * vcm - cs * vrail - cf * vbase;
@@ -315,27 +321,34 @@ module kedge_model (
     cap_matrix();
   endtask
 
-  // one fourth-order Runge-Kutta step of h seconds over the state x = [v1 v2 vo va i1 w2 vp vxl]
-  localparam int NS = 8;
+  // one fourth-order Runge-Kutta step of h seconds over the state
+  // x = [v1 v2 vo va i1 w2 vp vxl im]
+  localparam int NS = 9;
+  real x[0:NS-1], k1[0:NS-1], k2[0:NS-1], k3[0:NS-1], k4[0:NS-1], y[0:NS-1];
   task automatic rk4_step(input real h);
-    real x[0:NS-1], k1[0:NS-1], k2[0:NS-1], k3[0:NS-1], k4[0:NS-1], y[0:NS-1];
     int j;
     x[0] = v1; x[1] = v2; x[2] = vo; x[3] = va; x[4] = i1; x[5] = w2; x[6] = vp; x[7] = vxl;
+    x[8] = im;
     err_now = net_curve(vo);
     de_now = ota_curve(vo);
-    deriv(x[0], x[1], x[2], x[3], x[4], x[5], x[6], x[7]);
-    k1[0] = k_v1; k1[1] = k_v2; k1[2] = k_vo; k1[3] = k_va; k1[4] = k_i1; k1[5] = k_w2; k1[6] = k_vp; k1[7] = k_xl;
+    deriv(x[0], x[1], x[2], x[3], x[4], x[5], x[6], x[7], x[8]);
+    k1[0] = k_v1; k1[1] = k_v2; k1[2] = k_vo; k1[3] = k_va; k1[4] = k_i1;
+    k1[5] = k_w2; k1[6] = k_vp; k1[7] = k_xl; k1[8] = k_im;
     for (j = 0; j < NS; j++) y[j] = x[j] + 0.5 * h * k1[j];
-    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7]);
-    k2[0] = k_v1; k2[1] = k_v2; k2[2] = k_vo; k2[3] = k_va; k2[4] = k_i1; k2[5] = k_w2; k2[6] = k_vp; k2[7] = k_xl;
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8]);
+    k2[0] = k_v1; k2[1] = k_v2; k2[2] = k_vo; k2[3] = k_va; k2[4] = k_i1;
+    k2[5] = k_w2; k2[6] = k_vp; k2[7] = k_xl; k2[8] = k_im;
     for (j = 0; j < NS; j++) y[j] = x[j] + 0.5 * h * k2[j];
-    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7]);
-    k3[0] = k_v1; k3[1] = k_v2; k3[2] = k_vo; k3[3] = k_va; k3[4] = k_i1; k3[5] = k_w2; k3[6] = k_vp; k3[7] = k_xl;
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8]);
+    k3[0] = k_v1; k3[1] = k_v2; k3[2] = k_vo; k3[3] = k_va; k3[4] = k_i1;
+    k3[5] = k_w2; k3[6] = k_vp; k3[7] = k_xl; k3[8] = k_im;
     for (j = 0; j < NS; j++) y[j] = x[j] + h * k3[j];
-    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7]);
-    k4[0] = k_v1; k4[1] = k_v2; k4[2] = k_vo; k4[3] = k_va; k4[4] = k_i1; k4[5] = k_w2; k4[6] = k_vp; k4[7] = k_xl;
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8]);
+    k4[0] = k_v1; k4[1] = k_v2; k4[2] = k_vo; k4[3] = k_va; k4[4] = k_i1;
+    k4[5] = k_w2; k4[6] = k_vp; k4[7] = k_xl; k4[8] = k_im;
     for (j = 0; j < NS; j++) x[j] = x[j] + h / 6.0 * (k1[j] + 2.0 * k2[j] + 2.0 * k3[j] + k4[j]);
     v1 = x[0]; v2 = x[1]; vo = x[2]; va = x[3]; i1 = x[4]; w2 = x[5]; vp = x[6]; vxl = x[7];
+    im = x[8];
   endtask
 
   initial begin

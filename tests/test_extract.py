@@ -13,8 +13,8 @@ from model import extract as ex
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# a known nested-Miller OTA (SI units), with stage 1's lag and stage 2's transit
-KNOWN = dict(gm1=1.2e-3, g1=10e-6, c1=300e-15, cm1=1.1e-12, tau1=0.8e-9,
+# a known nested-Miller OTA (SI units), with stage 1's mirror and fold poles and stage 2's transit
+KNOWN = dict(gm1=1.2e-3, g1=10e-6, c1=300e-15, cm1=1.1e-12, taum1=0.8e-9, tauf1=0.3e-9,
              gm2=0.40e-3, g2=12e-6, c2=400e-15, cm2=0.33e-12, tau2=0.45e-9,
              gm3=7.0e-3, g3=400e-6, c3=350e-15)
 BETA, KIN, CLOAD = 0.16, 0.64, 1.6e-12
@@ -26,7 +26,7 @@ def synthetic(p: dict) -> tuple[np.ndarray, list[dict]]:
     and the network's load s CLOAD at OUT."""
     f = np.logspace(3, np.log10(3e9), 130)
     s = 2j * np.pi * f
-    a1 = -p["gm1"] / (1 + s * p["tau1"])
+    a1 = -p["gm1"] * (1 + s * p["taum1"] / 2) / ((1 + s * p["taum1"]) * (1 + s * p["tauf1"]))
     a2 = p["gm2"] * (1 - s * p["tau2"] / 2) / (1 + s * p["tau2"] / 2)
     a3 = -p["gm3"] * np.ones_like(s)
     y1, y2, y3 = p["g1"] + s * p["c1"], p["g2"] + s * p["c2"], p["g3"] + s * p["c3"]
@@ -60,7 +60,7 @@ def test_known_nmc_recovered_within_1pct():
 
 
 def test_other_known_values_recovered():
-    other = dict(KNOWN, gm1=2.0e-3, cm1=0.9e-12, gm3=4.0e-3, c2=250e-15, tau1=1.5e-9)
+    other = dict(KNOWN, gm1=2.0e-3, cm1=0.9e-12, gm3=4.0e-3, c2=250e-15, taum1=1.5e-9, tauf1=0.5e-9)
     f, exc = synthetic(other)
     got = ex.stage_figures(f, ex.identify(f, exc, [(0, 0), (1, 0), (0, 1), (0, 0)]))
     for k, want in other.items():
@@ -175,3 +175,32 @@ def test_bench_exits_nonzero_on_a_missing_netlist(tmp_path):
     r = subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode != 0
+
+
+SC = """.subckt kedge_sc p n x f r out
+XCs1 n p cap_cmim w=12.85u l=12.85u
+XCs2 n p cap_cmim w=12.85u l=12.85u
+XCf  n f cap_cmim w=12.85u l=12.85u
+XCr  x r cap_cmim w=5.7u l=5.7u
+.ends kedge_sc
+"""
+ADC = """.subckt kb_adc vout smp smpb avdd avss
+XCadc cadc avss cap_cmim w=25.8u l=25.8u
+.ends kb_adc
+"""
+
+
+def test_network_caps_from_the_netlist():
+    got = ex.network_cap_sizes(SC, ADC)
+    assert got == {"cs": (12.85, 12.85, 2), "cf": (12.85, 12.85, 1), "cr": (5.7, 5.7, 1),
+                   "cadc": (25.8, 25.8, 1)}
+
+
+@pytest.mark.parametrize("sc,adc", [
+    (SC.replace("XCs2 n p cap_cmim w=12.85u", "XCs2 n p cap_cmim w=12.6u"), ADC),   # unequal Cs units
+    (SC.replace("XCf  n f", "XCf  n g"), ADC),                                       # no Cf
+    (SC, ""),                                                                        # no kb_adc
+])
+def test_network_caps_refuse_an_odd_netlist(sc, adc):
+    with pytest.raises(ex.ExtractError):
+        ex.network_cap_sizes(sc, adc)
