@@ -5,6 +5,9 @@
 #   make crossings  once, outside CI: each block's shortest bench at the crossings of the
 #                   specification's ranges that the five corners do not hold (build/crossings.txt)
 #   make mismatch   once, outside CI: the gain bench over 30 fixed seeds at tt (build/mismatch.txt)
+#   make model-vs-sizing  the model bench at ss_hot, its block figures beside build/sizing.txt's
+#                   (build/model_vs_sizing.txt; the reasons for the flagged ones: model/README.md)
+#   make model-params     the model bench at tt; its parameter file becomes model/params_tt.txt
 # a failed command before a tee fails its target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -15,7 +18,7 @@ CONFIG := signoff/kedgesense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/kedge_ota.gds
 
-.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch clean
+.PHONY: all deps tables sizing gds test pytest signoff pending crossings mismatch model-vs-sizing model-params clean
 
 all: sizing gds
 
@@ -58,6 +61,17 @@ mismatch: build/.deps gds
 crossings: build/.deps gds
 	@mkdir -p build
 	$(PYTHON) scripts/crossings.py -j 2 2>&1 | tee build/crossings.txt
+
+# ---- h-model: the real-number model beside the sizing, and its committed tt parameters ----
+model-vs-sizing: build/.deps gds
+	@test -f build/sizing.txt || { echo "build/sizing.txt is missing: run make sizing first"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --out build/model_ss_hot -j 1 2>&1 | tee build/model_ss_hot.txt
+	$(PYTHON) -m model.vs_sizing build/model_ss_hot/spec/model/ss_hot/command.log build/sizing.txt | tee build/model_vs_sizing.txt
+
+model-params: build/.deps gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt -j 1 2>&1 | tee build/model_tt.txt
+	cp build/model_tt/spec/model/tt/params.txt model/params_tt.txt
+# ---- end h-model ----
 
 clean:
 	rm -rf build spec

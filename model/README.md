@@ -1,0 +1,90 @@
+# model/: the real-number model of kedgesense
+
+| file | what it is |
+|---|---|
+| kedge_model.sv | the model (SystemVerilog for Icarus, `iverilog -g2012`): its equations stand in its comments |
+| kedge_model_tb.sv | the model bench's driver: clock, run and drops from a cycle list, samples and waveform out |
+| extract.py | the parameters from block simulations (its header states the method) |
+| vs_sizing.py | the model's block figures beside the sizing's (`make model-vs-sizing`) |
+| params_tt.txt | generated: the parameter file at tt, as `make model-params` copies it from the model bench |
+
+The command bench `benches/model.py` (rows model_settle and inl) runs the block decks
+`benches/model_ac.sp` and `benches/model_net.sp` on the corner's netlist (the OTA extracted from its
+layout), writes the parameter file, runs the model and the transistors' settling
+(`benches/model_settle.sp`) on the same cycles, and prints the comparison. Its header lists every
+figure and the columns of the two CSV files it leaves for the datasheet.
+
+## Interface
+
+```
+kedge_model (input clk, input run, input real vrail, input real vgated, output real vout, output smp)
+```
+clk low is phi1 (sample, park), high phi2 (amplify); run low holds the network in reset; the sample
+is vout at the fall of smp (the ADC's switch, p2e). The parameter file is named by
+`+kedge_params=FILE`: lines `name value` in SI units (the phase delays `d_*` in ns from the clk
+edge), `#` comments. A missing file, a missing name or a value that is not a number stops the run
+with `$fatal` (exit status 1).
+
+## What the model holds, and what it leaves out
+
+Held: the OTA as the node equations of s1, s2 and OUT with Cm1 and Cm2 (three poles, two zeros),
+stage 1's fold and mirror poles (half its signal passes the mirror), stage 2's transit (an all-pass),
+the stages' largest currents (slew), the offset and the OTA's static curve; the network as the
+charge on the X and N islands (Cs, Cf, Cr, the island's parasitic), the OTA's input behind S4's lag,
+the parking loop through Cr in phi1 and the charge S4 leaves on X (the parking level); the ADC's
+1 pF joining OUT through its switch at the start of phi2 with the previous sample; the input
+plate's time constant; the phase delays of kedge_noc; the network's charge error against the output
+level (a table); the fixture's references (VCM 0.7 V, VBASE 0.6 V).
+
+Left out, each with the reason:
+- OUT's own admittance is not a capacitance: below about 40 MHz (tt) XM11's Cgd reaches the sink's
+  local bias node nb3, whose current the mirror returns twelve times, so the capacitance the AC
+  identification reads at OUT falls from 1.34 pF at 100 kHz to 0.17 pF at 800 MHz (tt). The model
+  keeps one capacitance, read over 20 to 200 MHz (c3). An RC branch fitted to the whole curve
+  (0.75 pF through 3.9 ns at tt) was tried and dropped: the model's settling then departed further
+  from the transistors' (tt: rise +6%, fall +22%; ff_cold rise +26%; ss_hot rise -21%), because in
+  the full-scale steps nb3 does not answer OUT linearly (docs/failures.md).
+- The transistors' final approach after a full-scale step is slower than their own small-signal
+  loop at the same corner: at ss_hot the last 20 mV decay with about 2.7 ns in the transistors and
+  2.0 ns in the model, while the model's closed-loop response from the AC identification matches the
+  transistors' within 1% in magnitude and 1 degree in phase up to 50 MHz (ss_hot). Some part of the
+  OTA recovers slowly from the step (a large-signal effect); the model has none.
+- Reset (run low) holds the model at its operating point (OUT at VBASE) instead of letting OUT run
+  open-loop as the transistors do; the first cycles after run rises differ, none of the measured ones.
+- The stages' small-signal figures are those at OUT 0.6 V; at 0.36 and 0.84 V gm3 moves by -6% and
+  +2% and g3 by up to +50% (ss_hot), and the static curve carries the DC part of that.
+
+## Figures (the model bench, signoff sim signoff/kedgesense.toml model --corner C --out DIR -j 1)
+
+| corner | settle_err_pct | rise model / transistors ns | fall model / transistors ns | inl_pct | model_gain | bench time |
+|---|---|---|---|---|---|---|
+| tt | 12.11 | 17.23 / 19.60 | 18.00 / 17.33 | 0.0067 | 3.9992 | 2 min 45 s |
+| ss_hot | 14.71 | 22.53 / 26.42 | 24.09 / 26.61 | 0.0084 | 3.9992 | 2 min 34 s |
+| ff_cold | 16.29 | 16.78 / 14.43 | 16.88 / 17.17 | 0.0028 | 3.9991 | 2 min 43 s |
+
+INL: the model's samples over drops of -60 to +60 mV in 2 mV steps, the largest distance from their
+least-squares line, in % of the 480 mV output full scale.
+
+## The model beside the sizing
+
+`make model-vs-sizing` runs the model bench at ss_hot and sets its block figures beside
+build/sizing.txt (the sizing that sized the OTA), flagging each more than 15% apart
+(build/model_vs_sizing.txt). The reasons for the flagged figures (the ss_hot run of the table above):
+
+- gm1 (model 1.10 mS, sizing 0.94 mS): the sizing's gm1 is the one its search chose; the netlist
+  was then drawn with a wider pair and a larger tail (sizing/ota_ss_hot.txt, design review B7
+  pending). The model reads the drawn OTA: its gm1 is the loop's, |a1| at low frequency, which the
+  OTA bench also reads (1.08 mS, schematic, ss_hot).
+- gm2 (0.33 against 0.166 mS): the netlist's stage 2 was kept above the sizing for the loop's
+  margins (kedge_ota.sp, XM6's comment); B7 pending.
+- gm3 (6.37 against 5.37 mS): XM10 doubled for the gain margin and the noise (kedge_ota.sp, XM10).
+- Cm2 (the capacitor 281 against 200 fF): the netlist's Cm2 (13 um) is larger than the sizing's; the
+  loop's Miller admittance adds XM10's Cgd (the model's cm2_ff, 368 fF).
+- CL (2.12 against 1.40 pF): the sizing's CL is the ADC's 1 pF and 0.2 pF of wiring with the Cf
+  path; the model's cl_ff is every capacitance the loop sees at OUT in phi2: the OTA's own output
+  (c3), the network's wiring and switches (cld), the ADC's cap and Cf (1 - beta2).
+- The stage currents: the sizing's I1 is the tail (214 uA), the model's i1 the largest current
+  stage 1 delivers into s1 (92 uA out of it, 67 uA into it): the fold branch bounds it, not the
+  tail. I2 and I3 are the sinks in both and agree within 15% or are flagged by the file.
+- Settling (model 24.1 ns against the sizing's 24.1 ns, linear settling plus clk to p2): see the
+  file; the model's figure is the worse of its rise and fall.
