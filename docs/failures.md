@@ -269,3 +269,35 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     The row stays pending; what is left is a fold-cascode bias that does not take the edge from
     avdd (its replica's wells and the PMOS source's overlap), or a pair whose drain motion does
     not reach X.
+
+## The real-number model (model/)
+
+37. **The model's settling first ran 17% to 34% slow** (tt: rise 22.9 against 19.6 ns, fall 23.1
+    against 17.3 ns; benches/model.py at tt, first build). Cause: the island was taken as a
+    memoryless divider, so the loop lacked S4's resistance with the OTA's input capacitance (a
+    pole near 600 MHz at tt) and the closed loop peaked less than the transistors' (the AC
+    identification against the transistors' closed loop: 3.95 against 3.98 V/V at 10 MHz). Fix:
+    the OTA's input follows the island through a lag taux read from the phase of the divider
+    b(f) (0.25 ns at tt), and the island's parasitic from b at low frequency.
+38. **The model parked 9 mV under the transistors** (0.591 against 0.599 V at tt, same run).
+    Cause: the network's charge error entered phase 2 as an error on the OTA's input, so X kept
+    a share of it when S4 opened and the parking loop carried it onto OUT (divided by beta1).
+    Fix: the error is charge on the island (Cf's plate err_net under OUT), and X's own voltage
+    at S4's opening is not moved by it.
+39. **Stage 1 as one lag, then an RC branch at OUT, each moved the model away from the
+    transistors.** One lag of 0.86 ns (tt) fitted a1 over 1 to 500 MHz with three times the
+    residual of the fold and mirror form (mirror 0.79 ns, fold 0.46 ns at tt); with that form the
+    model reads 17.2 / 18.0 ns against 19.6 / 17.3 ns at tt (12.1%). An RC branch for OUT's
+    admittance (the sink's bias node nb3: 0.75 pF through 3.9 ns at tt) matched the AC
+    identification better but gave 20.8 / 21.2 ns at tt (+22% fall), +26% rise at ff_cold and
+    -21% rise at ss_hot: in the full-scale steps nb3 does not answer OUT linearly. Kept: the fold
+    and mirror form, OUT's capacitance read over 20 to 200 MHz, no branch.
+40. **model_settle misses at ff_cold: 16.3%** (rise 16.78 model against 14.43 ns transistors; tt
+    12.1%, ss_hot 14.7%; benches/model.py on the extracted OTA, commit of this note). At ff_cold
+    the model's rise overshoots its final value by 0.34 mV at 16 ns, 0.1 mV beyond the 240 uV band,
+    where the transistors stay inside; at ss_hot the transistors' last 20 mV decay with 2.7 ns
+    against the model's 2.0 ns although the model's closed-loop response matches the
+    transistors' AC within 1% and 1 degree up to 50 MHz: a large-signal recovery after the step
+    (the stage-1 mirror node g1 sits 63 mV off for 5 ns and returns with the loop's slow mode) that
+    the linear stages with current limits do not carry. A hard current limit in place of tanh
+    gave 15.7% at tt and 13.9% at ff_cold. Open: the row stays pending.
