@@ -71,20 +71,24 @@ least-squares line, in % of the 480 mV output full scale.
 build/sizing.txt (the sizing that sized the OTA), flagging each more than 15% apart
 (build/model_vs_sizing.txt). The reasons for the flagged figures (the ss_hot run of the table above):
 
-- gm1 (model 1.10 mS, sizing 0.94 mS): the sizing's gm1 is the one its search chose; the netlist
-  was then drawn with a wider pair and a larger tail (sizing/ota_ss_hot.txt, design review B7
-  pending). The model reads the drawn OTA: its gm1 is the loop's, |a1| at low frequency, which the
-  OTA bench also reads (1.08 mS, schematic, ss_hot).
-- gm2 (0.33 against 0.166 mS): the netlist's stage 2 was kept above the sizing for the loop's
-  margins (kedge_ota.sp, XM6's comment); B7 pending.
-- gm3 (6.37 against 5.37 mS): XM10 doubled for the gain margin and the noise (kedge_ota.sp, XM10).
-- Cm2 (the capacitor 281 against 200 fF): the netlist's Cm2 (13 um) is larger than the sizing's; the
-  loop's Miller admittance adds XM10's Cgd (the model's cm2_ff, 368 fF).
-- CL (2.12 against 1.40 pF): the sizing's CL is the ADC's 1 pF and 0.2 pF of wiring with the Cf
-  path; the model's cl_ff is every capacitance the loop sees at OUT in phi2: the OTA's own output
-  (c3), the network's wiring and switches (cld), the ADC's cap and Cf (1 - beta2).
-- The stage currents: the sizing's I1 is the tail (214 uA), the model's i1 the largest current
-  stage 1 delivers into s1 (92 uA out of it, 67 uA into it): the fold branch bounds it, not the
-  tail. I2 and I3 are the sinks in both and agree within 15% or are flagged by the file.
-- Settling (model 24.1 ns against the sizing's 24.1 ns, linear settling plus clk to p2): see the
-  file; the model's figure is the worse of its rise and fall.
+Figures (model against sizing): gm1 1.101 / 0.940 mS, gm2 0.326 / 0.166 mS, gm3 6.37 / 5.37 mS,
+Cm2 281 / 200 fF, CL 2.12 / 1.40 pF, stage-1 current 92 / 214 uA, stage-3 sink 560 / 475 uA flagged;
+Cm1, C1, C2, beta2, the stage-2 sink and the settling time (24.09 / 24.09 ns) within 15%.
+
+- gm1: the sizing's gm1 is the one its search chose; the netlist was then drawn with a wider pair
+  and a larger tail (sizing/ota_ss_hot.txt, design review B7 pending). The model reads the drawn
+  OTA: its gm1 is the loop's, |a1| at low frequency, as the OTA bench reads it (1.08 mS,
+  schematic, ss_hot).
+- gm2: the netlist's stage 2 was kept above the sizing for the loop's margins (kedge_ota.sp,
+  XM6's comment); B7 pending.
+- gm3: XM10 was doubled for the gain margin and the noise (kedge_ota.sp, XM10's comment).
+- Cm2: the netlist's capacitor (13 um square) is larger than the sizing's; the loop's Miller
+  admittance adds XM10's Cgd as well (the model's cm2_ff, 368 fF).
+- CL: the sizing's CL is the ADC's 1 pF and 0.2 pF of wiring with the Cf path; the model's cl_ff is
+  every capacitance the loop sees at OUT in phi2: the OTA's own output (c3), the network's wiring
+  and switches (cld), the ADC's cap and Cf (1 - beta2).
+- Stage-1 current: the sizing's I1 is the tail (I1 >= SR Cm1); the model's is the largest current
+  stage 1 delivers out of s1 with s1 held (92 uA; 67 uA into it): the fold branch bounds it, not
+  the tail.
+- Stage-3 sink: the netlist's XM11 carries 12 times its local diode, 564 uA at ss_hot
+  (kedge_ota.sp), against the sizing's 475 uA; the model reads 560 uA.
