@@ -14,7 +14,7 @@ Method (one corner, the OTA as drawn: its extracted netlist):
      transadmittance a, its own admittance Y, the Miller admittance Yc) are solved by least squares
      over the four excitations: an identification, not a fit of a chosen shape.
      The figures: gm = |a| and g = Re Y at the lowest frequencies; C = Im Y / w, Cm = Im Yc / w
-     over the band 1 to 200 MHz (median); stage 1's mirror and fold poles from a1(f)/a1(0) =
+     over the band 1 to 600 MHz (median); stage 1's mirror and fold poles from a1(f)/a1(0) =
      (1 + s taum1/2)/((1 + s taum1)(1 + s tauf1)); stage 2's transit tau2 from the phase of a2, an
      all-pass (1 - s tau2/2)/(1 + s tau2/2); OUT's own capacitance c3 over 20 to 200 MHz. The network:
      Cs, Cf, Cr and the ADC's Cadc from capacitors of the same sizes at the corner; the ADC switch's
@@ -45,7 +45,11 @@ class ExtractError(RuntimeError):
     """A block simulation's output is missing, garbled or does not fit the model."""
 
 
-BAND = (1e6, 200e6)      # Hz: where C, Cm and the stage poles are read (crossover and the poles above)
+BAND = (1e6, 200e6)      # Hz: where the network's figures are read (the loop's crossover and above)
+# Hz: where the stages' C, Cm and poles are read: up to above stage 1's fold pole (about 350 MHz at
+# tt), below the loop's parasitics near 1 GHz (the band's top chosen by comparing runs:
+# docs/failures.md, the model's notes)
+STAGE_BAND = (1e6, 600e6)
 LOW_F = 1e4              # Hz: gm and g are read below this frequency
 BAND3 = (20e6, 200e6)    # Hz: where OUT's own capacitance c3 is read
 
@@ -202,7 +206,7 @@ def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
     lo = freq <= LOW_F
     if lo.sum() < 2:
         raise ExtractError(f"fewer than two frequencies below {LOW_F:g} Hz")
-    b = _band(freq, *BAND)
+    b = _band(freq, *STAGE_BAND)
     f: dict[str, float] = {}
     for k in (1, 2, 3):
         a = ident[f"a{k}"]
@@ -238,7 +242,7 @@ def stage1_poles(freq: np.ndarray, a1: np.ndarray) -> tuple[float, float]:
     """(taum1, tauf1) of a1/a1(0) = (1 + s taum1/2) / ((1 + s taum1)(1 + s tauf1)), taum1 >= tauf1,
     least squares over the band on a logarithmic grid of both."""
     lo = freq <= LOW_F
-    m = _band(freq, *BAND)
+    m = _band(freq, *STAGE_BAND)
     h = a1[m] / np.median(a1[lo])
     s = 2j * np.pi * freq[m]
     def search(tms: np.ndarray, tfs: np.ndarray, best=None):
