@@ -292,12 +292,27 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     identification better but gave 20.8 / 21.2 ns at tt (+22% fall), +26% rise at ff_cold and
     -21% rise at ss_hot: in the full-scale steps nb3 does not answer OUT linearly. Kept: the fold
     and mirror form, OUT's capacitance read over 20 to 200 MHz, no branch.
-40. **model_settle misses at ff_cold: 16.3%** (rise 16.78 model against 14.43 ns transistors; tt
-    12.1%, ss_hot 14.7%; benches/model.py on the extracted OTA, commit of this note). At ff_cold
-    the model's rise overshoots its final value by 0.34 mV at 16 ns, 0.1 mV beyond the 240 uV band,
-    where the transistors stay inside; at ss_hot the transistors' last 20 mV decay with 2.7 ns
-    against the model's 2.0 ns although the model's closed-loop response matches the
-    transistors' AC within 1% and 1 degree up to 50 MHz: a large-signal recovery after the step
-    (the stage-1 mirror node g1 sits 63 mV off for 5 ns and returns with the loop's slow mode) that
-    the linear stages with current limits do not carry. A hard current limit in place of tanh
-    gave 15.7% at tt and 13.9% at ff_cold. Open: the row stays pending.
+40. **model_settle missed at ff_cold: 16.3%** (rise 16.78 model against 14.43 ns transistors; tt
+    12.1%, ss_hot 14.7%; benches/model.py on the extracted OTA, commit 4f20ba7). At ff_cold the
+    model's rise overshot its final value by 0.34 mV at 16 ns, 0.1 mV beyond the 240 uV band, where
+    the transistors stay inside; at ss_hot the transistors' last 20 mV decay with 2.7 ns against
+    the model's 2.0 ns although the model's closed-loop response matches the transistors' AC
+    within 1% and 1 degree up to 50 MHz: a large-signal recovery after the step (the stage-1
+    mirror node g1 sits 63 mV off for 5 ns and returns with the loop's slow mode) that linear
+    stages with current limits do not carry. A hard current limit in place of tanh gave 15.7% at
+    tt and 13.9% at ff_cold (not kept). The stages' band then reached only 200 MHz, under stage
+    1's fold pole (about 350 MHz at tt), so the fold and mirror time constants came from their
+    lower flanks. Fix: the stages' figures read over 1 to 600 MHz; the band's top was chosen by
+    re-extracting the same three runs with tops of 100, 200, 300, 400 and 600 MHz (worst of tt,
+    ss_hot and ff_cold: 16.9, 16.3, 15.6, 14.7 and 13.5%), so the margin it leaves is that of a
+    choice made on these runs, not a prediction; the sensitivity (a few % for each step of the
+    band) is the model's settling-time resolution against a 0.1% band.
+    With the 600 MHz band (signoff sim ... model, each corner): tt 11.3%, ss_hot 3.2%, ff_cold
+    13.5%, ff_hot 7.1%, and still missed at ss_cold 15.5% (the model 20.1 ns both ways against
+    23.7 and 23.6 ns) and at the crossing ff_hot_wcs 23.2% (23.2 / 25.6 against 29.4 / 33.4 ns),
+    both with the model fast. At ss_cold the transistors' small-signal closed loop is faster than
+    the model's (3.956 against 3.939 V/V at 26 MHz) while their step is slower: the switches'
+    resistance at mid-rail (Sfo 1.16 kOhm, the ADC's switch) changes along the step, and the
+    island's feedback path lags twice its input path (0.65 against 0.32 ns). A separate lag for
+    Sfo on Cf's plate was tried: ss_cold -22%, tt +10%, ff_cold +15% (not kept). Open: the row
+    stays pending at ss_cold and ff_hot_wcs.

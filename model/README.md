@@ -45,7 +45,9 @@ Left out, each with the reason:
   from the transistors' (tt: rise +6%, fall +22%; ff_cold rise +26%; ss_hot rise -21%), because in
   the full-scale steps nb3 does not answer OUT linearly (docs/failures.md).
 - The transistors' final approach after a full-scale step is slower than their own small-signal
-  loop at the same corner: at ss_hot the last 20 mV decay with about 2.7 ns in the transistors and
+  loop at the same corner, most at ss_cold and at the crossing ff_hot_wcs, where model_settle
+  misses (the table below; at ff_hot_wcs the transistors' stage 1 slews on a starved fold branch,
+  docs/failures.md item 34's mechanism): at ss_hot the last 20 mV decay with about 2.7 ns in the transistors and
   2.0 ns in the model, while the model's closed-loop response from the AC identification matches the
   transistors' within 1% in magnitude and 1 degree in phase up to 50 MHz (ss_hot). Some part of the
   OTA recovers slowly from the step (a large-signal effect); the model has none.
@@ -58,9 +60,14 @@ Left out, each with the reason:
 
 | corner | settle_err_pct | rise model / transistors ns | fall model / transistors ns | inl_pct | model_gain | bench time |
 |---|---|---|---|---|---|---|
-| tt | 12.11 | 17.23 / 19.60 | 18.00 / 17.33 | 0.0067 | 3.9992 | 2 min 45 s |
-| ss_hot | 14.71 | 22.53 / 26.42 | 24.09 / 26.61 | 0.0084 | 3.9992 | 2 min 34 s |
-| ff_cold | 16.29 | 16.78 / 14.43 | 16.88 / 17.17 | 0.0028 | 3.9991 | 2 min 43 s |
+| tt | 11.29 | 18.69 / 19.60 | 19.28 / 17.33 | 0.0067 | 3.9992 | 2 min 27 s |
+| ss_hot | 3.20 | 25.57 / 26.42 | 26.78 / 26.61 | 0.0084 | 3.9992 | 2 min 24 s |
+| ss_cold | 15.52 (missed) | 20.06 / 23.75 | 20.06 / 23.63 | 0.0111 | 3.9999 | 2 min 28 s |
+| ff_cold | 13.52 | 16.29 / 14.43 | 14.85 / 17.17 | 0.0028 | 3.9991 | 2 min 27 s |
+| ff_hot | 7.12 | 25.67 / 26.50 | 26.79 / 28.84 | 0.0118 | 3.9978 | 2 min 27 s |
+| ff_hot_wcs | 23.22 (missed) | 23.19 / 29.43 | 25.63 / 33.37 | 0.0119 | 3.9976 | 2 min 26 s |
+
+Bench times with two corners run side by side on two cores (-j 1 each).
 
 INL: the model's samples over drops of -60 to +60 mV in 2 mV steps, the largest distance from their
 least-squares line, in % of the 480 mV output full scale.
