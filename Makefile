@@ -70,7 +70,7 @@ model-vs-sizing: build/.deps gds
 
 model-params: build/.deps gds
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt -j 1 2>&1 | tee build/model_tt.txt
-	cp build/model_tt/spec/model/tt/params.txt model/params_tt.txt
+	sed '1s/$$/, copied here by make model-params/' build/model_tt/spec/model/tt/params.txt > model/params_tt.txt
 # ---- end h-model ----
 
 clean:
