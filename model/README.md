@@ -80,7 +80,7 @@ build/sizing.txt (the sizing that sized the OTA), flagging each more than 15% ap
 
 Figures (model against sizing): gm1 1.101 / 0.940 mS, gm2 0.326 / 0.166 mS, gm3 6.37 / 5.37 mS,
 Cm2 281 / 200 fF, CL 2.12 / 1.40 pF, stage-1 current 92 / 214 uA, stage-3 sink 560 / 475 uA flagged;
-Cm1, C1, C2, beta2, the stage-2 sink and the settling time (24.09 / 24.09 ns) within 15%.
+Cm1, C1, C2, beta2, the stage-2 sink and the settling time (26.78 / 24.09 ns, +11%) within 15%.
 
 - gm1: the sizing's gm1 is the one its search chose; the netlist was then drawn with a wider pair
   and a larger tail (sizing/ota_ss_hot.txt, design review B7 pending). The model reads the drawn
