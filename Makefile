@@ -10,6 +10,9 @@
 #   make datasheet VALUES="FOLDER/spec/values.csv ..." COMMIT=C   the datasheet's table of figures
 #   make rtl        the control logic compiled for ngspice's d_cosim (build/kedge_ctrl.vvp), which
 #                   the function bench runs
+#   make model-vs-sizing  the model bench at ss_hot, its block figures beside build/sizing.txt's
+#                   (build/model_vs_sizing.txt; the reasons for the flagged ones: model/README.md)
+#   make model-params     the model bench at tt; its parameter file becomes model/params_tt.txt
 # a failed command before a tee fails its target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -20,7 +23,7 @@ CONFIG := signoff/kedgesense.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/kedge_ota.gds
 
-.PHONY: all deps tables sizing gds rtl test pytest signoff pending crossings mismatch curves datasheet clean
+.PHONY: all deps tables sizing gds rtl test pytest signoff pending crossings mismatch curves datasheet model-vs-sizing model-params clean
 
 all: sizing gds rtl
 
@@ -79,6 +82,16 @@ curves: build/.deps sizing
 datasheet:
 	@test -n "$(VALUES)" -a -n "$(COMMIT)" || { echo "usage: make datasheet VALUES='FILE ...' COMMIT=C"; exit 1; }
 	$(PYTHON) docs/mkdatasheet.py --write docs/datasheet.md $(foreach v,$(VALUES),$(v) $(COMMIT))
+# ---- h-model: the real-number model beside the sizing, and its committed tt parameters ----
+model-vs-sizing: build/.deps gds
+	@test -f build/sizing.txt || { echo "build/sizing.txt is missing: run make sizing first"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --out build/model_ss_hot -j 1 2>&1 | tee build/model_ss_hot.txt
+	$(PYTHON) -m model.vs_sizing build/model_ss_hot/spec/model/ss_hot/command.log build/sizing.txt | tee build/model_vs_sizing.txt
+
+model-params: build/.deps gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt -j 1 2>&1 | tee build/model_tt.txt
+	sed '1s/$$/, copied here by make model-params/' build/model_tt/spec/model/tt/params.txt > model/params_tt.txt
+# ---- end h-model ----
 
 clean:
 	rm -rf build spec
