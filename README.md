@@ -143,33 +143,49 @@ every part of the specification not built yet.
 The two set-up commands (each installs the Python packages it needs):
 
     make          # the main job: gm/ID tables swept with ngspice into build/gmid/, the sizing beside the netlist
-                  # (build/sizing.txt) and the drawn OTA's GDS (build/gds/kedge_ota.gds)
-    make test     # the tests: the gm/ID tables if missing, the sizing's and the layout rules' tests (pytest), the
-                  # GDS, and `signoff run` on each configuration in signoff/ (kedgesense.toml, kedge_ota.toml)
+                  # (build/sizing.txt), the drawn OTA's GDS (build/gds/kedge_ota.gds) and the control logic
+                  # compiled for the function bench's co-simulation (build/kedge_ctrl.vvp)
+    make test     # the tests: the sizing's, the layout rules' and the model extraction's tests (pytest), then
+                  # `signoff run` on each configuration in signoff/ (kedgesense.toml, kedge_ota.toml), which
+                  # also runs the model bench, the logic benches and the OpenROAD flow of the control logic
 
 CI (`.ci/run`) installs its apt and pip packages, runs `make test` and prints signoff/pending.
 Once, outside CI: `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges that the five corners do not hold) and `make mismatch` (the gain bench over
-30 fixed seeds at tt); docs/corners.md records both.
+30 fixed seeds at tt); docs/corners.md records both. `make model-vs-sizing` runs the model bench at
+ss_hot and sets its block figures beside build/sizing.txt (model/README.md gives the reasons for
+the differences); `make model-params` renews model/params_tt.txt from the model bench at tt;
+`make curves` and `make datasheet` regenerate the datasheet's plots and table from run folders.
 While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml settle --corner tt`.
 
 ## Layout of the repository
 
 - analog/: kedge_bias, kedge_ota, kedge_sc, kedge_lvl, kedge_noc (leaf cells) and kedge_top.
 - benches/: one plain ngspice deck for each transistor row (settle, gain, loop, supply, offset,
-  noise, idd, func), the shared fixture common.inc, the noise row's split by stage
+  noise, idd, func; func takes run through kedge_ctrl in ngspice's d_cosim), the model's command
+  bench (model.py with its decks model_ac, model_net, model_settle), the shared fixture common.inc, the noise row's split by stage
   (noise_split.py, run after the noise deck), the bench's ADC switch (adc), and characterisation
   decks of single blocks (ota, noc).
 - sizing/: the NMC loop (nmc.py), the closed-form settling error and its search (settle.py), the
   sizing (size.py, with the OTA bench's ss_hot figures in ota_ss_hot.txt) and the gm/ID sweep
   (gmid.py).
 - layout/: the drawn OTA (kedge_ota.py) and the two kit rules measured on a GDS (rules.py).
-- tests/: the sizing's and the rules' tests, and the planted faults (tests/faults/, applied to a
+- tests/: the sizing's, the rules' and the model extraction's tests, and the planted faults (tests/faults/, applied to a
   copy by the sign-off run).
+- model/: the real-number model (kedge_model.sv, SystemVerilog for Icarus), its parameter
+  extraction from block simulations (extract.py), its comparison with the sizing (vs_sizing.py)
+  and the generated tt parameters (params_tt.txt); model/README.md says what it holds and leaves
+  out. Its command bench is benches/model.py (rows model_settle and inl).
+- rtl/: the control logic kedge_ctrl.sv (run from clk's falling edge, sample-valid after two whole
+  cycles, a sample strobe, busy). tb/: its self-checking Icarus bench around the model and its
+  reset test (tb/run.py; rows logic_bench and logic_reset). flow/: the kit's stock OpenROAD flow
+  for it (flow/run.sh, rows flow_slack_slow, flow_slack_fast, flow_violations).
 - scripts/: crossings.py (`make crossings`).
 - signoff/: the locked limits (equal copies of the specification's check), the two
   configurations (kedgesense.toml, the whole front end; kedge_ota.toml, the drawn OTA), and the
   pending list.
 - docs/: blocks.md (ports and control signals), review.md (the review table), failures.md (design
   failures, cause and fix), corners.md (crossings and mismatch), the layout's plot and its
-  generator (kedge_ota_layout.py), and the README table's generator (mktable.py).
+  generator (kedge_ota_layout.py), the README table's generator (mktable.py), and the datasheet
+  (datasheet.md) with its curves (curve_*.png), their generator (curves.py, runs.py) and its
+  table's generator (mkdatasheet.py).
