@@ -7,14 +7,16 @@
 #   gate_unknown_outputs          the reset test (tb/kedge_reset_tb.sv) on the routed netlist with
 #                                 the kit's cell models (zero delay; their specify blocks, which
 #                                 Icarus cannot read, cut from a run-time copy here)
-# Runs in $SIGNOFF_DIR (or the folder given as $1), never in the repository. Exits non-zero when
+# Runs in $SIGNOFF_DIR (or the folder given as $1), never among the repository's sources. Exits non-zero when
 # the flow fails or a figure cannot be read.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-${SIGNOFF_DIR:?SIGNOFF_DIR is not set and no folder was given}}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-case "$work/" in "$root"/*) echo "flow: refusing to run inside the repository" >&2; exit 2;; esac
+# the repository's build/ (never committed) holds the sign-off's run folders; elsewhere in the
+# repository the flow's files would mix with the sources
+case "$work/" in "$root"/build/*) ;; "$root"/*) echo "flow: refusing to run in the repository's sources (outside build/)" >&2; exit 2;; esac
 : "${FLOW_HOME:?FLOW_HOME is not set}" "${PDK_ROOT:?PDK_ROOT is not set}"
 export TMPDIR=/tmp   # yosys-abc hangs under a long TMPDIR
 cd "$work"

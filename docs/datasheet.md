@@ -24,15 +24,33 @@ The pins of kedge_top (analog/kedge_top.sp), in its port order.
 | vbase | reference input | 0.6 V: the output baseline (OUT at zero drop, less the offset) |
 | ibias | bias input | 10 uA flowing from avdd into the pin (a diode-connected NMOS stack in kedge_bias) |
 | clk | logic input (avdd domain) | 10 MHz; low = phase 1 (sample, park), high = phase 2 (amplify) |
-| run | logic input (avdd domain) | low holds the network in reset; it may rise only while clk is low |
+| run | logic input (avdd domain) | low holds the network in reset; it may rise only while clk is low (kedge_ctrl's run, below) |
 | vout | analog output | OUT = VBASE + 4 (vrail - vgated + the input-referred offset), settled for the ADC by the end of phase 2 |
 | smp, smpb | logic outputs | p2e and its complement: the gates of the ADC's sampling switch; the start of smp's fall is the sample instant |
 | p2, p2b | logic outputs | the amplify phase and its complement, exported for the ADC |
 
 The currents are the idd bench's (`signoff run signoff/kedgesense.toml` at commit f9571f4, tt,
-averaged over four whole cycles of full-scale drops). run comes from the bench today; the
-control logic, rtl/kedge_ctrl.sv (not built yet: see signoff/pending), is to synchronise run to
-clk low and flag the valid samples.
+averaged over four whole cycles of full-scale drops).
+
+The control logic, rtl/kedge_ctrl.sv (synthesisable SystemVerilog, 10 flops, about 25 cells of
+the kit's standard cells after the stock OpenROAD flow), sits between the power manager and
+kedge_top and drives its run pin; the function rows run the front end through it (ngspice's
+d_cosim with Icarus). Its pins, as its header states them:
+
+| pin | kind | what it is |
+|---|---|---|
+| clk | input | the front end's own clock (the same pin as kedge_top's clk) |
+| rst_n | input | active-low reset: asserted at once, released by two falling edges of clk; while it is low run, valid, stb and busy are 0 |
+| en | input | enable from the power manager, asynchronous to clk: two flops on clk's falling edge |
+| run | output, to kedge_top's run | launched from clk's falling edge, so it changes only while clk is low and cannot glitch; it rises at the second falling edge after en rises and falls at the second after en falls (rst_n low clears it at once) |
+| valid | output | the sample of this cycle is settled: high from the rising edge inside cycle j to the rising edge inside cycle j+1 (the ADC's sampling edge inside that window) for every cycle j from the third of a run on (run rose in cycle k: j >= k + 2, after two whole cycles of run); ANDed with en, so it falls at once when en falls |
+| stb | output | sample strobe: high through phase 2 of each cycle whose sample is settled; its fall comes with the ADC's sampling edge |
+| busy | output | run, or run one cycle before: when busy is low, the front end is in its reset state and may be powered down |
+
+Its timing against the 100 ns clock is judged by the flow rows (slow and fast Liberty corners, 5%
+derate): input budgets en and rst_n up to 20 ns after the rising edge, run out 10 ns before the
+rising edge, valid, stb and busy out 20 ns before the falling edge, 10 fF on each output
+(flow/constraint.sdc).
 
 ## Conditions of use
 

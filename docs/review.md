@@ -51,3 +51,17 @@ Found on the way and not in the review:
   as a project corner (docs/corners.md).
 - The OTA bench's settling at ff_hot reads a numerical creep of its 1 GH DC path (docs/failures.md
   item 35); no row reads that bench.
+
+## Review of the plan for the model, the logic and the datasheet (P1 to P5)
+
+Five findings of the review of the plan for the last two issues. Figures: `signoff run
+signoff/kedgesense.toml` at commit RUNCOMMIT (six corners, the OTA extracted), unless a row names
+another run.
+
+| finding | what the project does | covered by | figure | state |
+|---|---|---|---|---|
+| P1: the noise cut from reading the ADC's capacitor came from a switch too slow to acquire | the ADC's switch acquires (B1), and the noise row reads the held sample behind it | project row adc_acquire; noise row | see B1 | met (the project's 160 uV margin missed, as B1 says) |
+| P2: the sizing was set after the OTA's redesign and drawing | the sizing takes the OTA bench's ss_hot figures before the drawing (B7); the model's block figures at ss_hot now stand beside the sizing too (`make model-vs-sizing`, reasons in model/README.md) | `make sizing`; `make model-vs-sizing` | see B7; the model's settling at ss_hot is within 15% of the sizing's | open with B7 |
+| P3: a second circuit fault "caught by a model row" cannot be, as both sides of model_settle come from the same circuit | the circuit fault tests/faults/cf_width_typo.patch (Cf's width with two digits swapped) is caught by the gain row and moves the model bench's model_gain (3.9992 to 4.0845 at tt) and beta2; the model's own fault tests/faults/model_mirror_half.patch is aimed at model_settle | faults check: cf_width_typo (spec:gain), model_mirror_half (spec:model_settle) | FAULTFIGS | FAULTSTATE |
+| P4: a bias that holds gm over temperature is outside the specification | kedge_bias stays cascode mirrors fed by the bench's 10 uA, with no self-biased loop; gm falls with temperature and the hot corners are sized for it | every row at ss_hot and ff_hot | see R4 and B8 | as planned: no lever taken |
+| P5: parking with a larger Cr loses the parking loop's margin and slows the amplify loop | Cr stays 49 fF; S4's charge is taken back by its PMOS dummy (B3) | project rows park and pm_reset | see B3; pm_reset 65.7 deg worst | met |
