@@ -25,7 +25,10 @@ Figures (printed as 'name = number'):
                    (cm1_ff, cm2_ff: the loop's Miller admittances, with wiring and XM10's Cgd;
                    cm1_cap_ff, cm2_cap_ff: the netlist's two capacitors alone, at the corner)
   cld_ff cl_ff cxp_ff taux_ns beta2 ron_adc_ohm   (cl_ff: all of OUT's load in phi2 that the loop sees:
-                   c3 + cld + the ADC's cap + Cf (1 - beta2))
+                   c3 + cld + the ADC's cap + Cf (1 - beta2); ron_adc_ohm: the ADC switch at 0.6 V
+                   from the AC identification)
+  ron_adc_lo_ohm ron_adc_hi_ohm   the least and largest of the ADC switch's DC resistance over
+                   OUT 0.30 to 0.90 V (the table the model uses)
   i1p_ua i1n_ua i2p_ua i2n_ua i3p_ua i3n_ua   each stage's largest current into / out of its node
   offset_mv park_mv tin_ns and the phase delays d_*_ns
 Data for the datasheet, in $SIGNOFF_DIR:
@@ -169,6 +172,14 @@ def block_ac(d: Path) -> dict:
         raise BenchError(f"model_ac: garbled static curve line: {exc}") from exc
     if len(dc_vo) != 13:
         raise BenchError(f"model_ac: {len(dc_vo)} static curve points, expected 13")
+    rl = [ln.split()[1:] for ln in text.splitlines() if ln.startswith("ron ")]
+    try:
+        ron_lvl = np.array([float(a) for a, _ in rl])
+        ron_r = np.array([float(b) for _, b in rl])
+    except ValueError as exc:
+        raise BenchError(f"model_ac: garbled ADC switch line: {exc}") from exc
+    if len(ron_lvl) != 13:
+        raise BenchError(f"model_ac: {len(ron_lvl)} ADC switch points, expected 13")
     exc_ = []
     freq = None
     for k in range(4):
@@ -195,7 +206,7 @@ def block_ac(d: Path) -> dict:
     vo_op, = ex.need(figs, "op_vout")
     cm = ex.need(figs, "cap_cm1", "cap_cm2")
     return {"st": st, "caps": caps, "net": net, "cur": cur, "dc": (dc_vo, dc_e), "vo_op": vo_op,
-            "cap_cm": cm}
+            "cap_cm": cm, "ron": ex.ron_table(ron_lvl, ron_r)}
 
 
 # ---------------- block 2: the network with a near-ideal OTA ----------------
@@ -255,6 +266,8 @@ def block_net(d: Path) -> dict:
 # ---------------- the model ----------------
 
 def params(ac: dict, net: dict, corner: str) -> tuple[dict, tuple, tuple]:
+    """The parameters, the OTA's static table and the network's table (the ADC switch's table is
+    ac["ron"])."""
     p = dict(ac["st"])
     p.update(ac["caps"])
     p.update(ac["net"])
@@ -313,7 +326,8 @@ def main() -> None:
         f"Generated, not edited: benches/model.py at corner {corner}",
         f"(signoff sim signoff/kedgesense.toml model --corner {corner}), by model/extract.py from the",
         "block simulations benches/model_ac.sp and benches/model_net.sp on the OTA extracted from its layout.",
-        "SI units (S, F, A, V, s) except the phase delays d_* (ns from the clk edge at 50%)."])
+        "SI units (S, F, A, V, s) except the phase delays d_* (ns from the clk edge at 50%)."],
+        ron=ac["ron"])
     tm, vm, smp = model_runs(d, vrail)
 
     # the transistors on the same sequence
@@ -363,6 +377,7 @@ def main() -> None:
         "cl_ff": (p["c3"] + p["cld"] + p["cadc"] + p["cf"] * (1 - b2)) * 1e15,
         "taum1_ns": p["taum1"] * 1e9, "tauf1_ns": p["tauf1"] * 1e9, "tau2_ns": p["tau2"] * 1e9,
         "beta2": b2, "a0_db": ex.a0_db(ac["st"]), "ron_adc_ohm": p["ron"],
+        "ron_adc_lo_ohm": min(ac["ron"][1]), "ron_adc_hi_ohm": max(ac["ron"][1]),
         "i1p_ua": p["i1p"] * 1e6, "i1n_ua": p["i1n"] * 1e6, "i2p_ua": p["i2p"] * 1e6,
         "i2n_ua": p["i2n"] * 1e6, "i3p_ua": p["i3p"] * 1e6, "i3n_ua": p["i3n"] * 1e6,
         "offset_mv": p["vos"] * 1e3, "park_mv": p["park"] * 1e3, "tin_ns": p["tin"] * 1e9,

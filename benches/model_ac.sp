@@ -13,13 +13,16 @@ kedgesense model, block 1: the OTA in its amplify-phase loading (AC identificati
 * Capacitors at the corner, each on its own AC source (read in the first run), at the sizes that
 * benches/model.py reads from the netlist and fills in: one Cs unit, Cf and Cr of kedge_sc, the
 * ADC's cap of benches/common.inc, and the OTA's Cm1 and Cm2.
-* Writes ac0.txt .. ac3.txt (wrdata) and prints "dc VO E" lines, "op" lines and figures.
+* Iadc (kb_ir, 10 uA when on) drives a DC current from the ADC's capacitor node through its switch
+* into OUT: the switch's resistance at each output level.
+* Writes ac0.txt .. ac3.txt (wrdata) and prints "dc VO E" lines, "ron VO R" lines, "op" lines
+* and figures.
 
 .include $ROOT/analog/kedge_top.sp
 .include $ROOT/benches/common.inc
 
 .param kb_vo = 0.6 kb_a0 = 1 kb_a1 = 0 kb_a2 = 0 kb_a3 = 0
-.param kb_f1 = 0 kb_f2 = 0 kb_f3 = 0 kb_v1 = 0 kb_v2 = 0 kb_v3 = 0.6
+.param kb_f1 = 0 kb_f2 = 0 kb_f3 = 0 kb_v1 = 0 kb_v2 = 0 kb_v3 = 0.6 kb_ir = 0
 
 Vavdd avdd 0 {vdd}
 Vrail vrail_i 0 {vrail}
@@ -61,6 +64,9 @@ Vsmpb smpb 0 0
 Bfb   fb 0 V = v(vout) - (kb_vo - 0.7)
 Rdc   fb x 1k ac=1e12 noisy=0
 
+* the ADC switch's DC probe: kb_ir into its capacitor node, out through the switch
+Iadc 0 xadc.cadc DC {kb_ir}
+
 * AC injections
 Ii1 0 xota.s1 DC 0 AC {kb_a1}
 Ii2 0 xota.s2 DC 0 AC {kb_a2}
@@ -99,6 +105,17 @@ foreach vo 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
   let o = v(vout)
   echo "dc $&o $&e"
 end
+* ---- 1b: the ADC switch's resistance at the same output levels (10 uA through it) ----
+alterparam kb_ir = 10u
+foreach vo 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90
+  alterparam kb_vo = $vo
+  reset
+  op
+  let rsw = (v(xadc.cadc) - v(vout)) / 10u
+  let lvl = 0.5 * (v(xadc.cadc) + v(vout))
+  echo "ron $&lvl $&rsw"
+end
+alterparam kb_ir = 0
 * ---- 2: the operating point at OUT 0.6 V (kept as strings: vectors go with their plot) ----
 alterparam kb_vo = 0.6
 reset

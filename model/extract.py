@@ -18,13 +18,16 @@ Method (one corner, the OTA as drawn: its extracted netlist):
      (1 + s taum1/2)/((1 + s taum1)(1 + s tauf1)); stage 2's transit tau2 from the phase of a2, an
      all-pass (1 - s tau2/2)/(1 + s tau2/2); OUT's own capacitance c3 over 20 to 200 MHz. The network:
      Cs, Cf, Cr and the ADC's Cadc from capacitors of the same sizes at the corner; the ADC switch's
-     Ron from its own node; the OUT wiring's load Cld from the branch currents; the island's
+     Ron at 0.6 V from its own node (reported); the OUT wiring's load Cld from the branch currents; the island's
      divider vx = b(f) vo + k(f) vp from two excitations: its parasitic Cxp from b at low
      frequencies, S4's lag taux from b's phase over the band.
   2. The same deck's operating points: the OTA's static curve, the input e it needs for OUT from
      0.30 to 0.90 V (its offset at 0.6 V and its departure from the line of slope 1/A0), and the
      stages' largest currents: each stage output held by a source at its operating point while its
-     input is driven 0.25 to 0.3 V beyond it, both ways.
+     input is driven 0.25 to 0.3 V beyond it, both ways; the ADC switch's resistance against the
+     level (OUT held at 0.30 to 0.90 V, 10 uA from its capacitor node through it into OUT): the
+     transmission gate's resistance peaks at mid-rail (ss_cold: 440 ohm at 0.6 V, 52 ohm at
+     0.85 V), and the sample's charge crosses it along the whole step.
   3. The network with a near-ideal OTA (benches/model_net.sp: the real switches, phase generator,
      level shifters and ADC switch, the fixture's source impedances): the phase delays from the
      clk edge, the input plate's time constant, the parking level, and the network's charge
@@ -323,6 +326,16 @@ def ota_table(vo: np.ndarray, e: np.ndarray, a0: float, vo_op: float) -> tuple[f
     return vos, e - vos - (vo - vo_op) / a0
 
 
+def ron_table(level: np.ndarray, r: np.ndarray) -> tuple[list[float], list[float]]:
+    """The ADC switch's resistance against the level: three or more rising levels, each positive."""
+    level, r = np.asarray(level, float), np.asarray(r, float)
+    if len(level) < 3 or len(level) != len(r) or np.any(np.diff(level) <= 0):
+        raise ExtractError("the ADC switch's table needs three or more rising levels")
+    if not np.all(np.isfinite(r)) or np.any(r <= 0):
+        raise ExtractError("the ADC switch's resistance is not positive at every level")
+    return list(level), list(r)
+
+
 def net_table(drops: np.ndarray, vo: np.ndarray, p: dict[str, float]) -> np.ndarray:
     """The network's charge error at each level: OUT less VBASE + (Cs/Cf) drop + (Cr/Cf) park."""
     ideal = p["vbase"] + p["cs"] / p["cf"] * np.asarray(drops) + p["cr"] / p["cf"] * p["park"]
@@ -390,20 +403,24 @@ def inl_pct(drop: np.ndarray, vout: np.ndarray, full_scale: float = 0.48) -> tup
 # ---------------- the parameter file ----------------
 
 MODEL_NAMES = ["gm1", "g1", "c1", "cm1", "taum1", "tauf1", "gm2", "g2", "c2", "cm2", "tau2", "gm3", "g3", "c3",
-               "i1p", "i1n", "i2p", "i2n", "i3p", "i3n", "cs", "cf", "cr", "cxp", "cld", "cadc", "ron", "taux",
+               "i1p", "i1n", "i2p", "i2n", "i3p", "i3n", "cs", "cf", "cr", "cxp", "cld", "cadc", "taux",
                "vcm", "vbase", "vo_op", "vos", "park", "tin", "d_p2_on", "d_p2_off", "d_s4_on",
                "d_s4_off", "d_smp_on", "d_smp_off", "d_p1_on", "d_p1_off", "dt"]
 
 
-def write_params(path: str | Path, p: dict[str, float], ota: tuple, net: tuple, header: list[str]) -> None:
+def write_params(path: str | Path, p: dict[str, float], ota: tuple, net: tuple, header: list[str],
+                 ron: tuple | None = None) -> None:
     """The model's parameter file: header comment lines, then 'name value' lines and the tables
-    (ota_n, ota_vo_k, ota_de_k; net_n, net_vo_k, net_err_k)."""
+    (ota_n, ota_vo_k, ota_de_k; net_n, net_vo_k, net_err_k; ron_n, ron_vo_k, ron_r_k: the ADC
+    switch's resistance against the level)."""
     lines = [f"# {h}" for h in header]
     for n in MODEL_NAMES:
         if n not in p or not math.isfinite(p[n]):
             raise ExtractError(f"model parameter {n} missing or not finite")
         lines.append(f"{n} {p[n]:.9g}")
-    for tag, (xs, ys), yname in (("ota", ota, "de"), ("net", net, "err")):
+    if ron is None:
+        raise ExtractError("the ADC switch's table is missing")
+    for tag, (xs, ys), yname in (("ota", ota, "de"), ("net", net, "err"), ("ron", ron, "r")):
         lines.append(f"{tag}_n {len(xs)}")
         for k, (x, y) in enumerate(zip(xs, ys)):
             lines.append(f"{tag}_vo_{k} {x:.9g}")

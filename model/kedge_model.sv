@@ -14,7 +14,8 @@
 //     island's parasitic Cxp; the OTA's input follows the island's voltage through S4's lag taux;
 //     the parking level in phi1 (OUT parked through Cr near VBASE);
 //   - the ADC kick: the ADC's 1 pF, holding the previous sample, joins OUT through its switch at
-//     the start of phi2;
+//     the start of phi2; the switch's resistance follows the level (a table: the transmission
+//     gate's resistance peaks at mid-rail);
 //   - the phase timing from clk (clk to p2, S4 and the ADC switch smp, the early copy p2e);
 //   - full-range linearity: the OTA's static curve and the network's charge error against the
 //     output level, as tables.
@@ -92,7 +93,7 @@ module kedge_model (
   // largest stage currents (A, magnitudes; "p" into the node, "n" out of it)
   real i1p, i1n, i2p, i2n, i3p, i3n;
   // network (F, ohm, V)
-  real cs, cf, cr, cxp, cld, cadc, ron, taux;
+  real cs, cf, cr, cxp, cld, cadc, taux;
   real vcm, vbase, vo_op, vos, park, tin;
   // phase delays from the clk edge at 50% (ns)
   real d_p2_on, d_p2_off, d_s4_on, d_s4_off, d_smp_on, d_smp_off, d_p1_on, d_p1_off;
@@ -104,6 +105,10 @@ module kedge_model (
   real ota_de [0:TMAX-1];
   real net_vo [0:TMAX-1];
   real net_err[0:TMAX-1];
+  // the ADC switch's resistance (ohm) against the level (V) across it
+  int  n_ron;
+  real ron_vo[0:TMAX-1];
+  real ron_r [0:TMAX-1];
 
   task automatic load_params();
     int k;
@@ -115,7 +120,7 @@ module kedge_model (
     i1p = par("i1p"); i1n = par("i1n"); i2p = par("i2p"); i2n = par("i2n");
     i3p = par("i3p"); i3n = par("i3n");
     cs = par("cs"); cf = par("cf"); cr = par("cr"); cxp = par("cxp"); cld = par("cld");
-    cadc = par("cadc"); ron = par("ron"); taux = par("taux");
+    cadc = par("cadc"); taux = par("taux");
     vcm = par("vcm"); vbase = par("vbase"); vo_op = par("vo_op"); vos = par("vos");
     park = par("park"); tin = par("tin");
     d_p2_on = par("d_p2_on"); d_p2_off = par("d_p2_off");
@@ -123,9 +128,9 @@ module kedge_model (
     d_smp_on = par("d_smp_on"); d_smp_off = par("d_smp_off");
     d_p1_on = par("d_p1_on"); d_p1_off = par("d_p1_off");
     dt_ns = par("dt") * 1e9;
-    n_ota = $rtoi(par("ota_n")); n_net = $rtoi(par("net_n"));
-    if (n_ota < 2 || n_ota > TMAX || n_net < 2 || n_net > TMAX)
-      $fatal(1, "kedge_model: table sizes out of range (ota_n %0d, net_n %0d)", n_ota, n_net);
+    n_ota = $rtoi(par("ota_n")); n_net = $rtoi(par("net_n")); n_ron = $rtoi(par("ron_n"));
+    if (n_ota < 2 || n_ota > TMAX || n_net < 2 || n_net > TMAX || n_ron < 2 || n_ron > TMAX)
+      $fatal(1, "kedge_model: table sizes out of range (ota_n %0d, net_n %0d, ron_n %0d)", n_ota, n_net, n_ron);
     for (k = 0; k < n_ota; k++) begin
       ota_vo[k] = par($sformatf("ota_vo_%0d", k));
       ota_de[k] = par($sformatf("ota_de_%0d", k));
@@ -134,8 +139,13 @@ module kedge_model (
       net_vo[k] = par($sformatf("net_vo_%0d", k));
       net_err[k] = par($sformatf("net_err_%0d", k));
     end
-    if (dt_ns <= 0.0 || tin <= 0.0 || ron <= 0.0 || cadc <= 0.0 || taum1 <= 0.0 || tauf1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0)
-      $fatal(1, "kedge_model: dt, tin, ron, cadc, taum1, tauf1, tau2, and taux must be positive");
+    for (k = 0; k < n_ron; k++) begin
+      ron_vo[k] = par($sformatf("ron_vo_%0d", k));
+      ron_r[k] = par($sformatf("ron_r_%0d", k));
+      if (ron_r[k] <= 0.0) $fatal(1, "kedge_model: ron_r_%0d is not positive", k);
+    end
+    if (dt_ns <= 0.0 || tin <= 0.0 || cadc <= 0.0 || taum1 <= 0.0 || tauf1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0)
+      $fatal(1, "kedge_model: dt, tin, cadc, taum1, tauf1, tau2, and taux must be positive");
   endtask
 
   // linear interpolation in a table, held flat beyond its ends
@@ -157,6 +167,22 @@ module kedge_model (
     for (k = 1; k < n_net; k++)
       if (x <= net_vo[k]) return lin(x, net_vo[k-1], net_vo[k], net_err[k-1], net_err[k]);
     return net_err[n_net-1];
+  endfunction
+
+  // Ron(v): the ADC switch's resistance at the level v across it, held flat beyond the table's
+  // ends, and held at least at 0.8 dt / Cadc: below that the explicit step would not be stable,
+  // and the branch's time constant (under 20 ps at dt = 20 ps) lies far above the loop's band
+  function automatic real ron_at(input real x);
+    int k;
+    real r;
+    r = ron_r[n_ron-1];
+    if (x <= ron_vo[0]) r = ron_r[0];
+    else begin
+      for (k = 1; k < n_ron; k++)
+        if (x <= ron_vo[k]) begin r = lin(x, ron_vo[k-1], ron_vo[k], ron_r[k-1], ron_r[k]); break; end
+    end
+    if (r < 0.8 * dt_ns * 1e-9 / cadc) r = 0.8 * dt_ns * 1e-9 / cadc;
+    return r;
   endfunction
 
   // slew limit: a stage's current i = I tanh(x / I), with I the largest current in x's direction
@@ -246,7 +272,7 @@ module kedge_model (
   //   (C2 + Cm2) dv2/dt - Cm2 dvo/dt = slew(gm2 u2) - g2 v2
   //   -Cm1 dv1/dt - Cm2 dv2/dt + (C3 + Cm1 + Cm2 + Cnet) dvo/dt
   //        = slew(-gm3 v2) - g3 (vo - vo_op) - (vo - va)/Ron + k_feed dvp/dt
-  //   Cadc dva/dt = (vo - va)/Ron while smp is high
+  //   Cadc dva/dt = (vo - va)/Ron while smp is high, Ron = Ron((vo + va)/2) (table)
   //   tin dvp/dt = vin - vp, vin = vgated in phase 2, vrail in phase 1 (the input plate's switch)
   real m11, m12, m13, m21, m22, m23, m31, m32, m33, det;   // inverse of the capacitance matrix
   task automatic cap_matrix();
@@ -274,7 +300,7 @@ module kedge_model (
     k_im = (i1_ - im_) / taum1;
     k_w2 = (v1_ - w2_) * 2.0 / tau2;
     u2 = 2.0 * w2_ - v1_;
-    iadc = c_smp ? (vo_ - va_) / ron : 0.0;
+    iadc = c_smp ? (vo_ - va_) / ron_at(0.5 * (vo_ + va_)) : 0.0;
     k_va = iadc / cadc;
     r1 = 0.5 * (i1_ + im_) - g1 * v1_;
     r2 = slew(gm2 * u2, i2p, i2n) - g2 * v2_;
