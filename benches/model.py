@@ -155,6 +155,19 @@ def run(cmd: list[str], cwd: Path, log: Path) -> None:
 AC_NAMES = ["v1", "v2", "vo", "vx", "vcm", "io", "vp", "vn", "vf", "vr", "va"]
 
 
+def level_lines(text: str, tag: str, what: str, count: int = 13) -> tuple[np.ndarray, np.ndarray]:
+    """The 'TAG LEVEL VALUE' lines of a log as two arrays; BenchError unless there are COUNT."""
+    rows = [ln.split()[1:] for ln in text.splitlines() if ln.startswith(tag + " ")]
+    try:
+        x = np.array([float(a) for a, _ in rows])
+        y = np.array([float(b) for _, b in rows])
+    except ValueError as exc:
+        raise BenchError(f"model_ac: garbled {what} line: {exc}") from exc
+    if len(x) != count:
+        raise BenchError(f"model_ac: {len(x)} {what} points, expected {count}")
+    return x, y
+
+
 def block_ac(d: Path) -> dict:
     netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     sizes = {k: (w, l) for k, (w, l) in ex.ota_miller_sizes(netlist).items()}
@@ -164,22 +177,8 @@ def block_ac(d: Path) -> dict:
                       {k.upper(): f"w={w:g}u l={l:g}u" for k, (w, l) in sizes.items()})
     text = ngspice(deck, "model_ac_done")
     figs = ex.figures(text)
-    dc = [ln.split()[1:] for ln in text.splitlines() if ln.startswith("dc ")]
-    try:
-        dc_vo = np.array([float(a) for a, _ in dc])
-        dc_e = np.array([float(b) for _, b in dc])
-    except ValueError as exc:
-        raise BenchError(f"model_ac: garbled static curve line: {exc}") from exc
-    if len(dc_vo) != 13:
-        raise BenchError(f"model_ac: {len(dc_vo)} static curve points, expected 13")
-    rl = [ln.split()[1:] for ln in text.splitlines() if ln.startswith("ron ")]
-    try:
-        ron_lvl = np.array([float(a) for a, _ in rl])
-        ron_r = np.array([float(b) for _, b in rl])
-    except ValueError as exc:
-        raise BenchError(f"model_ac: garbled ADC switch line: {exc}") from exc
-    if len(ron_lvl) != 13:
-        raise BenchError(f"model_ac: {len(ron_lvl)} ADC switch points, expected 13")
+    dc_vo, dc_e = level_lines(text, "dc", "static curve")
+    ron_lvl, ron_r = level_lines(text, "ron", "ADC switch")
     exc_ = []
     freq = None
     for k in range(4):

@@ -316,3 +316,49 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     island's feedback path lags twice its input path (0.65 against 0.32 ns). A separate lag for
     Sfo on Cf's plate was tried: ss_cold -22%, tt +10%, ff_cold +15% (not kept). Open: the row
     stays pending at ss_cold and ff_hot_wcs.
+41. **model_settle missed at ss_cold: 15.5%, the model fast** (20.1 ns both ways against 23.7 and
+    23.6 ns; benches/model.py, commit 0fd4619, signoff sim signoff/kedgesense.toml model --corner
+    ss_cold). The transistors approach monotonically with a tail of about 3 ns (10 mV at 13 ns
+    after the clk edge); the model overshot by 3 mV at 15 ns and left the band earlier. Stage 1's
+    current during the slew, read from s1 and OUT of a transistor run with the node voltages
+    saved (Cm1 d(s1 - OUT)/dt + C1 ds1/dt), matches the model's within a few uA (50 uA peak), so
+    the stages' current limits are not the cause. Cause: the model held the ADC switch at its
+    mid-rail resistance (501 ohm from the AC identification at OUT 0.6 V), while the transmission
+    gate's resistance at ss_cold falls from 440 ohm at 0.6 V to 52 ohm at 0.85 V and 30 ohm at
+    0.35 V (avdd 1.08 V, -10 C): in the step the ADC's 1 pF is bound to OUT far more tightly than
+    the model had it. Fix: the ADC switch's resistance against the level, a table of 13 points
+    over OUT 0.30 to 0.90 V from a DC run of the same block deck (benches/model_ac.sp, 10 uA from
+    the ADC's capacitor node through its switch), read at the midpoint of its two nodes, held at
+    least at 0.8 dt / Cadc (16 to 18 ohm at dt 20 ps; ff_cold over most of the range, tt and
+    ff_hot only near 0.30 V reach under it) for the explicit step's stability. With it (commit 8e3f8a4, signoff sim ...
+    model, each corner): ss_cold 12.3%, tt 10.9% (the figures table in model/README.md).
+42. **Four other changes for ss_cold and ff_hot_wcs, none kept** (each the model rerun on the
+    parameter files and the transistors' waveforms of the six runs of commit 0fd4619, with the
+    change's own parameters; worst of the six corners in brackets):
+    - Sfo's resistance against the level as a lag of Cf's plate (Ron times Cf (1 - Cf/Ct)), the
+      island's lag taux less Sfo's share at 0.6 V left for S4: the ss_cold step then has the
+      transistors' monotone shape but leads them by about 1.3 ns (ss_cold 19.8%, ff_hot_wcs
+      22.5%); Sfo's table alone 14.8% at ss_cold, with the ADC switch's table 19.8% (the two
+      are not additive). Not kept: the shape is right but the figure worse; taux from the AC
+      identification already holds Sfo at mid-rail, and splitting it needs its own block run.
+    - The RC branch for OUT's admittance (failures 39), fitted over 1 to 600 MHz (0.72 pF
+      through 3.8 ns at ss_cold): ss_cold 4.1%, but tt 29.4% and ff_cold 23.3%, ff_hot_wcs
+      24.2%; with the ADC table as well, ss_cold 7.2% and tt 30.2%. Not kept, as in failures 39:
+      the transistors' tail at tt is of the opposite sign (+0.05 mV at 30 ns).
+    - A square-law mirror for stage 1 (the mirror's gate drive q as the state, its current
+      I0 (q^2 - 1), off below q = 0: the stage-1 mirror node g1 sits 90 mV low for 8 ns in the
+      transistors' falling step at ff_hot_wcs), with trial quiescent currents, one for every
+      corner: 15 and 30 uA alone, 25 and 40 uA with both switch tables: ff_hot_wcs 18.2, 20.2,
+      19.1 and 26.8%, ff_cold 35.5, 19.5, 23.0 and 17.0%. Not kept: no trial met, and a trial I0 is
+      no block measurement there. With I0 from a DC run of the block deck (s1 held at its
+      operating point, then g1 held at avss: the change of the current into s1, 25.0 uA at tt,
+      27.8 ss_hot, 28.2 ss_cold, 21.9 ff_cold, 21.1 ff_hot and ff_hot_wcs) and the ADC table:
+      ff_hot_wcs 19.3%, ss_cold 12.6%, but ff_cold 27.9% and ss_hot 14.5%. Not kept.
+    - Stage 1's largest currents scaled by 0.6 (a sensitivity, not a candidate): ss_cold 10.9%,
+      ff_hot_wcs 13.4%, tt 23.9%.
+    Open: ff_hot_wcs. The transistors there overshoot (-1.7 mV at 23 ns in the fall, +0.46 mV
+    in the rise) and return with about 4.7 ns; at ff_hot (the same OTA, capacitors 22% smaller)
+    they overshoot twice as far as the model as well, but there the model's own overshoot ends
+    late enough to meet. Larger capacitors make the model settle earlier (its loop better
+    damped) while the transistors settle later; the candidates are stage 1's large-signal
+    recovery (g1 off while the fold branch is starved) and the nb3 branch that is not linear.

@@ -32,7 +32,9 @@ stage 1's fold and mirror poles (half its signal passes the mirror), stage 2's t
 the stages' largest currents (slew), the offset and the OTA's static curve; the network as the
 charge on the X and N islands (Cs, Cf, Cr, the island's parasitic), the OTA's input behind S4's lag,
 the parking loop through Cr in phi1 and the charge S4 leaves on X (the parking level); the ADC's
-1 pF joining OUT through its switch at the start of phi2 with the previous sample; the input
+1 pF joining OUT through its switch at the start of phi2 with the previous sample, the switch's
+resistance against the level (a table from a DC run of the block deck: at ss_cold 440 ohm at
+0.6 V, 52 ohm at 0.85 V); the input
 plate's time constant; the phase delays of kedge_noc; the network's charge error against the output
 level (a table); the fixture's references (VCM 0.7 V, VBASE 0.6 V).
 
@@ -45,14 +47,18 @@ Left out, each with the reason:
   from the transistors' (tt: rise +6%, fall +22%; ff_cold rise +26%; ss_hot rise -21%), because in
   the full-scale steps nb3 does not answer OUT linearly (docs/failures.md).
 - The transistors' final approach after a full-scale step is slower than their own small-signal
-  loop at the same corner, most at ss_cold and at the crossing ff_hot_wcs, where model_settle
-  misses (the table below; at ff_hot_wcs the transistors' stage 1 slews on a starved fold branch,
-  docs/failures.md item 34's mechanism): at ss_hot the last 20 mV decay with about 2.7 ns in the transistors and
+  loop at the same corner, most at the crossing ff_hot_wcs, where model_settle misses (the table
+  below; there the transistors overshoot and return with about 4.7 ns, and their stage 1 slews
+  on a starved fold branch, docs/failures.md item 34's mechanism; the changes tried are in the
+  model's notes of docs/failures.md): at ss_hot the last 20 mV decay with about 2.7 ns in the transistors and
   2.0 ns in the model, while the model's closed-loop response from the AC identification matches the
   transistors' within 1% in magnitude and 1 degree in phase up to 50 MHz (ss_hot). Some part of the
   OTA recovers slowly from the step (a large-signal effect); the model has none.
 - Reset (run low) holds the model at its operating point (OUT at VBASE) instead of letting OUT run
   open-loop as the transistors do; the first cycles after run rises differ, none of the measured ones.
+- Sfo's resistance is not a separate element: the island's lag taux, read at OUT 0.6 V, holds it
+  at its mid-rail value (1.0 kOhm at ss_cold against 125 ohm at 0.85 V); a level-dependent Sfo lag
+  was tried and not kept (docs/failures.md).
 - The stages' small-signal figures are those at OUT 0.6 V; at 0.36 and 0.84 V gm3 moves by -6% and
   +2% and g3 by up to +50% (ss_hot), and the static curve carries the DC part of that.
 
