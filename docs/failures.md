@@ -331,7 +331,8 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     the ADC's capacitor node through its switch), read at the midpoint of its two nodes, held at
     least at 0.8 dt / Cadc (16 to 18 ohm at dt 20 ps; ff_cold over most of the range, tt and
     ff_hot only near 0.30 V reach under it) for the explicit step's stability. With it (commit 8e3f8a4, signoff sim ...
-    model, each corner): ss_cold 12.3%, tt 10.9% (the figures table in model/README.md).
+    model, each corner): ss_cold 12.3% (20.8 / 21.0 ns against 23.7 / 23.6 ns), tt 10.9%,
+    ss_hot 3.9%, ff_cold 13.6%, ff_hot 7.0%; ff_hot_wcs 23.2% still missed (item 42).
 42. **Four other changes for ss_cold and ff_hot_wcs, none kept** (each the model rerun on the
     parameter files and the transistors' waveforms of the six runs of commit 0fd4619, with the
     change's own parameters; worst of the six corners in brackets):

@@ -62,18 +62,23 @@ Left out, each with the reason:
 - The stages' small-signal figures are those at OUT 0.6 V; at 0.36 and 0.84 V gm3 moves by -6% and
   +2% and g3 by up to +50% (ss_hot), and the static curve carries the DC part of that.
 
-## Figures (the model bench, signoff sim signoff/kedgesense.toml model --corner C --out DIR -j 1)
+## Figures (the model bench, signoff sim signoff/kedgesense.toml model --corner C --out DIR -j 1, commit 8e3f8a4)
 
 | corner | settle_err_pct | rise model / transistors ns | fall model / transistors ns | inl_pct | model_gain | bench time |
 |---|---|---|---|---|---|---|
-| tt | 11.29 | 18.69 / 19.60 | 19.28 / 17.33 | 0.0067 | 3.9992 | 2 min 27 s |
-| ss_hot | 3.20 | 25.57 / 26.42 | 26.78 / 26.61 | 0.0084 | 3.9992 | 2 min 24 s |
-| ss_cold | 15.52 (missed) | 20.06 / 23.75 | 20.06 / 23.63 | 0.0111 | 3.9999 | 2 min 28 s |
-| ff_cold | 13.52 | 16.29 / 14.43 | 14.85 / 17.17 | 0.0028 | 3.9991 | 2 min 27 s |
-| ff_hot | 7.12 | 25.67 / 26.50 | 26.79 / 28.84 | 0.0118 | 3.9978 | 2 min 27 s |
-| ff_hot_wcs | 23.22 (missed) | 23.19 / 29.43 | 25.63 / 33.37 | 0.0119 | 3.9976 | 2 min 26 s |
+| tt | 10.91 | 18.65 / 19.60 | 19.22 / 17.33 | 0.0067 | 3.9992 | 3 min 2 s |
+| ss_hot | 3.89 | 25.39 / 26.42 | 26.59 / 26.61 | 0.0084 | 3.9992 | 2 min 47 s |
+| ss_cold | 12.34 | 20.82 / 23.75 | 20.96 / 23.63 | 0.0111 | 3.9999 | 3 min 4 s |
+| ff_cold | 13.57 | 16.28 / 14.43 | 14.84 / 17.17 | 0.0028 | 3.9991 | 3 min 10 s |
+| ff_hot | 7.05 | 25.68 / 26.50 | 26.81 / 28.84 | 0.0118 | 3.9978 | 2 min 49 s |
+| ff_hot_wcs | 23.25 (missed) | 23.19 / 29.43 | 25.62 / 33.37 | 0.0119 | 3.9976 | 3 min 4 s |
 
-Bench times with two corners run side by side on two cores (-j 1 each).
+Bench times with two corners run side by side (-j 1 each) while other sign-off runs held the
+machine's load near 5: the block decks and the transistors' run, unchanged by commit 8e3f8a4,
+took 17 to 20% longer than in the runs of commit 0fd4619 (2 min 24 s to 2 min 28 s a corner); the
+ADC switch's table adds 13 operating points to benches/model_ac.sp. Commit 0fd4619, before the
+table: tt 11.29%, ss_hot 3.20%, ss_cold 15.52% (missed), ff_cold 13.52%, ff_hot 7.12%, ff_hot_wcs
+23.22% (missed).
 
 INL: the model's samples over drops of -60 to +60 mV in 2 mV steps, the largest distance from their
 least-squares line, in % of the 480 mV output full scale.
@@ -82,7 +87,8 @@ least-squares line, in % of the 480 mV output full scale.
 
 `make model-vs-sizing` runs the model bench at ss_hot and sets its block figures beside
 build/sizing.txt (the sizing that sized the OTA), flagging each more than 15% apart
-(build/model_vs_sizing.txt). The reasons for the flagged figures (the ss_hot run of the table above):
+(build/model_vs_sizing.txt). The reasons for the flagged figures (the ss_hot run of commit 0fd4619;
+the ss_hot run of commit 8e3f8a4 reads the same block figures and a settling time of 26.59 ns):
 
 Figures (model against sizing): gm1 1.101 / 0.940 mS, gm2 0.326 / 0.166 mS, gm3 6.37 / 5.37 mS,
 Cm2 281 / 200 fF, CL 2.12 / 1.40 pF, stage-1 current 92 / 214 uA, stage-3 sink 560 / 475 uA flagged;
