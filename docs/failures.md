@@ -348,7 +348,7 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     island's feedback path lags twice its input path (0.65 against 0.32 ns). A separate lag for
     Sfo on Cf's plate was tried: ss_cold -22%, tt +10%, ff_cold +15% (not kept). Open: the row
     stays pending at ss_cold and ff_hot_wcs.
-41. **model_settle missed at ss_cold: 15.5%, the model fast** (20.1 ns both ways against 23.7 and
+44. **model_settle missed at ss_cold: 15.5%, the model fast** (20.1 ns both ways against 23.7 and
     23.6 ns; benches/model.py, commit 0fd4619, signoff sim signoff/kedgesense.toml model --corner
     ss_cold). The transistors approach monotonically with a tail of about 3 ns (10 mV at 13 ns
     after the clk edge); the model overshot by 3 mV at 15 ns and left the band earlier. Stage 1's
@@ -364,8 +364,8 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     least at 0.8 dt / Cadc (16 to 18 ohm at dt 20 ps; ff_cold over most of the range, tt and
     ff_hot only near 0.30 V reach under it) for the explicit step's stability. With it (commit 8e3f8a4, signoff sim ...
     model, each corner): ss_cold 12.3% (20.8 / 21.0 ns against 23.7 / 23.6 ns), tt 10.9%,
-    ss_hot 3.9%, ff_cold 13.6%, ff_hot 7.0%; ff_hot_wcs 23.2% still missed (item 42).
-42. **Four other changes for ss_cold and ff_hot_wcs, none kept** (each the model rerun on the
+    ss_hot 3.9%, ff_cold 13.6%, ff_hot 7.0%; ff_hot_wcs 23.2% still missed (item 45).
+45. **Four other changes for ss_cold and ff_hot_wcs, none kept** (each the model rerun on the
     parameter files and the transistors' waveforms of the six runs of commit 0fd4619, with the
     change's own parameters; worst of the six corners in brackets):
     - Sfo's resistance against the level as a lag of Cf's plate (Ron times Cf (1 - Cf/Ct)), the
@@ -374,9 +374,9 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
       22.5%); Sfo's table alone 14.8% at ss_cold, with the ADC switch's table 19.8% (the two
       are not additive). Not kept: the shape is right but the figure worse; taux from the AC
       identification already holds Sfo at mid-rail, and splitting it needs its own block run.
-    - The RC branch for OUT's admittance (failures 39), fitted over 1 to 600 MHz (0.72 pF
+    - The RC branch for OUT's admittance (item 42), fitted over 1 to 600 MHz (0.72 pF
       through 3.8 ns at ss_cold): ss_cold 4.1%, but tt 29.4% and ff_cold 23.3%, ff_hot_wcs
-      24.2%; with the ADC table as well, ss_cold 7.2% and tt 30.2%. Not kept, as in failures 39:
+      24.2%; with the ADC table as well, ss_cold 7.2% and tt 30.2%. Not kept, as in item 42:
       the transistors' tail at tt is of the opposite sign (+0.05 mV at 30 ns).
     - A square-law mirror for stage 1 (the mirror's gate drive q as the state, its current
       I0 (q^2 - 1), off below q = 0: the stage-1 mirror node g1 sits 90 mV low for 8 ns in the
