@@ -8,10 +8,12 @@ kedgesense supply: a 50 mV step with 1 ns edges on avdd, 10 ns into the amplify 
 * from avdd) and run stay steady; only avdd moves. Measured cycle 5 (timeline of
 * benches/common.inc): its amplify phase starts at 550.1 ns (clk rising at 50%), the step runs from
 * 560.1 to 561.1 ns and stays; sample at p2e's fall near 600 ns. Three transients: no step, up, down.
-* Time steps of at most 100 ps (ten on each 1 ns edge of the step): against 50 ps the figures moved
-* by at most 0.05 mV (step_mv 1.3302 against 1.3215 mV at tt, 2.2836 against 2.2858 mV at ff_hot;
-* signoff sim signoff/kedgesense.toml supply at each corner, OTA extracted, commit 3a8fec9), and the
-* bench takes about 330 s a corner instead of 560 s.
+* Time steps of at most 200 ps (five on each 1 ns edge of the step): against 50 ps step_mv moved by
+* at most 0.013 mV and each signed move by at most 0.07 mV (step_mv 1.3344 against 1.3215 mV at tt,
+* 2.2812 against 2.2858 mV at ff_hot; 100 ps gave 1.3302 and 2.2836; signoff sim
+* signoff/kedgesense.toml supply at each corner, OTA extracted, commits 3a8fec9 and 2065faf, the
+* same circuit), and the bench takes about 250 s a corner instead of 560 s: the planted supply
+* fault reruns it at every corner inside CI's time.
 
 .include $ROOT/analog/kedge_top.sp
 .include $ROOT/benches/common.inc
@@ -39,7 +41,7 @@ foreach st 0 0.05 -0.05
   alterparam kb_dstep = $st
   reset
   save v(vout0) v(vout1) v(vout2) v(smp0) v(smp1) v(smp2) v(xfe0.smpb) v(xfe1.smpb) v(xfe2.smpb) v(clk) v(avdd)
-  tran 100p 610n 0 100p
+  tran 200p 610n 0 200p
   let h = 0.5*vecmax(v(clk))
   let lim = 0.01*vecmax(v(clk))
   let s = vector(3)
