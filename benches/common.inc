@@ -70,3 +70,25 @@ Rib    avdd   ibias 10meg
 Xfe    avdd 0 vrail_t vgated_t vcm_t vbase_t ibias clk_t run_t vout smp smpb p2 p2b kedge_top
 Xadc   vout smp smpb avdd 0 kb_adc
 .ends kb_fe
+
+* ---- the switch gates of a held phase (the loop, noise and model decks) ----
+* The static levels that kedge_noc and kedge_lvl hold with run high, from ideal sources: ph = 1 is
+* clk held high (phi2, amplify), ph = 0 clk held low (phi1, parking). With the clock generator's
+* and the level shifters' latches in such a deck the operating point does not converge.
+.subckt kb_gates p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb smp smpb params: ph=1
+Vp1   p1   0 {vdd*(1-ph)}
+Vp1b  p1b  0 {vdd*ph}
+Vp1e  p1e  0 {vdd*(1-ph)}
+Vp1eb p1eb 0 {vdd*ph}
+Vp2   p2   0 {vdd*ph}
+Vp2b  p2b  0 {vdd*(1-ph)}
+Vs4g  s4g  0 {vdd*(1-ph)}
+Vsrr  srr  0 {vdd*ph}
+Vsrrb srrb 0 {vdd*(1-ph)}
+Vsro  sro  0 {vdd*(1-ph)}
+Vsrob srob 0 {vdd*ph}
+Vs1pb s1pb 0 {vrail*ph}
+Vs2pb s2pb 0 {vrail*(1-ph)}
+Vsmp  smp  0 {vdd*ph}
+Vsmpb smpb 0 {vdd*(1-ph)}
+.ends kb_gates

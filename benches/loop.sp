@@ -47,23 +47,8 @@ Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb 
 Xadc  vout smp smpb avdd 0 kb_adc
 
 * switch gates: the static levels of kedge_noc and kedge_lvl in the phase held (kb_clkv = 1:
-* clk high, amplify; 0: clk low, parking; run high), from ideal sources: with the clock
-* generator's and the level shifters' latches in the deck the operating point does not converge
-Vp1   p1   0 {vdd*(1-kb_clkv)}
-Vp1b  p1b  0 {vdd*kb_clkv}
-Vp1e  p1e  0 {vdd*(1-kb_clkv)}
-Vp1eb p1eb 0 {vdd*kb_clkv}
-Vp2   p2   0 {vdd*kb_clkv}
-Vp2b  p2b  0 {vdd*(1-kb_clkv)}
-Vs4g  s4g  0 {vdd*(1-kb_clkv)}
-Vsrr  srr  0 {vdd*kb_clkv}
-Vsrrb srrb 0 {vdd*(1-kb_clkv)}
-Vsro  sro  0 {vdd*(1-kb_clkv)}
-Vsrob srob 0 {vdd*kb_clkv}
-Vs1pb s1pb 0 {vrail*kb_clkv}
-Vs2pb s2pb 0 {vrail*(1-kb_clkv)}
-Vsmp  smp  0 {vdd*kb_clkv}
-Vsmpb smpb 0 {vdd*(1-kb_clkv)}
+* clk high, amplify; 0: clk low, parking; run high), benches/common.inc's kb_gates
+Xg    p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb smp smpb kb_gates ph={kb_clkv}
 
 * noiseless DC path into X: 1 kOhm at DC, 1 TOhm in the AC analysis
 Bfb   fb 0 V = v(vout) - (kb_vo - 0.7)

@@ -43,22 +43,8 @@ Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb 
 +     s1pb s2pb avdd 0 kedge_sc
 Xadc  vout smp smpb avdd 0 kb_adc
 
-* switch gates in phi2 (clk high, run high)
-Vp1   p1   0 0
-Vp1b  p1b  0 {vdd}
-Vp1e  p1e  0 0
-Vp1eb p1eb 0 {vdd}
-Vp2   p2   0 {vdd}
-Vp2b  p2b  0 0
-Vs4g  s4g  0 0
-Vsrr  srr  0 {vdd}
-Vsrrb srrb 0 0
-Vsro  sro  0 0
-Vsrob srob 0 {vdd}
-Vs1pb s1pb 0 {vrail}
-Vs2pb s2pb 0 0
-Vsmp  smp  0 {vdd}
-Vsmpb smpb 0 0
+* switch gates in phi2 (clk high, run high), benches/common.inc's kb_gates
+Xg    p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb smp smpb kb_gates ph=1
 
 * noiseless DC path into X: 1 kOhm at DC, 1 TOhm in the AC analysis
 Bfb   fb 0 V = v(vout) - (kb_vo - 0.7)

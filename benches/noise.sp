@@ -60,24 +60,9 @@ Xsc   p n x f r vout vrail vgated vcm vbase p1 p1b p1e p1eb p2 p2b s4g srr srrb 
 +     s1pb s2pb avdd 0 kedge_sc
 Xadc  vout smp smpb avdd 0 kb_adc
 * switch gates: the static levels of kedge_noc and kedge_lvl with clk and run held high
-* (kb_ph = 1, amplify), from ideal sources: with the clock generator's and the level shifters'
-* latches in the deck the operating point does not converge
+* (kb_ph = 1, amplify), benches/common.inc's kb_gates
 .param kb_ph = 1
-Vp1   p1   0 {vdd*(1-kb_ph)}
-Vp1b  p1b  0 {vdd*kb_ph}
-Vp1e  p1e  0 {vdd*(1-kb_ph)}
-Vp1eb p1eb 0 {vdd*kb_ph}
-Vp2   p2   0 {vdd*kb_ph}
-Vp2b  p2b  0 {vdd*(1-kb_ph)}
-Vs4g  s4g  0 {vdd*(1-kb_ph)}
-Vsrr  srr  0 {vdd*kb_ph}
-Vsrrb srrb 0 {vdd*(1-kb_ph)}
-Vsro  sro  0 {vdd*(1-kb_ph)}
-Vsrob srob 0 {vdd*kb_ph}
-Vs1pb s1pb 0 {vrail*kb_ph}
-Vs2pb s2pb 0 {vrail*(1-kb_ph)}
-Vsmp  smp  0 {vdd*kb_ph}
-Vsmpb smpb 0 {vdd*(1-kb_ph)}
+Xg    p1 p1b p1e p1eb p2 p2b s4g srr srrb sro srob s1pb s2pb smp smpb kb_gates ph={kb_ph}
 Bfb   fb 0 V = v(vout) + 0.1
 Rdc   fb x 1k ac=1e12 noisy=0
 
