@@ -57,8 +57,14 @@ pytest: build/.deps tables
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its own folder; a failed one fails the target after all have run
+# signoff shares its workers among the planted faults' reruns, and each fault runs its corners on
+# its share: with 8 workers the four faults of kedgesense.toml got two each, and the supply fault's
+# six corners ran in three rounds (faults 833 s of a 1879 s run, commit 585b6d2). 24 workers give
+# each fault its six corners at once; every run is one ngspice thread, so the machine's cores are
+# shared by all of them (a run then takes longer, the whole less).
+SIGNOFF_JOBS ?= 24
 signoff: gds rtl
-	@st=0; for c in $(CONFIGS); do echo "==== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || st=1; done; exit $$st
+	@st=0; for c in $(CONFIGS); do echo "==== $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS)"; $(SIGNOFF) run $$c -j $(SIGNOFF_JOBS) || st=1; done; exit $$st
 
 test: pytest signoff
 

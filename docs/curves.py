@@ -182,7 +182,7 @@ def plot_settle(runs, corners, out, commit):
             not_run(top, 0.97, 0.5, "model not run", ha="right")
         else:
             rows = read_csv(mdir / MODEL_SETTLE[0], MODEL_SETTLE[1])
-            figs = read_figures(mdir / "run.log")
+            figs = read_figures(Run.log_of(mdir))
             tm = np.array([r["t_ns"] for r in rows])
             times = {}
             for pol in ("rise", "fall"):
@@ -450,12 +450,12 @@ def plot_sizing(runs, sizing_txt, ota_txt, out, commit):
     if mdir is None:
         print(f"model not run at ss_hot: no {MODEL} bench in the run folders given")
     else:
-        mf = read_figures(mdir / "run.log")
+        mf = read_figures(Run.log_of(mdir))
         r_mod = []
         for row, (key, scale, _) in SIZING_ROWS.items():
             if key in MODEL_FIGURES:
                 if key not in mf:
-                    die(f"{mdir}/run.log: the model bench printed no {key}")
+                    die(f"{Run.log_of(mdir)}: the model bench printed no {key}")
                 r_mod.append(mf[key] * MODEL_FIGURES[key] / (ota[key] * scale))
             else:
                 r_mod.append(math.nan)

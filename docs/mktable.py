@@ -1,10 +1,11 @@
 """Generator of the README's table of results from two runs' spec/values.csv.
 
-Usage: python3 docs/mktable.py EXTRACTED.csv SCHEMATIC.csv COMMIT
+Usage: python3 docs/mktable.py EXTRACTED.csv COMMIT_E SCHEMATIC.csv COMMIT_S
   EXTRACTED.csv  spec/values.csv of `signoff run signoff/kedgesense.toml` (the OTA extracted from
                  its layout, the other leaves from their schematics with estimated wire loads)
   SCHEMATIC.csv  spec/values.csv of `signoff sim signoff/kedgesense.toml BENCH ... --schematic`
                  (every leaf from its schematic)
+  COMMIT_E, COMMIT_S  the commits the two runs were made at (printed with the table)
 Prints a Markdown table: each locked row with its limit, the project's margin target (room for
 layout, issue of the corners and the drawn OTA), and its figure at tt and its worst figure with the
 corner in each run; the state is the extracted run's against the limit. Generated text; the README
@@ -51,10 +52,11 @@ def figures(spec, vals):
     return (f"{tt[-1]:.4g}" if tt else ""), f"{worst[1]:.4g} ({worst[0]})", ok
 
 
-def main(extracted, schematic, commit):
+def main(extracted, commit_e, schematic, commit_s):
     rows = {r["name"]: r for r in tomllib.load(open(LIMITS, "rb"))["spec"]}
     ext, sch = load(extracted), load(schematic)
-    print(f"Commit {commit}: the five locked corners and the project corner ff_hot_wcs. Schematic:")
+    print(f"Extracted OTA at commit {commit_e}, schematic at commit {commit_s}: the five locked corners and")
+    print("the project corner ff_hot_wcs. Schematic:")
     print("every leaf from its schematic (the OTA's without wiring, the others with their estimated")
     print("wire loads). Extracted OTA: kedge_ota extracted from its layout with its wiring, the other")
     print("leaves as on the schematic (the sign-off run). The state is the extracted run's against the")
@@ -67,11 +69,13 @@ def main(extracted, schematic, commit):
         lim += f" {spec.get('unit', '')}"
         s_tt, s_w, _ = figures(spec, sch.get(name, []))
         e_tt, e_w, ok = figures(spec, ext.get(name, []))
-        state = "not measured: see signoff/pending" if ok is None else ("met" if ok else "missed")
-        if spec.get("stretch") and ok is None:
-            state = "stretch, not measured: see signoff/pending"
+        state = "not measured: see signoff/pending" if ok is None else ("met" if ok else "missed: see signoff/pending")
+        if spec.get("stretch"):
+            state = "stretch, not measured: see signoff/pending" if ok is None else "stretch, " + state
         print(f"| {name} | {lim} | {MARGIN.get(name, '')} | {s_tt} | {s_w} | {e_tt} | {e_w} | {state} |")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    if len(sys.argv) != 5:
+        sys.exit(__doc__)
+    main(*sys.argv[1:5])

@@ -4,7 +4,7 @@ docs/mkdatasheet.py). Standard library only.
 A run folder is the --out folder of `signoff sim` or `signoff run`: spec/values.csv (every row's
 figure at each corner or sample), and for each bench and corner (or mismatch sample)
 spec/BENCH/WHERE/ with the deck (run.sp), the netlist of its cells (cells.spice), its log
-(run.log) and the files the deck wrote there. `signoff run` also leaves report.json.
+(run.log; command.log of a command bench) and the files the deck wrote there. `signoff run` also leaves report.json.
 Every reader here stops the program (exit 1, with the reason) on a missing file or a line it
 cannot parse; nothing is skipped in silence.
 """
@@ -91,9 +91,17 @@ class Run:
         self.where = {}                  # bench -> {where: folder}
         for d in sorted(self.spec.iterdir()):
             if d.is_dir():
-                self.where[d.name] = {w.name: w for w in sorted(d.iterdir()) if (w / "run.log").exists()}
+                self.where[d.name] = {w.name: w for w in sorted(d.iterdir()) if self.log_of(w)}
         report = self.path / "report.json"
         self.report = json.load(open(report)) if report.exists() else None
+
+    @staticmethod
+    def log_of(folder):
+        """A run's log: run.log of a deck, command.log of a command bench; None if neither."""
+        for name in ("run.log", "command.log"):
+            if (folder / name).exists():
+                return folder / name
+        return None
 
     def has(self, bench, where):
         return where in self.where.get(bench, {})
@@ -104,7 +112,7 @@ class Run:
         return self.where[bench][where]
 
     def figures(self, bench, where):
-        return read_figures(self.folder(bench, where) / "run.log")
+        return read_figures(self.log_of(self.folder(bench, where)))
 
     def netlist(self, bench, where):
         """How the OTA was simulated in one run: "extracted" (its layout's netlist), "schematic",
