@@ -88,7 +88,7 @@ curves: build/.deps sizing
 datasheet:
 	@test -n "$(VALUES)" -a -n "$(COMMIT)" || { echo "usage: make datasheet VALUES='FILE ...' COMMIT=C"; exit 1; }
 	$(PYTHON) docs/mkdatasheet.py --write docs/datasheet.md $(foreach v,$(VALUES),$(v) $(COMMIT))
-# ---- h-model: the real-number model beside the sizing, and its committed tt parameters ----
+# The real-number model beside the sizing, and its committed tt parameters
 model-vs-sizing: build/.deps gds
 	@test -f build/sizing.txt || { echo "build/sizing.txt is missing: run make sizing first"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --out build/model_ss_hot -j 1 2>&1 | tee build/model_ss_hot.txt
@@ -97,7 +97,6 @@ model-vs-sizing: build/.deps gds
 model-params: build/.deps gds
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt -j 1 2>&1 | tee build/model_tt.txt
 	sed '1s/$$/, copied here by make model-params/' build/model_tt/spec/model/tt/params.txt > model/params_tt.txt
-# ---- end h-model ----
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,6 @@
 # kedge_ctrl through OpenROAD-flow-scripts' stock flow for ihp-sg13g2 (flow/run.sh runs it).
-# KEDGE_ROOT is the project's root; run.sh sets it and puts WORK_HOME outside the repository.
+# KEDGE_ROOT is the project's root; run.sh sets it and puts WORK_HOME in the run's folder (the
+# sign-off's, under build/), never among the sources.
 export DESIGN_NAME     = kedge_ctrl
 export DESIGN_NICKNAME = kedge_ctrl
 export PLATFORM        = ihp-sg13g2
@@ -8,7 +9,8 @@ export VERILOG_FILES      = $(KEDGE_ROOT)/rtl/kedge_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(KEDGE_ROOT)/flow/constraint.sdc
 
-# About 25 cells. The platform's power ring (TopMetal1/2, 4.5 um off the core) wants a core of
+# 22 cells after synthesis, 48 after the clock tree and repair (the sign-off run of commit 585b6d2).
+# The platform's power ring (TopMetal1/2, 4.5 um off the core) wants a core of
 # 100 um or more, 20 um inside the die.
 export DIE_AREA  = 0 0 140 140
 export CORE_AREA = 20 20 120 120

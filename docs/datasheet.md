@@ -32,8 +32,9 @@ The pins of kedge_top (analog/kedge_top.sp), in its port order.
 The currents are the idd bench's (`signoff run signoff/kedgesense.toml` at commit f9571f4, tt,
 averaged over four whole cycles of full-scale drops).
 
-The control logic, rtl/kedge_ctrl.sv (synthesisable SystemVerilog, 10 flops, about 25 cells of
-the kit's standard cells after the stock OpenROAD flow), sits between the power manager and
+The control logic, rtl/kedge_ctrl.sv (synthesisable SystemVerilog: 10 flops, 22 of the kit's
+standard cells after synthesis and 48 after the clock tree and repair, fill cells aside; the flow
+bench of `signoff run signoff/kedgesense.toml` at commit 585b6d2), sits between the power manager and
 kedge_top and drives its run pin; the function rows run the front end through it (ngspice's
 d_cosim with Icarus). Its pins, as its header states them:
 

@@ -395,3 +395,25 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     late enough to meet. Larger capacitors make the model settle earlier (its loop better
     damped) while the transistors settle later; the candidates are stage 1's large-signal
     recovery (g1 off while the fold branch is starved) and the nb3 branch that is not linear.
+
+## The sign-off run and CI
+
+46. **The flow bench refused to run in the sign-off run** (`signoff run signoff/kedgesense.toml`
+    at commit 2065faf: the three flow rows gave no value, "refusing to run inside the
+    repository"). Cause: flow/run.sh refused any folder inside the project, and the sign-off puts
+    its run folders under build/ (the bench had only been run with `signoff sim ... --out` outside
+    the project). Fix: run.sh refuses only folders among the sources, outside build/; the flow
+    bench then gave its figures under build/ (`signoff sim signoff/kedgesense.toml flow --corner
+    tt --out build/flowtest`, the same figures as outside).
+47. **CI's sign-off would have run over 30 minutes** (the sign-off run of commit 585b6d2 with the
+    default 8 workers: spec 1045 s, faults 833 s, 1879 s in all). Cause: signoff shares its
+    workers among the planted faults' reruns (two each of eight, with four faults), so the supply
+    fault's six corners ran in three rounds of about 300 s; and the supply bench took 560 s a
+    corner at time steps of 50 ps. Fix: the supply bench's time steps at most 200 ps (its figures
+    within 0.013 mV: benches/supply.sp's header) and 24 workers for the sign-off (Makefile,
+    SIGNOFF_JOBS): `.ci/run` from a clean clone then took 1609 s (faults 518 s, commit 7f352af).
+48. **The datasheet's curves left the model out of a sign-off run's folder** (`make curves
+    RUN=build/signoff/kedgesense` at commit 585b6d2 printed "model not run"). Cause: docs/runs.py
+    took a run folder only where it held run.log, a deck's log; a command bench such as the model
+    bench writes command.log. Fix: a run's log is run.log or command.log (docs/runs.py, log_of),
+    and the curves read the model's figures from it.
