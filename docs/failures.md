@@ -411,7 +411,11 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     fault's six corners ran in three rounds of about 300 s; and the supply bench took 560 s a
     corner at time steps of 50 ps. Fix: the supply bench's time steps at most 200 ps (its figures
     within 0.013 mV: benches/supply.sp's header) and 24 workers for the sign-off (Makefile,
-    SIGNOFF_JOBS): `.ci/run` from a clean clone then took 1609 s (faults 518 s, commit 7f352af).
+    SIGNOFF_JOBS): `.ci/run` from a clean clone then took 1609 s (faults 518 s, commit 7f352af),
+    and 1806 s at commit e7cb1d3 (spec 1182 s, faults 576 s; documents and comments changed
+    only): the same work varies by about 200 s between runs, so CI stands at the 30-minute bar,
+    not under it with room. Open: the function bench's clock bridge (about 60 s a corner, item
+    38's bench) and the offset bench's 30 transients are the next cuts.
 48. **The datasheet's curves left the model out of a sign-off run's folder** (`make curves
     RUN=build/signoff/kedgesense` at commit 585b6d2 printed "model not run"). Cause: docs/runs.py
     took a run folder only where it held run.log, a deck's log; a command bench such as the model
