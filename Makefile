@@ -1,7 +1,8 @@
 # kedgesense build and test.
 #   make            gm/ID tables (ngspice, into build/gmid/), the sizing (build/sizing.txt) and the
 #                   drawn OTA's GDS (build/gds/kedge_ota.gds)
-#   make test       the Python tests (pytest) and the sign-off run of every configuration in signoff/
+#   make test       the Python tests (pytest: the sizing's and the model extraction's) and the sign-off
+#                   run of every configuration in signoff/, whose DRC is the kit's KLayout deck
 #   make crossings  once, outside CI: each block's shortest bench at the crossings of the
 #                   specification's ranges that the five corners do not hold (build/crossings.txt)
 #   make mismatch   once, outside CI: the gain bench over 30 fixed seeds at tt (build/mismatch.txt)

@@ -130,12 +130,13 @@ The OTA is drawn: layout/kedge_ota.py, a short gdstk script, writes build/gds/ke
 input pair interdigitated with dummies in a common centroid, mirrors and fold sources matched in
 rows, Cm1, Cm2 and the sink-bias filter as cap_cmim beside their nodes, substrate and well ties,
 ports labelled on metal; its matching is stated in the script's opening comment and its sizes are
-named values at its top. layout/rules.py measures the two kit rules that the specification names
-(LU.b and the wide-metal spacing) on the GDS. signoff/kedge_ota.toml signs the drawn OTA off on
-its own (DRC, LVS, pm_amplify of the extracted OTA through the loop bench, and a planted layout
-fault, Cm2's top plate on the stage-1 output, which LVS catches); signoff/kedgesense.toml
-simulates every whole-circuit row on the OTA extracted from this layout. The other leaves are
-not drawn yet: they carry estimated wire loads per net (design review B4).
+named values at its top. signoff/kedge_ota.toml signs the drawn OTA off on its own (DRC, LVS,
+pm_amplify of the extracted OTA through the loop bench, and a planted layout fault, Cm2's top
+plate on the stage-1 output, which LVS catches); signoff/kedgesense.toml simulates every
+whole-circuit row on the OTA extracted from this layout. The sign-off's DRC runs the kit's KLayout
+deck on every drawn block, and that deck executes the latch-up tie rule LU.b and the wide-metal
+spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so the project keeps no rule script of its own.
+The other leaves are not drawn yet: they carry estimated wire loads per net (design review B4).
 
 ![kedge_ota layout](docs/kedge_ota_layout.png)
 
@@ -152,7 +153,7 @@ The two set-up commands (each installs the Python packages it needs):
     make          # the main job: gm/ID tables swept with ngspice into build/gmid/, the sizing beside the netlist
                   # (build/sizing.txt), the drawn OTA's GDS (build/gds/kedge_ota.gds) and the control logic
                   # compiled for the function bench's co-simulation (build/kedge_ctrl.vvp)
-    make test     # the tests: the sizing's, the layout rules' and the model extraction's tests (pytest), then
+    make test     # the tests: the sizing's and the model extraction's tests (pytest), then
                   # `signoff run` on each configuration in signoff/ (kedgesense.toml, kedge_ota.toml), which
                   # also runs the model bench, the logic benches and the OpenROAD flow of the control logic
 
@@ -176,9 +177,9 @@ While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml s
 - sizing/: the NMC loop (nmc.py), the closed-form settling error and its search (settle.py), the
   sizing (size.py, with the OTA bench's ss_hot figures in ota_ss_hot.txt) and the gm/ID sweep
   (gmid.py).
-- layout/: the drawn OTA (kedge_ota.py) and the two kit rules measured on a GDS (rules.py).
-- tests/: the sizing's, the rules' and the model extraction's tests, and the planted faults (tests/faults/, applied to a
-  copy by the sign-off run).
+- layout/: the drawn OTA (kedge_ota.py).
+- tests/: the sizing's and the model extraction's tests, and the planted faults (tests/faults/,
+  applied to a copy by the sign-off run).
 - model/: the real-number model (kedge_model.sv, SystemVerilog for Icarus), its parameter
   extraction from block simulations (extract.py), its comparison with the sizing (vs_sizing.py)
   and the generated tt parameters (params_tt.txt); model/README.md says what it holds and leaves
