@@ -4,7 +4,8 @@
 #   make test       the Python tests (pytest: the sizing's and the model extraction's) and the sign-off
 #                   run of every configuration in signoff/, whose DRC is the kit's KLayout deck
 #   make crossings  once, outside CI: each block's shortest bench at the crossings of the
-#                   specification's ranges that the five corners do not hold (build/crossings.txt)
+#                   specification's ranges that the locked corners do not hold, by signoff sim on
+#                   crossings/kedgesense.toml (the tool's own output in build/crossings.txt)
 #   make mismatch   once, outside CI: the gain bench over 30 fixed seeds at tt (build/mismatch.txt)
 #   make curves RUN="FOLDER ..." COMMIT=C      the datasheet's plots (docs/curve_*.png) from run
 #                   folders (--out folders of signoff sim or signoff run) made at commit C
@@ -76,9 +77,22 @@ mismatch: build/.deps gds
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 30 --out build/mismatch -j 2 2>&1 | tee build/mismatch.txt
 
+# each block's shortest bench at each crossing, one signoff sim run each into its own folder; make's
+# output sync keeps each run's lines together in the record, and a failed run fails the target
+# after the others have run
+CROSSING_CONFIG := crossings/kedgesense.toml
+CROSSINGS := x_ss_bcs_hot x_ss_bcs_cold x_ff_wcs_cold ff_hot_wcs x_ss_hv_cold x_ss_hv_hot x_ff_lv_cold
+CROSSING_BENCHES := noc adc loop gain settle supply
+CROSSING_JOBS ?= 2
 crossings: build/.deps gds
-	@mkdir -p build
-	$(PYTHON) scripts/crossings.py -j 2 2>&1 | tee build/crossings.txt
+	rm -rf build/crossings build/crossings.txt
+	@mkdir -p build/crossings
+	{ echo "crossings at commit $$(git describe --always --dirty)"; \
+	  $(MAKE) --no-print-directory -k -O -j $(CROSSING_JOBS) \
+	    $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b))); } 2>&1 | tee build/crossings.txt
+
+build/crossings/%:
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out $@ -j 1
 
 # The datasheet (docs/datasheet.md): its curves from the runs' folders and the sizing, and its
 # table from the runs' spec/values.csv; both generators stop on a missing file or an unparsed line

@@ -9,18 +9,19 @@ Every reader here stops the program (exit 1, with the reason) on a missing file 
 cannot parse; nothing is skipped in silence.
 """
 import csv
-import importlib.util
 import json
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# "name = value" lines of a run's log, with ngspice's meas trailers: the reader that
-# scripts/crossings.py judges its runs with
-_spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
-_crossings = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(_crossings)
+# a figure line of a deck's log: a name, "=", a value
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+# ngspice's meas prints the value, then its window or its edges ("from= .. to= ..",
+# "targ= .. trig= ..", "at= .."); nothing else may follow a figure's value
+VALUE = re.compile(rf"({NUMBER})(?:\s+(?:from|to|targ|trig|at)=\s*{NUMBER})*")
 
 
 def die(msg):
@@ -38,10 +39,18 @@ def need(path):
 
 def read_figures(log):
     """{name: last value} of every "name = number" line of a log; a value that is no number stops."""
-    figs, bad = _crossings.parse_log(need(log))
-    if bad:
-        die(f"{log}: unparsed figure line: {bad[0]}")
-    return {k: v[-1] for k, v in figs.items()}
+    figs = {}
+    for line in open(need(log), errors="replace"):
+        m = LINE.match(line)
+        if not m:
+            continue
+        name, word = m.groups()
+        m = VALUE.fullmatch(word)
+        value = float(m.group(1)) if m else float("nan")
+        if value != value or abs(value) == float("inf"):
+            die(f"{log}: unparsed figure line: {line.strip()}")
+        figs[name] = value
+    return figs
 
 
 def read_columns(path, ncols):

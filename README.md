@@ -159,11 +159,13 @@ The two set-up commands (each installs the Python packages it needs):
 
 CI (`.ci/run`) installs its apt and pip packages, runs `make test` and prints signoff/pending.
 Once, outside CI: `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges that the five corners do not hold) and `make mismatch` (the gain bench over
-30 fixed seeds at tt); docs/corners.md records both. `make model-vs-sizing` runs the model bench at
-ss_hot and sets its block figures beside build/sizing.txt (model/README.md gives the reasons for
-the differences); `make model-params` renews model/params_tt.txt from the model bench at tt;
-`make curves` and `make datasheet` regenerate the datasheet's plots and table from run folders.
+specification's ranges that the locked corners do not hold, one `signoff sim` run each on
+crossings/kedgesense.toml, the tool's output kept in build/crossings.txt) and `make mismatch` (the
+gain bench over 30 fixed seeds at tt); docs/corners.md records both. `make model-vs-sizing` runs
+the model bench at ss_hot and sets its block figures beside build/sizing.txt (model/README.md
+gives the reasons for the differences); `make model-params` renews model/params_tt.txt from the
+model bench at tt; `make curves` and `make datasheet` regenerate the datasheet's plots and table
+from run folders.
 While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml settle --corner tt`.
 
 ## Layout of the repository
@@ -188,10 +190,11 @@ While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml s
   cycles, a sample strobe, busy). tb/: its self-checking Icarus bench around the model and its
   reset test (tb/run.py; rows logic_bench and logic_reset). flow/: the kit's stock OpenROAD flow
   for it (flow/run.sh, rows flow_slack_slow, flow_slack_fast, flow_violations).
-- scripts/: crossings.py (`make crossings`).
 - signoff/: the locked limits (equal copies of the specification's check), the two
   configurations (kedgesense.toml, the whole front end; kedge_ota.toml, the drawn OTA), and the
   pending list.
+- crossings/: kedgesense.toml, the whole front end's configuration with the crossings added as
+  corners for `make crossings`, kept out of signoff/ so that CI does not sign it off.
 - docs/: blocks.md (ports and control signals), review.md (the review table), failures.md (design
   failures, cause and fix), corners.md (crossings and mismatch), the layout's plot and its
   generator (kedge_ota_layout.py), the README table's generator (mktable.py), and the datasheet

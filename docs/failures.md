@@ -183,7 +183,9 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     every "name = value" line must hold a finite number (ngspice's meas trailers "from= .. to=",
     "targ= .. trig=" read as ngspice prints them), and a run fails on an unread line, a missing row
     figure, a tool fault, a row verdict of the tool that differs from the script's, or an OTA
-    simulated from its schematic; a missed locked row exits 1.
+    simulated from its schematic; a missed locked row exits 1. The script has since been removed,
+    because it judged the sign-off's rows itself: `make crossings` runs `signoff sim` on
+    crossings/kedgesense.toml, whose corners are the crossings, and keeps the tool's own output.
 
 ## ff_hot settling tail
 
