@@ -26,6 +26,8 @@ kedgesense settle: 0.1% settling of a 240 mV output step, both polarities, three
 .include $ROOT/benches/common.inc
 
 .option method=gear reltol=1e-4
+.param branch=0
+Vbranch nbranch 0 {branch}
 
 Vavdd avdd 0 PWL(0 0 {kb_tr} 0 {2*kb_tr} {vdd})
 Vrail vrail 0 PWL(0 0 {kb_tr} {vrail})
@@ -49,7 +51,12 @@ Xfe  avdd vrail drop clk run vout smp p2 kb_fe
 
 .control
 set num_threads=1
-save v(vout) v(clk)
+save v(vout) v(clk) v(xfe.xfe.xota.f1) v(xfe.xfe.xota.f2) v(xfe.xfe.xota.vbf)
+* fold branch currents need device probes, which only the schematic has (--schematic --at branch=1)
+let with_branch = @vbranch[dc]
+if with_branch > 0.5
+  save @n.xfe.xfe.xota.xm3c.nsg13_lv_pmos[ids] @n.xfe.xfe.xota.xm4c.nsg13_lv_pmos[ids]
+end
 tran 50p 2720n 0 50p
 * the waveforms for the datasheet's plot (docs/curves.py), into the run's folder: columns
 * time, v(vout), time, v(clk)
@@ -60,6 +67,12 @@ let band = 240e-6
 let ok = 1
 let ts = vector(6)
 let pk = vector(6)
+let vsg1 = vector(6)
+let vsg2 = vector(6)
+let ib1 = vector(6)
+let ib2 = vector(6)
+let fold1 = v(xfe.xfe.xota.f1) - v(xfe.xfe.xota.vbf)
+let fold2 = v(xfe.xfe.xota.f2) - v(xfe.xfe.xota.vbf)
 let ix = vector(length(time))
 let i = 0
 foreach m 500 900 1300 1700 2100 2500
@@ -82,6 +95,26 @@ foreach m 500 900 1300 1700 2100 2500
     let pk[$&i] = 1000 * (v_pk - 0.6)
     let v_fin = -1
     meas tran v_fin find v(vout) at=$&t_fin
+* least source-gate voltage of each fold cascode while the step settles
+    let t_end = t_amp + 35e-9
+    let g1min = -9
+    let g2min = -9
+    meas tran g1min min fold1 from=$&t_amp to=$&t_end
+    meas tran g2min min fold2 from=$&t_amp to=$&t_end
+    if (g1min < -0.5) | (g2min < -0.5)
+      echo "settle: cycle at $m ns: no fold cascode voltage found"
+      let ok = 0
+    end
+    let vsg1[$&i] = 1000 * g1min
+    let vsg2[$&i] = 1000 * g2min
+    if with_branch > 0.5
+      let i1min = -1
+      let i2min = -1
+      meas tran i1min min @n.xfe.xfe.xota.xm3c.nsg13_lv_pmos[ids] from=$&t_amp to=$&t_end
+      meas tran i2min min @n.xfe.xfe.xota.xm4c.nsg13_lv_pmos[ids] from=$&t_amp to=$&t_end
+      let ib1[$&i] = 1e6 * i1min
+      let ib2[$&i] = 1e6 * i2min
+    end
 * last time point out of the band inside the phase, then the exact exit between it and the next point
     let outside = (time ge t_amp) * (time le t_fin) * (abs(v(vout) - v_fin) gt band)
     let k = vecmax(outside * ix)
@@ -124,6 +157,16 @@ if ok > 0
   echo "rise_ns = $&rise"
   echo "park_mv = $&pkw"
   echo "fall_ns = $&fall"
+  let f1v = vecmin(vsg1)
+  let f2v = vecmin(vsg2)
+  echo "fold1_vsg_min_mv = $&f1v"
+  echo "fold2_vsg_min_mv = $&f2v"
+  if with_branch > 0.5
+    let f1i = vecmin(ib1)
+    let f2i = vecmin(ib2)
+    echo "fold1_min_ua = $&f1i"
+    echo "fold2_min_ua = $&f2i"
+  end
 else
   echo "settle: a measure failed; no figure printed"
 end
