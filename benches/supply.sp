@@ -41,7 +41,12 @@ foreach st 0 0.05 -0.05
   alterparam kb_dstep = $st
   reset
   save v(vout0) v(vout1) v(vout2) v(smp0) v(smp1) v(smp2) v(xfe0.smpb) v(xfe1.smpb) v(xfe2.smpb) v(clk) v(avdd)
+  save v(xfe0.xfe.xota.f1) v(xfe0.xfe.xota.f2) v(xfe0.xfe.vbp) v(xfe0.xfe.xota.vbf) v(xfe0.xfe.x)
   tran 200p 610n 0 200p
+* the zero-drop copy's ota nodes through the step, for the failures record's plot
+  if $st = 0.05
+    wrdata supply_nodes.dat v(avdd) v(xfe0.xfe.xota.f1) v(xfe0.xfe.xota.f2) v(xfe0.xfe.vbp) v(xfe0.xfe.xota.vbf) v(xfe0.xfe.x) v(vout0)
+  end
   let h = 0.5*vecmax(v(clk))
   let lim = 0.01*vecmax(v(clk))
   let s = vector(3)
