@@ -423,3 +423,40 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     took a run folder only where it held run.log, a deck's log; a command bench such as the model
     bench writes command.log. Fix: a run's log is run.log or command.log (docs/runs.py, log_of),
     and the curves read the model's figures from it.
+
+## Supply step and fold current, the redesign
+
+49. **The supply step moved the sample by 2.28 mV at ff_hot on the extracted OTA** (limit 2; item
+    36). Split first: with kedge_bias and kedge_ota on a steady supply of their own and the rest of
+    the front end on the stepped one, the move fell to 0.22 mV (supply bench at ff_hot, extracted
+    OTA of commit 093b8b4, a private copy of its deck), so the OTA and its bias carry the rest. On
+    the OTA in its amplify network alone (a private copy of benches/ota.sp with the 50 mV step and
+    no input step, schematic, ff_hot) f1 rose 7.3 mV and vbf 4.0 mV by 40 ns after the step, and
+    OUT moved 1.5 mV. Three causes: vbf's chain took its current from a PMOS on vbp (its current,
+    and so the lift diode's voltage, changed with the step), the follower of vcm that starts the
+    chain had its drain on avdd (drain-induced barrier lowering moved vbf by about 1 mV alone), and
+    the fold sources' current rose with their source-drain voltage and with vbp's lag. Attempts on
+    the way, each in that private deck at ff_hot, schematic:
+    (1) A local fold reference: a PMOS diode at the OTA fed by two tail units through an NMOS
+        cascode from vcm, so the fold sources copy the tail's drain voltage. At ff_hot with avdd at
+        1.03 V the cascode kept 11 mV over its saturation voltage and OUT still moved 1.6 mV;
+        with a wide-swing PMOS reference (its drain held by a replica of the fold cascode) the
+        NMOS cascode had no room at either ss_cold or ff_hot. Not kept.
+    (2) Fold sources of 200 um by 2 um and a 5.4 pF filter from vbp to avdd at the OTA, on the
+        10 uA vbp line of kedge_bias: the line then had about 14 pF to slew from its start-up
+        level, and the settle bench's first measured cycles missed (`signoff sim
+        signoff/kedgesense.toml settle --corner ff_hot --schematic`: rise 148 ns, OUT parked 220 mV
+        low). Not kept.
+    (3) A plain follower of vcm for vbf (drain on avdd): vbf moved 0.7 to 0.8 mV with the step.
+        Kept with its drain behind an upper device of the same gate (a self-cascode): 0.02 mV.
+    Fix (commit e8cb505): the fold sources 135 um by 1.5 um (0.75 to 0.9 of the tail) on vbp, with
+    2.4 pF from vbp to avdd at the OTA; the vbp line of kedge_bias at 40 uA, so it slews its load
+    and returns to its level four times faster; vbf from the self-cascoded follower of vcm with
+    1 pF to avss, so no avdd-referred current feeds it; the stage-1 mirror 24 um wide, so it keeps
+    saturation with the larger fold current at ff_hot. The supply bench on the schematic (`signoff
+    sim signoff/kedgesense.toml supply --corner C --schematic`, commit e8cb505): 0.49 mV at tt,
+    0.35 at ss_hot, 0.53 at ss_cold, 0.49 at ff_cold, 0.77 at ff_hot, 0.66 at ff_hot_wcs.
+50. **Damping trims for the ff_hot rise** (the settle bench on the schematic of commit e8cb505:
+    ff_hot rise 30.6 ns, with a 9 mV overshoot at 15 ns, ss_hot 26.4 / 29.1 ns). Cm1 28.6 um:
+    ff_hot 29.4 ns, but ss_hot 33.3 / 34.2 ns. Cm2 14 um: ff_hot 32.2 ns, ss_hot rise 30.8 ns.
+    Neither kept.
