@@ -42,7 +42,7 @@ def plot(gds, png):
     ax.set_xlabel("um", fontsize=7)
     ax.tick_params(labelsize=6)
     ax.set_title(f"kedge_ota, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=8)
-    ax.legend(loc="lower right", fontsize=5, ncol=2, framealpha=0.8)
+    ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.06), fontsize=5, ncol=4, frameon=False)
     fig.tight_layout()
     fig.savefig(png, dpi=150)
 

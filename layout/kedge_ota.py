@@ -1,60 +1,36 @@
-"""kedge_ota layout: the OTA of analog/kedge_ota.sp drawn on IHP SG13G2 with gdstk.
+"""kedge_ota of analog/kedge_ota.sp drawn on ihp sg13g2 with gdstk: python3 layout/kedge_ota.py OUT.gds
 
-Usage: python3 layout/kedge_ota.py build/gds/kedge_ota.gds
-(docs/kedge_ota_layout.png, a plot of this layout, is generated from that GDS by
-docs/kedge_ota_layout.py.)
+the devices stand in one column of rows, bottom to top: XMft, XMfr, the tail XM5 with XMfs at its
+end (the same 10 um finger on vbn), the input pair, the fold sources, the fold cascodes XM3c and
+XM4c, the stage-1 mirror, XM6, the stage-2 mirror, XM9, XM10, XM11 with XM11d at its end, and
+XM11p. each row is one diffusion of equal fingers in its own tie ring, with metal1 on every
+source/drain strip and a metal2 bus for each net over the row. every net leaves its row on a
+straight metal2 line to the left, into a channel of metal3 tracks, one a net, where the ports are
+labelled. the mim capacitors stand right of the rows, each beside the row of its top-plate net,
+and reach their tracks on metal4.
 
-Floorplan: one column of device rows, ordered along the signal path so that each net's rows are
-neighbours (the fold-cascode bias replica, tail, input pair, fold sources, fold cascodes, stage-1
-mirror, stage 2, stage 3). Each row is one diffusion strip of gate fingers of equal W and L in
-its own tie ring (p+ substrate ring for NMOS rows, n+ ring in the row's n-well for PMOS rows).
-Inside a row, Metal1 runs vertically on each source/drain strip and Metal2 buses run
-horizontally over the row, one for each source/drain net, with the gate contacts gathered on
-Metal1 bars below (or above) the diffusion. Every net leaves its row on a straight Metal2 line to
-the left, into a channel of vertical Metal3 tracks, one for each net, where the ports are
-labelled. The MIM capacitors stand right of the rows beside the rows of their top-plate nets;
-their plates reach their tracks on straight Metal4 lines.
-
-Matching:
-- Input pair XM1 (A, inn) / XM2 (B, inp): one row of single fingers in the order ABBA ABBA ...;
-  the common source s lies between an A and a B finger everywhere, the two A drains of an AA
-  pair share one f1 strip and the two B drains of a BB pair one f2 strip, and both end strips are
-  drains. With an even finger count per device (NG_PAIR = 6, as now) the order is a palindrome
-  and the two centroids coincide; with an odd count it ends in AB and the centroids lie 1/NG of
-  a finger pitch apart (the closest a single row of fingers sharing their diffusion allows).
-- Fold sources XM3 (A) / XM4 (B): one row in the same order; with NG_FS = 7 (odd) their
-  centroids lie 1/7 of a finger pitch apart.
-- Stage-1 mirror XM7a (A, diode) / XM7b (B) and stage-2 mirror XM8a (a, diode) / XM8b (b): one
-  finger each, so each pair stands side by side on its shared source strip, mirror-symmetric,
-  centroids one finger pitch apart (ABBA, a common centroid, once they have two fingers each).
-- XM11 and its diode XM11d share one row (same finger W and L), XM11d at its end.
-- Fold cascodes XM3c and XM4c: identical rows, each in its own n-well on its source; the
-  replica cascode XMfd beside them has its own n-well on fa.
-- Every row but the cascode rows (whose wells are not on a supply) is flanked by a dummy finger
-  at each end, on its own short diffusion with gate, source and drain on the row's supply
-  (dropped by LVS as a shorted dummy), so each end finger has gate poly beside its outer side
-  too (1.1 um from its gate, against 0.4 um between fingers: SD + DUMMY_GAP + SD) and no dummy
-  loads a signal node.
-The sizes below are those of analog/kedge_ota.sp; a resized device is one edit here.
-GDS layer numbers are those of the kit's libs.tech/klayout/tech/sg13g2.lyp; rule values are
-named after the rules of the kit's KLayout DRC deck (libs.tech/klayout/tech/drc).
+the input pair (6 fingers each), the fold sources (10 each) and the stage-1 mirror (2 each) are
+interdigitated abba in one row each. every such count is even, so the order is a palindrome and
+the two centroids of each pair coincide. the stage-2 mirror has one finger a device, the two side
+by side on their shared source strip, one finger pitch apart. every row but the fold cascodes,
+whose wells sit on f1 and f2, ends in a dummy finger at each side on the row's supply, so every
+end finger has poly beside it and no dummy loads a signal node.
+layer numbers are the kit's sg13g2.lyp, rule values named after its klayout drc deck.
 """
 import sys
 from pathlib import Path
 
 import gdstk
 
-# ---- device sizes (total W and L in um, NG fingers), as analog/kedge_ota.sp has them ----
-W_PAIR, L_PAIR, NG_PAIR = 60, 1, 6        # XM1, XM2
+# device sizes: total w and l in um, ng fingers
+W_FT, L_FT, NG_FT = 40, 0.5, 4            # XMft
+W_FR, L_FR, NG_FR = 6, 3, 1               # XMfr
 W_TAIL, L_TAIL, NG_TAIL = 210, 1, 21      # XM5
-W_FS, L_FS, NG_FS = 72.8, 1, 7            # XM3, XM4
+W_FSK, NG_FSK = 10, 1                     # XMfs (L as XM5)
+W_PAIR, L_PAIR, NG_PAIR = 60, 1, 6        # XM1, XM2
+W_FS, L_FS, NG_FS = 135, 1.5, 10          # XM3, XM4
 W_CAS, L_CAS, NG_CAS = 60, 0.3, 6         # XM3c, XM4c
-W_M7, L_M7, NG_M7 = 10, 2, 1              # XM7a, XM7b
-W_FR, L_FR = 6, 1                         # XMfr and XMfw (one finger each)
-W_FSK, L_FSK, NG_FSK = 20, 1, 2           # XMfs
-W_FQ, NG_FQ = 10, 1                       # XMfq (L as XMfs)
-W_FP, L_FP, NG_FP = 10, 1, 2              # XMfp
-W_FD, L_FD, NG_FD = 16, 0.3, 2            # XMfd
+W_M7, L_M7, NG_M7 = 24, 2, 2              # XM7a, XM7b
 W_M6, L_M6, NG_M6 = 20, 2, 2              # XM6
 W_M8, L_M8, NG_M8 = 4, 0.5, 1             # XM8a, XM8b (each)
 W_M9, L_M9, NG_M9 = 4, 3, 1               # XM9
@@ -62,20 +38,22 @@ W_M10, L_M10, NG_M10 = 240, 0.25, 24      # XM10
 W_M11, L_M11, NG_M11 = 120, 0.5, 12       # XM11
 W_M11D, NG_M11D = 10, 1                   # XM11d (L as XM11)
 W_M11P, L_M11P, NG_M11P = 20, 1, 4        # XM11p
-# capacitors (cap_cmim w, l): top plate net, bottom plate net, the row it stands beside
-CAPS = [("XCm1", (27.4, 27.4), "s1", "out", "XM7a/XM7b"),
+# capacitors, bottom to top: cap_cmim w and l, top plate net, bottom plate net, the row beside
+CAPS = [("XCvbf", (26, 26), "vbf", "avss", "XMfr"),
+        ("XCfs", (40, 40), "vbp", "avdd", "XM3/XM4"),
+        ("XCm1", (27.4, 27.4), "s1", "out", "XM7a/XM7b"),
         ("XCm2", (13, 13), "s2", "out", "XM9"),
         ("XCnb3", (36, 36), "nb3", "avss", "XM11/XM11d")]
 PORTS = "inp inn out avdd avss vbn vbnc vbp".split()
 
-# ---- GDS layers (layer, datatype), from the kit's libs.tech/klayout/tech/sg13g2.lyp ----
+# gds layers (layer, datatype)
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 MIM, VMIM, TOPVIA1, TOPMETAL1 = (36, 0), (129, 0), (125, 0), (126, 0)
 LABEL3 = (30, 25)                         # Metal3 text layer
 
-# ---- rule values used (um), named after the kit's DRC rules ----
+# rule values (um)
 CNT = 0.16          # Cnt.a contact size; Cnt.b space 0.18
 CNT_PITCH = 0.34
 CNT_ACT = 0.07      # Cnt.c Activ enclosure of Cont; Cnt.d GatPoly enclosure of Cont
@@ -277,19 +255,17 @@ def bottom_plate_strap(lay, net, x_plate, y, x_pad):
     lay.strap(net, y, x_pad, layer=4)
 
 
-# ---- the rows, bottom to top: (name, kind, finger W, L, first strip net, devices, order, ring
-# net, dummies). devices: letter -> (gate, source, drain) ----
+# the rows, bottom to top: name, kind, finger w, l, first strip net, devices (letter: gate,
+# source, drain), finger order, ring net, dummies
 def abba(ng):
     return ("ABBA" * ng)[:2 * ng]
 
 
 ROWS = [
-    ("XMfq/XMfs", "n", W_FSK / NG_FSK, L_FSK, "vbf", {"Q": ("vbn", "avss", "vbf"), "S": ("vbn", "avss", "fs")},
-     "Q" * NG_FQ + "S" * NG_FSK, "avss", True),
-    ("XMfr/XMfw", "n", W_FR, L_FR, "avdd", {"R": ("inp", "fs", "avdd"), "W": ("fa", "fs", "fa")}, "RW", "avss", True),
-    ("XMfp", "p", W_FP / NG_FP, L_FP, "avdd", {"A": ("vbp", "avdd", "fa")}, "A" * NG_FP, "avdd", True),
-    ("XMfd", "p", W_FD / NG_FD, L_FD, "vbf", {"A": ("vbf", "fa", "vbf")}, "A" * NG_FD, "fa", False),
-    ("XM5", "n", W_TAIL / NG_TAIL, L_TAIL, "avss", {"A": ("vbn", "avss", "s")}, "A" * NG_TAIL, "avss", True),
+    ("XMft", "n", W_FT / NG_FT, L_FT, "avdd", {"A": ("inp", "m1", "avdd")}, "A" * NG_FT, "avss", True),
+    ("XMfr", "n", W_FR / NG_FR, L_FR, "m1", {"A": ("inp", "vbf", "m1")}, "A" * NG_FR, "avss", True),
+    ("XM5/XMfs", "n", W_TAIL / NG_TAIL, L_TAIL, "s", {"A": ("vbn", "avss", "s"), "S": ("vbn", "avss", "vbf")},
+     "A" * NG_TAIL + "S" * NG_FSK, "avss", True),
     ("XM1/XM2", "n", W_PAIR / NG_PAIR, L_PAIR, "f1", {"A": ("inn", "s", "f1"), "B": ("inp", "s", "f2")},
      abba(NG_PAIR), "avss", True),
     ("XM3/XM4", "p", W_FS / NG_FS, L_FS, "f1", {"A": ("vbp", "avdd", "f1"), "B": ("vbp", "avdd", "f2")},
@@ -307,11 +283,11 @@ ROWS = [
      "A" * NG_M11 + "D" * NG_M11D, "avss", True),
     ("XM11p", "p", W_M11P / NG_M11P, L_M11P, "avdd", {"A": ("vbp", "avdd", "nb3")}, "A" * NG_M11P, "avdd", True),
 ]
-assert W_FQ / NG_FQ == W_FSK / NG_FSK and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
-TOP_SIDE = {("XM1/XM2", "A"), ("XMfr/XMfw", "W")}             # gates contacted above the row (the rest below)
+assert W_FSK / NG_FSK == W_TAIL / NG_TAIL and W_M11D / NG_M11D == W_M11 / NG_M11, "a shared row needs one finger width"
+TOP_SIDE = {("XM1/XM2", "A")}             # gates contacted above the row (the rest below)
 # Metal3 tracks, nearest the rows first: the inputs (short stubs), the signal nets, then bias and
 # supply; a net that is neither drawn nor a port gets no track, a drawn net not named here goes last
-TRACK_ORDER = "inn inp s1 s2 out f1 f2 g1 h s nb3 vbf fa fs vbn vbnc vbp avdd avss".split()
+TRACK_ORDER = "inn inp s1 s2 out f1 f2 g1 h s nb3 vbf m1 vbn vbnc vbp avdd avss".split()
 CHANNEL_RIGHT = -2.0                      # the Metal2/Metal4 lines end on their track's via
 
 
