@@ -455,7 +455,15 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     1 pF to avss, so no avdd-referred current feeds it; the stage-1 mirror 24 um wide, so it keeps
     saturation with the larger fold current at ff_hot. The supply bench on the schematic (`signoff
     sim signoff/kedgesense.toml supply --corner C --schematic`, commit e8cb505): 0.49 mV at tt,
-    0.35 at ss_hot, 0.53 at ss_cold, 0.49 at ff_cold, 0.77 at ff_hot, 0.66 at ff_hot_wcs.
+    0.35 at ss_hot, 0.53 at ss_cold, 0.49 at ff_cold, 0.77 at ff_hot, 0.66 at ff_hot_wcs; on the
+    OTA extracted from the redrawn layout, 0.77 mV at ff_hot (`signoff sim signoff/kedgesense.toml
+    supply --corner ff_hot`, commit d824379). At the sample, 40 ns after the step, f1 stands 2.0 mV
+    above its level before it (7.8 mV before the fix), f2 1.4 mV (7.1), vbf within 0.1 mV (4.2),
+    and vbp 0.7 mV short of avdd's step (0.9): the fold sources' own drain conductance and vbp's
+    lag keep f1 off the 1 mV that was aimed at, and the row keeps its margin without it.
+    docs/supply_nodes.png shows the nodes through the step, before (the circuit of 093b8b4 with
+    the supply bench of 4eefd57, which also reads 2.28 mV) and after, both at ff_hot on the
+    extracted OTA (`python3 docs/supply_nodes.py`, its docstring gives the command).
 50. **Damping trims for the ff_hot rise** (the settle bench on the schematic of commit e8cb505:
     ff_hot rise 30.6 ns, with a 9 mV overshoot at 15 ns, ss_hot 26.4 / 29.1 ns). Cm1 28.6 um:
     ff_hot 29.4 ns, but ss_hot 33.3 / 34.2 ns. Cm2 14 um: ff_hot 32.2 ns, ss_hot rise 30.8 ns.
