@@ -64,9 +64,92 @@ judges the record's row lines.
 
 ## Results
 
-The crossings have not been run yet on the redesigned OTA, so no record stands here. The row
-lines of that run will be given as the tool printed them in build/crossings.txt, with the
-command, the corners and the commit of the run.
+Run: `make crossings CROSSING_JOBS=3` at commit 700c029 (the redesigned OTA, extracted from its
+layout of commit d824379; the record's first line reads `crossings at commit 700c029`). All 42
+runs exited 0, and every row of every crossing was met. The row lines below are those of
+build/crossings.txt as the tool printed them, grouped by crossing. The tool words every row of a
+single-bench run "on the schematic", including those where kedge_ota is simulated from its
+extraction; each run's folder holds that extraction (cells/kedge_ota, netlists/kedge_ota.spice).
+
+```
+row adc_acquire, met: 0.154346 ns (at most 1) at x_ss_bcs_hot
+row pm_amplify, met on the schematic: 61.9715 deg (at least 55) at x_ss_bcs_hot
+row pm_reset, met on the schematic: 67.2477 deg (at least 45) at x_ss_bcs_hot
+row gain, met on the schematic: 3.99683 V/V (at least 3.98, at most 4.02) at x_ss_bcs_hot
+row settle_rise, met on the schematic: 30.5009 ns (at most 35) at x_ss_bcs_hot
+row settle_fall, met on the schematic: 26.9463 ns (at most 35) at x_ss_bcs_hot
+row settle_rise_zero, met on the schematic: 30.313 ns (at most 35) at x_ss_bcs_hot
+row settle_fall_zero, met on the schematic: 26.4088 ns (at most 35) at x_ss_bcs_hot
+row park, met on the schematic: 5.3585 mV (at least -20, at most 20) at x_ss_bcs_hot
+row supply_step, met on the schematic: 0.5552 mV (at most 2) at x_ss_bcs_hot
+row adc_acquire, met: 0.541109 ns (at most 1) at x_ss_bcs_cold
+row pm_amplify, met on the schematic: 60.6488 deg (at least 55) at x_ss_bcs_cold
+row pm_reset, met on the schematic: 65.3267 deg (at least 45) at x_ss_bcs_cold
+row gain, met on the schematic: 3.99757 V/V (at least 3.98, at most 4.02) at x_ss_bcs_cold
+row settle_rise, met on the schematic: 20.3108 ns (at most 35) at x_ss_bcs_cold
+row settle_fall, met on the schematic: 17.2224 ns (at most 35) at x_ss_bcs_cold
+row settle_rise_zero, met on the schematic: 20.1532 ns (at most 35) at x_ss_bcs_cold
+row settle_fall_zero, met on the schematic: 16.8928 ns (at most 35) at x_ss_bcs_cold
+row park, met on the schematic: 4.0262 mV (at least -20, at most 20) at x_ss_bcs_cold
+row supply_step, met on the schematic: 0.7371 mV (at most 2) at x_ss_bcs_cold
+row adc_acquire, met: 0.0408274 ns (at most 1) at x_ff_wcs_cold
+row pm_amplify, met on the schematic: 66.7188 deg (at least 55) at x_ff_wcs_cold
+row pm_reset, met on the schematic: 68.5436 deg (at least 45) at x_ff_wcs_cold
+row gain, met on the schematic: 3.99699 V/V (at least 3.98, at most 4.02) at x_ff_wcs_cold
+row settle_rise, met on the schematic: 21.3486 ns (at most 35) at x_ff_wcs_cold
+row settle_fall, met on the schematic: 20.3471 ns (at most 35) at x_ff_wcs_cold
+row settle_rise_zero, met on the schematic: 21.3486 ns (at most 35) at x_ff_wcs_cold
+row settle_fall_zero, met on the schematic: 20.2048 ns (at most 35) at x_ff_wcs_cold
+row park, met on the schematic: -6.7103 mV (at least -20, at most 20) at x_ff_wcs_cold
+row supply_step, met on the schematic: 0.4724 mV (at most 2) at x_ff_wcs_cold
+row adc_acquire, met: 0.0587776 ns (at most 1) at ff_hot_wcs
+row pm_amplify, met on the schematic: 64.0682 deg (at least 55) at ff_hot_wcs
+row pm_reset, met on the schematic: 67.0428 deg (at least 45) at ff_hot_wcs
+row gain, met on the schematic: 3.99394 V/V (at least 3.98, at most 4.02) at ff_hot_wcs
+row settle_rise, met on the schematic: 30.2083 ns (at most 35) at ff_hot_wcs
+row settle_fall, met on the schematic: 23.7945 ns (at most 35) at ff_hot_wcs
+row settle_rise_zero, met on the schematic: 24.6912 ns (at most 35) at ff_hot_wcs
+row settle_fall_zero, met on the schematic: 23.6471 ns (at most 35) at ff_hot_wcs
+row park, met on the schematic: 6.5297 mV (at least -20, at most 20) at ff_hot_wcs
+row supply_step, met on the schematic: 0.7117 mV (at most 2) at ff_hot_wcs
+row adc_acquire, met: 0.103546 ns (at most 1) at x_ss_hv_cold
+row pm_amplify, met on the schematic: 67.6642 deg (at least 55) at x_ss_hv_cold
+row pm_reset, met on the schematic: 69.2688 deg (at least 45) at x_ss_hv_cold
+row gain, met on the schematic: 3.99758 V/V (at least 3.98, at most 4.02) at x_ss_hv_cold
+row settle_rise, met on the schematic: 23.5909 ns (at most 35) at x_ss_hv_cold
+row settle_fall, met on the schematic: 23.5246 ns (at most 35) at x_ss_hv_cold
+row settle_rise_zero, met on the schematic: 23.5909 ns (at most 35) at x_ss_hv_cold
+row settle_fall_zero, met on the schematic: 23.3462 ns (at most 35) at x_ss_hv_cold
+row park, met on the schematic: -7.7264 mV (at least -20, at most 20) at x_ss_hv_cold
+row supply_step, met on the schematic: 0.4482 mV (at most 2) at x_ss_hv_cold
+row adc_acquire, met: 0.0719313 ns (at most 1) at x_ss_hv_hot
+row pm_amplify, met on the schematic: 67.4853 deg (at least 55) at x_ss_hv_hot
+row pm_reset, met on the schematic: 68.387 deg (at least 45) at x_ss_hv_hot
+row gain, met on the schematic: 3.99593 V/V (at least 3.98, at most 4.02) at x_ss_hv_hot
+row settle_rise, met on the schematic: 30.9263 ns (at most 35) at x_ss_hv_hot
+row settle_fall, met on the schematic: 30.4609 ns (at most 35) at x_ss_hv_hot
+row settle_rise_zero, met on the schematic: 30.8324 ns (at most 35) at x_ss_hv_hot
+row settle_fall_zero, met on the schematic: 30.2406 ns (at most 35) at x_ss_hv_hot
+row park, met on the schematic: -6.978 mV (at least -20, at most 20) at x_ss_hv_hot
+row supply_step, met on the schematic: 0.4058 mV (at most 2) at x_ss_hv_hot
+row adc_acquire, met: 0.0758937 ns (at most 1) at x_ff_lv_cold
+row pm_amplify, met on the schematic: 61.2973 deg (at least 55) at x_ff_lv_cold
+row pm_reset, met on the schematic: 67.6445 deg (at least 45) at x_ff_lv_cold
+row gain, met on the schematic: 3.99656 V/V (at least 3.98, at most 4.02) at x_ff_lv_cold
+row settle_rise, met on the schematic: 19.8898 ns (at most 35) at x_ff_lv_cold
+row settle_fall, met on the schematic: 16.0249 ns (at most 35) at x_ff_lv_cold
+row settle_rise_zero, met on the schematic: 19.8722 ns (at most 35) at x_ff_lv_cold
+row settle_fall_zero, met on the schematic: 15.2683 ns (at most 35) at x_ff_lv_cold
+row park, met on the schematic: 6.1997 mV (at least -20, at most 20) at x_ff_lv_cold
+row supply_step, met on the schematic: 0.7604 mV (at most 2) at x_ff_lv_cold
+```
+
+The noc bench judges no row. Its printed targets at the crossings: the S4 lag (R x C) 0.085 to
+0.192 ns, the Sfo lag 0.019 to 0.290 ns (x_ss_bcs_cold), the clk-to-phase-2 delay 1.01 to
+2.20 ns (x_ss_bcs_hot), the least non-overlap gap 0.347 ns (x_ff_wcs_cold), and no reset error.
+
+The slowest step is the rise at x_ss_hv_hot (30.93 ns), then x_ss_bcs_hot (30.50 ns) and
+ff_hot_wcs (30.21 ns), all under the 35 ns row. The supply step is at most 0.76 mV (x_ff_lv_cold).
 
 ### ff_hot_wcs
 
@@ -85,7 +168,9 @@ the loop bench's network with the OTA's schematic.
 The crossing has since been a project corner of signoff/kedgesense.toml, so every sign-off run
 judges every row there. The OTA was then mended for ff_hot's settling (docs/failures.md, item
 34), and on that OTA the settle bench gave 29.4 ns rise and 33.5 ns fall at ff_hot_wcs (`signoff
-sim signoff/kedgesense.toml settle --corner ff_hot_wcs`, extracted OTA of commit d8f55dc).
+sim signoff/kedgesense.toml settle --corner ff_hot_wcs`, extracted OTA of commit d8f55dc). The
+redesigned OTA (fold sources at 0.75 to 0.9 of the tail, docs/failures.md item 49) gives 30.21 ns
+rise and 23.79 ns fall there (the crossings run above).
 
 ## Gain over mismatch
 
