@@ -180,22 +180,28 @@ Command: `signoff sim signoff/kedgesense.toml gain --corner tt --samples 30 --ou
 capacitor on its own: 1%/sqrt(area in um2), 0.078% for a 250 fF unit): the Cs:Cf unit ratio, the
 switches and the extracted OTA.
 
-The figures below are of a past run on an earlier OTA, commit 3ef1e94 (branch h-net), and the run
-has not been made again on the redesigned OTA. The tool exited 0 there (the locked gain row,
-judged at tt without samples, met: 3.99718). The per-sample gains, read from each sample's run log
-(`gain = ...`), all 30 parsed:
+Run: `make mismatch` at commit 700c029 (the redesigned OTA, extracted from its layout of commit
+d824379). The tool exited 0, and its own lines read:
+
+```
+gain tt mismatch: t_s=6.0051e-07..1.8005e-06(sigma 4.01e-07), v_s=0.36105..0.85867(sigma 0.16), gain=3.9899..4.0068(sigma 0.00405), out0_v=0.60067..0.61922(sigma 0.00423), resid_mv=0.01875..0.082329(sigma 0.0166)
+row gain, met on the schematic: 3.99677 V/V (at least 3.98, at most 4.02) at tt
+```
+
+The row line judges the nominal run at tt. The per-sample gains, read from each sample's run log
+(`gain = ...`, four decimals), all 30 parsed:
 
 | figure | value |
 |---|---|
-| mean | 3.99665 (-0.084% from 4) |
-| sigma | 0.00367 (0.092% of 4) |
-| min | 3.99022 (seed 18) |
-| max | 4.00536 (seed 16) |
+| mean | 3.99699 (-0.075% from 4) |
+| sigma | 0.00405 (0.101% of 4) |
+| min | 3.9899 (seed 12) |
+| max | 4.0068 (seed 25) |
 | inside 4 +-0.3% (3.988 to 4.012) | 30 of 30 |
 | inside the locked row (3.98 to 4.02) | 30 of 30 |
-| mean - 3 sigma, mean + 3 sigma | 3.98564, 4.00766 |
+| mean - 3 sigma, mean + 3 sigma | 3.98484, 4.00914 |
 
 The sigma is about that of the Cs:Cf unit ratio alone (four units against one, 0.078% each:
 0.087%), so the OTA's and the switches' mismatch add little to the gain's spread. Beside it, the
-fit's intercept out0_v (the output at zero drop, offset included) spreads 0.6024 to 0.6178 V
-(sigma 3.6 mV), and the worst residual stays at or under 0.102 mV.
+fit's intercept out0_v (the output at zero drop, offset included) spreads 0.6007 to 0.6192 V
+(sigma 4.2 mV), and the worst residual stays at or under 0.082 mV.
