@@ -80,8 +80,7 @@ MODEL_FIGURES = {"gm1_ms": 1, "gm2_ms": 1, "gm3_ms": 1, "cm1_ff": 1e-3, "cm2_ff"
 SIZING_ROWS = {"gm1 (loop) mS": ("gm1_ms", 1, "gm1 (loop)"), "gm2 mS": ("gm2_ms", 1, "gm2"),
                "gm3 mS": ("gm3_ms", 1, "gm3"), "Cm1 pF": ("cm1_ff", 1e-3, "Cm1"),
                "Cm2 pF": ("cm2_ff", 1e-3, "Cm2"),
-               "settling ns": ("settle_ns", 1, "settling\n(settle bench)"),
-               "model ts ns": ("settle_ota_ns", 1, "sizing's loop model\nwith the netlist's\nfigures: settling")}
+               "settling ns": ("settle_ota_ns", 1, "settling\n(240 mV step)")}
 AGREE = 0.15
 
 
@@ -405,7 +404,7 @@ def sizing_table(path):
         die(f"{path}: no comparison table (its header 'figure sizing netlist diff %')")
     rows = {}
     for line in lines[start[0] + 1:]:
-        if line.strip().startswith(("OUTSIDE 15%", "all seven figures within 15%")):
+        if line.strip().startswith("more than 15% apart"):
             break
         m = SIZING_LINE.match(line)
         if not m or m.group(1) not in SIZING_ROWS:
@@ -481,7 +480,7 @@ def plot_sizing(runs, sizing_txt, ota_txt, out, commit):
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=6, loc="upper right")
     ax.set_title("the sizing and the model against the OTA at ss_hot\n(OTA: the OTA bench on the "
-                 "schematic, sizing/ota_ss_hot.txt; its settling: the settle bench)", fontsize=7.5)
+                 "schematic, sizing/ota_ss_hot.txt)", fontsize=7.5)
     fig.tight_layout()
     save(fig, out, "curve_sizing.png", commit)
 

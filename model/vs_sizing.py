@@ -40,14 +40,14 @@ def sizing_figures(text: str) -> dict[str, tuple[float, str]]:
         "gm3_ms": (_num(row.format(r"gm3 mS"), tab, "gm3"), "table: gm3"),
         "cm1_cap_ff": (1e3 * _num(row.format(r"Cm1 pF"), tab, "Cm1"), "table: Cm1 (the capacitor)"),
         "cm2_cap_ff": (1e3 * _num(row.format(r"Cm2 pF"), tab, "Cm2"), "table: Cm2 (the capacitor)"),
-        "c1_ff": (_num(r"C1 ([0-9.]+) fF", text, "C1"), "its OTA bench input C1"),
-        "c2_ff": (_num(r"C2 ([0-9.]+) fF", text, "C2"), "its OTA bench input C2"),
+        "c1_ff": (_num(r"C1 ([0-9.]+) fF", text, "C1"), "the sized C1"),
+        "c2_ff": (_num(r"C2 ([0-9.]+) fF", text, "C2"), "the sized C2"),
         "cl_ff": (1e3 * _num(r"CL ([0-9.]+) pF", text, "CL"), "target: CL"),
         "beta2": (_num(r"search .*?beta2 ([0-9.]+)", text, "searched beta2"), "search: beta2"),
-        "i1n_ua": (_num(r"^\s*M5\s+nmos(?:\s+[0-9.]+){2}\s+([0-9.]+)", text, "M5 current"), "M5 (tail), I1 >= SR Cm1"),
-        "i2n_ua": (_num(r"^\s*M8b\s+pmos(?:\s+[0-9.]+){2}\s+([0-9.]+)", text, "M8b current"), "M8b, I2 >= SR (Cm2 + C2)"),
-        "i3n_ua": (_num(r"^\s*M10\s+pmos(?:\s+[0-9.]+){2}\s+([0-9.]+)", text, "M10 current"), "M10 / M11, I3 >= SR (CL + Cm1 + Cm2)"),
-        "settle_ns": (_num(row.format(r"settling ns"), tab, "settling"), "table: settling (clk to p2 + linear)"),
+        "i1n_ua": (_num(r"^\s*XM5\s+nmos(?:\s+[0-9.]+){2}\s+([0-9.]+)", text, "XM5 current"), "XM5 (tail), I1 >= SR Cm1"),
+        "i2n_ua": (_num(r"^\s*XM8b\s+pmos(?:\s+[0-9.]+){2}\s+([0-9.]+)", text, "XM8b current"), "XM8b, I2 >= SR (Cm2 + C2)"),
+        "i3n_ua": (_num(r"^\s*XM10\s+pmos(?:\s+[0-9.]+){2}\s+([0-9.]+)", text, "XM10 current"), "XM10 / XM11, I3 >= SR (CL + Cm1 + Cm2)"),
+        "settle_ns": (_num(row.format(r"settling ns"), tab, "settling"), "table: settling (0.1% of a 240 mV step)"),
     }
 
 

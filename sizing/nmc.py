@@ -12,16 +12,14 @@ Nodal equations (e = vp - vn, currents leaving each node):
     node 2:  -gm2 v1 + (g2 + s(C2 + Cm2)) v2          - s Cm2 vo = 0
     out:     -s Cm1 v1 + (gm3 - s Cm2) v2 + (g3 + s(CL + Cm1 + Cm2)) vo = 0
 Closed loop with e = vin - beta vo: T(s) = A(s) / (1 + beta A(s)).
-The transistor stages add poles that the paper's model leaves out; measured on the OTA bench,
-they enter as optional factors of the stage transconductances (design review B7):
+The transistor stages add poles and zeros that the paper's model leaves out; sized from the gm/ID
+tables (size.py), they enter as optional factors of the stage transconductances:
     stage 1:  gm1 / (1 + s/wf) * (1 + s/(2 wm1)) / (1 + s/wm1)
               (the fold node's pole wf; half the signal passes the stage-1 mirror, pole wm1)
     stage 2:  gm2 / (1 + s/wm2)      (the whole signal passes the stage-2 mirror, pole wm2)
     transit:  stage k also times (1 - s/wtk): the drain charge of the stage's input device answers
               its gate with -s Cdg, Cdg = 0.4 Cgg in saturation ((4/15)/(2/3) of the channel's
               charge partition), a right-half-plane zero at wtk = gm/(0.4 Cgg) = wT/0.4
-    excess:   stage 1 also times 1 / (1 + s/wx): the phase that the gm/C estimates of those poles
-              miss, one pole fitted so that the model's phase margin is the bench's
 A pole or zero left at 0 is absent.
 Polynomials are numpy arrays, highest power first (numpy.polyval order).
 """
@@ -51,7 +49,6 @@ class NMC:
     wm2: float = 0.0     # stage-2 mirror pole (rad/s); 0: absent
     wt1: float = 0.0     # transit zero of the input pair (rad/s); 0: absent
     wt2: float = 0.0     # transit zero of the stage-2 input device (rad/s); 0: absent
-    wx: float = 0.0      # excess pole of stage 1 (rad/s), fitted to the bench's phase margin; 0: absent
 
 
 def _p(*coeffs_low_first: float) -> np.ndarray:
@@ -59,8 +56,20 @@ def _p(*coeffs_low_first: float) -> np.ndarray:
     return np.array(coeffs_low_first[::-1], dtype=float)
 
 
+def _add(a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    if len(a) < len(b):
+        a, b = b, a
+    out = a.astype(float)
+    out[len(a) - len(b):] += b
+    return out
+
+
+def _sub(a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    return _add(a, -b)
+
+
 def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
-    mul, add, sub = np.polymul, np.polyadd, np.polysub
+    mul, add, sub = np.convolve, _add, _sub
     a = mul(m[0][0], sub(mul(m[1][1], m[2][2]), mul(m[1][2], m[2][1])))
     b = mul(m[0][1], sub(mul(m[1][0], m[2][2]), mul(m[1][2], m[2][0])))
     c = mul(m[0][2], sub(mul(m[1][0], m[2][1]), mul(m[1][1], m[2][0])))
@@ -69,11 +78,10 @@ def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
 
 def stage_factors(p: NMC) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
     """(N1, D1, N2, D2): stage 1 is gm1 N1/D1, stage 2 is gm2 N2/D2 (polynomials in s)."""
-    mul = np.polymul
+    mul = np.convolve
     n1, d1, n2, d2 = _p(1.0), _p(1.0), _p(1.0), _p(1.0)
-    for w in (p.wf, p.wx):
-        if w > 0:
-            d1 = mul(d1, _p(1.0, 1.0 / w))
+    if p.wf > 0:
+        d1 = mul(d1, _p(1.0, 1.0 / p.wf))
     if p.wm1 > 0:
         n1 = mul(n1, _p(1.0, 0.5 / p.wm1))
         d1 = mul(d1, _p(1.0, 1.0 / p.wm1))
@@ -89,7 +97,7 @@ def stage_factors(p: NMC) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarra
 def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
     zero = _p(0.0)
-    mul = np.polymul
+    mul = np.convolve
     n1, d1, n2, d2 = stage_factors(p)
     # node 1 times d1, node 2 times d2
     m = [
@@ -123,7 +131,7 @@ def noise_gain(p: NMC, f: np.ndarray) -> np.ndarray:
 def closed_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """Closed-loop vo/vin = A/(1 + beta A), normalised to a unit constant term of the denominator."""
     num, den = open_loop(p)
-    dcl = np.polyadd(den, p.beta * num)
+    dcl = _add(den, p.beta * num)
     k = dcl[-1]
     return num / k, dcl / k
 
@@ -139,6 +147,17 @@ def step_response(p: NMC, t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return y, (e * r).sum(axis=1).real
 
 
+def error_bound(p: NMC, t: np.ndarray) -> np.ndarray:
+    """An upper bound of the closed loop's relative step error |1 - y(t)/H(0)|: each residue's
+    magnitude with its pole's decay, summed. It falls monotonically, so a settling time read off it
+    cannot gain from a zero crossing of the ringing."""
+    num, den = closed_loop(p)
+    poles = np.roots(den)
+    r = np.polyval(num, poles) / np.polyval(np.polyder(den), poles) / poles
+    h0 = np.polyval(num, 0.0) / np.polyval(den, 0.0)
+    return (np.abs(r) * np.exp(np.outer(np.asarray(t, dtype=float), poles.real))).sum(axis=1) / abs(h0)
+
+
 def poles_zeros(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """Closed-loop poles and zeros (rad/s)."""
     num, den = closed_loop(p)
@@ -151,7 +170,7 @@ def loop_margins(p: NMC) -> dict[str, float]:
     The gain margin is -|T| in dB where the phase of T first passes -180 deg (inf if it never does).
     """
     num, den = open_loop(p)
-    w = np.logspace(0, 12, 12001)
+    w = np.logspace(0, 12, 4801)
     t = p.beta * np.polyval(num, 1j * w) / np.polyval(den, 1j * w)
     mag = np.abs(t)
     phase = np.unwrap(np.angle(t)) * 180 / np.pi

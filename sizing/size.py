@@ -1,85 +1,108 @@
 """Sizing of the kedgesense NMC OTA.
 
 Procedure of "A Design Procedure for CMOS Three-Stage NMC Amplifiers" (IEICE Trans.
-Fundamentals, 2011): the placement (alpha, zeta, z1, z2) and wn*ts from the settling
-error (Sect. 3, eq. 4-5), gm1..gm3, Cm1, Cm2 from eq. (6)-(11) at the real feedback
-factor and load, then re-solved on the nodal model with the stage-output capacitances C1, C2
-(nmc.py). That is the starting point. The transistor OTA's own figures come from the OTA bench
-at ss_hot (design review B7), kept in sizing/ota_ss_hot.txt as the bench printed them: C1, C2,
-the driver's gate-drain capacitance, the fold and mirror poles, the stage-1 fold efficiency and
-beta2. The loop model then carries:
-  - the measured stage poles, the transit zeros of the pair and of the stage-2 input device
-    (nmc.py), and one excess pole fitted so that the model filled with the netlist's figures
-    has the bench's phase margin;
-  - beta2 as a function of the pair's width: the pair's gate adds (Cgg + Cgd)/2 per width to the
-    X island (its Cgs is half bootstrapped by the tail node, which follows X by half), Cgg/W and
-    Cgd/W from the ss_hot gm/ID tables; the rest of the island from the bench's beta2;
-  - the output noise of the three stages' noise currents in the closed loop.
-The search (Nelder-Mead from the placement's sizing) chooses the pair's width and current (so
-gm1 with beta2), gm2, gm3, Cm1 and Cm2 for the least settling time at ss_hot such that the phase
-and gain margins keep the loop bench's corner spread above the project's 58 deg and 8 dB, the
-noise of the three stages stays in what the noise row leaves them, and the supply current of the
-stages stays within the netlist's (the current budget is the netlist's; the least current for a
-settling budget was tried and its design settled slower on transistors, docs/failures.md).
-Slew floors (design review R4) set the stage currents, and the ss_hot gm/ID tables (build/gmid,
-python3 -m sizing.gmid) turn them into W/L. The printout ends with the sizing beside the
-netlist's figures from the same bench (and the settle bench), difference in %.
+Fundamentals, 2011): the placement (alpha, zeta, z1, z2) and wn*ts from the settling error
+(Sect. 3, eq. 4-5), gm1..gm3, Cm1, Cm2 from eq. (6)-(11) at the real feedback factor and load,
+then re-solved on the nodal model with the stage-output capacitances C1, C2 (nmc.py). That is one
+start of a search on the transistor loop.
 
-Sized at ss_hot: linear settling of a 0.41 V step (the 240 mV step plus the ADC kick) to
-240 uV; TS = 26 ns is the budget of the paper's placement.
+Every device of the loop is sized from its current and gm/ID through the ss_hot gm/ID tables
+(build/gmid, python3 -m sizing.gmid), each at the drain voltage that its stack gives it in the OTA
+bench, and the loop's parasitics follow from those widths:
+  - C1: XM6's gate, the drains of XM4c and XM7b; C2: XM10's gate (its gate-drain part sits
+    beside Cm2), the drains of XM8b and XM9; the OTA's own drains on OUT (XM10, XM11) add to CL;
+  - the fold pole: gm of the cascode XM4c over the fold node (XM4c's source and drain junction,
+    the drains of XM4 and XM2); the fold efficiency eta1 = gm/(gm + gds of XM4 and XM2);
+  - the stage-1 mirror pole: gm of XM7a over both gates and the drains on g1; the stage-2 mirror
+    pole likewise on h, and its loss eta2 = gm/(gm + gds of XM6 and XM8a);
+  - the stage output conductances, the transit zeros of the pair and of XM6 (nmc.py);
+  - beta2 as a function of the pair: the X device's gate less the part of its Cgs that the tail
+    node carries along (the tail follows X by gm/(2 (gm + gmb) + gds of the tail)).
+The netlist (analog/kedge_ota.sp) and the OTA bench at ss_hot (sizing/ota_ss_hot.txt) give the
+netlist's currents (each gm of the bench over its drawn width) and so the gm/ID of the devices that
+carry current without setting a gm of the loop, and the fold sources' share of the tail. The
+bench's figures also check the tables at the drawn widths, and its beta2 calibrates the one part
+the tables cannot give, the rest of the X island. The same devices at the same currents are taken
+to the other locked corners with those corners' tables, supplies and cap_cmim corners.
+
+The search chooses the pair's width and current, gm2, gm3, Cm1 and Cm2 for the least settling
+time of the slowest corner, read off the error bound of the closed loop (no zero crossing of the
+ringing counts), such that at every corner the phase and gain margins hold the project's 58 deg
+and 8 dB on the loop bench (the model less the bench at the netlist, per corner, is the network's
+share), the noise of the three stages stays in what the noise row leaves them, the supply current
+stays within the netlist's, and the pair keeps the netlist's area, which the offset row set
+(design review R8). Slew floors set the stage currents: the fold branches, which bound stage 1's
+output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2),
+I3 >= SR (CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA
+bench's figures and the worst departure among them.
+
+Sized for a 0.41 V step (the 240 mV step plus the ADC kick) settling to 240 uV; TS = 26 ns at
+ss_hot is the budget of the paper's placement.
 
     python3 -m sizing.size
 """
 from __future__ import annotations
 
-import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, minimize
+from scipy.optimize import minimize
 
 from . import settle
-from .gmid import OUT_DIR, ROOT, load_table
-from .nmc import NMC, from_placement, loop_margins, noise_gain, solve_with_parasitics, step_response
+from .gmid import OUT_DIR, ROOT, OutOfTable, Table, TableError, drain_area, load_table
+from .nmc import (NMC, error_bound, from_placement, loop_margins, noise_gain, open_loop,
+                  solve_with_parasitics, step_response)
 
 MEASURED = Path(__file__).resolve().parent / "ota_ss_hot.txt"
 NETLIST = ROOT / "analog" / "kedge_ota.sp"
-I_FOLD = 30e-6       # fold (cascode) current of stage 1 on top of the pair's, each side
-T_CLK_P2 = 2.2e-9    # clk rising edge to p2 at ss_hot (the settle row counts from clk)
-AGREE = 0.15         # the sizing and the netlist agree within 15% (design review B7)
-CL = 1.4e-12         # 1 pF ADC cap_cmim + the series Cf path + wiring
-TS = 26e-9           # linear settling budget at ss_hot
+CORNER = "ss_hot"
+# the locked corners: supply (V) and the cap_cmim factor of their cap corner (the kit's 1.1 at wcs,
+# 0.9 at bcs), which every capacitor of the loop follows
+CORNERS = {"ss_hot": (1.08, 1.1), "tt": (1.2, 1.0), "ss_cold": (1.08, 1.1), "ff_cold": (1.32, 0.9),
+           "ff_hot": (1.08, 0.9)}
+AGREE = 0.15         # the sizing and the OTA bench agree within 15% (design review E3)
+CL = 1.4e-12         # 1 pF ADC cap_cmim + the series Cf path + wiring; the OTA's drains come on top
+TS = 26e-9           # linear settling budget at ss_hot (design review R5)
 STEP = 0.41          # 240 mV step plus the ADC kick
 BAND = 240e-6        # 0.1% of the 240 mV step
 EPS = BAND / STEP
-CORNER = "ss_hot"
+EPS_BENCH = 1e-3     # the OTA bench's settling: 0.1% of its 240 mV step
+T_END = 145e-9       # the OTA bench's final value: 145 ns after its step
 CS, CF, CR = 1.0e-12, 0.25e-12, 40e-15    # the OTA bench's amplify network (benches/ota.sp)
-L_PAIR, L_M6 = 1.0, 2.0                   # um: input pair, stage-2 input device
-# gm/ID of the devices that carry current without setting a gm of the loop (ss_hot op of the
-# netlist, as its device comments give them): fold source, stage-1 mirror, stage-2 mirror and
-# sink, stage-3 load; and of the stage-2 input and the driver
-GMID = {"M3": 7.1, "M7": 7.6, "M6": 8.6, "M8": 5.5, "M9": 3.5, "M10": 11.3, "M11": 9.0}
-C_NB3 = 2e-12        # the filter on the stage-3 sink's local diode (XCnb3), which XM11 copies 12x
-K_NB3 = 12
+VCM, VOUT = 0.7, 0.6                       # its inputs' common mode and OUT
+VDS_PAIR = 0.35      # the pair's Vds that the fold cascodes' bias holds at ss_hot (kedge_ota)
+I_BRANCH = 20e-6     # least current of a fold branch through the step (design review E2)
+F_GM1 = 1e6          # the OTA bench reads the loop's gm1 as |A| 2 pi f Cm1 at this frequency
 GAMMA = 1.0          # channel plus induced-gate noise per gm
 KT = 1.380649e-23 * (110 + 273.15)
 GAIN = 4.0           # the amplifier's gain: the noise row is referred to its input
-# The project's margin goals (architecture: phase margin 58 deg worst) and the loop bench's
-# spread from ss_hot to the worst corner on the netlist (signoff sim ... loop, extracted OTA, at
-# ss_hot, tt, ff_hot, ff_cold at commit 1e81b13): pm_amplify 66.18 at ss_hot, worst 62.76 (ff_hot);
-# gm_amplify 10.91 dB at ss_hot, worst 8.93 dB (ff_cold).
+# The project's margin goals at every corner (architecture: phase margin 58 deg worst, gain
+# margin 8 dB), and the loop bench's pm_amplify and gm_amplify on the netlist at each corner
+# (signoff sim signoff/kedgesense.toml loop --corner C, extracted OTA, commit 7ba19e8). Its real
+# switches, load and wiring are what the model's ideal network lacks: the model at ss_hot less
+# the bench's there is added to each goal.
 PM_GOAL, GM_GOAL = 58.0, 8.0
-PM_LOOP, GM_LOOP = (66.18, 62.76), (10.91, 8.93)
-# The noise row (200 uV at most) less its terms outside the OTA's three stages, from the noise
-# bench at ss_hot (extracted OTA, commit 1e81b13): Cs 78.2, X island 39.6, bias 29.3, S4 59.8,
-# ADC 15.0, source 15.1, rest 28.6 uV.
+LOOP_BENCH = {"ss_hot": (65.986, 10.792), "tt": (65.544, 9.502), "ss_cold": (64.644, 9.677),
+              "ff_cold": (64.011, 8.779), "ff_hot": (62.131, 10.113)}
+# The noise bench's terms at ss_hot on the netlist (signoff sim signoff/kedgesense.toml noise
+# --corner ss_hot, extracted OTA, commit 7ba19e8): the three stages (104.27, 70.72, 28.38 uV) and
+# the rest (Cs 78.20, X island 39.36, bias 28.65, S4 60.46, ADC 14.94, source 15.24, rest 28.90 uV).
+NOISE_STAGES = (104.27e-6, 70.72e-6, 28.38e-6)
+NOISE_OTHER = (78.20e-6, 39.36e-6, 28.65e-6, 60.46e-6, 14.94e-6, 15.24e-6, 28.90e-6)
 NOISE_ROW = 200e-6
-NOISE_OTHER = (78.2e-6, 39.6e-6, 29.3e-6, 59.8e-6, 15.0e-6, 15.1e-6, 28.6e-6)
-NEEDED = ("gm1_ms", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff", "c2_ff",
-          "pfold_mhz", "pm1_mhz", "pm2_mhz", "eta1", "gm1dev_ms", "beta2", "fc_mhz", "pm_deg",
-          "settle_ota_ns", "settle_ns")
+NEEDED = ("gm1_ms", "gm1dev_ms", "eta1", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff",
+          "c2_ff", "cfold_ff", "pfold_mhz", "pm1_mhz", "pm2_mhz", "beta2", "fc_mhz", "pm_deg",
+          "settle_ota_ns")
+# the devices of the loop, by their netlist names
+MOS = ("XM1", "XM2", "XM5", "XM3", "XM4", "XM3c", "XM4c", "XM7a", "XM7b", "XM6", "XM8a", "XM8b",
+       "XM9", "XM10", "XM11", "XM11d")
+CAPS = ("XCm1", "XCm2", "XCnb3")
+
+
+class SizingError(ValueError):
+    """An input of the sizing that is missing or cannot be read."""
 
 
 def read_measured(path: Path = MEASURED) -> dict[str, float]:
@@ -88,7 +111,7 @@ def read_measured(path: Path = MEASURED) -> dict[str, float]:
     try:
         text = path.read_text()
     except OSError as exc:
-        raise ValueError(f"{path}: cannot read the OTA bench's figures ({exc})") from exc
+        raise SizingError(f"{path}: cannot read the OTA bench's figures ({exc})") from exc
     for n, line in enumerate(text.splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -99,22 +122,70 @@ def read_measured(path: Path = MEASURED) -> dict[str, float]:
                 raise ValueError
             out[key.strip()] = float(val)
         except ValueError:
-            raise ValueError(f"{path}: line {n}: not 'name = number': {line!r}") from None
+            raise SizingError(f"{path}: line {n}: not 'name = number': {line!r}") from None
+        if not np.isfinite(out[key.strip()]):
+            raise SizingError(f"{path}: line {n}: {key.strip()} is not finite")
     missing = [k for k in NEEDED if k not in out]
     if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
+        raise SizingError(f"{path}: missing {', '.join(missing)}")
     return out
 
 
-def netlist_width(device: str, path: Path = NETLIST) -> float:
-    """Drawn width (m) of one device of the OTA netlist."""
-    for line in path.read_text().splitlines():
-        f = line.split()
-        if f and f[0] == device:
-            w = re.search(r"\bw=([0-9.]+)u", line)
-            if w:
-                return float(w.group(1)) * 1e-6
-    raise ValueError(f"{path}: no device {device} with a width")
+@dataclass(frozen=True)
+class Drawn:
+    """One instance of the netlist: its nodes, model and drawn size (um)."""
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+    w_um: float
+    l_um: float
+    ng: int = 1
+
+
+def read_netlist(path: Path = NETLIST) -> dict[str, Drawn]:
+    """The MOS devices and capacitors of the subcircuit kedge_ota, by instance name."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise SizingError(f"{path}: cannot read the netlist ({exc})") from exc
+    out: dict[str, Drawn] = {}
+    inside = False
+    for n, line in enumerate(lines, 1):
+        body = line.split("$", 1)[0].strip()
+        low = body.lower()
+        if low.startswith(".subckt kedge_ota"):
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        if not inside or not low.startswith("x"):
+            continue
+        fields = body.split()
+        models = [i for i, f in enumerate(fields) if f in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim")]
+        if not models:
+            continue
+        params = dict(f.split("=", 1) for f in fields[models[0] + 1:] if "=" in f)
+        try:
+            w = _um(params["w"])
+            l = _um(params["l"])
+            ng = int(params.get("ng", "1"))
+        except (KeyError, ValueError):
+            raise SizingError(f"{path}: line {n}: {fields[0]} has no readable w, l or ng") from None
+        out[fields[0]] = Drawn(fields[0], tuple(fields[1:models[0]]), fields[models[0]], w, l, ng)
+    missing = [d for d in MOS + CAPS if d not in out]
+    if missing:
+        raise SizingError(f"{path}: kedge_ota has no {', '.join(missing)}")
+    return out
+
+
+def _um(value: str) -> float:
+    if not value.endswith("u"):
+        raise ValueError(value)
+    return float(value[:-1])
+
+
+def transit_zero(table: Table, l_um: float, vds: float, gm_id: float) -> float:
+    """wT/0.4 (rad/s) of a device at gm/ID: the right-half-plane zero of its drain charge (nmc.py)."""
+    return gm_id * table.at(l_um, vds, gm_id, "id_w") / (0.4 * table.at(l_um, vds, gm_id, "cgg_w"))
 
 
 @dataclass(frozen=True)
@@ -124,332 +195,570 @@ class Device:
     l_um: float
     gm_id: float
     i_a: float
-    role: str
-    w_um: float = 0.0
-    cgg_f: float = 0.0
-    cgd_f: float = 0.0
+    w_um: float
+    ng: int
+    vds: float       # |Vds|
 
 
-def _branch(table: dict, l_um: float) -> dict[str, np.ndarray]:
-    if l_um not in table:
-        raise ValueError(f"length {l_um} um not in the gm/ID table (have {sorted(table)})")
-    c = {k: np.asarray(v) for k, v in table[l_um].items()}
-    # strong-inversion side: gm/ID falls as vgs rises, from its peak on
-    i0 = int(np.argmax(c["gm_id"]))
-    return {k: v[i0:] for k, v in c.items()}
+def kind_of(d: Drawn) -> str:
+    return d.model.rsplit("_", 1)[1]
 
 
-def lookup(table: dict, l_um: float, gm_id: float, column: str) -> float:
-    """A column of the table at length l_um and the given gm/ID (linear interpolation)."""
-    c = _branch(table, l_um)
-    g = c["gm_id"][::-1]                     # rising gm/ID for np.interp
-    if not g[0] <= gm_id <= g[-1]:
-        raise ValueError(f"gm/ID {gm_id} outside {g[0]:.1f}..{g[-1]:.1f} at L = {l_um} um")
-    return float(np.interp(gm_id, g, c[column][::-1]))
+def at_width(d: Drawn, tables: dict, i: float, vds: float, w_um: float | None = None) -> Device:
+    """The drawn device (or one of width w_um, drawn in fingers as wide as the netlist's) at current i."""
+    w = d.w_um if w_um is None else w_um
+    ng = d.ng if w_um is None else max(1, round(w / (d.w_um / d.ng)))
+    g = tables[kind_of(d)].gm_id_at(d.l_um, vds, i / (w * 1e-6))
+    return Device(d.name, kind_of(d), d.l_um, g, i, w, ng, vds)
 
 
-def gm_id_at(table: dict, l_um: float, id_w: float) -> float:
-    """gm/ID at the current density ID/W (A/m): the inverse of the table's ID/W column."""
-    c = _branch(table, l_um)
-    return float(np.interp(id_w, c["id_w"], c["gm_id"]))   # ID/W rises along the branch
+def at_gm_id(d: Drawn, tables: dict, i: float, gm_id: float, vds: float) -> Device:
+    """The device that carries i at gm/ID gm_id, at the netlist's length and finger width."""
+    w = i / tables[kind_of(d)].at(d.l_um, vds, gm_id, "id_w") * 1e6
+    return Device(d.name, kind_of(d), d.l_um, gm_id, i, w, max(1, round(w / (d.w_um / d.ng))), vds)
 
 
-def transit_zero(table: dict, l_um: float, gm_id: float) -> float:
-    """wT/0.4 (rad/s) of a device at gm/ID: the right-half-plane zero of its drain charge (nmc.py)."""
-    return gm_id * lookup(table, l_um, gm_id, "id_w") / (0.4 * lookup(table, l_um, gm_id, "cgg_w"))
+def drain_voltages(devices: dict[str, Device], tables: dict, vdd: float) -> dict[str, float]:
+    """Each device's |Vds| in the OTA bench, from the stacked gate voltages (body effect left out):
+    OUT held at VOUT, the pair's drains VDS_PAIR above the tail node."""
+    def vgs(name: str) -> float:
+        x = devices[name]
+        return tables[x.kind].at(x.l_um, x.vds, x.gm_id, "vgs")
+
+    s2, h, s1, g1 = vdd - vgs("XM10"), vdd - vgs("XM8a"), vgs("XM6"), vgs("XM7a")
+    tail = VCM - vgs("XM1")
+    fold = tail + VDS_PAIR
+    return {"XM1": VDS_PAIR, "XM2": VDS_PAIR, "XM5": tail, "XM3": vdd - fold, "XM4": vdd - fold,
+            "XM3c": fold - g1, "XM4c": fold - s1, "XM7a": g1, "XM7b": s1, "XM6": h, "XM8a": vdd - h,
+            "XM8b": vdd - s2, "XM9": s2, "XM10": vdd - VOUT, "XM11": VOUT, "XM11d": vgs("XM11d")}
 
 
-def sized(dev: Device, tables: dict) -> Device:
-    t = tables[dev.kind]
-    idw = lookup(t, dev.l_um, dev.gm_id, "id_w")          # A/m
-    w_um = dev.i_a / idw * 1e6
-    cgg = lookup(t, dev.l_um, dev.gm_id, "cgg_w") * w_um * 1e-6
-    cgd = lookup(t, dev.l_um, dev.gm_id, "cgd_w") * w_um * 1e-6
-    return replace(dev, w_um=w_um, cgg_f=cgg, cgd_f=cgd)
+def currents(i_pair: float, i_fold: float, i2: float, i3: float, diode_share: float) -> dict[str, float]:
+    """Every device's current from the four branch currents."""
+    out = {"XM1": i_pair, "XM2": i_pair, "XM5": 2 * i_pair, "XM3": i_pair + i_fold,
+           "XM4": i_pair + i_fold, "XM10": i3, "XM11": i3, "XM11d": i3 * diode_share}
+    out |= dict.fromkeys(("XM3c", "XM4c", "XM7a", "XM7b"), i_fold)
+    out |= dict.fromkeys(("XM6", "XM8a", "XM8b", "XM9"), i2)
+    return out
+
+
+def biased(net: dict[str, Drawn], tables: dict, current: dict[str, float], vdd: float,
+           gm_id: dict[str, float] | None = None, width: dict[str, float] | None = None) -> dict[str, Device]:
+    """The devices at their currents, each at its given gm/ID (its width follows) or else at its
+    given or drawn width (its gm/ID follows), at the drain voltages this gives (iterated)."""
+    gm_id, width = gm_id or {}, width or {}
+    vds = dict.fromkeys(current, 0.35)
+    for _ in range(4):
+        devices = {k: at_gm_id(net[k], tables, i, gm_id[k], vds[k]) if k in gm_id
+                   else at_width(net[k], tables, i, vds[k], width.get(k)) for k, i in current.items()}
+        vds = drain_voltages(devices, tables, vdd)
+    return devices
+
+
+class Ota:
+    """A sized OTA at one corner: its devices, Miller capacitors and the nodes' parasitics. The
+    loop's capacitors (cap_cmim) are scaled by mim from their ss_hot values."""
+
+    def __init__(self, devices: dict[str, Device], tables: dict, cm1: float, cm2: float, mim: float = 1.0):
+        self.d, self.t, self.cm1, self.cm2, self.mim = devices, tables, cm1, cm2, mim
+
+    def at(self, net: dict[str, Drawn], tables: dict, corner: str) -> Ota:
+        """The same devices and currents at another corner (its tables, supply and cap corner)."""
+        vdd, mim = CORNERS[corner]
+        scale = mim / CORNERS[CORNER][1]
+        devices = biased(net, tables, {k: x.i_a for k, x in self.d.items()}, vdd,
+                         width={k: x.w_um for k, x in self.d.items()})
+        return Ota(devices, tables, self.cm1 * scale, self.cm2 * scale, scale)
+
+    def col(self, name: str, column: str) -> float:
+        x = self.d[name]
+        return self.t[x.kind].at(x.l_um, x.vds, x.gm_id, column)
+
+    def width(self, name: str) -> float:
+        return self.d[name].w_um * 1e-6
+
+    def gm(self, name: str) -> float:
+        return self.d[name].gm_id * self.d[name].i_a
+
+    def gds(self, name: str) -> float:
+        return self.col(name, "gds_id") * self.d[name].i_a
+
+    def cap(self, name: str, kind: str) -> float:
+        """Cgg, Cgs, Cgd or Css of a device: a part per width and a part per finger width."""
+        x = self.d[name]
+        return (self.col(name, f"{kind}_w") + self.col(name, f"{kind}_e") / x.ng) * self.width(name)
+
+    def gate(self, name: str) -> float:
+        return self.cap(name, "cgg")
+
+    def gate_drain(self, name: str) -> float:
+        return self.cap(name, "cgd")
+
+    def junction(self, name: str) -> float:
+        x = self.d[name]
+        return self.col(name, "cj_a") * drain_area(x.w_um, x.ng) * 1e-12
+
+    def drain(self, name: str, gate_on_node: bool = False) -> float:
+        """The drain's capacitance; its gate-drain part only when the gate is elsewhere."""
+        c = self.col(name, "cdd_w") * self.width(name) + self.junction(name)
+        return c if gate_on_node else c + self.gate_drain(name)
+
+    def source(self, name: str) -> float:
+        return self.cap(name, "css")
+
+    @property
+    def c1(self) -> float:
+        return self.gate("XM6") + self.drain("XM4c") + self.drain("XM7b")
+
+    @property
+    def cgd10(self) -> float:
+        return self.gate_drain("XM10")
+
+    @property
+    def c2(self) -> float:
+        return self.gate("XM10") - self.cgd10 + self.drain("XM8b") + self.drain("XM9")
+
+    @property
+    def cout(self) -> float:
+        return self.drain("XM10") - self.cgd10 + self.drain("XM11")
+
+    @property
+    def cfold(self) -> float:
+        # XM4c's well is its source: its source junction is shorted, its drain junction is here
+        return self.source("XM4c") + self.junction("XM4c") + self.drain("XM4") + self.drain("XM2")
+
+    @property
+    def cg1(self) -> float:
+        return (self.gate("XM7a") + self.gate("XM7b") + self.drain("XM7a", gate_on_node=True)
+                + self.drain("XM3c"))
+
+    @property
+    def ch(self) -> float:
+        return (self.gate("XM8a") + self.gate("XM8b") + self.drain("XM8a", gate_on_node=True)
+                + self.drain("XM6"))
+
+    @property
+    def poles(self) -> dict[str, float]:
+        """Fold, stage-1 mirror and stage-2 mirror poles (rad/s)."""
+        return {"wf": self.gm("XM4c") / self.cfold, "wm1": self.gm("XM7a") / self.cg1,
+                "wm2": self.gm("XM8a") / self.ch}
+
+    @property
+    def eta1(self) -> float:
+        gc = self.gm("XM4c")
+        return gc / (gc + self.gds("XM4") + self.gds("XM2"))
+
+    @property
+    def eta2(self) -> float:
+        g8 = self.gm("XM8a")
+        return g8 / (g8 + self.gds("XM6") + self.gds("XM8a"))
+
+    @property
+    def conductances(self) -> dict[str, float]:
+        cascode = self.gds("XM4c") * (self.gds("XM4") + self.gds("XM2")) / self.gm("XM4c")
+        return {"g1": self.gds("XM7b") + cascode, "g2": self.gds("XM8b") + self.gds("XM9"),
+                "g3": self.gds("XM10") + self.gds("XM11")}
+
+    @property
+    def x_pair(self) -> float:
+        """The X device's load on the island: its gate less the tail's share of its Cgs."""
+        gm, gmb = self.gm("XM1"), self.col("XM1", "gmb_id") * self.d["XM1"].i_a
+        follow = gm / (2 * (gm + gmb) + self.gds("XM5"))
+        return self.gate("XM1") - follow * self.cap("XM1", "cgs")
+
+    def transit(self, name: str) -> float:
+        x = self.d[name]
+        return transit_zero(self.t[x.kind], x.l_um, x.vds, x.gm_id)
+
+    def loop(self, x_rest: float) -> NMC:
+        """The amplify loop in the OTA bench's network; x_rest is the island's capacitance beyond
+        the network's and the pair's."""
+        k = self.mim
+        beta = k * CF / (k * (CS + CF + CR) + x_rest + self.x_pair)
+        return NMC(self.eta1 * self.gm("XM1"), self.eta2 * self.gm("XM6"), self.gm("XM10"),
+                   self.cm1, self.cm2 + self.cgd10, k * CL + self.cout, beta, c1=self.c1, c2=self.c2,
+                   wt1=self.transit("XM1"), wt2=self.transit("XM6"), **self.conductances, **self.poles)
+
+    @property
+    def supply(self) -> float:
+        """Supply current of the stages: fold sources, stage 2, stage 3 and its local diode."""
+        d = self.d
+        return 2 * d["XM4"].i_a + d["XM8b"].i_a + d["XM10"].i_a + d["XM11d"].i_a
 
 
 @dataclass(frozen=True)
-class Pair:
-    """The input pair at width w and current i (each device): gm/ID, gm1 of the loop, beta2."""
-    w: float
-    i: float
-    gm_id: float
-    gm1: float
-    beta: float
-    wt: float
+class Bias:
+    """The netlist at ss_hot: its branch currents (from the OTA bench's gm over the drawn widths),
+    each device's gm/ID there, and the fold sources' share of the tail."""
+    i_pair: float
+    i_fold: float
+    i2: float
+    i3: float
+    gm_id: dict
+    fold_share: float
+    diode_share: float     # XM11d's width over XM11's
 
 
-class Model:
-    """The loop at ss_hot, built from the OTA bench's figures and the gm/ID tables."""
+def netlist_bias(m: dict[str, float], net: dict[str, Drawn], tables: dict) -> tuple[Bias, Ota]:
+    """The netlist's bias and the netlist as drawn at that bias."""
+    diode_share = net["XM11d"].w_um / net["XM11"].w_um
+    vds = dict.fromkeys(MOS, 0.35)
+    vdd = CORNERS[CORNER][0]
 
-    def __init__(self, m: dict[str, float], tables: dict, w_pair_net: float, w_m6_net: float):
-        self.m, self.t, self.w_pair_net = m, tables["nmos"], w_pair_net
-        w = 2e6 * np.pi
-        self.poles = {"wf": w * m["pfold_mhz"], "wm1": w * m["pm1_mhz"], "wm2": w * m["pm2_mhz"]}
-        self.c1, self.c2, self.cgd = m["c1_ff"] * 1e-15, m["c2_ff"] * 1e-15, m["cgd10_ff"] * 1e-15
-        # the netlist's pair and stage-2 device: gm/ID from their gm and drawn width
-        self.gmid1_net = self.gm_id_of(m["gm1dev_ms"] * 1e-3, w_pair_net, L_PAIR)
-        self.gmid6_net = self.gm_id_of(m["gm2_ms"] * 1e-3, w_m6_net, L_M6)
-        self.i_pair_net = m["gm1dev_ms"] * 1e-3 / self.gmid1_net
-        # X island: the bench's beta2 at the netlist's pair, less that pair's share
-        self.cx_rest = CF / m["beta2"] - (CS + CF + CR) - self.x_share(self.gmid1_net) * w_pair_net
-        self.wx = 0.0
-        net = self.netlist()
-        self.wx = brentq(lambda x: loop_margins(replace(net, wx=x))["pm_deg"] - m["pm_deg"],
-                         w * 30, w * 1e5)
+    def from_gm(name: str, gm: float) -> float:
+        d = net[name]
+        return gm / tables[kind_of(d)].gm_id_of(d.l_um, vds[name], gm / (d.w_um * 1e-6))
 
-    def gm_id_of(self, gm: float, w: float, l_um: float) -> float:
-        """gm/ID of a device of width w that has transconductance gm (gm/W = gm/ID * ID/W)."""
-        c = _branch(self.t, l_um)
-        return float(np.interp(gm / w, c["gm_id"] * c["id_w"], c["gm_id"]))
-
-    def x_share(self, gm_id: float) -> float:
-        """X-island capacitance per width of the pair (F/m): (Cgg + Cgd)/2."""
-        return (lookup(self.t, L_PAIR, gm_id, "cgg_w") + lookup(self.t, L_PAIR, gm_id, "cgd_w")) / 2
-
-    def pair(self, w: float, i: float) -> Pair:
-        g = gm_id_at(self.t, L_PAIR, i / w)
-        beta = CF / (CS + CF + CR + self.cx_rest + self.x_share(g) * w)
-        return Pair(w, i, g, self.m["eta1"] * g * i, beta, transit_zero(self.t, L_PAIR, g))
-
-    def loop(self, pr: Pair, gm2: float, gm3: float, cm1: float, cm2: float,
-             gmid6: float = GMID["M6"]) -> NMC:
-        """The nodal loop; cm2 is the capacitor, the loop adds the driver's Cgd."""
-        return NMC(pr.gm1, gm2, gm3, cm1, cm2 + self.cgd, CL, pr.beta, c1=self.c1, c2=self.c2,
-                   wt1=pr.wt, wt2=transit_zero(self.t, L_M6, gmid6), wx=self.wx, **self.poles)
-
-    def netlist(self) -> NMC:
-        """The loop filled with the netlist's figures from the bench (its own gm1 and beta2)."""
-        m = self.m
-        pr = Pair(self.w_pair_net, self.i_pair_net, self.gmid1_net, m["gm1_ms"] * 1e-3, m["beta2"],
-                  transit_zero(self.t, L_PAIR, self.gmid1_net))
-        return self.loop(pr, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3, m["cm1_ff"] * 1e-15,
-                         m["cm2_ff"] * 1e-15, self.gmid6_net)
+    for _ in range(4):
+        i_pair = from_gm("XM1", m["gm1dev_ms"] * 1e-3)
+        # the fold cascode's gm from the bench's fold pole on its fold node
+        i_fold = from_gm("XM4c", 2e6 * np.pi * m["pfold_mhz"] * m["cfold_ff"] * 1e-15)
+        i2 = from_gm("XM6", m["gm2_ms"] * 1e-3)
+        i3 = from_gm("XM10", m["gm3_ms"] * 1e-3)
+        devices = {k: at_width(net[k], tables, i, vds[k])
+                   for k, i in currents(i_pair, i_fold, i2, i3, diode_share).items()}
+        vds = drain_voltages(devices, tables, vdd)
+    bias = Bias(i_pair, i_fold, i2, i3, {k: x.gm_id for k, x in devices.items()},
+                (i_pair + i_fold) / (2 * i_pair), diode_share)
+    return bias, Ota(devices, tables, m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15)
 
 
-def settling(p: NMC, eps: float, t_end: float = 4 * TS) -> float:
-    """Linear settling time of the closed loop of p to eps (its step response)."""
-    t = np.linspace(0, t_end, 4001)
-    y, _ = step_response(p, t)
-    return settle.settle_time(t, y, eps * abs(y[-1]))
+def sized_ota(net: dict[str, Drawn], bias: Bias, tables: dict, w_pair: float, i_pair: float,
+              gm2: float, gm3: float, cm1: float, cm2: float, i_fold: float, i2: float, i3: float) -> Ota:
+    """The OTA of one design: the pair at its width and current, XM6 and XM10 at gm2 and gm3 from
+    currents i2 and i3, every other device at the netlist's gm/ID for its current."""
+    gm_id = {k: v for k, v in bias.gm_id.items() if k not in ("XM1", "XM2")}
+    gm_id |= {"XM6": gm2 / i2, "XM10": gm3 / i3}
+    devices = biased(net, tables, currents(i_pair, i_fold, i2, i3, bias.diode_share), CORNERS[CORNER][0],
+                     gm_id, {"XM1": w_pair * 1e6, "XM2": w_pair * 1e6})
+    return Ota(devices, tables, cm1, cm2)
 
 
-def noise(p: NMC, i_pair: float, gm_pair: float, gm2: float, gm3: float) -> float:
+def bound_settling(p: NMC, eps: float = EPS) -> float:
+    """The settling time to eps of the closed loop's error bound (nmc.error_bound)."""
+    t = np.linspace(0, T_END, 1451)
+    bound = error_bound(p, t) - eps
+    above = np.nonzero(bound > 0)[0]
+    if len(above) == len(t):
+        return np.inf
+    if len(above) == 0:
+        return 0.0
+    i = above[-1]
+    return float(t[i] + (t[i + 1] - t[i]) * bound[i] / (bound[i] - bound[i + 1]))
+
+
+def bench_response(p: NMC) -> tuple[float, float]:
+    """The settling time to EPS_BENCH read off the closed loop's step response as the OTA bench
+    reads it (the final value 145 ns on), and the peak slope of a STEP (V/s)."""
+    t = np.linspace(0, T_END, 2901)
+    y, dy = step_response(p, t)
+    final = y[-1]
+    return settle.settle_time(t, y, EPS_BENCH * abs(final)), float(STEP * np.max(np.abs(dy / final)))
+
+
+def loop_gm1(p: NMC, f: float = F_GM1) -> float:
+    """The loop's gm1 as the OTA bench reads it: |A(j 2 pi f)| 2 pi f Cm1."""
+    num, den = open_loop(p)
+    s = 2j * np.pi * f
+    return float(abs(np.polyval(num, s) / np.polyval(den, s)) * 2 * np.pi * f * p.cm1)
+
+
+def noise(p: NMC, ota: Ota, k_diode: float, c_diode: float) -> float:
     """Input-referred rms noise (V) of the three stages' channel noise in the closed loop.
 
-    Noise currents 4kT gamma gm into node 1 (both pair devices, both fold sources, both stage-1
-    mirror devices), node 2 (the stage-2 input, both mirror devices, the sink) and out (the
-    driver, the load, and the load's local diode copied K_NB3 times through the C_NB3 filter).
+    Noise currents 4kT gamma gm into node 1 (the pair and the fold sources through the fold's
+    eta1, the stage-1 mirror), node 2 (XM6 and the mirror diode through eta2, the mirror output,
+    the sink) and out (the driver, the load, and the load's local diode copied k_diode times
+    through its filter c_diode).
     """
     f = np.logspace(3, 10, 701)
-    i2, i3 = gm2 / GMID["M6"], gm3 / GMID["M10"]
-    gm11 = GMID["M11"] * i3
-    s1 = 2 * gm_pair + 2 * GMID["M3"] * (i_pair + I_FOLD) + 2 * GMID["M7"] * I_FOLD
-    s2 = gm2 + (2 * GMID["M8"] + GMID["M9"]) * i2
-    s3 = gm3 + gm11 * (1 + K_NB3 / (1 + (2 * np.pi * f * C_NB3 * K_NB3 / gm11) ** 2))
+    gm = ota.gm
+    s1 = ota.eta1 ** 2 * (gm("XM1") + gm("XM2") + gm("XM3") + gm("XM4")) + gm("XM7a") + gm("XM7b")
+    s2 = ota.eta2 ** 2 * (gm("XM6") + gm("XM8a")) + gm("XM8b") + gm("XM9")
+    s3 = gm("XM10") + gm("XM11") * (1 + k_diode / (1 + (2 * np.pi * f * c_diode / gm("XM11d")) ** 2))
     h = noise_gain(p, f)
     vo2 = np.trapezoid(4 * KT * GAMMA * (s1 * h[:, 0] + s2 * h[:, 1] + s3 * h[:, 2]), f)
     return float(np.sqrt(vo2)) / GAIN
 
 
-def goals(m: dict[str, float]) -> dict[str, float]:
-    """What the ss_hot loop must keep: the goals plus the loop bench's spread to the worst corner.
-
-    The phase margin counts from the OTA bench's (the model's) at ss_hot, the gain margin from
-    the loop bench's (the OTA bench prints none); the noise is what the row leaves the stages.
-    """
-    return {"pm_deg": PM_GOAL + m["pm_deg"] - PM_LOOP[1], "gm_db": GM_GOAL + GM_LOOP[0] - GM_LOOP[1],
-            "noise_v": float(np.sqrt(NOISE_ROW**2 - sum(x**2 for x in NOISE_OTHER)))}
+def load_tables() -> dict[str, dict[str, Table]]:
+    """The gm/ID tables of every corner: {corner: {"nmos": table, "pmos": table}}."""
+    return {c: {k: load_table(OUT_DIR / f"sg13_lv_{k}_{c}.csv") for k in ("nmos", "pmos")}
+            for c in CORNERS}
 
 
-def slew_rate(p: NMC, step: float = STEP) -> float:
-    """Peak slope of the linear step response of the closed loop of p (V/s)."""
-    t = np.linspace(0, 2 * TS, 4001)
-    y, dy = step_response(p, t)
-    return float(step * np.max(np.abs(dy / y[-1])))
+@dataclass(frozen=True)
+class Margins:
+    pm_deg: float
+    gm_db: float
+    fc_hz: float
 
 
 @dataclass(frozen=True)
 class Point:
-    """One design: the pair, gm2, gm3, Cm1, Cm2 (capacitor), and what the model gives for it."""
-    pair: Pair
-    gm2: float
-    gm3: float
-    cm1: float
-    cm2: float
+    """One design and what the model gives for it."""
+    ota: Ota
     loop: NMC
-    ts: float
-    pm_deg: float
-    gm_db: float
-    fc_hz: float
+    settle: dict           # {corner: settling time to EPS from the error bound}
+    ts_bench: float
+    margins: dict          # {corner: Margins}
+    a0_db: float
     noise_v: float
     sr: float
-    i_supply: float
+    floors: tuple[str, ...]
+
+    @property
+    def here(self) -> Margins:
+        return self.margins[CORNER]
+
+    @property
+    def ts(self) -> float:
+        """The settling time of the slowest corner."""
+        return max(self.settle.values())
 
 
-def evaluate(model: Model, x: np.ndarray) -> Point:
-    w, i, gm2, gm3, cm1, cm2 = np.exp(x)
-    pr = model.pair(w, i)
-    p = model.loop(pr, gm2, gm3, cm1, cm2)
-    mg = loop_margins(p)
-    sr = slew_rate(p)
-    # stage currents: gm over gm/ID, raised to the slew floors (design review R4)
-    i1 = max(2 * i, sr * cm1)
-    i2 = max(gm2 / GMID["M6"], sr * (p.cm2 + p.c2))
-    i3 = max(gm3 / GMID["M10"], sr * (CL + p.cm1 + p.cm2))
-    return Point(pr, gm2, gm3, cm1, cm2, p, settling(p, EPS), mg["pm_deg"], mg["gm_db"], mg["fc_hz"],
-                 noise(p, i, pr.gm1 / model.m["eta1"], gm2, gm3), sr, i1 + 2 * I_FOLD + i2 + i3)
+class Design:
+    """The search's model: the netlist, its bias and the X island's rest, from the inputs."""
+
+    def __init__(self, tables: dict, m: dict[str, float], net: dict[str, Drawn]):
+        self.t, self.m, self.net = tables, m, net
+        self.bias, self.drawn = netlist_bias(m, net, tables[CORNER])
+        self.x_rest = CF / m["beta2"] - (CS + CF + CR) - self.drawn.x_pair
+        # cap_cmim per area, from the bench's Cm1 over XCm1's drawn area
+        per_area = m["cm1_ff"] * 1e-15 / (net["XCm1"].w_um * net["XCm1"].l_um)
+        self.c_diode = per_area * net["XCnb3"].w_um * net["XCnb3"].l_um
+        self.k_diode = 1 / self.bias.diode_share
+
+    def point(self, ota: Ota, floors: tuple[str, ...] = ()) -> Point:
+        """The design at every corner: the same devices and currents, each corner's tables,
+        supply and cap corner."""
+        p = ota.loop(self.x_rest)
+        margins, settle_time = {}, {}
+        for c in CORNERS:
+            pc = p if c == CORNER else ota.at(self.net, self.t[c], c).loop(self.x_rest)
+            mg = loop_margins(pc)
+            margins[c] = Margins(mg["pm_deg"], mg["gm_db"], mg["fc_hz"])
+            settle_time[c] = bound_settling(pc)
+            if c == CORNER:
+                a0_db = mg["a0_db"]
+        ts_bench, sr = bench_response(p)
+        return Point(ota, p, settle_time, ts_bench, margins, a0_db,
+                     noise(p, ota, self.k_diode, self.c_diode), sr, floors)
+
+    def evaluate(self, x: np.ndarray) -> Point:
+        """The design at x = log(pair width, pair current, gm2, gm3, Cm1, Cm2), its stage currents
+        raised to the slew floors (each raise resizes the devices, and the loop with them)."""
+        w, i, gm2, gm3, cm1, cm2 = np.exp(x)
+        b = self.bias
+        have = {"fold": (2 * b.fold_share - 1) * i, "I2": gm2 / b.gm_id["XM6"], "I3": gm3 / b.gm_id["XM10"]}
+        floors: set[str] = set()
+        for _ in range(6):
+            ota = sized_ota(self.net, b, self.t[CORNER], w, i, gm2, gm3, cm1, cm2, have["fold"],
+                            have["I2"], have["I3"])
+            p = ota.loop(self.x_rest)
+            sr = bench_response(p)[1]
+            need = {"fold": sr * cm1 / 2 + I_BRANCH, "I2": sr * (p.cm2 + p.c2), "I3": sr * (p.cl + cm1 + p.cm2)}
+            raised = {k for k in need if need[k] > have[k] * (1 + 1e-3)}
+            if not raised:
+                break
+            floors |= raised
+            have = {k: max(have[k], need[k]) for k in have}
+        return self.point(ota, tuple(sorted(floors)))
 
 
-def design(tables: dict | None = None, measured: dict[str, float] | None = None) -> dict:
-    if tables is None:
-        tables = {k: load_table(OUT_DIR / f"sg13_lv_{k}_{CORNER}.csv") for k in ("nmos", "pmos")}
+def goals(net_point: Point) -> dict:
+    """What the loop must keep at every corner, and the noise, current and pair area at ss_hot.
+
+    The margins at each corner are the project's goals plus what the loop bench's network, wiring
+    and bias spread take from the model's there (the model at the netlist less the bench); the
+    noise is what the row leaves the three stages; the current budget is the netlist's, and so is
+    the pair's area, which the offset row sets (design review R8: Vos sigma <= 1 mV).
+    """
+    mine, pair = net_point.margins, net_point.ota.d["XM1"]
+    return {"pm_deg": {c: PM_GOAL + mine[c].pm_deg - LOOP_BENCH[c][0] for c in CORNERS},
+            "gm_db": {c: GM_GOAL + mine[c].gm_db - LOOP_BENCH[c][1] for c in CORNERS},
+            "noise_v": float(np.sqrt(NOISE_ROW**2 - rss(NOISE_OTHER) ** 2)),
+            "i_supply": net_point.ota.supply, "pair_um2": pair.w_um * pair.l_um}
+
+
+def slack(q: Point | None, g: dict) -> np.ndarray:
+    """Relative slack of each goal (noise, phase margin, gain margin, current, pair area); negative
+    where one is missed."""
+    if q is None or not np.isfinite(q.ts) or not all(np.isfinite(x.pm_deg) for x in q.margins.values()):
+        return np.full(5, -1.0)
+    pm = min(q.margins[c].pm_deg - g["pm_deg"][c] for c in CORNERS)
+    gm = min(q.margins[c].gm_db - g["gm_db"][c] for c in CORNERS)
+    pair = q.ota.d["XM1"]
+    return np.array([(g["noise_v"] - q.noise_v) / g["noise_v"], pm / 10, gm / 3,
+                     (g["i_supply"] - q.ota.supply) / g["i_supply"],
+                     pair.w_um * pair.l_um / g["pair_um2"] - 1])
+
+
+def design(tables: dict | None = None, measured: dict[str, float] | None = None,
+           netlist: dict[str, Drawn] | None = None) -> dict:
+    tables = load_tables() if tables is None else tables
     m = read_measured() if measured is None else measured
-    model = Model(m, tables, netlist_width("XM1"), netlist_width("XM6"))
-    g = goals(m)
-    net = model.netlist()
-    x_net = np.log([model.w_pair_net, model.i_pair_net, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3,
+    net = read_netlist() if netlist is None else netlist
+    model = Design(tables, m, net)
+    nq = model.point(model.drawn)
+    g = goals(nq)
+    b = model.bias
+    x_net = np.log([net["XM1"].w_um * 1e-6, b.i_pair, m["gm2_ms"] * 1e-3, m["gm3_ms"] * 1e-3,
                     m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15])
-    g["i_supply"] = evaluate(model, x_net).i_supply      # the current budget: the netlist's
-    # the paper's placement on the nodal model with C1, C2 at the bench's beta2: the start
+    # the paper's placement on the nodal model with the netlist's C1, C2 and beta2: the start
     best = settle.search(EPS)
     pl = replace(best.placement, wn=best.wn_ts / TS)
     ideal = from_placement(pl, CL, m["beta2"])
-    p0 = solve_with_parasitics(pl, CL, m["beta2"], model.c1, model.c2)
-    i0 = p0.gm1 / m["eta1"] / model.gmid1_net
-    w0 = i0 / lookup(model.t, L_PAIR, model.gmid1_net, "id_w")
-    x0 = np.log([w0, i0, p0.gm2, p0.gm3, p0.cm1, max(p0.cm2 - model.cgd, 0.05 * p0.cm2)])
-    seen: dict[bytes, Point] = {}
+    p0 = solve_with_parasitics(pl, CL, m["beta2"], nq.loop.c1, nq.loop.c2)
+    eta1, gmid1 = model.drawn.eta1, b.gm_id["XM1"]
+    i0 = p0.gm1 / eta1 / gmid1
+    w0 = i0 / tables[CORNER]["nmos"].at(net["XM1"].l_um, VDS_PAIR, gmid1, "id_w")
+    x0 = np.log([w0, i0, p0.gm2 / model.drawn.eta2, p0.gm3, p0.cm1,
+                 max(p0.cm2 - model.drawn.cgd10, 0.05 * p0.cm2)])
+    seen: dict[bytes, Point | None] = {}
 
-    def ev(x: np.ndarray) -> Point:
+    def ev(x: np.ndarray) -> Point | None:
         key = np.asarray(x).tobytes()
         if key not in seen:
-            seen[key] = evaluate(model, x)
+            try:
+                seen[key] = model.evaluate(x)
+            except OutOfTable:
+                seen[key] = None
         return seen[key]
 
-    def slack(x: np.ndarray) -> np.ndarray:
-        """Relative slack of each goal; negative where one is missed."""
+    def cost(x: np.ndarray) -> float:
         q = ev(x)
-        return np.array([(q.pm_deg - g["pm_deg"]) / 10, (q.gm_db - g["gm_db"]) / 3,
-                         (g["noise_v"] - q.noise_v) / g["noise_v"],
-                         (g["i_supply"] - q.i_supply) / g["i_supply"]])
+        ts = 1e3 if q is None or not np.isfinite(q.ts) else q.ts * 1e9
+        return ts + 1e5 * float(np.sum(np.minimum(slack(q, g), 0) ** 2))
 
-    # least settling time that keeps the goals within the current budget (a missed goal costs
-    # 1e5 ns per unit of relative slack squared), from the placement's scale and two around it
+    # least settling time of the slowest corner that keeps the goals (a missed goal costs 1e5 ns
+    # per unit of relative slack squared), from the placement's scale, two around it and the
+    # netlist
     found = []
-    for k in (1.0, 0.7, 1.4):
-        r = minimize(lambda x: ev(x).ts * 1e9 + 1e5 * np.sum(np.minimum(slack(x), 0) ** 2),
-                     x0 + np.log([k, k, 1, 1, k, 1]), method="Nelder-Mead",
+    for start in (x0, x0 + np.log([0.7, 0.7, 1, 1, 0.7, 1]), x0 + np.log([1.4, 1.4, 1, 1, 1.4, 1]), x_net):
+        r = minimize(cost, start, method="Nelder-Mead",
                      options={"maxiter": 1500, "xatol": 1e-3, "fatol": 1e-3})
-        if np.min(slack(r.x)) > -1e-3:
-            found.append(ev(r.x))
-    if not found:
-        raise ValueError("no design keeps the margins and the noise within the current budget at ss_hot")
-    q = min(found, key=lambda z: z.ts)
-    return {"search": best, "ideal": ideal, "start": p0, "point": q, "nmc": q.loop, "ts": q.ts,
-            "sr": q.sr, "goals": g, "model": model, "measured": m, "net": net,
-            "net_point": evaluate(model, x_net), "ts_net": settling(net, 1e-3),
-            "devices": devices(q, tables)}
+        found.append(ev(r.x) if np.min(slack(ev(r.x), g)) > -1e-3 else None)
+    if not any(found):
+        raise SizingError("no design keeps the margins, the noise and the pair's area within the current budget")
+    q = min((z for z in found if z is not None), key=lambda z: z.ts)
+    return {"search": best, "ideal": ideal, "start": p0, "point": q, "goals": g, "model": model,
+            "measured": m, "net_point": nq, "found": found}
 
 
-def devices(q: Point, tables: dict) -> dict[str, Device]:
-    """Stage currents from gm and the slew floors, then W from the ss_hot tables."""
-    p, sr, pr = q.loop, q.sr, q.pair
-    i1 = max(2 * pr.i, sr * p.cm1)                            # tail: I1 >= SR Cm1
-    i2 = max(q.gm2 / GMID["M6"], sr * (p.cm2 + p.c2))         # I2 >= SR (Cm2 + C2); 1:1 mirror
-    i3 = max(q.gm3 / GMID["M10"], sr * (CL + p.cm1 + p.cm2))  # I3 >= SR (CL + Cm1 + Cm2)
-    d = [
-        Device("M1", "nmos", L_PAIR, pr.gm_id, i1 / 2, "input pair (X side): width and current searched with beta2"),
-        Device("M5", "nmos", 1.0, 14.0, i1, "tail, I1 >= SR Cm1"),
-        Device("M3", "pmos", 1.0, GMID["M3"], i1 / 2 + I_FOLD, "fold source (pair + fold current)"),
-        Device("M7", "nmos", 2.0, GMID["M7"], I_FOLD, "stage-1 mirror"),
-        Device("M6", "nmos", L_M6, q.gm2 / i2, i2, "stage-2 input, gm2 (1:1 mirror)"),
-        Device("M8b", "pmos", 0.5, GMID["M8"], i2, "stage-2 mirror output, I2 >= SR (Cm2 + C2); low gm/ID: noise"),
-        Device("M9", "nmos", 2.0, GMID["M9"], i2, "stage-2 sink; low gm/ID: noise"),
-        Device("M10", "pmos", 0.25, q.gm3 / i3, i3, "stage-3 driver, gm3; I3 >= SR (CL + Cm1 + Cm2)"),
-        Device("M11", "nmos", 0.5, GMID["M11"], i3, "stage-3 load"),
-    ]
-    return {x.name: sized(x, tables) for x in d}
+def rss(terms) -> float:
+    return float(np.sqrt(sum(x**2 for x in terms)))
 
 
 def _pct(a: float, b: float) -> float:
     return 100.0 * (a - b) / b
 
 
-def comparison(r: dict) -> list[tuple[str, float, float, str]]:
-    """The seven figures of design review B7: (name, sizing, netlist or transistors, source)."""
-    q, m = r["point"], r["measured"]
+def checks(r: dict) -> list[tuple[str, float, float]]:
+    """The tables and the model at the netlist's widths beside the OTA bench."""
+    m, mo, nq = r["measured"], r["model"], r["net_point"]
+    o, mhz = mo.drawn, 2e6 * np.pi
+    poles = o.poles
     return [
-        ("gm1 (loop) mS", q.pair.gm1 * 1e3, m["gm1_ms"], "ota bench: |A(1 MHz)| 2 pi 1 MHz Cm1"),
-        ("gm2 mS", q.gm2 * 1e3, m["gm2_ms"], "ota bench: gm of XM6 (1:1 mirror)"),
-        ("gm3 mS", q.gm3 * 1e3, m["gm3_ms"], "ota bench: gm of XM10"),
-        ("Cm1 pF", q.cm1 * 1e12, m["cm1_ff"] / 1e3, "ota bench: XCm1"),
-        ("Cm2 pF", q.cm2 * 1e12, m["cm2_ff"] / 1e3, "ota bench: XCm2 (the loop adds Cgd(M10))"),
-        ("settling ns", (T_CLK_P2 + q.ts) * 1e9, m["settle_ns"],
-         f"settle bench, worse polarity; sizing {T_CLK_P2 * 1e9:.1f} ns clk to p2 + {q.ts * 1e9:.1f} ns"),
-        ("model ts ns", r["ts_net"] * 1e9, m["settle_ota_ns"],
-         "the model filled with the netlist's figures beside the ota bench's 240 mV step"),
+        ("C1 fF", o.c1 * 1e15, m["c1_ff"]), ("C2 fF", o.c2 * 1e15, m["c2_ff"]),
+        ("Cgd(XM10) fF", o.cgd10 * 1e15, m["cgd10_ff"]), ("fold node fF", o.cfold * 1e15, m["cfold_ff"]),
+        ("fold pole MHz", poles["wf"] / mhz, m["pfold_mhz"]),
+        ("g1 pole MHz", poles["wm1"] / mhz, m["pm1_mhz"]), ("h pole MHz", poles["wm2"] / mhz, m["pm2_mhz"]),
+        ("gm1 (loop) mS", loop_gm1(nq.loop) * 1e3, m["gm1_ms"]),
+        ("crossover MHz", nq.here.fc_hz / 1e6, m["fc_mhz"]), ("phase margin", nq.here.pm_deg, m["pm_deg"]),
+        ("settling ns", nq.ts_bench * 1e9, m["settle_ota_ns"]),
+    ]
+
+
+def comparison(r: dict) -> list[tuple[str, float, float, str]]:
+    """The six figures of design review E3: (name, sizing, OTA bench, the bench's source)."""
+    q, m = r["point"], r["measured"]
+    o = q.ota
+    return [
+        ("gm1 (loop) mS", loop_gm1(q.loop) * 1e3, m["gm1_ms"], "|A(1 MHz)| 2 pi 1 MHz Cm1"),
+        ("gm2 mS", o.gm("XM6") * 1e3, m["gm2_ms"], "gm of XM6"),
+        ("gm3 mS", o.gm("XM10") * 1e3, m["gm3_ms"], "gm of XM10"),
+        ("Cm1 pF", o.cm1 * 1e12, m["cm1_ff"] / 1e3, "XCm1"),
+        ("Cm2 pF", o.cm2 * 1e12, m["cm2_ff"] / 1e3, "XCm2 (the loop adds Cgd(XM10))"),
+        ("settling ns", q.ts_bench * 1e9, m["settle_ota_ns"], "0.1% of a 240 mV step, worse polarity"),
     ]
 
 
 def main() -> int:
     try:
         r = design()
-    except (OSError, ValueError) as exc:
+    except (OSError, TableError, OutOfTable, SizingError) as exc:
         print(f"sizing failed: {exc}", file=sys.stderr)
         return 1
-    s, ideal, p0, q, m, g, mo = (r[k] for k in ("search", "ideal", "start", "point", "measured", "goals", "model"))
-    pl, net, nq = s.placement, r["net"], r["net_point"]
+    s, ideal, p0, q, m, g, mo, nq = (r[k] for k in ("search", "ideal", "start", "point", "measured",
+                                                     "goals", "model", "net_point"))
+    b, pl, o = mo.bias, s.placement, q.ota
     mhz = 2e6 * np.pi
-    print("kedge_ota sizing (ss_hot tables; 'A Design Procedure for CMOS Three-Stage NMC Amplifiers',")
+    print("kedge_ota sizing at ss_hot ('A Design Procedure for CMOS Three-Stage NMC Amplifiers',")
     print("IEICE Trans. Fundamentals, 2011, Sect. 3 eq. 4-11, and the loop model of sizing/nmc.py)")
-    print(f"  target: {STEP} V step to {BAND * 1e6:.0f} uV (eps {EPS:.2e}), CL {CL * 1e12:.2f} pF")
-    print(f"  OTA bench, ss_hot ({MEASURED.name}): C1 {m['c1_ff']:.0f} fF, C2 {m['c2_ff']:.0f} fF, "
-          f"Cgd(M10) {m['cgd10_ff']:.0f} fF, poles: fold {m['pfold_mhz']:.0f} MHz, stage-1 mirror "
-          f"{m['pm1_mhz']:.0f} MHz, stage-2 mirror {m['pm2_mhz']:.0f} MHz; eta1 {m['eta1']:.3f}, beta2 {m['beta2']:.4f}")
-    print(f"  model: transit zeros {net.wt1 / mhz:.0f} MHz (pair, gm/ID {mo.gmid1_net:.1f}) and "
-          f"{net.wt2 / mhz:.0f} MHz (XM6, gm/ID {mo.gmid6_net:.1f}); excess pole {mo.wx / mhz:.0f} MHz "
-          f"(fitted: phase margin {m['pm_deg']:.1f} deg); X island {mo.cx_rest * 1e15:.0f} fF + "
-          f"{mo.x_share(mo.gmid1_net) * 1e9:.2f} fF/um of pair width")
-    mn = loop_margins(net)
-    print("  the model filled with the netlist's figures beside the transistors (OTA bench, ss_hot)")
-    for name, a, b in (("crossover MHz", mn["fc_hz"] / 1e6, m["fc_mhz"]),
-                       ("phase margin deg", mn["pm_deg"], m["pm_deg"]),
-                       ("settling ns", r["ts_net"] * 1e9, m["settle_ota_ns"])):
-        print(f"  {name:17s} {a:8.2f} {b:8.2f} {_pct(a, b):+7.1f}")
-    print(f"  its gain margin {mn['gm_db']:.2f} dB, stage noise {nq.noise_v * 1e6:.0f} uV, "
-          f"supply current of the stages {nq.i_supply * 1e6:.0f} uA, settling to eps {nq.ts * 1e9:.1f} ns")
-    print(f"  goals at ss_hot: phase margin >= {g['pm_deg']:.1f} deg, gain margin >= {g['gm_db']:.2f} dB "
-          f"({PM_GOAL:.0f} deg, {GM_GOAL:.0f} dB at the worst corner), stage noise <= "
-          f"{g['noise_v'] * 1e6:.0f} uV, current <= {g['i_supply'] * 1e6:.0f} uA (the netlist's)")
+    print(f"  target: {STEP} V step to {BAND * 1e6:.0f} uV (eps {EPS:.2e}), CL {CL * 1e12:.2f} pF "
+          "and the OTA's own drains")
+    print(f"  netlist {NETLIST.relative_to(ROOT)} at the OTA bench's ss_hot figures ({MEASURED.name}): "
+          f"pair {b.i_pair * 1e6:.1f} uA, fold branch {b.i_fold * 1e6:.1f} uA (fold sources "
+          f"{b.fold_share:.3f} of the tail), stage 2 {b.i2 * 1e6:.1f} uA, stage 3 {b.i3 * 1e6:.1f} uA")
+    print("  gm/ID there: " + ", ".join(f"{k} {v:.1f}" for k, v in b.gm_id.items()))
+    print(f"  X island beyond the network and the pair: {mo.x_rest * 1e15:.0f} fF (from the bench's "
+          f"beta2 {m['beta2']:.4f}); eta1 {mo.drawn.eta1:.3f} (bench {m['eta1']:.3f}), eta2 "
+          f"{mo.drawn.eta2:.3f}, A0 {nq.a0_db:.1f} dB, gain margin {nq.here.gm_db:.2f} dB")
+    print("  the tables and the model at the netlist's widths beside the OTA bench")
+    print(f"  {'figure':15s} {'tables':>8s} {'bench':>8s} {'diff %':>7s}")
+    for name, a, c in checks(r):
+        print(f"  {name:15s} {a:8.2f} {c:8.2f} {_pct(a, c):+7.1f}")
+    print(f"  the model's margins at the netlist beside the loop bench's, and the goals ({PM_GOAL:.0f} deg, "
+          f"{GM_GOAL:.0f} dB with the model less the bench)")
+    print(f"  {'corner':8s} {'model':>7s} {'bench':>7s} {'goal':>7s}   {'model':>6s} {'bench':>6s} {'goal':>6s}")
+    for c in CORNERS:
+        print(f"  {c:8s} {nq.margins[c].pm_deg:7.2f} {LOOP_BENCH[c][0]:7.2f} {g['pm_deg'][c]:7.2f}   "
+              f"{nq.margins[c].gm_db:6.2f} {LOOP_BENCH[c][1]:6.2f} {g['gm_db'][c]:6.2f}")
+    print(f"  stage noise <= {g['noise_v'] * 1e6:.0f} uV (the netlist's {nq.noise_v * 1e6:.0f} uV, the noise "
+          f"bench's {rss(NOISE_STAGES) * 1e6:.0f} uV), current <= {g['i_supply'] * 1e6:.0f} uA and pair "
+          f">= {g['pair_um2']:.0f} um2 (the netlist's); the netlist settles in {nq.ts * 1e9:.1f} ns "
+          f"({max(nq.settle, key=nq.settle.get)}, error bound)")
     print(f"  placement: alpha {pl.alpha:.3f}  zeta {pl.zeta:.3f}  z1 {pl.z1:.2f}  z2 {pl.z2:.2f}  "
           f"wn*ts {s.wn_ts:.2f}")
     print(f"  eq. 6-10 (C1 = C2 = 0): gm1 {ideal.gm1 * 1e3:.3f} mS  gm2 {ideal.gm2 * 1e3:.3f} mS  "
           f"gm3 {ideal.gm3 * 1e3:.3f} mS  Cm1 {ideal.cm1 * 1e12:.3f} pF  Cm2 {ideal.cm2 * 1e12:.3f} pF")
-    print(f"  with C1, C2 (nodal model; the search's start): gm1 {p0.gm1 * 1e3:.3f} mS  gm2 {p0.gm2 * 1e3:.3f} mS"
-          f"  gm3 {p0.gm3 * 1e3:.3f} mS  Cm1 {p0.cm1 * 1e12:.3f} pF  Cm2 {p0.cm2 * 1e12:.3f} pF (with Cgd)")
-    print(f"  search (least settling within the goals): pair {q.pair.w * 1e6:.1f} um at {q.pair.i * 1e6:.1f} uA "
-          f"(gm/ID {q.pair.gm_id:.1f}), beta2 {q.pair.beta:.4f}; settles in {q.ts * 1e9:.1f} ns, crossover "
-          f"{q.fc_hz / 1e6:.1f} MHz, phase margin {q.pm_deg:.1f} deg, gain margin {q.gm_db:.2f} dB, "
-          f"stage noise {q.noise_v * 1e6:.0f} uV, current {q.i_supply * 1e6:.0f} uA")
-    print(f"  slew rate of the linear trajectory: {q.sr / 1e6:.0f} V/us")
-    print(f"  {'device':6s} {'type':5s} {'L um':>5s} {'gm/ID':>6s} {'I uA':>7s} {'W um':>7s} {'Cgg fF':>7s}  role")
-    for d in r["devices"].values():
+    print(f"  with the netlist's C1, C2 (nodal model; the search's start): gm1 {p0.gm1 * 1e3:.3f} mS  "
+          f"gm2 {p0.gm2 * 1e3:.3f} mS  gm3 {p0.gm3 * 1e3:.3f} mS  Cm1 {p0.cm1 * 1e12:.3f} pF  "
+          f"Cm2 {p0.cm2 * 1e12:.3f} pF (with Cgd)")
+    lp = q.loop
+    print("  local optima of the search from each start, settling of the slowest corner: " + ", ".join(
+        f"{name} {z.ts * 1e9:.1f} ns" for name, z in zip(("placement", "placement x0.7", "placement x1.4",
+                                                          "netlist"), r["found"]) if z is not None))
+    print(f"  search (least settling within the goals): pair {o.d['XM1'].w_um:.1f} um at "
+          f"{o.d['XM1'].i_a * 1e6:.1f} uA (gm/ID {o.d['XM1'].gm_id:.1f}), beta2 {lp.beta:.4f}; settles in "
+          f"{q.ts * 1e9:.1f} ns ({max(q.settle, key=q.settle.get)}), crossover {q.here.fc_hz / 1e6:.1f} MHz, phase margin {q.here.pm_deg:.1f} deg, "
+          f"gain margin {q.here.gm_db:.2f} dB, stage noise {q.noise_v * 1e6:.0f} uV, current "
+          f"{o.supply * 1e6:.0f} uA; noise row about {rss((q.noise_v,) + NOISE_OTHER) * 1e6:.0f} uV "
+          f"(at most {NOISE_ROW * 1e6:.0f})")
+    print(f"  its parasitics: C1 {lp.c1 * 1e15:.0f} fF, C2 {lp.c2 * 1e15:.0f} fF, Cgd(XM10) "
+          f"{o.cgd10 * 1e15:.0f} fF, OUT {o.cout * 1e15:.0f} fF, poles: fold {lp.wf / mhz:.0f} MHz, "
+          f"g1 {lp.wm1 / mhz:.0f} MHz, h {lp.wm2 / mhz:.0f} MHz; eta1 {o.eta1:.3f}, eta2 {o.eta2:.3f}")
+    floors = ", ".join(q.floors) if q.floors else "none"
+    print(f"  slew rate of the linear trajectory: {q.sr / 1e6:.0f} V/us; floors that raised a current: "
+          f"{floors}; least fold branch current in the step {(o.d['XM4c'].i_a - q.sr * o.cm1 / 2) * 1e6:.1f} uA")
+    print(f"  {'device':6s} {'type':5s} {'L um':>5s} {'gm/ID':>6s} {'I uA':>7s} {'W um':>7s} {'ng':>3s} "
+          f"{'Cgg fF':>7s}")
+    for name in MOS:
+        d = o.d[name]
         print(f"  {d.name:6s} {d.kind:5s} {d.l_um:5.2f} {d.gm_id:6.1f} {d.i_a * 1e6:7.1f} {d.w_um:7.1f} "
-              f"{d.cgg_f * 1e15:7.1f}  {d.role}")
-    print("  sizing beside the netlist and the transistors at ss_hot (design review B7: within 15%)")
-    print(f"  {'figure':15s} {'sizing':>8s} {'netlist':>8s} {'diff %':>7s}  source of the netlist's figure")
-    outside = []
-    for name, a, b, src in comparison(r):
-        d = _pct(a, b)
+              f"{d.ng:3d} {o.gate(name) * 1e15:7.1f}")
+    print("  the sizing beside the netlist (the OTA bench at ss_hot)")
+    print(f"  {'figure':15s} {'sizing':>8s} {'netlist':>8s} {'diff %':>7s}  the bench's figure")
+    worst, outside = 0.0, []
+    for name, a, c, src in comparison(r):
+        d = _pct(a, c)
+        worst = max(worst, abs(d))
         if abs(d) > 100 * AGREE:
-            outside.append(name.split(" (")[0])
-        print(f"  {name:15s} {a:8.3f} {b:8.3f} {d:+7.1f}  {src}")
-    if outside:
-        print(f"  OUTSIDE 15%: {', '.join(outside)}. Design review B7 stays pending: this sizing does not "
-              "reproduce the netlist.")
-    else:
-        print("  all seven figures within 15%")
+            outside.append(name)
+        print(f"  {name:15s} {a:8.3f} {c:8.3f} {d:+7.1f}  {src}")
+    print(f"  more than {100 * AGREE:.0f}% apart: {', '.join(outside) if outside else 'none'}")
+    print(f"worst departure {worst:.1f}%")
     return 0
 
 

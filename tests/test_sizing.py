@@ -1,12 +1,15 @@
 """Tests of the NMC sizing code (no ngspice needed)."""
 from __future__ import annotations
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import signal
 
 from sizing import settle, size
-from sizing.gmid import COLUMNS, TableError, load_table
+from sizing.gmid import OutOfTable, TableError, drain_area, load_table
 from sizing.nmc import NMC, closed_loop, from_placement, loop_margins, noise_gain, Placement, recover, step_response
 
 
@@ -32,43 +35,138 @@ def test_closed_form_error_matches_scipy_step(pl):
     assert np.max(np.abs(eps_scipy - eps_closed)) < 1e-6
 
 
-def _write_table(path, rows, header=COLUMNS):
+CASES = Path(__file__).resolve().parent / "cases"
+SMALL = CASES / "gmid_small.csv"
+
+
+def _rows(path):
+    lines = path.read_text().splitlines()
+    return lines[0].split(","), [line.split(",") for line in lines[1:]]
+
+
+def _write_table(path, header, rows):
     path.write_text(",".join(header) + "\n" + "\n".join(",".join(map(str, r)) for r in rows) + "\n")
 
 
-GOOD = [(0.5, 0.30, 1e-6, 15.0, 0.2, 0.6, 2e-9, 5e-10), (0.5, 0.35, 3e-6, 12.0, 0.6, 0.5, 2.3e-9, 5e-10),
-        (1.0, 0.30, 5e-7, 16.0, 0.1, 0.5, 4e-9, 5e-10), (1.0, 0.35, 1.5e-6, 13.0, 0.3, 0.4, 4.5e-9, 5e-10)]
-
-
 def test_garbled_table_fails_clearly(tmp_path):
-    """(c) A missing column, a non-numeric cell or an axis out of order fails, naming the file."""
-    ok = tmp_path / "ok.csv"
-    _write_table(ok, GOOD)
-    assert sorted(load_table(ok)) == [0.5, 1.0]
+    """(c) A missing file or column, a non-numeric cell or an axis out of order fails, naming the file."""
+    assert load_table(SMALL).lengths == [1.0]
+    header, rows = _rows(SMALL)
+
+    with pytest.raises(TableError, match=r"nowhere\.csv.*not found"):
+        load_table(tmp_path / "nowhere.csv")
 
     missing = tmp_path / "missing.csv"
-    _write_table(missing, [r[:-1] for r in GOOD], header=COLUMNS[:-1])
-    with pytest.raises(TableError, match=r"missing\.csv.*missing column.*cgd_w"):
+    _write_table(missing, header[:-1], [r[:-1] for r in rows])
+    with pytest.raises(TableError, match=r"missing\.csv.*missing column.*cj_a"):
         load_table(missing)
 
     text = tmp_path / "text.csv"
-    rows = [list(r) for r in GOOD]
-    rows[1][3] = "n/a"
-    _write_table(text, rows)
+    bad = [list(r) for r in rows]
+    bad[1][4] = "n/a"
+    _write_table(text, header, bad)
     with pytest.raises(TableError, match=r"text\.csv.*line 3.*gm_id.*not a number"):
         load_table(text)
 
     order = tmp_path / "order.csv"
-    rows = [list(r) for r in GOOD]
-    rows[0][1], rows[1][1] = rows[1][1], rows[0][1]
-    _write_table(order, rows)
+    bad = [list(r) for r in rows]
+    bad[0][2], bad[1][2] = bad[1][2], bad[0][2]
+    _write_table(order, header, bad)
     with pytest.raises(TableError, match=r"order\.csv.*vgs not monotonic"):
         load_table(order)
 
+    drains = tmp_path / "drains.csv"
+    _write_table(drains, header, rows[3:] + rows[:3])
+    with pytest.raises(TableError, match=r"drains\.csv.*vds not monotonic"):
+        load_table(drains)
+
     lengths = tmp_path / "lengths.csv"
-    _write_table(lengths, GOOD[2:] + GOOD[:2])
+    longer = [[2.0] + r[1:] for r in rows]
+    _write_table(lengths, header, longer + rows)
     with pytest.raises(TableError, match=r"lengths\.csv.*l_um not monotonic"):
         load_table(lengths)
+
+
+def test_table_reads_between_its_points():
+    """(i) The small case table: gm/ID to ID/W and back, interpolated in gm/ID and in |Vds|; a
+    length or gm/ID that it does not hold is refused."""
+    t = load_table(SMALL)
+    assert t.at(1.0, 0.2, 10.0, "id_w") == pytest.approx(4.0)
+    assert t.at(1.0, 0.2, 15.0, "id_w") == pytest.approx(2.5)
+    assert t.at(1.0, 0.35, 10.0, "id_w") == pytest.approx(4.2)
+    assert t.at(1.0, 0.9, 10.0, "id_w") == pytest.approx(4.4)          # beyond the sweep: its end
+    assert t.gm_id_at(1.0, 0.2, 4.0) == pytest.approx(10.0)
+    assert t.gm_id_of(1.0, 0.2, 40.0) == pytest.approx(10.0)            # gm/W = 10 x 4 A/m
+    with pytest.raises(OutOfTable, match="length 0.5"):
+        t.at(0.5, 0.2, 10.0, "id_w")
+    with pytest.raises(OutOfTable, match="gm/ID 30"):
+        t.at(1.0, 0.2, 30.0, "id_w")
+
+
+def _same_devices(w_um, ng, i_a):
+    return {name: size.Device(name, "nmos", 1.0, 10.0, i_a, w_um, ng, 0.2) for name in size.MOS}
+
+
+def test_parasitics_of_known_devices():
+    """(j) Every device of the small table at 20 um in two fingers and 80 uA (gm/ID 10): the
+    kit's drain area, each node's capacitance, the fold pole and the fold efficiency by hand."""
+    assert drain_area(10.0, 1) == pytest.approx(3.4)
+    assert drain_area(20.0, 2) == pytest.approx(3.8)
+    assert drain_area(72.8, 7) == pytest.approx(15.392, rel=1e-4)
+    t = load_table(SMALL)
+    ota = size.Ota(_same_devices(20.0, 2, 80e-6), {"nmos": t, "pmos": t}, 1e-12, 0.2e-12)
+    assert ota.gm("XM1") == pytest.approx(0.8e-3)
+    assert ota.gds("XM1") == pytest.approx(8e-6)
+    # gate (10 + 0.4 / 2) fF/um; drain 0.1 fF/um, 3.8 um2 at 1 fF/um2 and (1 + 0.2 / 2) fF/um
+    assert ota.gate("XM6") == pytest.approx(204e-15)
+    assert ota.drain("XM7b") == pytest.approx(27.8e-15)
+    assert ota.c1 == pytest.approx(259.6e-15)
+    # fold node: XM4c's source (6 + 0.2 / 2) fF/um and drain junction, XM4's and XM2's drains
+    assert ota.cfold == pytest.approx(181.4e-15)
+    assert ota.poles["wf"] / (2 * np.pi) == pytest.approx(0.8e-3 / 181.4e-15 / (2 * np.pi))
+    assert ota.eta1 == pytest.approx(0.8 / 0.816)
+
+
+def test_parasitics_scale_with_the_devices():
+    """(k) At the same gm/ID, twice the current gives twice the widths: twice C1, C2 and the fold
+    node, the same poles and fold efficiency."""
+    t = load_table(SMALL)
+    tables = {"nmos": t, "pmos": t}
+    one = size.Ota(_same_devices(20.0, 2, 80e-6), tables, 1e-12, 0.2e-12)
+    two = size.Ota(_same_devices(40.0, 4, 160e-6), tables, 1e-12, 0.2e-12)
+    for node in ("c1", "c2", "cfold", "cg1", "ch", "cout"):
+        assert getattr(two, node) == pytest.approx(2 * getattr(one, node), rel=0.02), node
+    for pole in ("wf", "wm1", "wm2"):
+        assert two.poles[pole] == pytest.approx(one.poles[pole], rel=0.02), pole
+    assert two.eta1 == pytest.approx(one.eta1)
+
+
+def test_inputs_missing_or_garbled_fail(tmp_path):
+    """(l) The OTA bench's figures or the netlist missing, garbled or short of a figure or device."""
+    with pytest.raises(size.SizingError, match="cannot read"):
+        size.read_measured(tmp_path / "none.txt")
+    bad = tmp_path / "ota.txt"
+    bad.write_text(size.MEASURED.read_text().replace("gm2_ms = ", "gm2_ms = x"))
+    with pytest.raises(size.SizingError, match="not 'name = number'"):
+        size.read_measured(bad)
+    bad.write_text("\n".join(line for line in size.MEASURED.read_text().splitlines()
+                             if not line.startswith("cfold_ff")))
+    with pytest.raises(size.SizingError, match="missing cfold_ff"):
+        size.read_measured(bad)
+    net = size.read_netlist()
+    assert (net["XM1"].w_um, net["XM1"].l_um, net["XM1"].ng) == (60.0, 1.0, 6)
+    short = tmp_path / "ota.sp"
+    short.write_text("\n".join(line for line in size.NETLIST.read_text().splitlines()
+                               if not line.startswith("XM6 ")))
+    with pytest.raises(size.SizingError, match="no XM6"):
+        size.read_netlist(short)
+
+
+def test_missing_table_fails_the_sizing(tmp_path, monkeypatch, capsys):
+    """(m) With no gm/ID tables the sizing stops, exit status 1 (make sizing fails on it)."""
+    monkeypatch.setattr(size, "OUT_DIR", tmp_path)
+    assert size.main() == 1
+    assert "gm/ID table not found" in capsys.readouterr().err
 
 
 def test_worst_case_of_both_polarities_in_either_order():
@@ -83,52 +181,53 @@ def test_worst_case_of_both_polarities_in_either_order():
     assert a["rise"] == pytest.approx(3e-9 * np.log(1e3), rel=0.01)
 
 
-def _tables():
-    """Small synthetic gm/ID tables (square-law-like), enough for size.devices()."""
-    tab = {}
-    for kind, k in (("nmos", 1.0), ("pmos", 0.4)):
-        t = {}
-        for l in (0.25, 0.5, 0.7, 1.0, 2.0):
-            vgs = np.linspace(0.2, 1.2, 101)
-            gm_id = 25 / (1 + 6 * (vgs - 0.2)) ** 1.2
-            t[l] = {"l_um": [l] * 101, "vgs": list(vgs), "id_a": list(vgs * 0),
-                    "gm_id": list(gm_id), "id_w": list(k * 240 / gm_id**2 / l),
-                    "gds_id": list(0.3 / l + 0 * vgs), "cgg_w": list(5e-9 * l + 0 * vgs),
-                    "cgd_w": list(5e-10 + 0 * vgs)}
-        tab[kind] = t
-    return tab
-
-
 def _kit_tables():
-    files = {k: size.OUT_DIR / f"sg13_lv_{k}_{size.CORNER}.csv" for k in ("nmos", "pmos")}
-    if not all(f.exists() for f in files.values()):
+    files = [size.OUT_DIR / f"sg13_lv_{k}_{c}.csv" for c in size.CORNERS for k in ("nmos", "pmos")]
+    if not all(f.exists() for f in files):
         pytest.fail("no swept gm/ID tables in build/gmid: run python3 -m sizing.gmid (make test does)")
-    return {k: load_table(f) for k, f in files.items()}
+    return size.load_tables()
 
 
-@pytest.mark.parametrize("tables", [_tables, _kit_tables], ids=["synthetic", "swept"])
-def test_slew_floors_hold_for_the_printed_sizing(tables):
-    """(e) The stage currents of the sizing meet I1 >= SR Cm1, I2 >= SR (Cm2 + C2), I3 >= SR (CL + Cm1 + Cm2)."""
-    r = size.design(tables())
-    p, sr, d = r["nmc"], r["sr"], r["devices"]
+@pytest.fixture(scope="module")
+def sized():
+    """One run of the sizing on the swept tables, the netlist and the OTA bench's figures."""
+    return size.design(_kit_tables())
+
+
+def test_slew_floors_hold_for_the_printed_sizing(sized):
+    """(e) The stage currents of the sizing meet the floors: 2 (fold branch - 20 uA) >= SR Cm1,
+    I1 >= SR Cm1, I2 >= SR (Cm2 + C2), I3 >= SR (CL + Cm1 + Cm2); the goals hold."""
+    q = sized["point"]
+    p, sr, d = q.loop, q.sr, q.ota.d
     assert 40e6 < sr < 150e6
-    assert d["M5"].i_a >= sr * p.cm1 * (1 - 1e-9)
-    assert d["M8b"].i_a >= sr * (p.cm2 + p.c2) * (1 - 1e-9)
-    assert d["M10"].i_a >= sr * (size.CL + p.cm1 + p.cm2) * (1 - 1e-9)
-    # and the sized loop settles as budgeted at ss_hot
-    assert r["ts"] <= size.TS
+    assert 2 * (d["XM4c"].i_a - size.I_BRANCH) >= sr * p.cm1 * (1 - 1e-3)
+    assert d["XM5"].i_a >= sr * p.cm1
+    assert d["XM8b"].i_a >= sr * (p.cm2 + p.c2) * (1 - 1e-3)
+    assert d["XM10"].i_a >= sr * (p.cl + p.cm1 + p.cm2) * (1 - 1e-3)
+    assert np.min(size.slack(q, sized["goals"])) > -1e-3
+
+
+def test_the_printout_ends_with_the_worst_departure(sized, monkeypatch, capsys):
+    """(n) The last line of make sizing's printout is the worst departure of the six figures."""
+    monkeypatch.setattr(size, "design", lambda: sized)
+    assert size.main() == 0
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert re.fullmatch(r"worst departure \d+\.\d%", last)
+    worst = max(abs(size._pct(a, b)) for _, a, b, _ in size.comparison(sized))
+    assert last == f"worst departure {worst:.1f}%"
 
 
 def test_step_response_by_residues_matches_scipy():
     """(f) The residue step response of a loop with stage poles and transit zeros equals scipy's."""
     w = 2e6 * np.pi
     p = NMC(gm1=1.1e-3, gm2=0.37e-3, gm3=6.3e-3, cm1=1.24e-12, cm2=0.37e-12, cl=1.4e-12, beta=0.16,
-            c1=0.32e-12, c2=0.4e-12, wf=470 * w, wm1=105 * w, wm2=530 * w, wt1=1300 * w, wt2=520 * w, wx=470 * w)
+            c1=0.32e-12, c2=0.4e-12, wf=470 * w, wm1=105 * w, wm2=530 * w, wt1=1300 * w, wt2=520 * w)
     t = np.linspace(0, 100e-9, 4001)
     y, dy = step_response(p, t)
     _, y_ref = signal.step(closed_loop(p), T=t)
     assert np.max(np.abs(y - y_ref)) < 1e-6
-    assert np.max(np.abs(dy - np.gradient(y_ref, t))) < 1e-2 * np.max(np.abs(dy))   # finite differences
+    # central differences inside the span (the one-sided ones at its ends lag the steep first slope)
+    assert np.max(np.abs(dy - np.gradient(y_ref, t))[1:-1]) < 1e-2 * np.max(np.abs(dy))
 
 
 def test_noise_of_a_stage1_current_is_divided_by_the_loop():
@@ -139,13 +238,20 @@ def test_noise_of_a_stage1_current_is_divided_by_the_loop():
     assert np.sqrt(h[0, 0]) == pytest.approx(1 / (p.beta * p.gm1), rel=1e-3)
 
 
-def test_a_wider_pair_costs_beta2():
-    """(h) At the same current a wider pair has more gm1 and less beta2 (its gate is on the X island);
-    the model filled with the netlist's figures has the OTA bench's phase margin."""
-    tables = _kit_tables()
-    m = size.read_measured()
-    model = size.Model(m, tables, size.netlist_width("XM1"), size.netlist_width("XM6"))
-    narrow, wide = model.pair(60e-6, 110e-6), model.pair(90e-6, 110e-6)
+def test_the_tables_at_the_netlist_give_the_bench(sized):
+    """(h) The tables at the netlist's widths give the OTA bench's C1, C2 and Cgd(XM10) within 5%,
+    its loop gm1 and crossover within 5% and its phase margin within 1.5 deg (no fitted pole); at the
+    same current a wider pair has more gm1 and less beta2 (its gate is on the X island)."""
+    m, model, nq = sized["measured"], sized["model"], sized["net_point"]
+    o = model.drawn
+    assert o.c1 * 1e15 == pytest.approx(m["c1_ff"], rel=0.05)
+    assert o.c2 * 1e15 == pytest.approx(m["c2_ff"], rel=0.05)
+    assert o.cgd10 * 1e15 == pytest.approx(m["cgd10_ff"], rel=0.05)
+    assert size.loop_gm1(nq.loop) * 1e3 == pytest.approx(m["gm1_ms"], rel=0.05)
+    assert nq.here.fc_hz / 1e6 == pytest.approx(m["fc_mhz"], rel=0.05)
+    assert nq.here.pm_deg == pytest.approx(m["pm_deg"], abs=1.5)
+    b = model.bias
+    args = (b.i_pair, 0.37e-3, 6.3e-3, 1.2e-12, 0.28e-12, b.i_fold, b.i2, b.i3)
+    narrow = size.sized_ota(model.net, b, model.t[size.CORNER], 50e-6, *args).loop(model.x_rest)
+    wide = size.sized_ota(model.net, b, model.t[size.CORNER], 80e-6, *args).loop(model.x_rest)
     assert wide.gm1 > narrow.gm1 and wide.beta < narrow.beta
-    assert model.pair(size.netlist_width("XM1"), model.i_pair_net).beta == pytest.approx(m["beta2"], rel=1e-3)
-    assert loop_margins(model.netlist())["pm_deg"] == pytest.approx(m["pm_deg"], abs=0.05)
