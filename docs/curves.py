@@ -80,7 +80,7 @@ MODEL_FIGURES = {"gm1_ms": 1, "gm2_ms": 1, "gm3_ms": 1, "cm1_ff": 1e-3, "cm2_ff"
 SIZING_ROWS = {"gm1 (loop) mS": ("gm1_ms", 1, "gm1 (loop)"), "gm2 mS": ("gm2_ms", 1, "gm2"),
                "gm3 mS": ("gm3_ms", 1, "gm3"), "Cm1 pF": ("cm1_ff", 1e-3, "Cm1"),
                "Cm2 pF": ("cm2_ff", 1e-3, "Cm2"),
-               "settling ns": ("settle_ota_ns", 1, "settling\n(240 mV step)")}
+               "settling ns": ("settle_ns", 1, "settling\n(240 mV step)")}
 AGREE = 0.15
 
 

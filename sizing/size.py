@@ -94,7 +94,7 @@ NOISE_OTHER = (78.20e-6, 39.36e-6, 28.65e-6, 60.46e-6, 14.94e-6, 15.24e-6, 28.90
 NOISE_ROW = 200e-6
 NEEDED = ("gm1_ms", "gm1dev_ms", "eta1", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff",
           "c2_ff", "cfold_ff", "pfold_mhz", "pm1_mhz", "pm2_mhz", "beta2", "fc_mhz", "pm_deg",
-          "settle_ota_ns")
+          "settle_ns")
 # the devices of the loop, by their netlist names
 MOS = ("XM1", "XM2", "XM5", "XM3", "XM4", "XM3c", "XM4c", "XM7a", "XM7b", "XM6", "XM8a", "XM8b",
        "XM9", "XM10", "XM11", "XM11d")
@@ -666,7 +666,7 @@ def checks(r: dict) -> list[tuple[str, float, float]]:
         ("g1 pole MHz", poles["wm1"] / mhz, m["pm1_mhz"]), ("h pole MHz", poles["wm2"] / mhz, m["pm2_mhz"]),
         ("gm1 (loop) mS", loop_gm1(nq.loop) * 1e3, m["gm1_ms"]),
         ("crossover MHz", nq.here.fc_hz / 1e6, m["fc_mhz"]), ("phase margin", nq.here.pm_deg, m["pm_deg"]),
-        ("settling ns", nq.ts_bench * 1e9, m["settle_ota_ns"]),
+        ("settling ns", nq.ts_bench * 1e9, m["settle_ns"]),
     ]
 
 
@@ -680,7 +680,7 @@ def comparison(r: dict) -> list[tuple[str, float, float, str]]:
         ("gm3 mS", o.gm("XM10") * 1e3, m["gm3_ms"], "gm of XM10"),
         ("Cm1 pF", o.cm1 * 1e12, m["cm1_ff"] / 1e3, "XCm1"),
         ("Cm2 pF", o.cm2 * 1e12, m["cm2_ff"] / 1e3, "XCm2 (the loop adds Cgd(XM10))"),
-        ("settling ns", q.ts_bench * 1e9, m["settle_ota_ns"], "0.1% of a 240 mV step, worse polarity"),
+        ("settling ns", q.ts_bench * 1e9, m["settle_ns"], "0.1% of a 240 mV step, worse polarity"),
     ]
 
 
