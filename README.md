@@ -130,12 +130,13 @@ The OTA is drawn: layout/kedge_ota.py, a short gdstk script, writes build/gds/ke
 input pair interdigitated with dummies in a common centroid, mirrors and fold sources matched in
 rows, Cm1, Cm2 and the sink-bias filter as cap_cmim beside their nodes, substrate and well ties,
 ports labelled on metal; its matching is stated in the script's opening comment and its sizes are
-named values at its top. layout/rules.py measures the two kit rules that the specification names
-(LU.b and the wide-metal spacing) on the GDS. signoff/kedge_ota.toml signs the drawn OTA off on
-its own (DRC, LVS, pm_amplify of the extracted OTA through the loop bench, and a planted layout
-fault, Cm2's top plate on the stage-1 output, which LVS catches); signoff/kedgesense.toml
-simulates every whole-circuit row on the OTA extracted from this layout. The other leaves are
-not drawn yet: they carry estimated wire loads per net (design review B4).
+named values at its top. signoff/kedge_ota.toml signs the drawn OTA off on its own (DRC, LVS,
+pm_amplify of the extracted OTA through the loop bench, and a planted layout fault, Cm2's top
+plate on the stage-1 output, which LVS catches); signoff/kedgesense.toml simulates every
+whole-circuit row on the OTA extracted from this layout. The sign-off's DRC runs the kit's KLayout
+deck on every drawn block, and that deck executes the latch-up tie rule LU.b and the wide-metal
+spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so the project keeps no rule script of its own.
+The other leaves are not drawn yet: they carry estimated wire loads per net (design review B4).
 
 ![kedge_ota layout](docs/kedge_ota_layout.png)
 
@@ -152,17 +153,19 @@ The two set-up commands (each installs the Python packages it needs):
     make          # the main job: gm/ID tables swept with ngspice into build/gmid/, the sizing beside the netlist
                   # (build/sizing.txt), the drawn OTA's GDS (build/gds/kedge_ota.gds) and the control logic
                   # compiled for the function bench's co-simulation (build/kedge_ctrl.vvp)
-    make test     # the tests: the sizing's, the layout rules' and the model extraction's tests (pytest), then
+    make test     # the tests: the sizing's and the model extraction's tests (pytest), then
                   # `signoff run` on each configuration in signoff/ (kedgesense.toml, kedge_ota.toml), which
                   # also runs the model bench, the logic benches and the OpenROAD flow of the control logic
 
 CI (`.ci/run`) installs its apt and pip packages, runs `make test` and prints signoff/pending.
 Once, outside CI: `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges that the five corners do not hold) and `make mismatch` (the gain bench over
-30 fixed seeds at tt); docs/corners.md records both. `make model-vs-sizing` runs the model bench at
-ss_hot and sets its block figures beside build/sizing.txt (model/README.md gives the reasons for
-the differences); `make model-params` renews model/params_tt.txt from the model bench at tt;
-`make curves` and `make datasheet` regenerate the datasheet's plots and table from run folders.
+specification's ranges that the locked corners do not hold, one `signoff sim` run each on
+crossings/kedgesense.toml, the tool's output kept in build/crossings.txt) and `make mismatch` (the
+gain bench over 30 fixed seeds at tt); docs/corners.md records both. `make model-vs-sizing` runs
+the model bench at ss_hot and sets its block figures beside build/sizing.txt (model/README.md
+gives the reasons for the differences); `make model-params` renews model/params_tt.txt from the
+model bench at tt; `make curves` and `make datasheet` regenerate the datasheet's plots and table
+from run folders.
 While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml settle --corner tt`.
 
 ## Layout of the repository
@@ -176,9 +179,9 @@ While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml s
 - sizing/: the NMC loop (nmc.py), the closed-form settling error and its search (settle.py), the
   sizing (size.py, with the OTA bench's ss_hot figures in ota_ss_hot.txt) and the gm/ID sweep
   (gmid.py).
-- layout/: the drawn OTA (kedge_ota.py) and the two kit rules measured on a GDS (rules.py).
-- tests/: the sizing's, the rules' and the model extraction's tests, and the planted faults (tests/faults/, applied to a
-  copy by the sign-off run).
+- layout/: the drawn OTA (kedge_ota.py).
+- tests/: the sizing's and the model extraction's tests, and the planted faults (tests/faults/,
+  applied to a copy by the sign-off run).
 - model/: the real-number model (kedge_model.sv, SystemVerilog for Icarus), its parameter
   extraction from block simulations (extract.py), its comparison with the sizing (vs_sizing.py)
   and the generated tt parameters (params_tt.txt); model/README.md says what it holds and leaves
@@ -187,10 +190,11 @@ While designing, one bench at one corner: `signoff sim signoff/kedgesense.toml s
   cycles, a sample strobe, busy). tb/: its self-checking Icarus bench around the model and its
   reset test (tb/run.py; rows logic_bench and logic_reset). flow/: the kit's stock OpenROAD flow
   for it (flow/run.sh, rows flow_slack_slow, flow_slack_fast, flow_violations).
-- scripts/: crossings.py (`make crossings`).
 - signoff/: the locked limits (equal copies of the specification's check), the two
   configurations (kedgesense.toml, the whole front end; kedge_ota.toml, the drawn OTA), and the
   pending list.
+- crossings/: kedgesense.toml, the whole front end's configuration with the crossings added as
+  corners for `make crossings`, kept out of signoff/ so that CI does not sign it off.
 - docs/: blocks.md (ports and control signals), review.md (the review table), failures.md (design
   failures, cause and fix), corners.md (crossings and mismatch), the layout's plot and its
   generator (kedge_ota_layout.py), the README table's generator (mktable.py), and the datasheet
