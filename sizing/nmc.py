@@ -20,6 +20,9 @@ tables (size.py), they enter as optional factors of the stage transconductances:
     transit:  stage k also times (1 - s/wtk): the drain charge of the stage's input device answers
               its gate with -s Cdg, Cdg = 0.4 Cgg in saturation ((4/15)/(2/3) of the channel's
               charge partition), a right-half-plane zero at wtk = gm/(0.4 Cgg) = wT/0.4
+    load:     the stage-3 load's gate sits on a filtered local diode, so OUT pulls it through the
+              load's Cgd: OUT sees gx s/(s + wx) more, gx = gm Cgd / C of the gate node and wx the
+              diode's gm over that C
 A pole or zero left at 0 is absent.
 Polynomials are numpy arrays, highest power first (numpy.polyval order).
 """
@@ -49,6 +52,8 @@ class NMC:
     wm2: float = 0.0     # stage-2 mirror pole (rad/s); 0: absent
     wt1: float = 0.0     # transit zero of the input pair (rad/s); 0: absent
     wt2: float = 0.0     # transit zero of the stage-2 input device (rad/s); 0: absent
+    gx: float = 0.0      # conductance that the load's filtered gate adds at OUT above wx (S)
+    wx: float = 0.0      # corner of the load's gate filter (rad/s); 0: absent
 
 
 def _p(*coeffs_low_first: float) -> np.ndarray:
@@ -105,6 +110,10 @@ def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
         [mul(n2, _p(-p.gm2)), mul(d2, _p(p.g2, p.c2 + p.cm2)), mul(d2, _p(0.0, -p.cm2))],
         [_p(0.0, -p.cm1), _p(p.gm3, -p.cm2), _p(p.g3, p.cl + p.cm1 + p.cm2)],
     ]
+    if p.wx > 0:
+        # out times (1 + s/wx): the load's gate follows OUT through its Cgd above wx
+        m[2] = [mul(q, _p(1.0, 1.0 / p.wx)) for q in m[2]]
+        m[2][2] = _add(m[2][2], _p(0.0, p.gx / p.wx))
     rhs = [mul(n1, _p(-p.gm1)), zero, zero]
     mo = [[m[r][0], m[r][1], rhs[r]] for r in range(3)]
     num, den = np.trim_zeros(_det3(mo), "f"), np.trim_zeros(_det3(m), "f")
@@ -125,6 +134,8 @@ def noise_gain(p: NMC, f: np.ndarray) -> np.ndarray:
     m[:, 2, 0] = -s * p.cm1
     m[:, 2, 1] = p.gm3 - s * p.cm2
     m[:, 2, 2] = p.g3 + s * (p.cl + p.cm1 + p.cm2)
+    if p.wx > 0:
+        m[:, 2, 2] += p.gx * s / (s + p.wx)
     return np.abs(np.linalg.inv(m)[:, 2, :]) ** 2
 
 

@@ -7,22 +7,27 @@ then re-solved on the nodal model with the stage-output capacitances C1, C2 (nmc
 start of a search on the transistor loop.
 
 Every device of the loop is sized from its current and gm/ID through the ss_hot gm/ID tables
-(build/gmid, python3 -m sizing.gmid), each at the drain voltage that its stack gives it in the OTA
-bench, and the loop's parasitics follow from those widths:
+(build/gmid, python3 -m sizing.gmid), each at the drain voltage that its stack gives it, and the
+loop's parasitics follow from those widths:
   - C1: XM6's gate, the drains of XM4c and XM7b; C2: XM10's gate (its gate-drain part sits
     beside Cm2), the drains of XM8b and XM9; the OTA's own drains on OUT (XM10, XM11) add to CL;
   - the fold pole: gm of the cascode XM4c over the fold node (XM4c's source and drain junction,
     the drains of XM4 and XM2); the fold efficiency eta1 = gm/(gm + gds of XM4 and XM2);
   - the stage-1 mirror pole: gm of XM7a over both gates and the drains on g1; the stage-2 mirror
     pole likewise on h, and its loss eta2 = gm/(gm + gds of XM6 and XM8a);
+  - the load's gate nb3, a local diode filtered by XCnb3: OUT pulls it through XM11's Cgd, and
+    XM11 answers with its gm (nmc.py, gx and wx);
   - the stage output conductances, the transit zeros of the pair and of XM6 (nmc.py);
   - beta2 as a function of the pair: the X device's gate less the part of its Cgs that the tail
     node carries along (the tail follows X by gm/(2 (gm + gmb) + gds of the tail)).
-The netlist (analog/kedge_ota.sp) and the OTA bench at ss_hot (sizing/ota_ss_hot.txt) give the
-netlist's currents (each gm of the bench over its drawn width) and so the gm/ID of the devices that
-carry current without setting a gm of the loop, and the fold sources' share of the tail. The
-bench's figures also check the tables at the drawn widths, and its beta2 calibrates the one part
-the tables cannot give, the rest of the X island. The same devices at the same currents are taken
+The drain voltages come from the bias: the tail node one pair Vgs below VCM, the fold nodes one
+cascode Vsg above vbf, and vbf one follower Vgs (XMfr under XMft, one tail unit through XMfs)
+below VCM, with the body effect of the NMOS whose source is off avss. The netlist
+(analog/kedge_ota.sp) and the OTA bench at ss_hot (sizing/ota_ss_hot.txt) give the netlist's
+currents (each gm of the bench over its drawn width) and so the gm/ID of the devices that carry
+current without setting a gm of the loop, and the fold sources' share of the tail. The bench's
+figures also check the tables at the drawn widths, and its beta2 calibrates the one part the
+tables cannot give, the rest of the X island. The same devices at the same currents are taken
 to the other locked corners with those corners' tables, supplies and cap_cmim corners.
 
 The search chooses the pair's width and current, gm2, gm3, Cm1 and Cm2 for the least settling
@@ -34,7 +39,10 @@ stays within the netlist's, and the pair keeps the netlist's area, which the off
 (design review R8). Slew floors set the stage currents: the fold branches, which bound stage 1's
 output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2),
 I3 >= SR (CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA
-bench's figures and the worst departure among them.
+bench's figures and the worst departure among them. The sizing's settling time there is the
+error bound's at ss_hot, the figure that the search minimizes: the last exit of the model's own
+step response from the band moves by a fifth when the loop gain moves by a percent near the
+crossover, so it cannot stand for a transistor loop.
 
 Sized for a 0.41 V step (the 240 mV step plus the ADC kick) settling to 240 uV; TS = 26 ns at
 ss_hot is the budget of the paper's placement.
@@ -98,6 +106,8 @@ NEEDED = ("gm1_ms", "gm1dev_ms", "eta1", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff",
 # the devices of the loop, by their netlist names
 MOS = ("XM1", "XM2", "XM5", "XM3", "XM4", "XM3c", "XM4c", "XM7a", "XM7b", "XM6", "XM8a", "XM8b",
        "XM9", "XM10", "XM11", "XM11d")
+# the fold cascodes' gate line: a self-cascoded follower of VCM on one tail unit
+FOLLOWER = ("XMft", "XMfr", "XMfs")
 CAPS = ("XCm1", "XCm2", "XCnb3")
 
 
@@ -171,7 +181,7 @@ def read_netlist(path: Path = NETLIST) -> dict[str, Drawn]:
         except (KeyError, ValueError):
             raise SizingError(f"{path}: line {n}: {fields[0]} has no readable w, l or ng") from None
         out[fields[0]] = Drawn(fields[0], tuple(fields[1:models[0]]), fields[models[0]], w, l, ng)
-    missing = [d for d in MOS + CAPS if d not in out]
+    missing = [d for d in MOS + FOLLOWER + CAPS if d not in out]
     if missing:
         raise SizingError(f"{path}: kedge_ota has no {', '.join(missing)}")
     return out
@@ -219,26 +229,44 @@ def at_gm_id(d: Drawn, tables: dict, i: float, gm_id: float, vds: float) -> Devi
 
 
 def drain_voltages(devices: dict[str, Device], tables: dict, vdd: float) -> dict[str, float]:
-    """Each device's |Vds| in the OTA bench, from the stacked gate voltages (body effect left out):
-    OUT held at VOUT, the pair's drains VDS_PAIR above the tail node."""
-    def vgs(name: str) -> float:
+    """Each device's |Vds| in the OTA bench, from the stacked gate voltages, OUT held at VOUT.
+
+    The fold nodes sit one cascode Vsg above vbf, and vbf one follower Vgs below VCM (XMfr under
+    XMft, one tail unit of current through XMfs), so the pair's Vds is what the follower and the
+    cascodes leave above the tail node. An NMOS whose source is off avss (the pair, both halves of
+    the follower) carries its body effect, to first order gmb/gm times its Vsb."""
+    def vgs(name: str, vsb: float = 0.0) -> float:
         x = devices[name]
-        return tables[x.kind].at(x.l_um, x.vds, x.gm_id, "vgs")
+        t = tables[x.kind]
+        return t.at(x.l_um, x.vds, x.gm_id, "vgs") + vsb * t.at(x.l_um, x.vds, x.gm_id, "gmb_id") / x.gm_id
+
+    def lifted(name: str, gate: float) -> float:
+        """The source voltage of an NMOS follower with its body on avss."""
+        source = gate - vgs(name)
+        for _ in range(4):
+            source = gate - vgs(name, source)
+        return source
 
     s2, h, s1, g1 = vdd - vgs("XM10"), vdd - vgs("XM8a"), vgs("XM6"), vgs("XM7a")
-    tail = VCM - vgs("XM1")
-    fold = tail + VDS_PAIR
-    return {"XM1": VDS_PAIR, "XM2": VDS_PAIR, "XM5": tail, "XM3": vdd - fold, "XM4": vdd - fold,
-            "XM3c": fold - g1, "XM4c": fold - s1, "XM7a": g1, "XM7b": s1, "XM6": h, "XM8a": vdd - h,
-            "XM8b": vdd - s2, "XM9": s2, "XM10": vdd - VOUT, "XM11": VOUT, "XM11d": vgs("XM11d")}
+    tail = lifted("XM1", VCM)
+    m1 = lifted("XMft", VCM)
+    vbf = lifted("XMfr", VCM)
+    f1, f2 = vbf + vgs("XM3c"), vbf + vgs("XM4c")
+    return {"XM1": f1 - tail, "XM2": f2 - tail, "XM5": tail, "XM3": vdd - f1, "XM4": vdd - f2,
+            "XM3c": f1 - g1, "XM4c": f2 - s1, "XM7a": g1, "XM7b": s1, "XM6": h, "XM8a": vdd - h,
+            "XM8b": vdd - s2, "XM9": s2, "XM10": vdd - VOUT, "XM11": VOUT, "XM11d": vgs("XM11d"),
+            "XMft": vdd - m1, "XMfr": m1 - vbf, "XMfs": vbf}
 
 
-def currents(i_pair: float, i_fold: float, i2: float, i3: float, diode_share: float) -> dict[str, float]:
-    """Every device's current from the four branch currents."""
+def currents(i_pair: float, i_fold: float, i2: float, i3: float, diode_share: float,
+             unit: float) -> dict[str, float]:
+    """Every device's current from the four branch currents; the follower carries the tail's unit
+    share (XMfs over XM5)."""
     out = {"XM1": i_pair, "XM2": i_pair, "XM5": 2 * i_pair, "XM3": i_pair + i_fold,
            "XM4": i_pair + i_fold, "XM10": i3, "XM11": i3, "XM11d": i3 * diode_share}
     out |= dict.fromkeys(("XM3c", "XM4c", "XM7a", "XM7b"), i_fold)
     out |= dict.fromkeys(("XM6", "XM8a", "XM8b", "XM9"), i2)
+    out |= dict.fromkeys(FOLLOWER, 2 * i_pair * unit)
     return out
 
 
@@ -259,8 +287,10 @@ class Ota:
     """A sized OTA at one corner: its devices, Miller capacitors and the nodes' parasitics. The
     loop's capacitors (cap_cmim) are scaled by mim from their ss_hot values."""
 
-    def __init__(self, devices: dict[str, Device], tables: dict, cm1: float, cm2: float, mim: float = 1.0):
+    def __init__(self, devices: dict[str, Device], tables: dict, cm1: float, cm2: float, mim: float = 1.0,
+                 c_diode: float = 0.0):
         self.d, self.t, self.cm1, self.cm2, self.mim = devices, tables, cm1, cm2, mim
+        self.c_diode = c_diode
 
     def at(self, net: dict[str, Drawn], tables: dict, corner: str) -> Ota:
         """The same devices and currents at another corner (its tables, supply and cap corner)."""
@@ -268,7 +298,7 @@ class Ota:
         scale = mim / CORNERS[CORNER][1]
         devices = biased(net, tables, {k: x.i_a for k, x in self.d.items()}, vdd,
                          width={k: x.w_um for k, x in self.d.items()})
-        return Ota(devices, tables, self.cm1 * scale, self.cm2 * scale, scale)
+        return Ota(devices, tables, self.cm1 * scale, self.cm2 * scale, scale, self.c_diode * scale)
 
     def col(self, name: str, column: str) -> float:
         x = self.d[name]
@@ -366,6 +396,15 @@ class Ota:
         follow = gm / (2 * (gm + gmb) + self.gds("XM5"))
         return self.gate("XM1") - follow * self.cap("XM1", "cgs")
 
+    @property
+    def load_gate(self) -> dict[str, float]:
+        """OUT's pull on the load's gate nb3 (through XM11's Cgd onto the filtered local diode)."""
+        if self.c_diode <= 0:
+            return {}
+        c = (self.c_diode + self.gate("XM11") + self.gate("XM11d") + self.drain("XM11d", gate_on_node=True))
+        return {"gx": self.gm("XM11") * self.gate_drain("XM11") / c,
+                "wx": (self.gm("XM11d") + self.gds("XM11d")) / c}
+
     def transit(self, name: str) -> float:
         x = self.d[name]
         return transit_zero(self.t[x.kind], x.l_um, x.vds, x.gm_id)
@@ -377,7 +416,8 @@ class Ota:
         beta = k * CF / (k * (CS + CF + CR) + x_rest + self.x_pair)
         return NMC(self.eta1 * self.gm("XM1"), self.eta2 * self.gm("XM6"), self.gm("XM10"),
                    self.cm1, self.cm2 + self.cgd10, k * CL + self.cout, beta, c1=self.c1, c2=self.c2,
-                   wt1=self.transit("XM1"), wt2=self.transit("XM6"), **self.conductances, **self.poles)
+                   wt1=self.transit("XM1"), wt2=self.transit("XM6"), **self.conductances, **self.poles,
+                   **self.load_gate)
 
     @property
     def supply(self) -> float:
@@ -397,13 +437,24 @@ class Bias:
     gm_id: dict
     fold_share: float
     diode_share: float     # XM11d's width over XM11's
+    unit: float            # XMfs's width over the tail's: the follower's share of the tail current
+    c_diode: float         # XCnb3, the filter of the load's local diode
+
+
+def diode_cap(m: dict[str, float], net: dict[str, Drawn]) -> float:
+    """XCnb3 at the bench's cap_cmim per area (its Cm1 over XCm1's drawn area)."""
+    per_area = m["cm1_ff"] * 1e-15 / (net["XCm1"].w_um * net["XCm1"].l_um)
+    return per_area * net["XCnb3"].w_um * net["XCnb3"].l_um
 
 
 def netlist_bias(m: dict[str, float], net: dict[str, Drawn], tables: dict) -> tuple[Bias, Ota]:
     """The netlist's bias and the netlist as drawn at that bias."""
     diode_share = net["XM11d"].w_um / net["XM11"].w_um
-    vds = dict.fromkeys(MOS, 0.35)
+    vds = dict.fromkeys(MOS + FOLLOWER, 0.35)
     vdd = CORNERS[CORNER][0]
+    if net["XMfs"].l_um != net["XM5"].l_um:
+        raise SizingError("XMfs and the tail XM5 differ in length: the follower's current is no tail unit")
+    unit = net["XMfs"].w_um / net["XM5"].w_um
 
     def from_gm(name: str, gm: float) -> float:
         d = net[name]
@@ -416,11 +467,11 @@ def netlist_bias(m: dict[str, float], net: dict[str, Drawn], tables: dict) -> tu
         i2 = from_gm("XM6", m["gm2_ms"] * 1e-3)
         i3 = from_gm("XM10", m["gm3_ms"] * 1e-3)
         devices = {k: at_width(net[k], tables, i, vds[k])
-                   for k, i in currents(i_pair, i_fold, i2, i3, diode_share).items()}
+                   for k, i in currents(i_pair, i_fold, i2, i3, diode_share, unit).items()}
         vds = drain_voltages(devices, tables, vdd)
     bias = Bias(i_pair, i_fold, i2, i3, {k: x.gm_id for k, x in devices.items()},
-                (i_pair + i_fold) / (2 * i_pair), diode_share)
-    return bias, Ota(devices, tables, m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15)
+                (i_pair + i_fold) / (2 * i_pair), diode_share, unit, diode_cap(m, net))
+    return bias, Ota(devices, tables, m["cm1_ff"] * 1e-15, m["cm2_ff"] * 1e-15, c_diode=diode_cap(m, net))
 
 
 def sized_ota(net: dict[str, Drawn], bias: Bias, tables: dict, w_pair: float, i_pair: float,
@@ -429,9 +480,9 @@ def sized_ota(net: dict[str, Drawn], bias: Bias, tables: dict, w_pair: float, i_
     currents i2 and i3, every other device at the netlist's gm/ID for its current."""
     gm_id = {k: v for k, v in bias.gm_id.items() if k not in ("XM1", "XM2")}
     gm_id |= {"XM6": gm2 / i2, "XM10": gm3 / i3}
-    devices = biased(net, tables, currents(i_pair, i_fold, i2, i3, bias.diode_share), CORNERS[CORNER][0],
+    devices = biased(net, tables, currents(i_pair, i_fold, i2, i3, bias.diode_share, bias.unit), CORNERS[CORNER][0],
                      gm_id, {"XM1": w_pair * 1e6, "XM2": w_pair * 1e6})
-    return Ota(devices, tables, cm1, cm2)
+    return Ota(devices, tables, cm1, cm2, c_diode=bias.c_diode)
 
 
 def bound_settling(p: NMC, eps: float = EPS) -> float:
@@ -525,8 +576,7 @@ class Design:
         self.bias, self.drawn = netlist_bias(m, net, tables[CORNER])
         self.x_rest = CF / m["beta2"] - (CS + CF + CR) - self.drawn.x_pair
         # cap_cmim per area, from the bench's Cm1 over XCm1's drawn area
-        per_area = m["cm1_ff"] * 1e-15 / (net["XCm1"].w_um * net["XCm1"].l_um)
-        self.c_diode = per_area * net["XCnb3"].w_um * net["XCnb3"].l_um
+        self.c_diode = diode_cap(m, net)
         self.k_diode = 1 / self.bias.diode_share
 
     def point(self, ota: Ota, floors: tuple[str, ...] = ()) -> Point:
@@ -666,7 +716,8 @@ def checks(r: dict) -> list[tuple[str, float, float]]:
         ("g1 pole MHz", poles["wm1"] / mhz, m["pm1_mhz"]), ("h pole MHz", poles["wm2"] / mhz, m["pm2_mhz"]),
         ("gm1 (loop) mS", loop_gm1(nq.loop) * 1e3, m["gm1_ms"]),
         ("crossover MHz", nq.here.fc_hz / 1e6, m["fc_mhz"]), ("phase margin", nq.here.pm_deg, m["pm_deg"]),
-        ("settling ns", nq.ts_bench * 1e9, m["settle_ns"]),
+        ("settling ns", nq.settle[CORNER] * 1e9, m["settle_ns"]),
+        ("step, last exit", nq.ts_bench * 1e9, m["settle_ns"]),
     ]
 
 
@@ -680,7 +731,7 @@ def comparison(r: dict) -> list[tuple[str, float, float, str]]:
         ("gm3 mS", o.gm("XM10") * 1e3, m["gm3_ms"], "gm of XM10"),
         ("Cm1 pF", o.cm1 * 1e12, m["cm1_ff"] / 1e3, "XCm1"),
         ("Cm2 pF", o.cm2 * 1e12, m["cm2_ff"] / 1e3, "XCm2 (the loop adds Cgd(XM10))"),
-        ("settling ns", q.ts_bench * 1e9, m["settle_ns"], "0.1% of a 240 mV step, worse polarity"),
+        ("settling ns", q.settle[CORNER] * 1e9, m["settle_ns"], "0.1% of a 240 mV step, worse polarity"),
     ]
 
 
@@ -736,6 +787,8 @@ def main() -> int:
           f"gain margin {q.here.gm_db:.2f} dB, stage noise {q.noise_v * 1e6:.0f} uV, current "
           f"{o.supply * 1e6:.0f} uA; noise row about {rss((q.noise_v,) + NOISE_OTHER) * 1e6:.0f} uV "
           f"(at most {NOISE_ROW * 1e6:.0f})")
+    print(f"  its step response leaves the 0.1% band last at {q.ts_bench * 1e9:.1f} ns (ss_hot); the error "
+          f"bound, {q.settle[CORNER] * 1e9:.1f} ns, is the sizing's settling time")
     print(f"  its parasitics: C1 {lp.c1 * 1e15:.0f} fF, C2 {lp.c2 * 1e15:.0f} fF, Cgd(XM10) "
           f"{o.cgd10 * 1e15:.0f} fF, OUT {o.cout * 1e15:.0f} fF, poles: fold {lp.wf / mhz:.0f} MHz, "
           f"g1 {lp.wm1 / mhz:.0f} MHz, h {lp.wm2 / mhz:.0f} MHz; eta1 {o.eta1:.3f}, eta2 {o.eta2:.3f}")

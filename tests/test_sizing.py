@@ -10,7 +10,8 @@ from scipy import signal
 
 from sizing import settle, size
 from sizing.gmid import OutOfTable, TableError, drain_area, load_table
-from sizing.nmc import NMC, closed_loop, from_placement, loop_margins, noise_gain, Placement, recover, step_response
+from sizing.nmc import (NMC, closed_loop, from_placement, loop_margins, noise_gain, open_loop, Placement, recover,
+                        step_response)
 
 
 def test_recover_gm_and_c_at_unity_feedback():
@@ -33,6 +34,36 @@ def test_closed_form_error_matches_scipy_step(pl):
     eps_scipy = (y[-1] - y) / y[-1]
     eps_closed = settle.error(wn * t, alpha, zeta, z1, z2)
     assert np.max(np.abs(eps_scipy - eps_closed)) < 1e-6
+
+
+def test_paper_design_example():
+    """(o) The design example of the reference paper (Sect. 4): alpha 0.9, zeta 0.85, z1 2, z2 -1.8
+    and wn ts 10 for 0.1% in 25 ns, 2 pF at unity feedback, give gm1 235 uA/V, gm2 123 uA/V,
+    gm3 2.33 mA/V, Cm1 1.8 pF and Cm2 0.4 pF (printed to one digit)."""
+    assert settle.settle_time_norm(0.9, 0.85, 2.0, -1.8, 1e-3) == pytest.approx(10.0, rel=0.03)
+    p = from_placement(Placement(0.9, 0.85, 2.0, -1.8, 10 / 25e-9), cl=2e-12, beta=1.0)
+    assert p.gm1 == pytest.approx(235e-6, rel=0.01)
+    assert p.gm2 == pytest.approx(123e-6, rel=0.01)
+    assert p.gm3 == pytest.approx(2.33e-3, rel=0.01)
+    assert p.cm1 == pytest.approx(1.8e-12, rel=0.01)
+    assert p.cm2 == pytest.approx(0.4e-12, abs=0.05e-12)
+
+
+def test_load_gate_filter_adds_its_conductance_above_its_corner():
+    """(p) The load's filtered gate: far above wx OUT sees g3 + gx, far below it g3 alone."""
+    base = NMC(gm1=1.1e-3, gm2=0.37e-3, gm3=6.3e-3, cm1=1.24e-12, cm2=0.37e-12, cl=1.4e-12, beta=0.16,
+               c1=0.32e-12, c2=0.4e-12, g3=0.4e-3)
+    filtered = NMC(**{**base.__dict__, "gx": 0.1e-3, "wx": 2e6 * np.pi})
+    wider = NMC(**{**base.__dict__, "g3": 0.5e-3})
+
+    def gain(p, f):
+        num, den = open_loop(p)
+        return np.polyval(num, 2j * np.pi * f) / np.polyval(den, 2j * np.pi * f)
+
+    assert gain(filtered, 1e9) == pytest.approx(gain(wider, 1e9), rel=1e-3)
+    assert gain(filtered, 1e3) == pytest.approx(gain(base, 1e3), rel=1e-3)
+    f = np.array([1e3, 1e9])
+    assert noise_gain(filtered, f)[1] == pytest.approx(noise_gain(wider, f)[1], rel=1e-3)
 
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -139,6 +170,22 @@ def test_parasitics_scale_with_the_devices():
     for pole in ("wf", "wm1", "wm2"):
         assert two.poles[pole] == pytest.approx(one.poles[pole], rel=0.02), pole
     assert two.eta1 == pytest.approx(one.eta1)
+
+
+def test_drain_voltages_from_the_follower():
+    """(q) Every device of the small table at gm/ID 10 (Vgs 0.4 V, gmb/gm 0.2): the tail sits one
+    pair Vgs with its body effect below VCM, (0.7 - 0.4) / 1.2 = 0.25 V, vbf likewise, and the fold
+    nodes one cascode Vsg above vbf, so the pair keeps 0.4 V and the fold sources 1.2 - 0.65 V."""
+    t = load_table(SMALL)
+    devices = {name: size.Device(name, "nmos", 1.0, 10.0, 40e-6, 20.0, 2, 0.2)
+               for name in size.MOS + size.FOLLOWER}
+    vds = size.drain_voltages(devices, {"nmos": t, "pmos": t}, 1.2)
+    assert vds["XM5"] == pytest.approx(0.25, abs=1e-3)
+    assert vds["XMfs"] == pytest.approx(0.25, abs=1e-3)
+    assert vds["XM1"] == pytest.approx(0.4, abs=1e-3)
+    assert vds["XM2"] == pytest.approx(0.4, abs=1e-3)
+    assert vds["XM4"] == pytest.approx(0.55, abs=1e-3)
+    assert vds["XM4c"] == pytest.approx(0.65 - 0.4, abs=1e-3)
 
 
 def test_inputs_missing_or_garbled_fail(tmp_path):
