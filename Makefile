@@ -118,10 +118,14 @@ datasheet:
 	@test -n "$(VALUES)" -a -n "$(COMMIT)" || { echo "usage: make datasheet VALUES='FILE ...' COMMIT=C"; exit 1; }
 	$(PYTHON) docs/mkdatasheet.py --write docs/datasheet.md $(foreach v,$(VALUES),$(v) $(COMMIT))
 # The real-number model beside the sizing, and its committed tt parameters
+# a missed row of the model bench still leaves its figures: they are compared, and the miss fails
+# the target afterwards
+MODEL_OUT ?= build/model_ss_hot
 model-vs-sizing: build/.deps gds
 	@test -f build/sizing.txt || { echo "build/sizing.txt is missing: run make sizing first"; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --out build/model_ss_hot -j 1 2>&1 | tee build/model_ss_hot.txt
-	$(PYTHON) -m model.vs_sizing build/model_ss_hot/spec/model/ss_hot/command.log build/sizing.txt | tee build/model_vs_sizing.txt
+	@st=0; $(SIGNOFF) sim $(CONFIG) model --corner ss_hot --out $(MODEL_OUT) -j 1 2>&1 | tee build/model_ss_hot.txt || st=$$?; \
+	  $(PYTHON) -m model.vs_sizing $(MODEL_OUT)/spec/model/ss_hot/command.log build/sizing.txt | tee build/model_vs_sizing.txt || exit 1; \
+	  if [ $$st -ne 0 ]; then echo "signoff sim exited $$st (build/model_ss_hot.txt)"; fi; exit $$st
 
 model-params: build/.deps gds
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt -j 1 2>&1 | tee build/model_tt.txt
