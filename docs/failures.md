@@ -468,3 +468,30 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     ff_hot rise 30.6 ns, with a 9 mV overshoot at 15 ns, ss_hot 26.4 / 29.1 ns). Cm1 28.6 um:
     ff_hot 29.4 ns, but ss_hot 33.3 / 34.2 ns. Cm2 14 um: ff_hot 32.2 ns, ss_hot rise 30.8 ns.
     Neither kept.
+
+## Sizing of the redesigned OTA (design review E3)
+
+51. **The sizing departed from the redesigned OTA by up to 50%** (`make sizing` on the OTA bench's
+    ss_hot figures of commit 3a61840: gm1 +25.8, gm2 -50.4, gm3 -22.9, Cm1 +28.6, Cm2 -39.6,
+    settling -21.6%). Causes: the fold nodes sat a fixed 0.35 V above a tail node that carried no
+    body effect, so the new fold sources (135 um by 1.5 um, close to their saturation voltage) were
+    read at the wrong drain voltage (fold node +14%); the load's gate nb3, a local diode behind
+    2 pF, follows OUT through XM11's Cgd, which the loop model left out; and the last exit of the
+    model's step response from the 0.1% band is no measure of a transistor loop. The netlist's
+    loop gain agrees with the model within 1% and 1 deg up to 50 MHz, yet the linear step of the
+    transistors (from the bench's closed-loop AC response) settles in 25.1 ns and the model's in
+    21.4 ns; holding vbp, vbf, nb3, vbn and vbnc still gives 24.1 ns. A copy resized to the
+    sizing settled its linear step in 15.3 ns against the model's 19.2 ns. Fix (commit 7b734b1):
+    the tail one pair Vgs below VCM and vbf one follower Vgs below it (XMfr, XMft and XMfs of
+    the netlist), each with its body effect (gmb/gm times Vsb, within 5 mV of the bench at
+    ss_hot), the fold nodes one cascode Vsg above vbf; the load's filtered gate as a conductance
+    gm(XM11) Cgd(XM11)/C(nb3) above the diode's corner; the sizing's settling time is the error
+    bound's at ss_hot, the figure that the search minimizes. Result: gm1 +3.7, gm2 +4.9,
+    gm3 -2.6, Cm1 -15.9, Cm2 -22.2, settling -2.3% (worst departure 22.2%). Still outside 15%:
+    Cm1 and Cm2. The sizing holds the noise and the ff_cold gain margin at their goals, where the
+    netlist keeps 15% of noise and 0.8 dB to spare, and the drawn Miller capacitors carry the
+    damping trims of the kicked ff_hot rise (item 50), a large-signal case that the linear loop
+    cannot see. The transistor copy of the sizing (Cm1 1.05 pF, Cm2 0.22 pF) read 64.9 deg and
+    28.7 MHz in the OTA bench at ss_hot, as the model has it; no copy was run in the settle bench.
+    Gating the remaining freedom (gm/ID of XM6 and XM10 held at the netlist's) was tried and left
+    out: gm2 +31, Cm2 +58%.

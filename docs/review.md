@@ -32,7 +32,7 @@ names another run.
 | B4: no estimated wire loads | every leaf not drawn carries cw_NET capacitors with length and fF/um beside them; the OTA's went with its drawing, and its extracted netlist carries its wiring | every row, re-run | OTA wiring 456 fF extracted (signoff run signoff/kedge_ota.toml, pex) | met |
 | B5: benches drove the IP from ideal sources | one fixture (benches/common.inc, kb_fe): vrail and vgated 1 ohm, vcm and vbase 100 ohm, clk and run 50 ohm with 200 ps edges, 10 Mohm beside the bias current; the loop and noise decks carry the same; the README's conditions of use repeat them | every transient row, re-run | see the README's table | met |
 | B6: loose ends | S1 and S2 PMOS only; the OTA's vbpc port removed; the bias decaps' bottom plates on the supplies; the OTA's 2 pF sink-bias filter kept with its reason beside it (stage-3 noise term 34 against 62 uV without it) and drawn with the OTA; the S4 dummy, p2eb branch and unused level-shifter output carry their reasons | LVS of the drawn OTA; the netlists' comments | LVS match (kedge_ota) | met |
-| B7: the sizing did not produce the netlist | sizing/ takes the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt: C1, C2, Cgd, fold and mirror poles, eta1, beta2) and prints its sizing beside the netlist's and the transistors' figures (build/sizing.txt) | `make sizing`; tests/test_sizing.py | build/sizing.txt against the OTA bench at ss_hot: gm1 -13.2%, gm2 -55.3%, gm3 -15.5%, Cm1 +7.0%, Cm2 -28.9%, settling -15.7% (24.1 against 28.6 ns), the model filled with the netlist's figures -1.1% (`make sizing`, commit f9571f4) | open: three recorded attempts (docs/failures.md items 30 to 32) leave gm2, gm3, Cm2 and the settling time outside 15%; `make sizing` says so and has no 15% gate. The model's block figures at ss_hot, identified on the extracted OTA, stand beside the sizing too (`make model-vs-sizing`; P2 below), their differences explained in model/README.md |
+| B7: the sizing did not produce the netlist | sizing/ sizes every device from its current and gm/ID at the drain voltage that the bias gives it, the loop's parasitics and poles following from the widths, checks them against the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt) and prints its sizing beside the netlist's (build/sizing.txt) | `make sizing`; tests/test_sizing.py | build/sizing.txt against the OTA bench at ss_hot on the redesigned OTA: gm1 +3.7%, gm2 +4.9%, gm3 -2.6%, Cm1 -15.9%, Cm2 -22.2%, settling -2.3% (25.2 against 25.8 ns, the error bound's), worst departure 22.2% (`make sizing`, commit 7b734b1) | open: four recorded attempts (docs/failures.md items 30 to 32 and 51) leave Cm1 and Cm2 outside 15%; `make sizing` ends with the worst departure and has no 15% gate. The model's block figures at ss_hot, identified on the extracted OTA, stand beside the sizing too (`make model-vs-sizing`; P2 below), their differences explained in model/README.md |
 | B8: at ff_hot the input pair left saturation | the fold cascodes' gate vbf from a replica of the pair's source, lifted by a diode and dropped by a replica of the cascode: f1 one diode Vgs above the tail at every corner, no avdd-referenced device on f1 (R2) | every row at ff_hot (a locked corner) | at ff_hot: settle 26.5 / 28.9 ns, gain 3.994, function 0.23%, pm 62.1 deg, supply 2.29 mV (9.0 mV before); the pair's Vds 0.24 V at ff_hot (OTA bench operating point) | met for the pair's headroom and every row but the supply step at ff_hot (2.29 mV against 2 mV, pending: docs/failures.md item 36) |
 
 Found on the way and not in the review:
@@ -61,7 +61,7 @@ another run.
 | finding | what the project does | covered by | figure | state |
 |---|---|---|---|---|
 | P1: the noise cut from reading the ADC's capacitor came from a switch too slow to acquire | the ADC's switch acquires (B1), and the noise row reads the held sample behind it | project row adc_acquire; noise row | see B1 | met (the project's 160 uV margin missed, as B1 says) |
-| P2: the sizing was set after the OTA's redesign and drawing | the sizing takes the OTA bench's ss_hot figures before the drawing (B7); the model's block figures at ss_hot now stand beside the sizing too (`make model-vs-sizing`, reasons in model/README.md) | `make sizing`; `make model-vs-sizing` | the model (extracted OTA, ss_hot) beside the sizing: gm1 +17%, gm2 +96%, gm3 +19%, Cm1 -6.5%, Cm2 (capacitor) +41%, CL +52%, settling +10% (26.6 against 24.1 ns); `python3 -m model.vs_sizing` on the model bench of the sign-off run | open with B7 |
+| P2: the sizing was set after the OTA's redesign and drawing | the sizing takes the OTA bench's ss_hot figures before the drawing (B7); the model's block figures at ss_hot now stand beside the sizing too (`make model-vs-sizing`, reasons in model/README.md) | `make sizing`; `make model-vs-sizing` | the model (extracted OTA, ss_hot) beside the sizing: gm1 -0.8%, gm2 -16.3%, gm3 +3.0%, Cm1 +18.9%, Cm2 (capacitor) +28.3%, CL +51.4%, settling -4.8% (24.0 against 25.2 ns); `make model-vs-sizing` at commit 7b734b1 (`signoff sim signoff/kedgesense.toml model --corner ss_hot`) | open with B7 |
 | P3: a second circuit fault "caught by a model row" cannot be, as both sides of model_settle come from the same circuit | the circuit fault tests/faults/cf_width_typo.patch (Cf's width with two digits swapped) is caught by the gain row and moves the model bench's model_gain (3.9992 to 4.0845 at tt) and beta2; the model's own fault tests/faults/model_mirror_half.patch is aimed at model_settle | faults check: cf_width_typo (spec:gain), model_mirror_half (spec:model_settle) | cf_width_typo: gain 4.080 to 4.084 at all six corners with the fault (3.994 to 3.998 without), caught; model_mirror_half: 300% at tt (model bench on a patched copy), but model_settle misses at ff_hot_wcs without it (23.2%), so the faults check cannot count it | met for the circuit fault; the model fault open (signoff/pending) while model_settle misses at ff_hot_wcs |
 | P4: a bias that holds gm over temperature is outside the specification | kedge_bias stays cascode mirrors fed by the bench's 10 uA, with no self-biased loop; gm falls with temperature and the hot corners are sized for it | every row at ss_hot and ff_hot | see R4 and B8 | as planned: no lever taken |
 | P5: parking with a larger Cr loses the parking loop's margin and slows the amplify loop | Cr stays 49 fF; S4's charge is taken back by its PMOS dummy (B3) | project rows park and pm_reset | see B3; pm_reset 65.7 deg worst | met |

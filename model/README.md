@@ -86,28 +86,24 @@ least-squares line, in % of the 480 mV output full scale.
 ## The model beside the sizing
 
 `make model-vs-sizing` runs the model bench at ss_hot and sets its block figures beside
-build/sizing.txt (the sizing that sized the OTA), flagging each more than 15% apart
-(build/model_vs_sizing.txt). The reasons for the flagged figures (the ss_hot run of commit 0fd4619;
-the ss_hot run of commit 8e3f8a4 reads the same block figures and a settling time of 26.59 ns):
+build/sizing.txt, flagging each more than 15% apart (build/model_vs_sizing.txt). The reasons for
+the flagged figures of the run at commit 7b734b1 (`signoff sim signoff/kedgesense.toml model
+--corner ss_hot`, OTA extracted, beside `make sizing` of the same commit):
 
-Figures (model against sizing): gm1 1.101 / 0.940 mS, gm2 0.326 / 0.166 mS, gm3 6.37 / 5.37 mS,
-Cm2 281 / 200 fF, CL 2.12 / 1.40 pF, stage-1 current 92 / 214 uA, stage-3 sink 560 / 475 uA flagged;
-Cm1, C1, C2, beta2, the stage-2 sink and the settling time (26.78 / 24.09 ns, +11%) within 15%.
+Figures (model against sizing): gm2 0.326 / 0.389 mS, Cm1 1244 / 1046 fF, Cm2 281 / 219 fF,
+C1 375 / 292 fF, CL 2.12 / 1.40 pF, stage-1 current 156 / 222 uA, stage-2 current 41 / 60 uA
+flagged; gm1, gm3, C2, beta2, the stage-3 current and the settling time (24.02 / 25.23 ns, -4.8%)
+within 15%.
 
-- gm1: the sizing's gm1 is the one its search chose; the netlist was then drawn with a wider pair
-  and a larger tail (sizing/ota_ss_hot.txt, design review B7 pending). The model reads the drawn
-  OTA: its gm1 is the loop's, |a1| at low frequency, as the OTA bench reads it (1.08 mS,
-  schematic, ss_hot).
-- gm2: the netlist's stage 2 was kept above the sizing for the loop's margins (kedge_ota.sp,
-  XM6's comment); B7 pending.
-- gm3: XM10 was doubled for the gain margin and the noise (kedge_ota.sp, XM10's comment).
-- Cm2: the netlist's capacitor (13 um square) is larger than the sizing's; the loop's Miller
-  admittance adds XM10's Cgd as well (the model's cm2_ff, 368 fF).
+- gm2: the model's is identified on the extracted OTA and stands 12% under XM6's own gm in the OTA
+  bench (0.371 mS); the sizing's is its XM6's gm.
+- Cm1, Cm2: the drawn capacitors are larger than the sizing's (docs/failures.md item 51).
+- C1: the sizing's XM6 is 11 um wide at 56 uA, the drawn one 20 um at 44 uA; the model's C1 also
+  holds the extracted wiring of s1.
 - CL: the sizing's CL is the ADC's 1 pF and 0.2 pF of wiring with the Cf path; the model's cl_ff is
   every capacitance the loop sees at OUT in phi2: the OTA's own output (c3), the network's wiring
   and switches (cld), the ADC's cap and Cf (1 - beta2).
 - Stage-1 current: the sizing's I1 is the tail (I1 >= SR Cm1); the model's is the largest current
-  stage 1 delivers out of s1 with s1 held (92 uA; 67 uA into it): the fold branch bounds it, not
-  the tail.
-- Stage-3 sink: the netlist's XM11 carries 12 times its local diode, 564 uA at ss_hot
-  (kedge_ota.sp), against the sizing's 475 uA; the model reads 560 uA.
+  stage 1 delivers out of s1 with s1 held: the fold branch bounds it, not the tail.
+- Stage-2 current: the sizing's stage 2 is raised to its slew floor I2 >= SR (Cm2 + C2) at its own
+  slew rate; the model reads the drawn sink.
