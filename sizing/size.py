@@ -40,9 +40,9 @@ stays within the netlist's, and the pair keeps the netlist's area, which the off
 output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2),
 I3 >= SR (CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA
 bench's figures and the worst departure among them. The sizing's settling time there is the
-error bound's at ss_hot, the figure that the search minimizes: the last exit of the model's own
-step response from the band moves by a fifth when the loop gain moves by a percent near the
-crossover, so it cannot stand for a transistor loop.
+error bound's at ss_hot, the figure that the search minimizes. The last exit of the model's own
+step response from the band is printed too, but it stood 15 to 25% from the transistors' linear
+step where the two loop gains agreed within a percent up to 50 MHz (docs/failures.md item 51).
 
 Sized for a 0.41 V step (the 240 mV step plus the ADC kick) settling to 240 uV; TS = 26 ns at
 ss_hot is the budget of the paper's placement.
