@@ -489,9 +489,9 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     bound's at ss_hot, the figure that the search minimizes. Result: gm1 +3.7, gm2 +4.9,
     gm3 -2.6, Cm1 -15.9, Cm2 -22.2, settling -2.3% (worst departure 22.2%). Still outside 15%:
     Cm1 and Cm2. The sizing holds the noise and the ff_cold gain margin at their goals, where the
-    netlist keeps 15% of noise and 0.8 dB to spare, and the drawn Miller capacitors carry the
-    damping trims of the kicked ff_hot rise (item 50), a large-signal case that the linear loop
-    cannot see. The transistor copy of the sizing (Cm1 1.05 pF, Cm2 0.22 pF) read 64.9 deg and
+    netlist keeps 15% of noise and 0.8 dB to spare. The drawn Miller capacitors (Cm1 27.4 um, Cm2
+    13 um) are the values the OTA had before the redesign, unchanged: the damping trims of item 50
+    (Cm1 28.6 um, Cm2 14 um) were tried and neither was kept. The transistor copy of the sizing (Cm1 1.05 pF, Cm2 0.22 pF) read 64.9 deg and
     28.7 MHz in the OTA bench at ss_hot, as the model has it; no copy was run in the settle bench.
     Gating the remaining freedom (gm/ID of XM6 and XM10 held at the netlist's) was tried and left
     out: gm2 +31, Cm2 +58%.
