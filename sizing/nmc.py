@@ -23,6 +23,10 @@ tables (size.py), they enter as optional factors of the stage transconductances:
     load:     the stage-3 load's gate sits on a filtered local diode, so OUT pulls it through the
               load's Cgd: OUT sees gx s/(s + wx) more, gx = gm Cgd / C of the gate node and wx the
               diode's gm over that C
+    ADC:      the ADC's capacitor ca behind its switch ra: OUT sees s ca/(1 + s ra ca) more. The
+              capacitor holds the previous sample when the amplify phase starts, an initial
+              voltage v0 against OUT: in the Laplace domain a current ca v0 into the capacitor
+              (kicked_error)
 A pole or zero left at 0 is absent.
 Polynomials are numpy arrays, highest power first (numpy.polyval order).
 """
@@ -54,6 +58,8 @@ class NMC:
     wt2: float = 0.0     # transit zero of the stage-2 input device (rad/s); 0: absent
     gx: float = 0.0      # conductance that the load's filtered gate adds at OUT above wx (S)
     wx: float = 0.0      # corner of the load's gate filter (rad/s); 0: absent
+    ca: float = 0.0      # the ADC's capacitor behind its switch (F); 0: absent (in cl, if anywhere)
+    ra: float = 0.0      # the ADC switch's resistance (ohm)
 
 
 def _p(*coeffs_low_first: float) -> np.ndarray:
@@ -99,12 +105,12 @@ def stage_factors(p: NMC) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarra
     return n1, d1, n2, d2
 
 
-def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
-    """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
+def _nodal(p: NMC) -> tuple[list[list[np.ndarray]], list[np.ndarray]]:
+    """The nodal matrix (node 1 times D1, node 2 times D2, out times its branches' denominators)
+    and the right-hand side per unit of e."""
     zero = _p(0.0)
     mul = np.convolve
     n1, d1, n2, d2 = stage_factors(p)
-    # node 1 times d1, node 2 times d2
     m = [
         [mul(d1, _p(p.g1, p.c1 + p.cm1)), zero, mul(d1, _p(0.0, -p.cm1))],
         [mul(n2, _p(-p.gm2)), mul(d2, _p(p.g2, p.c2 + p.cm2)), mul(d2, _p(0.0, -p.cm2))],
@@ -114,7 +120,21 @@ def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
         # out times (1 + s/wx): the load's gate follows OUT through its Cgd above wx
         m[2] = [mul(q, _p(1.0, 1.0 / p.wx)) for q in m[2]]
         m[2][2] = _add(m[2][2], _p(0.0, p.gx / p.wx))
-    rhs = [mul(n1, _p(-p.gm1)), zero, zero]
+    if p.ca > 0:
+        # out times (1 + s ra ca) as well: the ADC's capacitor behind its switch
+        m[2] = [mul(q, _p(1.0, p.ra * p.ca)) for q in m[2]]
+        m[2][2] = _add(m[2][2], mul(_load_factor(p), _p(0.0, p.ca)))
+    return m, [mul(n1, _p(-p.gm1)), zero, zero]
+
+
+def _load_factor(p: NMC) -> np.ndarray:
+    """The factor of the out row other than the ADC branch's."""
+    return _p(1.0, 1.0 / p.wx) if p.wx > 0 else _p(1.0)
+
+
+def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
+    """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
+    m, rhs = _nodal(p)
     mo = [[m[r][0], m[r][1], rhs[r]] for r in range(3)]
     num, den = np.trim_zeros(_det3(mo), "f"), np.trim_zeros(_det3(m), "f")
     return num, den
@@ -136,6 +156,8 @@ def noise_gain(p: NMC, f: np.ndarray) -> np.ndarray:
     m[:, 2, 2] = p.g3 + s * (p.cl + p.cm1 + p.cm2)
     if p.wx > 0:
         m[:, 2, 2] += p.gx * s / (s + p.wx)
+    if p.ca > 0:
+        m[:, 2, 2] += s * p.ca / (1 + s * p.ra * p.ca)
     return np.abs(np.linalg.inv(m)[:, 2, :]) ** 2
 
 
@@ -158,15 +180,38 @@ def step_response(p: NMC, t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return y, (e * r).sum(axis=1).real
 
 
-def error_bound(p: NMC, t: np.ndarray) -> np.ndarray:
+def error_bound(p: NMC, t: np.ndarray, kick: float = 0.0) -> np.ndarray:
     """An upper bound of the closed loop's relative step error |1 - y(t)/H(0)|: each residue's
     magnitude with its pole's decay, summed. It falls monotonically, so a settling time read off it
-    cannot gain from a zero crossing of the ringing."""
-    num, den = closed_loop(p)
+    cannot gain from a zero crossing of the ringing. kick: the ADC's capacitor's initial voltage
+    against OUT in units of the step (kicked_error)."""
+    poles, c = kicked_error(p, kick)
+    return (np.abs(c) * np.exp(np.outer(np.asarray(t, dtype=float), poles.real))).sum(axis=1)
+
+
+def kicked_error(p: NMC, kick: float) -> tuple[np.ndarray, np.ndarray]:
+    """The closed loop's error y(t) - y(inf) after a unit output step with the ADC's capacitor
+    starting kick (in units of the step) away from OUT, as sum c_i exp(p_i t): (poles p_i,
+    coefficients c_i). The step's part is N(p_i) / (p_i D'(p_i)) / H(0); the capacitor's charge
+    ca kick, a current into the ra-ca branch at t = 0, gives Nk(p_i) / D'(p_i), Nk from the
+    closed-loop nodal matrix with that current on the right (Cramer's rule)."""
+    m, rhs = _nodal(p)
+    mc = [row[:] for row in m]
+    mc[0][2] = _add(m[0][2], p.beta * rhs[0])
+    den = np.trim_zeros(_det3(mc), "f")
     poles = np.roots(den)
-    r = np.polyval(num, poles) / np.polyval(np.polyder(den), poles) / poles
+    dd = np.polyval(np.polyder(den), poles)
+    num = np.trim_zeros(_det3([[mc[r][0], mc[r][1], rhs[r]] for r in range(3)]), "f")
     h0 = np.polyval(num, 0.0) / np.polyval(den, 0.0)
-    return (np.abs(r) * np.exp(np.outer(np.asarray(t, dtype=float), poles.real))).sum(axis=1) / abs(h0)
+    coeff = np.polyval(num, poles) / (poles * dd) / h0
+    if kick != 0 and p.ca > 0:
+        # the branch's current ca kick / (1 + s ra ca) into out, whose row carries (1 + s ra ca)
+        # and the load's factor
+        zero = _p(0.0)
+        col = [zero, zero, p.ca * kick * _load_factor(p)]
+        nk = np.trim_zeros(_det3([[mc[r][0], mc[r][1], col[r]] for r in range(3)]), "f")
+        coeff = coeff + np.polyval(nk, poles) / dd
+    return poles, coeff
 
 
 def poles_zeros(p: NMC) -> tuple[np.ndarray, np.ndarray]:

@@ -31,8 +31,8 @@ tables cannot give, the rest of the X island. The same devices at the same curre
 to the other locked corners with those corners' tables, supplies and cap_cmim corners.
 
 The search chooses the pair's width and current, gm2, gm3, Cm1 and Cm2 for the least settling
-time of the slowest corner, read off the error bound of the closed loop (no zero crossing of the
-ringing counts), such that at every corner the phase and gain margins hold the project's 58 deg
+time of the slowest corner and history, read off the error bound of the closed loop (no zero
+crossing of the ringing counts), such that at every corner the phase and gain margins hold the project's 58 deg
 and 8 dB on the loop bench (the model less the bench at the netlist, per corner, is the network's
 share), the noise of the three stages stays in what the noise row leaves them, the supply current
 stays within the netlist's, and the pair keeps the netlist's area, which the offset row set
@@ -40,11 +40,16 @@ stays within the netlist's, and the pair keeps the netlist's area, which the off
 output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2),
 I3 >= SR (CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA
 bench's figures and the worst departure among them. The sizing's settling time there is the
-error bound's at ss_hot, the figure that the search minimizes. The last exit of the model's own
+error bound's at ss_hot, worst history, the figure that the search minimizes. The last exit of the model's own
 step response from the band is printed too, but it stood 15 to 25% from the transistors' linear
 step where the two loop gains agreed within a percent up to 50 MHz (docs/failures.md item 51).
 
-Sized for a 0.41 V step (the 240 mV step plus the ADC kick) settling to 240 uV; TS = 26 ns at
+The settling time is that of the settle row's 240 mV step to 240 uV after each of the settle
+bench's three histories. The ADC's 1 pF sits behind its switch (the adc bench's time constant at
+each corner) and holds the previous sample when the amplify phase starts: zero, the opposite or
+the same full-scale step away from OUT, parked at VBASE. Its charge is an initial condition of
+the loop, and its residues join the step's in the error bound (nmc.kicked_error). The slew floors
+keep design review R4's 0.41 V step, the 240 mV step with the opposite drop's kick. TS = 26 ns at
 ss_hot is the budget of the paper's placement.
 
     python3 -m sizing.size
@@ -72,10 +77,19 @@ CORNERS = {"ss_hot": (1.08, 1.1), "tt": (1.2, 1.0), "ss_cold": (1.08, 1.1), "ff_
            "ff_hot": (1.08, 0.9)}
 AGREE = 0.15         # the sizing and the OTA bench agree within 15% (design review E3)
 CL = 1.4e-12         # 1 pF ADC cap_cmim + the series Cf path + wiring; the OTA's drains come on top
+C_ADC = 1.0e-12      # the ADC's cap_cmim, behind its switch in the front end
 TS = 26e-9           # linear settling budget at ss_hot (design review R5)
-STEP = 0.41          # 240 mV step plus the ADC kick
+STEP = 0.24          # the settle row's output step
+SLEW_STEP = 0.41     # the slew floors' step: 240 mV and the ADC kick of the opposite drop (R4)
 BAND = 240e-6        # 0.1% of the 240 mV step
 EPS = BAND / STEP
+# The sample that the ADC's capacitor still holds when the amplify phase starts, against OUT
+# parked at VBASE, in units of the step: the settle bench's three prior drops (benches/settle.sp)
+HISTORIES = {"zero": 0.0, "opposite": -1.0, "same": 1.0}
+# The ADC switch's time constant on its capacitor at each corner, the worst over OUT 0.36 to 0.84 V
+# (adc_tau_ns of signoff sim signoff/kedgesense.toml adc --corner C, commit a4a6405)
+ADC_TAU = {"ss_hot": 0.1836e-9, "tt": 0.0779e-9, "ss_cold": 0.6449e-9, "ff_cold": 0.0344e-9,
+           "ff_hot": 0.0495e-9}
 EPS_BENCH = 1e-3     # the OTA bench's settling: 0.1% of its 240 mV step
 T_END = 145e-9       # the OTA bench's final value: 145 ns after its step
 CS, CF, CR = 1.0e-12, 0.25e-12, 40e-15    # the OTA bench's amplify network (benches/ota.sp)
@@ -409,15 +423,19 @@ class Ota:
         x = self.d[name]
         return transit_zero(self.t[x.kind], x.l_um, x.vds, x.gm_id)
 
-    def loop(self, x_rest: float) -> NMC:
+    def loop(self, x_rest: float, adc_tau: float = 0.0) -> NMC:
         """The amplify loop in the OTA bench's network; x_rest is the island's capacitance beyond
-        the network's and the pair's."""
+        the network's and the pair's. With adc_tau the ADC's capacitor sits behind its switch, as
+        in the front end, instead of on OUT."""
         k = self.mim
         beta = k * CF / (k * (CS + CF + CR) + x_rest + self.x_pair)
+        adc = {}
+        if adc_tau > 0:
+            adc = {"ca": k * C_ADC, "ra": adc_tau / (k * C_ADC)}
         return NMC(self.eta1 * self.gm("XM1"), self.eta2 * self.gm("XM6"), self.gm("XM10"),
-                   self.cm1, self.cm2 + self.cgd10, k * CL + self.cout, beta, c1=self.c1, c2=self.c2,
-                   wt1=self.transit("XM1"), wt2=self.transit("XM6"), **self.conductances, **self.poles,
-                   **self.load_gate)
+                   self.cm1, self.cm2 + self.cgd10, k * CL - adc.get("ca", 0.0) + self.cout, beta,
+                   c1=self.c1, c2=self.c2, wt1=self.transit("XM1"), wt2=self.transit("XM6"),
+                   **self.conductances, **self.poles, **self.load_gate, **adc)
 
     @property
     def supply(self) -> float:
@@ -485,10 +503,11 @@ def sized_ota(net: dict[str, Drawn], bias: Bias, tables: dict, w_pair: float, i_
     return Ota(devices, tables, cm1, cm2, c_diode=bias.c_diode)
 
 
-def bound_settling(p: NMC, eps: float = EPS) -> float:
-    """The settling time to eps of the closed loop's error bound (nmc.error_bound)."""
+def bound_settling(p: NMC, eps: float = EPS, kick: float = 0.0) -> float:
+    """The settling time to eps of the closed loop's error bound (nmc.error_bound), the ADC's
+    capacitor starting kick steps away from OUT."""
     t = np.linspace(0, T_END, 1451)
-    bound = error_bound(p, t) - eps
+    bound = error_bound(p, t, kick) - eps
     above = np.nonzero(bound > 0)[0]
     if len(above) == len(t):
         return np.inf
@@ -500,11 +519,11 @@ def bound_settling(p: NMC, eps: float = EPS) -> float:
 
 def bench_response(p: NMC) -> tuple[float, float]:
     """The settling time to EPS_BENCH read off the closed loop's step response as the OTA bench
-    reads it (the final value 145 ns on), and the peak slope of a STEP (V/s)."""
+    reads it (the final value 145 ns on), and the peak slope of a SLEW_STEP (V/s)."""
     t = np.linspace(0, T_END, 2901)
     y, dy = step_response(p, t)
     final = y[-1]
-    return settle.settle_time(t, y, EPS_BENCH * abs(final)), float(STEP * np.max(np.abs(dy / final)))
+    return settle.settle_time(t, y, EPS_BENCH * abs(final)), float(SLEW_STEP * np.max(np.abs(dy / final)))
 
 
 def loop_gm1(p: NMC, f: float = F_GM1) -> float:
@@ -550,7 +569,9 @@ class Point:
     """One design and what the model gives for it."""
     ota: Ota
     loop: NMC
-    settle: dict           # {corner: settling time to EPS from the error bound}
+    settle: dict           # {corner: settling time to EPS from the error bound, worst history}
+    histories: dict        # {corner: {history: settling time}}
+    bench_bound: float     # the error bound's settling time in the OTA bench's network at ss_hot
     ts_bench: float
     margins: dict          # {corner: Margins}
     a0_db: float
@@ -583,16 +604,19 @@ class Design:
         """The design at every corner: the same devices and currents, each corner's tables,
         supply and cap corner."""
         p = ota.loop(self.x_rest)
-        margins, settle_time = {}, {}
+        margins, settle_time, histories = {}, {}, {}
         for c in CORNERS:
-            pc = p if c == CORNER else ota.at(self.net, self.t[c], c).loop(self.x_rest)
+            oc = ota if c == CORNER else ota.at(self.net, self.t[c], c)
+            pc = p if c == CORNER else oc.loop(self.x_rest)
             mg = loop_margins(pc)
             margins[c] = Margins(mg["pm_deg"], mg["gm_db"], mg["fc_hz"])
-            settle_time[c] = bound_settling(pc)
+            front = oc.loop(self.x_rest, ADC_TAU[c])
+            histories[c] = {h: bound_settling(front, kick=k) for h, k in HISTORIES.items()}
+            settle_time[c] = max(histories[c].values())
             if c == CORNER:
                 a0_db = mg["a0_db"]
         ts_bench, sr = bench_response(p)
-        return Point(ota, p, settle_time, ts_bench, margins, a0_db,
+        return Point(ota, p, settle_time, histories, bound_settling(p), ts_bench, margins, a0_db,
                      noise(p, ota, self.k_diode, self.c_diode), sr, floors)
 
     def evaluate(self, x: np.ndarray) -> Point:
@@ -748,7 +772,8 @@ def main() -> int:
     print("kedge_ota sizing at ss_hot ('A Design Procedure for CMOS Three-Stage NMC Amplifiers',")
     print("IEICE Trans. Fundamentals, 2011, Sect. 3 eq. 4-11, and the loop model of sizing/nmc.py)")
     print(f"  target: {STEP} V step to {BAND * 1e6:.0f} uV (eps {EPS:.2e}), CL {CL * 1e12:.2f} pF "
-          "and the OTA's own drains")
+          "and the OTA's own drains; in the front end the ADC's "
+          f"{C_ADC * 1e12:.0f} pF sits behind its switch and holds the previous sample")
     print(f"  netlist {NETLIST.relative_to(ROOT)} at the OTA bench's ss_hot figures ({MEASURED.name}): "
           f"pair {b.i_pair * 1e6:.1f} uA, fold branch {b.i_fold * 1e6:.1f} uA (fold sources "
           f"{b.fold_share:.3f} of the tail), stage 2 {b.i2 * 1e6:.1f} uA, stage 3 {b.i3 * 1e6:.1f} uA")
@@ -787,6 +812,14 @@ def main() -> int:
           f"gain margin {q.here.gm_db:.2f} dB, stage noise {q.noise_v * 1e6:.0f} uV, current "
           f"{o.supply * 1e6:.0f} uA; noise row about {rss((q.noise_v,) + NOISE_OTHER) * 1e6:.0f} uV "
           f"(at most {NOISE_ROW * 1e6:.0f})")
+    print("  settling (ns, error bound) after each history of the ADC's capacitor: zero, opposite and same "
+          "full-scale drop before")
+    print(f"  {'':8s} {'':7s}   {'netlist':^26s}   {'sizing':^26s}")
+    heads = " ".join(f"{h:>8s}" for h in HISTORIES)
+    print(f"  {'corner':8s} {'tau ns':>7s}   {heads}   {heads}")
+    for c in CORNERS:
+        row = "   ".join(" ".join(f"{z.histories[c][h] * 1e9:8.1f}" for h in HISTORIES) for z in (nq, q))
+        print(f"  {c:8s} {ADC_TAU[c] * 1e9:7.3f}   {row}")
     print(f"  its step response leaves the 0.1% band last at {q.ts_bench * 1e9:.1f} ns (ss_hot); the error "
           f"bound, {q.settle[CORNER] * 1e9:.1f} ns, is the sizing's settling time")
     print(f"  its parasitics: C1 {lp.c1 * 1e15:.0f} fF, C2 {lp.c2 * 1e15:.0f} fF, Cgd(XM10) "

@@ -10,7 +10,8 @@ from scipy import signal
 
 from sizing import settle, size
 from sizing.gmid import OutOfTable, TableError, drain_area, load_table
-from sizing.nmc import (NMC, closed_loop, from_placement, loop_margins, noise_gain, open_loop, Placement, recover,
+from sizing.nmc import (NMC, closed_loop, error_bound, from_placement, kicked_error, loop_margins, noise_gain,
+                        open_loop, Placement, recover,
                         step_response)
 
 
@@ -64,6 +65,34 @@ def test_load_gate_filter_adds_its_conductance_above_its_corner():
     assert gain(filtered, 1e3) == pytest.approx(gain(base, 1e3), rel=1e-3)
     f = np.array([1e3, 1e9])
     assert noise_gain(filtered, f)[1] == pytest.approx(noise_gain(wider, f)[1], rel=1e-3)
+
+
+def test_adc_kick_is_the_initial_condition_of_its_capacitor():
+    """(r) The ADC's capacitor behind its switch, starting 1 V from OUT with the loop at rest: OUT's
+    response from the residues equals the nodal equations integrated from that state (matrix
+    exponential). With no kick the error is the step's alone, and behind a switch of no resistance
+    the capacitor is part of the load."""
+    from scipy.linalg import expm
+    p = NMC(gm1=1.1e-3, gm2=0.37e-3, gm3=6.3e-3, cm1=1.24e-12, cm2=0.37e-12, cl=0.4e-12, beta=0.16,
+            c1=0.32e-12, c2=0.4e-12, g1=1e-5, g2=1e-5, g3=4e-4, ca=1e-12, ra=200.0)
+    t = np.linspace(0, 60e-9, 601)
+    poles, step = kicked_error(p, 0.0)
+    kicked = kicked_error(p, 1.0)[1]
+    out = (np.exp(np.outer(t, poles)) * (kicked - step)).sum(axis=1).real
+    c = np.array([[p.c1 + p.cm1, 0, -p.cm1, 0], [0, p.c2 + p.cm2, -p.cm2, 0],
+                  [-p.cm1, -p.cm2, p.cl + p.cm1 + p.cm2, 0], [0, 0, 0, p.ca]])
+    g = np.array([[p.g1, 0, -p.beta * p.gm1, 0], [-p.gm2, p.g2, 0, 0],
+                  [0, p.gm3, p.g3 + 1 / p.ra, -1 / p.ra], [0, 0, -1 / p.ra, 1 / p.ra]])
+    a = -np.linalg.solve(c, g)
+    ref = np.array([(expm(a * x) @ [0, 0, 0, 1.0])[2] for x in t])
+    assert np.max(np.abs(out - ref)) < 1e-9
+    num, den = closed_loop(p)
+    _, y = signal.step((num, den), T=t)
+    alone = (np.exp(np.outer(t, poles)) * step).sum(axis=1).real
+    assert np.max(np.abs(y / (num[-1] / den[-1]) - 1 - alone)) < 1e-6
+    short = NMC(**{**p.__dict__, "ra": 1e-3})
+    lumped = NMC(**{**p.__dict__, "cl": 1.4e-12, "ca": 0.0, "ra": 0.0})
+    assert error_bound(short, t) == pytest.approx(error_bound(lumped, t), rel=1e-4, abs=1e-9)
 
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -252,6 +281,17 @@ def test_slew_floors_hold_for_the_printed_sizing(sized):
     assert d["XM8b"].i_a >= sr * (p.cm2 + p.c2) * (1 - 1e-3)
     assert d["XM10"].i_a >= sr * (p.cl + p.cm1 + p.cm2) * (1 - 1e-3)
     assert np.min(size.slack(q, sized["goals"])) > -1e-3
+
+
+def test_settling_is_the_worst_history_at_every_corner(sized):
+    """(s) The settling time of each corner is the worst of the settle bench's three histories of
+    the ADC's capacitor, and the search's is that of the slowest corner."""
+    q = sized["point"]
+    assert set(q.histories) == set(size.CORNERS)
+    for c in size.CORNERS:
+        assert set(q.histories[c]) == set(size.HISTORIES)
+        assert q.settle[c] == max(q.histories[c].values())
+    assert q.ts == max(q.settle.values())
 
 
 def test_the_printout_ends_with_the_worst_departure(sized, monkeypatch, capsys):
