@@ -114,6 +114,7 @@ LOOP_BENCH = {"ss_hot": (65.986, 10.792), "tt": (65.544, 9.502), "ss_cold": (64.
 NOISE_STAGES = (104.27e-6, 70.72e-6, 28.38e-6)
 NOISE_OTHER = (78.20e-6, 39.36e-6, 28.65e-6, 60.46e-6, 14.94e-6, 15.24e-6, 28.90e-6)
 NOISE_ROW = 200e-6
+NOISE_AIM = 180e-6   # the project's aim for the noise row, which the sizing sizes to
 NEEDED = ("gm1_ms", "gm1dev_ms", "eta1", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff",
           "c2_ff", "cfold_ff", "pfold_mhz", "pm1_mhz", "pm2_mhz", "beta2", "fc_mhz", "pm_deg",
           "settle_ns")
@@ -123,6 +124,10 @@ MOS = ("XM1", "XM2", "XM5", "XM3", "XM4", "XM3c", "XM4c", "XM7a", "XM7b", "XM6",
 # the fold cascodes' gate line: a self-cascoded follower of VCM on one tail unit
 FOLLOWER = ("XMft", "XMfr", "XMfs")
 CAPS = ("XCm1", "XCm2", "XCnb3")
+
+
+# the search's starts: the paper's placement, two around it and the netlist
+STARTS = ("placement", "placement x0.7", "placement x1.4", "netlist")
 
 
 class SizingError(ValueError):
@@ -645,13 +650,13 @@ def goals(net_point: Point) -> dict:
 
     The margins at each corner are the project's goals plus what the loop bench's network, wiring
     and bias spread take from the model's there (the model at the netlist less the bench); the
-    noise is what the row leaves the three stages; the current budget is the netlist's, and so is
+    noise is what the row's aim leaves the three stages; the current budget is the netlist's, and so is
     the pair's area, which the offset row sets (design review R8: Vos sigma <= 1 mV).
     """
     mine, pair = net_point.margins, net_point.ota.d["XM1"]
     return {"pm_deg": {c: PM_GOAL + mine[c].pm_deg - LOOP_BENCH[c][0] for c in CORNERS},
             "gm_db": {c: GM_GOAL + mine[c].gm_db - LOOP_BENCH[c][1] for c in CORNERS},
-            "noise_v": float(np.sqrt(NOISE_ROW**2 - rss(NOISE_OTHER) ** 2)),
+            "noise_v": float(np.sqrt(NOISE_AIM**2 - rss(NOISE_OTHER) ** 2)),
             "i_supply": net_point.ota.supply, "pair_um2": pair.w_um * pair.l_um}
 
 
@@ -745,9 +750,10 @@ def checks(r: dict) -> list[tuple[str, float, float]]:
     ]
 
 
-def comparison(r: dict) -> list[tuple[str, float, float, str]]:
-    """The six figures of design review E3: (name, sizing, OTA bench, the bench's source)."""
-    q, m = r["point"], r["measured"]
+def comparison(r: dict, q: Point | None = None) -> list[tuple[str, float, float, str]]:
+    """The six figures of design review E3: (name, sizing, OTA bench, the bench's source), of the
+    sizing or of another point q."""
+    q, m = q or r["point"], r["measured"]
     o = q.ota
     return [
         ("gm1 (loop) mS", loop_gm1(q.loop) * 1e3, m["gm1_ms"], "|A(1 MHz)| 2 pi 1 MHz Cm1"),
@@ -757,6 +763,11 @@ def comparison(r: dict) -> list[tuple[str, float, float, str]]:
         ("Cm2 pF", o.cm2 * 1e12, m["cm2_ff"] / 1e3, "XCm2 (the loop adds Cgd(XM10))"),
         ("settling ns", q.settle[CORNER] * 1e9, m["settle_ns"], "0.1% of a 240 mV step, worse polarity"),
     ]
+
+
+def departure(r: dict, q: Point | None = None) -> float:
+    """The largest difference (%) of the six figures from the OTA bench's."""
+    return max(abs(_pct(a, c)) for _, a, c, _ in comparison(r, q))
 
 
 def main() -> int:
@@ -804,14 +815,13 @@ def main() -> int:
           f"Cm2 {p0.cm2 * 1e12:.3f} pF (with Cgd)")
     lp = q.loop
     print("  local optima of the search from each start, settling of the slowest corner: " + ", ".join(
-        f"{name} {z.ts * 1e9:.1f} ns" for name, z in zip(("placement", "placement x0.7", "placement x1.4",
-                                                          "netlist"), r["found"]) if z is not None))
+        f"{name} {z.ts * 1e9:.1f} ns" for name, z in zip(STARTS, r["found"]) if z is not None))
     print(f"  search (least settling within the goals): pair {o.d['XM1'].w_um:.1f} um at "
           f"{o.d['XM1'].i_a * 1e6:.1f} uA (gm/ID {o.d['XM1'].gm_id:.1f}), beta2 {lp.beta:.4f}; settles in "
           f"{q.ts * 1e9:.1f} ns ({max(q.settle, key=q.settle.get)}), crossover {q.here.fc_hz / 1e6:.1f} MHz, phase margin {q.here.pm_deg:.1f} deg, "
           f"gain margin {q.here.gm_db:.2f} dB, stage noise {q.noise_v * 1e6:.0f} uV, current "
           f"{o.supply * 1e6:.0f} uA; noise row about {rss((q.noise_v,) + NOISE_OTHER) * 1e6:.0f} uV "
-          f"(at most {NOISE_ROW * 1e6:.0f})")
+          f"(aim {NOISE_AIM * 1e6:.0f}, limit {NOISE_ROW * 1e6:.0f})")
     print("  settling (ns, error bound) after each history of the ADC's capacitor: zero, opposite and same "
           "full-scale drop before")
     print(f"  {'':8s} {'':7s}   {'netlist':^26s}   {'sizing':^26s}")
@@ -844,6 +854,16 @@ def main() -> int:
             outside.append(name)
         print(f"  {name:15s} {a:8.3f} {c:8.3f} {d:+7.1f}  {src}")
     print(f"  more than {100 * AGREE:.0f}% apart: {', '.join(outside) if outside else 'none'}")
+    if outside:
+        starts = {name: departure(r, z) for name, z in zip(STARTS, r["found"]) if z is not None}
+        least = min(starts, key=starts.get)
+        print(f"  target of {100 * AGREE:.0f}% not met (design review E3). The worst departure of each local "
+              "optimum: " + ", ".join(f"{k} {v:.1f}%" for k, v in starts.items()) + f"; the least, "
+              f"{starts[least]:.1f}% ({least}), settles in {r['found'][STARTS.index(least)].ts * 1e9:.1f} ns. "
+              f"The netlist's stages give {nq.noise_v * 1e6:.1f} uV in the model against "
+              f"{g['noise_v'] * 1e6:.1f} uV that the noise aim leaves them, and it settles in "
+              f"{nq.ts * 1e9:.1f} ns ({max(nq.settle, key=nq.settle.get)}) where the search finds "
+              f"{q.ts * 1e9:.1f} ns: the netlist is not the model's optimum within the goals")
     print(f"worst departure {worst:.1f}%")
     return 0
 

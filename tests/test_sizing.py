@@ -283,6 +283,15 @@ def test_slew_floors_hold_for_the_printed_sizing(sized):
     assert np.min(size.slack(q, sized["goals"])) > -1e-3
 
 
+def test_noise_goal_is_the_aim(sized):
+    """(t) The stages' noise goal is what the noise row's aim, not its limit, leaves them, and the
+    sizing's noise row stays within the aim."""
+    g, q = sized["goals"], sized["point"]
+    assert g["noise_v"] == pytest.approx(np.sqrt(size.NOISE_AIM**2 - size.rss(size.NOISE_OTHER) ** 2))
+    assert size.NOISE_AIM < size.NOISE_ROW
+    assert size.rss((q.noise_v,) + size.NOISE_OTHER) <= size.NOISE_AIM * (1 + 1e-3)
+
+
 def test_settling_is_the_worst_history_at_every_corner(sized):
     """(s) The settling time of each corner is the worst of the settle bench's three histories of
     the ADC's capacitor, and the search's is that of the slowest corner."""
