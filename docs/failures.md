@@ -491,7 +491,46 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     Cm1 and Cm2. The sizing holds the noise and the ff_cold gain margin at their goals, where the
     netlist keeps 15% of noise and 0.8 dB to spare. The drawn Miller capacitors (Cm1 27.4 um, Cm2
     13 um) are the values the OTA had before the redesign, unchanged: the damping trims of item 50
-    (Cm1 28.6 um, Cm2 14 um) were tried and neither was kept. The transistor copy of the sizing (Cm1 1.05 pF, Cm2 0.22 pF) read 64.9 deg and
-    28.7 MHz in the OTA bench at ss_hot, as the model has it; no copy was run in the settle bench.
+    (Cm1 28.6 um, Cm2 14 um) were tried and neither was kept. The transistor copy of the sizing
+    (Cm1 1.05 pF, Cm2 0.22 pF) read 64.9 deg and 28.7 MHz in the OTA bench at ss_hot, as the model
+    has it; no copy was run in the settle bench.
     Gating the remaining freedom (gm/ID of XM6 and XM10 held at the netlist's) was tried and left
     out: gm2 +31, Cm2 +58%.
+52. **The settle bench's three histories in the sizing moved it little** (`make sizing` at commit
+    1361a4d: gm1 +2.3, gm2 +5.3, gm3 -1.3, Cm1 -19.4, Cm2 -21.5, settling -9.2%, worst departure
+    21.5%). The sizing's settling figure now takes, at every corner it evaluates, the row's 240 mV
+    step to 240 uV after each history of the ADC's 1 pF: it sits behind its switch (the adc
+    bench's time constant at each corner) and starts zero, the opposite or the same full-scale
+    step away from OUT, an initial condition whose residues join the step's in the error bound.
+    On the transistors the same-drop rise is the slowest (ff_hot_wcs, extracted OTA, commit
+    700c029: rise_zero 24.7, rise_opp 24.9, rise_same 30.2 ns), but in the loop model the three
+    histories differ by at most 0.2 ns at ss_hot and ff_hot (the netlist 26.7, 26.8 and 26.6 ns at
+    ss_hot against the OTA bench's 25.8 ns) and 0.6 ns at ff_cold. Cause: stage 3 takes up the
+    capacitor's charge within about a nanosecond. At the netlist at ss_hot the kick puts 0.46 of
+    its weight on a 2.2 GHz pole and 1.9e-3 and 0.18 on the slow real pole and pair (31 and
+    57 MHz), where the step has 0.14 and 2.0. No stage's linear current exceeds its bias in any history
+    (ff_hot: stage 1 43 of 71 uA, stage 2 24 of 44 uA, XM10's change 257 of 564 uA), while s1
+    swings 70 mV against 52 mV without the kick. The slow same-drop rise is therefore a
+    large-signal effect that the linear loop does not carry. What moved the search was the band:
+    the first round sized a 0.41 V step (the kick taken as a larger step) to 240 uV, 0.059%,
+    and the step is now the row's 240 mV to 240 uV, 0.1% (the sizing's settling time 25.2 to
+    23.4 ns). Kept: the histories as initial conditions, the row's step and band; the slew
+    floors keep the 0.41 V step of design review R4.
+53. **The noise row's aim as the sizing's goal took the search away from the netlist**
+    (`make sizing` at commit c16498f: gm1 +23.3, gm2 +158.1, gm3 -18.5, Cm1 +2.9, Cm2 +119.8,
+    settling -7.8%, worst departure 158.1%). The stages' noise goal is now what the aim of
+    180 uV leaves them beside the noise bench's other terms at ss_hot, 137.7 uV (163 uV at the
+    200 uV limit). The model gives the netlist's own stages 138.6 uV, so the netlist itself is
+    outside the goal and the search must leave it. The noise bench gives the stages 129.1 uV
+    (stage 1 104.3, stage 2 70.7, stage 3 28.4 uV, signoff sim signoff/kedgesense.toml noise
+    --corner ss_hot, extracted OTA, commit 7ba19e8), and the model 114.6, 70.2 and 33.8 uV, so
+    stage 1's model stands 10% high. The fastest design within the goals (23.8 ns, from the
+    netlist's start) moves current from stage 3 to stage 2 (I2 114 against 44 uA, I3 460 against
+    564 uA), which lowers stage 2's noise at the input, and gm2 and Cm2 follow. The other starts
+    end at 24.7 ns (worst departure 36.0%), 25.8 ns (49.6%) and 28.5 ns (51.8%), each with gm1,
+    gm3 or Cm1 more than 15% off. Kept: the aim as the goal. Not met: the 15% target of design
+    review E3. The best figure of the round is 21.5% (item 52, at the limit), with Cm1 and Cm2
+    short. At either goal the noise binds and the search finds a design 3 ns faster than the
+    netlist in the model (the netlist 26.8 ns at ss_hot), so the drawn OTA is not the model's
+    optimum within the goals. Stage 1's noise model standing 10% over the bench is the open
+    cause under the aim.
