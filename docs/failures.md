@@ -508,9 +508,9 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     ss_hot against the OTA bench's 25.8 ns) and 0.6 ns at ff_cold. Cause: stage 3 takes up the
     capacitor's charge within about a nanosecond. At the netlist at ss_hot the kick puts 0.46 of
     its weight on a 2.2 GHz pole and 1.9e-3 and 0.18 on the slow real pole and pair (31 and
-    57 MHz), where the step has 0.14 and 2.0. No stage's linear current exceeds its bias in any history
-    (ff_hot: stage 1 43 of 71 uA, stage 2 24 of 44 uA, XM10's change 257 of 564 uA), while s1
-    swings 70 mV against 52 mV without the kick. The slow same-drop rise is therefore a
+    57 MHz), where the step has 0.14 and 2.0. No stage's linear current exceeds its bias in any
+    history (ff_hot: stage 1 43 of 71 uA, stage 2 24 of 44 uA, XM10's change 257 of 564 uA),
+    while s1 swings 70 mV against 52 mV without the kick. The slow same-drop rise is therefore a
     large-signal effect that the linear loop does not carry. What moved the search was the band:
     the first round sized a 0.41 V step (the kick taken as a larger step) to 240 uV, 0.059%,
     and the step is now the row's 240 mV to 240 uV, 0.1% (the sizing's settling time 25.2 to
