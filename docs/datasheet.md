@@ -251,31 +251,37 @@ at tt, OTA extracted.
 
 The sizing (`make sizing`, build/sizing.txt) chooses the pair's width and current, gm2, gm3, Cm1
 and Cm2 for the least settling time of the slowest locked corner within the loop's margins, the
-noise row, the netlist's supply current and the pair's area. Every device is sized from its current
-and gm/ID through the gm/ID tables at the drain voltage that the bias gives it (the fold nodes one
-cascode Vsg above the follower's vbf, the NMOS off avss with their body effect), and the loop's
-capacitances, stage poles, the fold efficiency and the load's filtered gate follow from those
-widths. The settling time is the closed loop's error bound at ss_hot, the figure the search
-minimizes.
+noise row's aim of 180 uV, the netlist's supply current and the pair's area. Every device is sized
+from its current and gm/ID through the gm/ID tables at the drain voltage that the bias gives it
+(the fold nodes one cascode Vsg above the follower's vbf, the NMOS off avss with their body
+effect), and the loop's capacitances, stage poles, the fold efficiency and the load's filtered
+gate follow from those widths. The settling time is the closed loop's error bound for the settle
+row's 240 mV step to 240 uV, the worst of the settle bench's three histories. The ADC's 1 pF sits
+behind its switch and starts at the previous sample, zero, the opposite or the same full-scale
+step away from OUT. Its charge enters as an initial condition of the loop.
 
 The plot sets the sizing's gm1, gm2, gm3, Cm1, Cm2 and settling time against the OTA's at ss_hot
 (the OTA bench on the schematic, sizing/ota_ss_hot.txt) as ratios, with the 15% band of design
-review B7. `make sizing` at commit 7b734b1, on the OTA bench's figures of commit 3a61840 (`make
+review B7. `make sizing` at commit c16498f, on the OTA bench's figures of commit 3a61840 (`make
 ota-figures`, ss_hot, schematic):
 
 | figure | sizing | OTA | difference |
 |---|---|---|---|
-| gm1 (loop) | 1.175 mS | 1.133 mS | +3.7% |
-| gm2 | 0.389 mS | 0.371 mS | +4.9% |
-| gm3 | 6.18 mS | 6.35 mS | -2.6% |
-| Cm1 | 1.05 pF | 1.24 pF | -15.9% |
-| Cm2 | 0.22 pF | 0.28 pF | -22.2% |
-| settling (0.1% of 240 mV) | 25.2 ns | 25.8 ns | -2.3% |
+| gm1 (loop) | 1.397 mS | 1.133 mS | +23.3% |
+| gm2 | 0.958 mS | 0.371 mS | +158.1% |
+| gm3 | 5.18 mS | 6.35 mS | -18.5% |
+| Cm1 | 1.28 pF | 1.24 pF | +2.9% |
+| Cm2 | 0.62 pF | 0.28 pF | +119.8% |
+| settling (0.1% of 240 mV) | 23.8 ns | 25.8 ns | -7.8% |
 
-Cm1 and Cm2 stay outside the band (docs/failures.md item 51). Beside them the plot gives the
-real-number model's block figures at ss_hot (model bench), read from the drawn OTA's extracted
-netlist; its Cm2 is the loop's Miller admittance, the capacitor with XM10's Cgd (model/README.md
-gives the reasons for each figure that stands more than 15% from the sizing's).
+The sizing does not reproduce the netlist within 15% (docs/failures.md items 52 and 53). The
+netlist's own stages exceed, in the sizing's noise model, what the aim leaves them, and the
+fastest design within the goals carries more current in stage 2 and less in stage 3. Sized to the
+200 uV limit instead, the worst departure was 21.5%, with Cm1 and Cm2 short (`make sizing` at
+commit 1361a4d). Beside the sizing the plot gives the real-number model's block figures at ss_hot
+(model bench), read from the drawn OTA's extracted netlist; its Cm2 is the loop's Miller
+admittance, the capacitor with XM10's Cgd (model/README.md gives the reasons for each figure that
+stands more than 15% from the sizing's).
 
 ### Layout
 
