@@ -476,7 +476,8 @@ def plot_sizing(runs, sizing_txt, ota_txt, out, commit):
     ax.set_xticks(x)
     ax.set_xticklabels(names, fontsize=6.5)
     ax.set_ylabel("ratio to the OTA's figure", fontsize=7)
-    ax.set_ylim(0, 1.6)
+    top = max([1.6] + [r for r in r_siz + (r_mod or []) if r == r])
+    ax.set_ylim(0, 1.1 * top)
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=6, loc="upper right")
     ax.set_title("the sizing and the model against the OTA at ss_hot\n(OTA: the OTA bench on the "
