@@ -30,17 +30,17 @@ figures also check the tables at the drawn widths, and its beta2 calibrates the 
 tables cannot give, the rest of the X island. The same devices at the same currents are taken
 to the other locked corners with those corners' tables, supplies and cap_cmim corners.
 
-The search chooses the pair's width and current, gm2, gm3, Cm1 and Cm2 for the least settling
-time of the slowest corner and history, read off the error bound of the closed loop (no zero
-crossing of the ringing counts), such that at every corner the phase and gain margins hold the project's 58 deg
+The search chooses the pair's width and current, gm2, gm3, Cm1 and Cm2 for the least settling time
+of the slowest corner and history, read off the error bound of the closed loop (no zero crossing of
+the ringing counts), such that at every corner the phase and gain margins hold the project's 58 deg
 and 8 dB on the loop bench (the model less the bench at the netlist, per corner, is the network's
-share), the noise of the three stages stays in what the noise row leaves them, the supply current
-stays within the netlist's, and the pair keeps the netlist's area, which the offset row set
+share), the noise of the three stages stays in what the noise row's aim leaves them, the supply
+current stays within the netlist's, and the pair keeps the netlist's area, which the offset row set
 (design review R8). Slew floors set the stage currents: the fold branches, which bound stage 1's
-output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2),
-I3 >= SR (CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA
-bench's figures and the worst departure among them. The sizing's settling time there is the
-error bound's at ss_hot, worst history, the figure that the search minimizes. The last exit of the model's own
+output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2), I3 >= SR
+(CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA bench's
+figures and the worst departure among them. The sizing's settling time there is the error bound's
+at ss_hot, worst history, the figure that the search minimizes. The last exit of the model's own
 step response from the band is printed too, but it stood 15 to 25% from the transistors' linear
 step where the two loop gains agreed within a percent up to 50 MHz (docs/failures.md item 51).
 
