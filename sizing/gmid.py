@@ -247,6 +247,10 @@ class Table:
             out += weight * _interp(gm_id, g, c[column])
         return out
 
+    def peak_gm_id(self, l_um: float, vds: float) -> float:
+        """The weak-inversion peak of gm/ID, 1/(n UT)."""
+        return sum(w * c["gm_id"][-1] for w, c in self._around(l_um, vds))
+
     def gm_id_at(self, l_um: float, vds: float, id_w: float) -> float:
         """gm/ID at the current density ID/W (A/m); ID/W falls as gm/ID rises."""
         return sum(w * _interp(-id_w, c["-id_w"], c["gm_id"]) for w, c in self._around(l_um, vds))

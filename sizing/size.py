@@ -36,7 +36,10 @@ the ringing counts), such that at every corner the phase and gain margins hold t
 and 8 dB on the loop bench (the model less the bench at the netlist, per corner, is the network's
 share), the noise of the three stages stays in what the noise row's aim leaves them, the supply
 current stays within the netlist's, and the pair keeps the netlist's area, which the offset row set
-(design review R8). Slew floors set the stage currents: the fold branches, which bound stage 1's
+(design review R8). The noise is taken where the noise row is judged, at tt and 27 C, from the
+candidate's devices at tt: their channel noise, each with the long-channel factor of its inversion
+level (thermal_factor), must fit in what the aim of 180 uV leaves beside the noise bench's other
+terms and the stages' gate, flicker and junction noise, both held at the netlist's. Slew floors set the stage currents: the fold branches, which bound stage 1's
 output current, carry SR Cm1 / 2 and 20 uA more (design review E2); I2 >= SR (Cm2 + C2), I3 >= SR
 (CL + Cm1 + Cm2) (design review R4). The printout ends with the sizing beside the OTA bench's
 figures and the worst departure among them. The sizing's settling time there is the error bound's
@@ -64,6 +67,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from . import settle
+from .gmid import CORNERS as SWEPT
 from .gmid import OUT_DIR, ROOT, OutOfTable, Table, TableError, drain_area, load_table
 from .nmc import (NMC, error_bound, from_placement, loop_margins, noise_gain, open_loop,
                   solve_with_parasitics, step_response)
@@ -97,8 +101,9 @@ VCM, VOUT = 0.7, 0.6                       # its inputs' common mode and OUT
 VDS_PAIR = 0.35      # the pair's Vds that the fold cascodes' bias holds at ss_hot (kedge_ota)
 I_BRANCH = 20e-6     # least current of a fold branch through the step (design review E2)
 F_GM1 = 1e6          # the OTA bench reads the loop's gm1 as |A| 2 pi f Cm1 at this frequency
-GAMMA = 1.0          # channel plus induced-gate noise per gm
-KT = 1.380649e-23 * (110 + 273.15)
+NOISE_CORNER = "tt"  # the noise row is judged at typical, 27 C
+KT = 1.380649e-23 * (SWEPT[NOISE_CORNER][1] + 273.15)
+UT = KT / 1.602176634e-19
 GAIN = 4.0           # the amplifier's gain: the noise row is referred to its input
 # The project's margin goals at every corner (architecture: phase margin 58 deg worst, gain
 # margin 8 dB), and the loop bench's pm_amplify and gm_amplify on the netlist at each corner
@@ -108,11 +113,15 @@ GAIN = 4.0           # the amplifier's gain: the noise row is referred to its in
 PM_GOAL, GM_GOAL = 58.0, 8.0
 LOOP_BENCH = {"ss_hot": (65.986, 10.792), "tt": (65.544, 9.502), "ss_cold": (64.644, 9.677),
               "ff_cold": (64.011, 8.779), "ff_hot": (62.131, 10.113)}
-# The noise bench's terms at ss_hot on the netlist (signoff sim signoff/kedgesense.toml noise
-# --corner ss_hot, extracted OTA, commit 7ba19e8): the three stages (104.27, 70.72, 28.38 uV) and
-# the rest (Cs 78.20, X island 39.36, bias 28.65, S4 60.46, ADC 14.94, source 15.24, rest 28.90 uV).
-NOISE_STAGES = (104.27e-6, 70.72e-6, 28.38e-6)
-NOISE_OTHER = (78.20e-6, 39.36e-6, 28.65e-6, 60.46e-6, 14.94e-6, 15.24e-6, 28.90e-6)
+# The noise bench's terms at tt on the netlist (signoff sim signoff/kedgesense.toml noise --corner tt,
+# extracted OTA, commit 63392fa): the three stages (112.05, 67.57, 30.08 uV), of which the OTA's
+# channel noise is 118.72, its gate noise 55.64 and its flicker noise 25.31 uV, and the rest (Cs 72.60,
+# X island 37.80, bias 20.23, S4 61.37, ADC 10.02, source 17.43, rest 29.94 uV).
+NOISE_STAGES = (112.05e-6, 67.57e-6, 30.08e-6)
+NOISE_CHANNEL = 118.72e-6
+NOISE_OTHER = (72.60e-6, 37.80e-6, 20.23e-6, 61.37e-6, 10.02e-6, 17.43e-6, 29.94e-6)
+# The stages' gate, flicker and junction noise, which the model does not carry, held at the netlist's.
+NOISE_OTA_REST = float(np.sqrt(sum(x**2 for x in NOISE_STAGES) - NOISE_CHANNEL**2))
 NOISE_ROW = 200e-6
 NOISE_AIM = 180e-6   # the project's aim for the noise row, which the sizing sizes to
 NEEDED = ("gm1_ms", "gm1dev_ms", "eta1", "gm2_ms", "gm3_ms", "cm1_ff", "cm2_ff", "cgd10_ff", "c1_ff",
@@ -424,6 +433,11 @@ class Ota:
         return {"gx": self.gm("XM11") * self.gate_drain("XM11") / c,
                 "wx": (self.gm("XM11d") + self.gds("XM11d")) / c}
 
+    def gamma(self, name: str) -> float:
+        """The device's channel-noise factor (thermal_factor) from its table's gm/ID peak."""
+        x = self.d[name]
+        return thermal_factor(x.gm_id, self.t[x.kind].peak_gm_id(x.l_um, x.vds))
+
     def transit(self, name: str) -> float:
         x = self.d[name]
         return transit_zero(self.t[x.kind], x.l_um, x.vds, x.gm_id)
@@ -538,22 +552,38 @@ def loop_gm1(p: NMC, f: float = F_GM1) -> float:
     return float(abs(np.polyval(num, s) / np.polyval(den, s)) * 2 * np.pi * f * p.cm1)
 
 
-def noise(p: NMC, ota: Ota, k_diode: float, c_diode: float) -> float:
-    """Input-referred rms noise (V) of the three stages' channel noise in the closed loop.
+def thermal_factor(gm_id: float, peak: float, ut: float = UT) -> float:
+    """The channel noise of a long device in saturation per gm, S = 4kT gamma gm, from its
+    inversion level: gamma = n (1/2 + 2q/3) / (1 + q), n/2 in weak and 2n/3 in strong inversion.
+    The slope factor n = 1/(UT peak) and the source's normalized charge q = peak/(gm/ID) - 1 both
+    come from the weak-inversion peak of gm/ID at the device's length and |Vds| (Enz and Vittoz,
+    "Charge-Based MOS Transistor Modeling: The EKV Model for Low-Power and RF IC Design", the
+    section on the long-channel thermal noise)."""
+    n = 1 / (ut * peak)
+    q = max(peak / gm_id - 1, 0.0)
+    return n * (0.5 + 2 * q / 3) / (1 + q)
+
+
+def stage_noise(p: NMC, ota: Ota, k_diode: float) -> tuple[float, float, float]:
+    """Input-referred rms channel noise (V) of each stage in the closed loop, at the noise corner.
 
     Noise currents 4kT gamma gm into node 1 (the pair and the fold sources through the fold's
     eta1, the stage-1 mirror), node 2 (XM6 and the mirror diode through eta2, the mirror output,
     the sink) and out (the driver, the load, and the load's local diode copied k_diode times
-    through its filter c_diode).
+    through its filter).
     """
     f = np.logspace(3, 10, 701)
-    gm = ota.gm
-    s1 = ota.eta1 ** 2 * (gm("XM1") + gm("XM2") + gm("XM3") + gm("XM4")) + gm("XM7a") + gm("XM7b")
-    s2 = ota.eta2 ** 2 * (gm("XM6") + gm("XM8a")) + gm("XM8b") + gm("XM9")
-    s3 = gm("XM10") + gm("XM11") * (1 + k_diode / (1 + (2 * np.pi * f * c_diode / gm("XM11d")) ** 2))
+
+    def g(name: str) -> float:
+        return ota.gamma(name) * ota.gm(name)
+
+    s1 = ota.eta1 ** 2 * (g("XM1") + g("XM2") + g("XM3") + g("XM4")) + g("XM7a") + g("XM7b")
+    s2 = ota.eta2 ** 2 * (g("XM6") + g("XM8a")) + g("XM8b") + g("XM9")
+    corner = ota.c_diode / ota.gm("XM11d")
+    s3 = g("XM10") + g("XM11") + ota.gamma("XM11d") * ota.gm("XM11") * k_diode / (1 + (2 * np.pi * f * corner) ** 2)
     h = noise_gain(p, f)
-    vo2 = np.trapezoid(4 * KT * GAMMA * (s1 * h[:, 0] + s2 * h[:, 1] + s3 * h[:, 2]), f)
-    return float(np.sqrt(vo2)) / GAIN
+    return tuple(float(np.sqrt(np.trapezoid(4 * KT * s * h[:, k], f))) / GAIN
+                 for k, s in enumerate((s1, s2, s3)))
 
 
 def load_tables() -> dict[str, dict[str, Table]]:
@@ -580,9 +610,13 @@ class Point:
     ts_bench: float
     margins: dict          # {corner: Margins}
     a0_db: float
-    noise_v: float
+    noise_stages: tuple   # each stage's input-referred channel noise at the noise corner
     sr: float
     floors: tuple[str, ...]
+
+    @property
+    def noise_v(self) -> float:
+        return rss(self.noise_stages)
 
     @property
     def here(self) -> Margins:
@@ -601,8 +635,6 @@ class Design:
         self.t, self.m, self.net = tables, m, net
         self.bias, self.drawn = netlist_bias(m, net, tables[CORNER])
         self.x_rest = CF / m["beta2"] - (CS + CF + CR) - self.drawn.x_pair
-        # cap_cmim per area, from the bench's Cm1 over XCm1's drawn area
-        self.c_diode = diode_cap(m, net)
         self.k_diode = 1 / self.bias.diode_share
 
     def point(self, ota: Ota, floors: tuple[str, ...] = ()) -> Point:
@@ -620,9 +652,11 @@ class Design:
             settle_time[c] = max(histories[c].values())
             if c == CORNER:
                 a0_db = mg["a0_db"]
+            if c == NOISE_CORNER:
+                stages = stage_noise(pc, oc, self.k_diode)
         ts_bench, sr = bench_response(p)
         return Point(ota, p, settle_time, histories, bound_settling(p), ts_bench, margins, a0_db,
-                     noise(p, ota, self.k_diode, self.c_diode), sr, floors)
+                     stages, sr, floors)
 
     def evaluate(self, x: np.ndarray) -> Point:
         """The design at x = log(pair width, pair current, gm2, gm3, Cm1, Cm2), its stage currents
@@ -646,17 +680,18 @@ class Design:
 
 
 def goals(net_point: Point) -> dict:
-    """What the loop must keep at every corner, and the noise, current and pair area at ss_hot.
+    """What the loop must keep at every corner, the noise at tt, and the current and pair area.
 
     The margins at each corner are the project's goals plus what the loop bench's network, wiring
     and bias spread take from the model's there (the model at the netlist less the bench); the
-    noise is what the row's aim leaves the three stages; the current budget is the netlist's, and so is
-    the pair's area, which the offset row sets (design review R8: Vos sigma <= 1 mV).
+    stages' channel noise is what the row's aim leaves beside the bench's other terms; the current
+    budget is the netlist's, and so is the pair's area, which the offset row sets (design review R8:
+    Vos sigma <= 1 mV).
     """
     mine, pair = net_point.margins, net_point.ota.d["XM1"]
     return {"pm_deg": {c: PM_GOAL + mine[c].pm_deg - LOOP_BENCH[c][0] for c in CORNERS},
             "gm_db": {c: GM_GOAL + mine[c].gm_db - LOOP_BENCH[c][1] for c in CORNERS},
-            "noise_v": float(np.sqrt(NOISE_AIM**2 - rss(NOISE_OTHER) ** 2)),
+            "noise_v": float(np.sqrt(NOISE_AIM**2 - rss(NOISE_OTHER + (NOISE_OTA_REST,)) ** 2)),
             "i_supply": net_point.ota.supply, "pair_um2": pair.w_um * pair.l_um}
 
 
@@ -802,8 +837,16 @@ def main() -> int:
     for c in CORNERS:
         print(f"  {c:8s} {nq.margins[c].pm_deg:7.2f} {LOOP_BENCH[c][0]:7.2f} {g['pm_deg'][c]:7.2f}   "
               f"{nq.margins[c].gm_db:6.2f} {LOOP_BENCH[c][1]:6.2f} {g['gm_db'][c]:6.2f}")
-    print(f"  stage noise <= {g['noise_v'] * 1e6:.0f} uV (the netlist's {nq.noise_v * 1e6:.0f} uV, the noise "
-          f"bench's {rss(NOISE_STAGES) * 1e6:.0f} uV), current <= {g['i_supply'] * 1e6:.0f} uA and pair "
+    print(f"  the netlist's stage noise at {NOISE_CORNER}, 27 C (uV), the model's channel noise beside the "
+          f"noise bench's stages (channel, gate and flicker noise; the OTA's channel noise alone "
+          f"{NOISE_CHANNEL * 1e6:.1f} uV)")
+    print(f"  {'':8s} {'stage 1':>8s} {'stage 2':>8s} {'stage 3':>8s} {'all':>8s}")
+    for name, terms in (("model", nq.noise_stages), ("bench", NOISE_STAGES)):
+        print(f"  {name:8s} " + " ".join(f"{x * 1e6:8.1f}" for x in terms) + f" {rss(terms) * 1e6:8.1f}")
+    print(f"  stage channel noise <= {g['noise_v'] * 1e6:.1f} uV at {NOISE_CORNER} (the aim "
+          f"{NOISE_AIM * 1e6:.0f} uV beside the bench's other terms, {rss(NOISE_OTHER) * 1e6:.1f} uV, and "
+          f"the stages' noise beyond their channel's, {NOISE_OTA_REST * 1e6:.1f} uV), "
+          f"current <= {g['i_supply'] * 1e6:.0f} uA and pair "
           f">= {g['pair_um2']:.0f} um2 (the netlist's); the netlist settles in {nq.ts * 1e9:.1f} ns "
           f"({max(nq.settle, key=nq.settle.get)}, error bound)")
     print(f"  placement: alpha {pl.alpha:.3f}  zeta {pl.zeta:.3f}  z1 {pl.z1:.2f}  z2 {pl.z2:.2f}  "
@@ -819,8 +862,8 @@ def main() -> int:
     print(f"  search (least settling within the goals): pair {o.d['XM1'].w_um:.1f} um at "
           f"{o.d['XM1'].i_a * 1e6:.1f} uA (gm/ID {o.d['XM1'].gm_id:.1f}), beta2 {lp.beta:.4f}; settles in "
           f"{q.ts * 1e9:.1f} ns ({max(q.settle, key=q.settle.get)}), crossover {q.here.fc_hz / 1e6:.1f} MHz, phase margin {q.here.pm_deg:.1f} deg, "
-          f"gain margin {q.here.gm_db:.2f} dB, stage noise {q.noise_v * 1e6:.0f} uV, current "
-          f"{o.supply * 1e6:.0f} uA; noise row about {rss((q.noise_v,) + NOISE_OTHER) * 1e6:.0f} uV "
+          f"gain margin {q.here.gm_db:.2f} dB, stage noise {q.noise_v * 1e6:.0f} uV at {NOISE_CORNER}, current "
+          f"{o.supply * 1e6:.0f} uA; noise row about {rss((q.noise_v, NOISE_OTA_REST) + NOISE_OTHER) * 1e6:.0f} uV "
           f"(aim {NOISE_AIM * 1e6:.0f}, limit {NOISE_ROW * 1e6:.0f})")
     print("  settling (ns, error bound) after each history of the ADC's capacitor: zero, opposite and same "
           "full-scale drop before")
@@ -860,7 +903,7 @@ def main() -> int:
         print(f"  target of {100 * AGREE:.0f}% not met (design review E3). The worst departure of each local "
               "optimum: " + ", ".join(f"{k} {v:.1f}%" for k, v in starts.items()) + f"; the least, "
               f"{starts[least]:.1f}% ({least}), settles in {r['found'][STARTS.index(least)].ts * 1e9:.1f} ns. "
-              f"The netlist's stages give {nq.noise_v * 1e6:.1f} uV in the model against "
+              f"The netlist's stages give {nq.noise_v * 1e6:.1f} uV of channel noise in the model against "
               f"{g['noise_v'] * 1e6:.1f} uV that the noise aim leaves them, and it settles in "
               f"{nq.ts * 1e9:.1f} ns ({max(nq.settle, key=nq.settle.get)}) where the search finds "
               f"{q.ts * 1e9:.1f} ns: the netlist is not the model's optimum within the goals")

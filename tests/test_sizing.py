@@ -284,12 +284,33 @@ def test_slew_floors_hold_for_the_printed_sizing(sized):
 
 
 def test_noise_goal_is_the_aim(sized):
-    """(t) The stages' noise goal is what the noise row's aim, not its limit, leaves them, and the
-    sizing's noise row stays within the aim."""
+    """(t) The stages' channel-noise goal is what the noise row's aim, not its limit, leaves beside
+    the bench's other terms and the stages' other noise, at tt, and the sizing's noise row stays
+    within the aim."""
     g, q = sized["goals"], sized["point"]
-    assert g["noise_v"] == pytest.approx(np.sqrt(size.NOISE_AIM**2 - size.rss(size.NOISE_OTHER) ** 2))
+    rest = np.sqrt(size.rss(size.NOISE_STAGES) ** 2 - size.NOISE_CHANNEL**2)
+    assert g["noise_v"] == pytest.approx(np.sqrt(size.NOISE_AIM**2 - size.rss(size.NOISE_OTHER) ** 2 - rest**2))
     assert size.NOISE_AIM < size.NOISE_ROW
-    assert size.rss((q.noise_v,) + size.NOISE_OTHER) <= size.NOISE_AIM * (1 + 1e-3)
+    assert size.NOISE_CORNER == "tt"
+    assert size.KT == pytest.approx(1.380649e-23 * 300.15)
+    assert size.rss((q.noise_v, rest) + size.NOISE_OTHER) <= size.NOISE_AIM * (1 + 1e-3)
+
+
+@pytest.mark.parametrize("n", [1.22, 1.3])
+def test_thermal_factor_limits(n):
+    """(u) The channel-noise factor is n/2 in weak inversion (gm/ID at its peak) and tends to 2n/3
+    in strong inversion; it rises with the inversion level between them."""
+    peak = 1 / (n * size.UT)
+    assert size.thermal_factor(peak, peak) == pytest.approx(n / 2, rel=1e-9)
+    assert size.thermal_factor(peak / 1e4, peak) == pytest.approx(2 * n / 3, rel=1e-3)
+    levels = [size.thermal_factor(peak / k, peak) for k in (1, 1.5, 3, 10, 100)]
+    assert all(a < b for a, b in zip(levels, levels[1:]))
+
+
+def test_channel_noise_of_the_netlist_beside_the_bench(sized):
+    """(v) At tt the model's channel noise of the netlist's stages stands within 5% of the noise
+    bench's channel noise of the OTA (no fitted factor)."""
+    assert sized["net_point"].noise_v == pytest.approx(size.NOISE_CHANNEL, rel=0.05)
 
 
 def test_settling_is_the_worst_history_at_every_corner(sized):
