@@ -4,7 +4,7 @@
 
 * stage 1: nmos pair folded into pmos cascodes, nmos mirror load
 XM5   s    vbn  avss avss sg13_lv_nmos w=210u l=1u ng=21 $ tail, 21 units of kedge_bias's 10 uA source
-XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ x device: width kept small for the x island's capacitance; loop gm1 1.13 mS at ss_hot, sized 1.40 mS
+XM1   f1   inn  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ x device: width kept small for the x island's capacitance; loop gm1 1.13 mS at ss_hot, sized 1.33 mS
 XM2   f2   inp  s    avss sg13_lv_nmos w=60u l=1u ng=6 $ vcm device, own instance for its own mismatch draw
 XM3   f1   vbp  avdd avdd sg13_lv_pmos w=135u l=1.5u ng=10 $ fold source, 0.75 to 0.9 of the tail: no fold branch starves in a kicked step
 XM4   f2   vbp  avdd avdd sg13_lv_pmos w=135u l=1.5u ng=10 $ fold source, matched to XM3; l=1.5u halves its pull on f1 from a supply step
@@ -21,19 +21,19 @@ XMfs  vbf  vbn  avss avss sg13_lv_nmos w=10u l=1u ng=1 $ one 10 uA unit
 XCvbf vbf  avss cap_cmim w=26u l=26u $ 1 pF to avss, bottom plate on avss
 
 * stage 2: non-inverting, nmos common source into a pmos mirror
-XM6   h    s1   avss avss sg13_lv_nmos w=20u l=2u ng=2 $ gm2 0.37 mS at ss_hot, sized 0.96 mS
+XM6   h    s1   avss avss sg13_lv_nmos w=20u l=2u ng=2 $ gm2 0.37 mS at ss_hot, sized 0.38 mS
 XM8a  h    h    avdd avdd sg13_lv_pmos w=4u l=0.5u ng=1 $ narrow for a low noise gm, short for its pole
 XM8b  s2   h    avdd avdd sg13_lv_pmos w=4u l=0.5u ng=1 $ mirror output, 1:1
 XM9   s2   vbnc avss avss sg13_lv_nmos w=4u l=3u ng=1 $ sink on the weak-diode line: a quarter of the gm of a vbn sink
 
 * stage 3: pmos common source
-XM10  out  s2   avdd avdd sg13_lv_pmos w=240u l=0.25u ng=24 $ driver, gm3 6.35 mS at ss_hot, sized 5.18 mS; short l for a small c2
+XM10  out  s2   avdd avdd sg13_lv_pmos w=240u l=0.25u ng=24 $ driver, gm3 6.35 mS at ss_hot, sized 5.39 mS; short l for a small c2
 XM11  out  nb3  avss avss sg13_lv_nmos w=120u l=0.5u ng=12 $ load, 12 times XM11d
 XM11d nb3  nb3  avss avss sg13_lv_nmos w=10u l=0.5u ng=1 $ local diode: out's steps reach no shared bias net
 XM11p nb3  vbp  avdd avdd sg13_lv_pmos w=20u l=1u ng=4 $ 40 uA into the local diode
 XCnb3 nb3  avss cap_cmim w=36u l=36u $ 2 pF: filters the local diode's noise, which XM11 copies twelve times
 
 * compensation
-XCm1  s1   out  cap_cmim w=27.4u l=27.4u $ cm1 1.24 pF, sized 1.28 pF; top plate on s1
-XCm2  s2   out  cap_cmim w=13u l=13u $ cm2 0.28 pF, sized 0.62 pF; the loop adds cgd of XM10
+XCm1  s1   out  cap_cmim w=27.4u l=27.4u $ cm1 1.24 pF, sized 1.24 pF; top plate on s1
+XCm2  s2   out  cap_cmim w=13u l=13u $ cm2 0.28 pF, sized 0.27 pF; the loop adds cgd of XM10
 .ends kedge_ota
