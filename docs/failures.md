@@ -534,3 +534,24 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     netlist in the model (the netlist 26.8 ns at ss_hot), so the drawn OTA is not the model's
     optimum within the goals. Stage 1's noise model standing 10% over the bench is the open
     cause under the aim.
+54. **The noise goal at the noise row's corner, with each device's channel-noise factor** (`make
+    sizing` at commit 1d242e2: gm1 +17.2, gm2 +2.3, gm3 -15.0, Cm1 -0.5, Cm2 -3.6, settling -8.8%,
+    worst departure 17.2%). Item 53 applied the aim at ss_hot, where the noise row is not judged,
+    with a channel-noise factor of 1 for every device. The candidate's stages are now taken to tt
+    and 27 C with the tt tables at its currents, and each device's factor is the long-channel
+    n (1/2 + 2q/3)/(1 + q), n/2 in weak and 2n/3 in strong inversion, with n and q read from its
+    gm/ID against its table's weak-inversion peak. At tt the model gives the netlist's stages 96.5,
+    59.1 and 30.2 uV (117.1 uV) of channel noise, where the noise bench gives the OTA's channel
+    noise 118.7 uV (signoff sim signoff/kedgesense.toml noise --corner tt, extracted OTA, commit
+    63392fa). The bench's stages total 134.3 uV (112.0, 67.6 and 30.1 uV), and the 62.7 uV beyond
+    their channel noise is gate, flicker and junction noise, which the model does not carry. With
+    the aim taken against the bench's other terms alone (110.3 uV), the model's channel noise had
+    142.2 uV and the search spent the stages' other noise on speed: Cm1 -23.8, Cm2 -33.1%, worst
+    departure 33.1% (the same command and commit with NOISE_OTA_REST at zero). Kept: the goal at
+    tt, the factor, and the stages' other noise held at the netlist's beside the bench's other
+    terms, which leaves the channel noise 127.6 uV; the netlist keeps it with 8% to spare. Not met:
+    the 15% target of design review E3, by gm1 and gm3. The search from the netlist moves current
+    from stage 3 (480 against 564 uA) to the pair (135 against 111 uA at gm/ID 10.9 against 11.6)
+    and stage 2 (57 against 44 uA), and settles in 23.5 ns against the netlist's 26.8 ns in the
+    model at ss_hot. The other starts end at 24.2 ns (worst departure 23.0%), 25.0 ns (41.1%) and
+    25.9 ns (43.4%).
