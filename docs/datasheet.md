@@ -251,7 +251,7 @@ at tt, OTA extracted.
 
 The sizing (`make sizing`, build/sizing.txt) chooses the pair's width and current, gm2, gm3, Cm1
 and Cm2 for the least settling time of the slowest locked corner within the loop's margins, the
-noise row's aim of 180 uV, the netlist's supply current and the pair's area. Every device is sized
+noise row's aim of 180 uV at tt, the netlist's supply current and the pair's area. Every device is sized
 from its current and gm/ID through the gm/ID tables at the drain voltage that the bias gives it
 (the fold nodes one cascode Vsg above the follower's vbf, the NMOS off avss with their body
 effect), and the loop's capacitances, stage poles, the fold efficiency and the load's filtered
@@ -260,25 +260,35 @@ row's 240 mV step to 240 uV, the worst of the settle bench's three histories. Th
 behind its switch and starts at the previous sample, zero, the opposite or the same full-scale
 step away from OUT. Its charge enters as an initial condition of the loop.
 
+The noise goal is taken where the noise row is judged, at tt and 27 C. Each candidate's devices
+are read at tt with their own currents, and each device's channel noise carries the long-channel
+factor of its inversion level, n/2 in weak and 2n/3 in strong inversion, with the slope factor and
+inversion level from its gm/ID (Enz and Vittoz, "Charge-Based MOS Transistor Modeling: The EKV
+Model for Low-Power and RF IC Design", thermal noise of the long-channel transistor). On the
+netlist the model gives the stages 117.1 uV of channel noise, where the noise bench gives the
+OTA's channel noise 118.7 uV and its stages 134.3 uV in all (`signoff sim signoff/kedgesense.toml
+noise --corner tt`, extracted OTA, commit 63392fa). The stages' gate, flicker and junction noise,
+62.7 uV, and the bench's other terms, 110.3 uV, are held at the netlist's, which leaves the stages'
+channel noise 127.6 uV under the aim.
+
 The plot sets the sizing's gm1, gm2, gm3, Cm1, Cm2 and settling time against the OTA's at ss_hot
 (the OTA bench on the schematic, sizing/ota_ss_hot.txt) as ratios, with the 15% band of design
-review B7. `make sizing` at commit c16498f, on the OTA bench's figures of commit 3a61840 (`make
+review B7. `make sizing` at commit 1d242e2, on the OTA bench's figures of commit 3a61840 (`make
 ota-figures`, ss_hot, schematic):
 
 | figure | sizing | OTA | difference |
 |---|---|---|---|
-| gm1 (loop) | 1.397 mS | 1.133 mS | +23.3% |
-| gm2 | 0.958 mS | 0.371 mS | +158.1% |
-| gm3 | 5.18 mS | 6.35 mS | -18.5% |
-| Cm1 | 1.28 pF | 1.24 pF | +2.9% |
-| Cm2 | 0.62 pF | 0.28 pF | +119.8% |
-| settling (0.1% of 240 mV) | 23.8 ns | 25.8 ns | -7.8% |
+| gm1 (loop) | 1.328 mS | 1.133 mS | +17.2% |
+| gm2 | 0.380 mS | 0.371 mS | +2.3% |
+| gm3 | 5.39 mS | 6.35 mS | -15.0% |
+| Cm1 | 1.24 pF | 1.24 pF | -0.5% |
+| Cm2 | 0.27 pF | 0.28 pF | -3.6% |
+| settling (0.1% of 240 mV) | 23.5 ns | 25.8 ns | -8.8% |
 
-The sizing does not reproduce the netlist within 15% (docs/failures.md items 52 and 53). The
-netlist's own stages exceed, in the sizing's noise model, what the aim leaves them, and the
-fastest design within the goals carries more current in stage 2 and less in stage 3. Sized to the
-200 uV limit instead, the worst departure was 21.5%, with Cm1 and Cm2 short (`make sizing` at
-commit 1361a4d). Beside the sizing the plot gives the real-number model's block figures at ss_hot
+The sizing does not reproduce the netlist within 15%: its worst departure is 17.2%, in gm1 and
+gm3 (docs/failures.md item 54). The netlist keeps its stages' channel noise 8% under the goal, and
+the fastest design within the goals moves current from stage 3 to the pair and stage 2. It
+settles in 23.5 ns where the netlist takes 26.8 ns in the same model at ss_hot. Beside the sizing the plot gives the real-number model's block figures at ss_hot
 (model bench), read from the drawn OTA's extracted netlist; its Cm2 is the loop's Miller
 admittance, the capacitor with XM10's Cgd (model/README.md gives the reasons for each figure that
 stands more than 15% from the sizing's).

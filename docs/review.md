@@ -32,7 +32,7 @@ names another run.
 | B4: no estimated wire loads | every leaf not drawn carries cw_NET capacitors with length and fF/um beside them; the OTA's went with its drawing, and its extracted netlist carries its wiring | every row, re-run | OTA wiring 456 fF extracted (signoff run signoff/kedge_ota.toml, pex) | met |
 | B5: benches drove the IP from ideal sources | one fixture (benches/common.inc, kb_fe): vrail and vgated 1 ohm, vcm and vbase 100 ohm, clk and run 50 ohm with 200 ps edges, 10 Mohm beside the bias current; the loop and noise decks carry the same; the README's conditions of use repeat them | every transient row, re-run | see the README's table | met |
 | B6: loose ends | S1 and S2 PMOS only; the OTA's vbpc port removed; the bias decaps' bottom plates on the supplies; the OTA's 2 pF sink-bias filter kept with its reason beside it (stage-3 noise term 34 against 62 uV without it) and drawn with the OTA; the S4 dummy, p2eb branch and unused level-shifter output carry their reasons | LVS of the drawn OTA; the netlists' comments | LVS match (kedge_ota) | met |
-| B7: the sizing did not produce the netlist | sizing/ sizes every device from its current and gm/ID at the drain voltage that the bias gives it, the loop's parasitics and poles following from the widths, checks them against the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt) and prints its sizing beside the netlist's (build/sizing.txt); the settling time is the worst of the settle bench's three histories of the ADC's capacitor at every corner, and the noise goal is the noise row's aim of 180 uV | `make sizing`; tests/test_sizing.py | build/sizing.txt against the OTA bench at ss_hot on the redesigned OTA: gm1 +23.3%, gm2 +158.1%, gm3 -18.5%, Cm1 +2.9%, Cm2 +119.8%, settling -7.8% (23.8 against 25.8 ns, the error bound's), worst departure 158.1% (`make sizing`, commit c16498f); sized to the 200 uV limit, 21.5% with Cm1 -19.4% and Cm2 -21.5% (commit 1361a4d) | open: six recorded attempts (docs/failures.md items 30 to 32 and 51 to 53) leave the sizing more than 15% from the netlist; at the aim the netlist's own stages exceed the noise goal in the sizing's model; `make sizing` ends with the worst departure, says when 15% is missed, and has no 15% gate. The model's block figures at ss_hot, identified on the extracted OTA, stand beside the sizing too (`make model-vs-sizing`; P2 below), their differences explained in model/README.md |
+| B7: the sizing did not produce the netlist | sizing/ sizes every device from its current and gm/ID at the drain voltage that the bias gives it, the loop's parasitics and poles following from the widths, checks them against the OTA bench's ss_hot figures (sizing/ota_ss_hot.txt) and prints its sizing beside the netlist's (build/sizing.txt); the settling time is the worst of the settle bench's three histories of the ADC's capacitor at every corner, and the noise goal is the noise row's aim of 180 uV at tt, 27 C, with each device's channel noise at the long-channel factor of its inversion level | `make sizing`; tests/test_sizing.py | build/sizing.txt against the OTA bench at ss_hot on the redesigned OTA: gm1 +17.2%, gm2 +2.3%, gm3 -15.0%, Cm1 -0.5%, Cm2 -3.6%, settling -8.8% (23.5 against 25.8 ns, the error bound's), worst departure 17.2% (`make sizing`, commit 1d242e2); the netlist's stages at tt 117.1 uV of channel noise in the model, 118.7 uV in the noise bench (`signoff sim signoff/kedgesense.toml noise --corner tt`, extracted OTA, commit 63392fa) | open: seven recorded attempts (docs/failures.md items 30 to 32 and 51 to 54) leave the sizing more than 15% from the netlist, the last by gm1 and gm3; `make sizing` ends with the worst departure, says when 15% is missed, and has no 15% gate. The model's block figures at ss_hot, identified on the extracted OTA, stand beside the sizing too (`make model-vs-sizing`; P2 below), their differences explained in model/README.md |
 | B8: at ff_hot the input pair left saturation | the fold cascodes' gate vbf from a replica of the pair's source, lifted by a diode and dropped by a replica of the cascode: f1 one diode Vgs above the tail at every corner, no avdd-referenced device on f1 (R2) | every row at ff_hot (a locked corner) | at ff_hot: settle 26.5 / 28.9 ns, gain 3.994, function 0.23%, pm 62.1 deg, supply 2.29 mV (9.0 mV before); the pair's Vds 0.24 V at ff_hot (OTA bench operating point) | met for the pair's headroom and every row but the supply step at ff_hot (2.29 mV against 2 mV, pending: docs/failures.md item 36) |
 
 Found on the way and not in the review:
