@@ -61,7 +61,7 @@ another run.
 | finding | what the project does | covered by | figure | state |
 |---|---|---|---|---|
 | P1: the noise cut from reading the ADC's capacitor came from a switch too slow to acquire | the ADC's switch acquires (B1), and the noise row reads the held sample behind it | project row adc_acquire; noise row | see B1 | met (the project's 160 uV margin missed, as B1 says) |
-| P2: the sizing was set after the OTA's redesign and drawing | the sizing takes the OTA bench's ss_hot figures before the drawing (B7); the model's block figures at ss_hot now stand beside the sizing too (`make model-vs-sizing`, reasons in model/README.md) | `make sizing`; `make model-vs-sizing` | the model (extracted OTA, ss_hot) beside the sizing: gm1 -16.6%, gm2 -66.0%, gm3 +23.0%, Cm1 -2.8%, Cm2 (capacitor) -54.5%, CL +51.4%, settling +0.9% (24.0 against 23.8 ns); `make model-vs-sizing` at commit c16498f (`signoff sim signoff/kedgesense.toml model --corner ss_hot`) | open with B7 |
+| P2: the sizing was set after the OTA's redesign and drawing | the sizing takes the OTA bench's ss_hot figures before the drawing (B7); the model's block figures at ss_hot now stand beside the sizing too (`make model-vs-sizing`, reasons in model/README.md) | `make sizing`; `make model-vs-sizing` | the model (extracted OTA, ss_hot) beside the sizing: gm1 -12.2%, gm2 -14.3%, gm3 +18.1%, Cm1 +0.4%, Cm2 (capacitor) +3.7%, CL +51.4%, settling +2.0% (24.0 against 23.55 ns); `make model-vs-sizing` at commit 1d242e2 (`signoff sim signoff/kedgesense.toml model --corner ss_hot`) | open with B7 |
 | P3: a second circuit fault "caught by a model row" cannot be, as both sides of model_settle come from the same circuit | the circuit fault tests/faults/cf_width_typo.patch (Cf's width with two digits swapped) is caught by the gain row and moves the model bench's model_gain (3.9992 to 4.0845 at tt) and beta2; the model's own fault tests/faults/model_mirror_half.patch is aimed at model_settle | faults check: cf_width_typo (spec:gain), model_mirror_half (spec:model_settle) | cf_width_typo: gain 4.080 to 4.084 at all six corners with the fault (3.994 to 3.998 without), caught; model_mirror_half: 300% at tt (model bench on a patched copy), but model_settle misses at ff_hot_wcs without it (23.2%), so the faults check cannot count it | met for the circuit fault; the model fault open (signoff/pending) while model_settle misses at ff_hot_wcs |
 | P4: a bias that holds gm over temperature is outside the specification | kedge_bias stays cascode mirrors fed by the bench's 10 uA, with no self-biased loop; gm falls with temperature and the hot corners are sized for it | every row at ss_hot and ff_hot | see R4 and B8 | as planned: no lever taken |
 | P5: parking with a larger Cr loses the parking loop's margin and slows the amplify loop | Cr stays 49 fF; S4's charge is taken back by its PMOS dummy (B3) | project rows park and pm_reset | see B3; pm_reset 65.7 deg worst | met |

@@ -87,24 +87,24 @@ least-squares line, in % of the 480 mV output full scale.
 
 `make model-vs-sizing` runs the model bench at ss_hot and sets its block figures beside
 build/sizing.txt, flagging each more than 15% apart (build/model_vs_sizing.txt). The reasons for
-the flagged figures of the run at commit c16498f (`signoff sim signoff/kedgesense.toml model
+the flagged figures of the run at commit 1d242e2 (`signoff sim signoff/kedgesense.toml model
 --corner ss_hot`, OTA extracted, beside `make sizing` of the same commit):
 
-Figures (model against sizing): gm1 1.166 / 1.397 mS, gm2 0.326 / 0.958 mS, gm3 6.37 / 5.18 mS,
-Cm2 281 / 618 fF, C1 375 / 782 fF, CL 2.12 / 1.40 pF, stage-1 current 156 / 248 uA, stage-2
-current 41 / 114 uA, stage-3 current 560 / 460 uA flagged; Cm1, C2, beta2 and the settling time
-(24.02 / 23.81 ns, +0.9%) within 15%.
+Figures (model against sizing): gm3 6.37 / 5.39 mS, C1 375 / 301 fF, CL 2.12 / 1.40 pF,
+stage-1 current 156 / 270 uA, stage-2 current 41 / 57 uA, stage-3 current 560 / 480 uA flagged;
+gm1 (-12.2%), gm2 (-14.3%), Cm1, Cm2, C2, beta2 and the settling time (24.02 / 23.55 ns, +2.0%)
+within 15%.
 
-- gm1, gm2, gm3, Cm2, the stage currents: the sizing, held to the noise row's aim, widens the pair
-  to 85 um at 124 uA and moves current from stage 3 (460 uA) to stage 2 (114 uA), with gm2 and Cm2
-  following (docs/failures.md item 53). The model reads the drawn OTA.
-- gm2 also: the model's is identified on the extracted OTA and stands 12% under XM6's own gm in the
-  OTA bench (0.371 mS); the sizing's is its XM6's gm.
-- C1: the sizing's XM6 is 51 um wide at 114 uA, the drawn one 20 um at 44 uA; the model's C1 also
+- gm3 and the stage currents: the sizing, held to the noise row's aim at tt, moves current from
+  stage 3 (480 uA) to the pair (135 uA a side) and stage 2 (57 uA), and gm3 follows
+  (docs/failures.md item 54). The model reads the drawn OTA.
+- C1: the sizing's XM6 is 15 um wide at 57 uA, the drawn one 20 um at 44 uA; the model's C1 also
   holds the extracted wiring of s1.
 - CL: the sizing's CL is the ADC's 1 pF and 0.2 pF of wiring with the Cf path; the model's cl_ff is
   every capacitance the loop sees at OUT in phi2: the OTA's own output (c3), the network's wiring
   and switches (cld), the ADC's cap and Cf (1 - beta2).
-- Stage-1 current, beyond the wider pair: the sizing's I1 is the tail (I1 >= SR Cm1); the model's
-  is the largest current stage 1 delivers out of s1 with s1 held: the fold branch bounds it, not
-  the tail.
+- Stage-1 current, beyond the pair's: the sizing's I1 is the tail (I1 >= SR Cm1); the model's is
+  the largest current stage 1 delivers out of s1 with s1 held: the fold branch bounds it, not the
+  tail.
+- Stage-2 current, beyond the move: the sizing's stage 2 is raised to its slew floor
+  I2 >= SR (Cm2 + C2) at its own slew rate; the model reads the drawn sink.
