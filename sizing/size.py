@@ -114,9 +114,9 @@ PM_GOAL, GM_GOAL = 58.0, 8.0
 LOOP_BENCH = {"ss_hot": (65.986, 10.792), "tt": (65.544, 9.502), "ss_cold": (64.644, 9.677),
               "ff_cold": (64.011, 8.779), "ff_hot": (62.131, 10.113)}
 # The noise bench's terms at tt on the netlist (signoff sim signoff/kedgesense.toml noise --corner tt,
-# extracted OTA, commit 63392fa): the three stages (112.05, 67.57, 30.08 uV), of which the OTA's
-# channel noise is 118.72, its gate noise 55.64 and its flicker noise 25.31 uV, and the rest (Cs 72.60,
-# X island 37.80, bias 20.23, S4 61.37, ADC 10.02, source 17.43, rest 29.94 uV).
+# extracted OTA, commit 63392fa): the three stages (112.05, 67.57, 30.08 uV), the OTA's devices by
+# kind (channel 118.72, gate 55.64, flicker 25.31 uV) and the rest (Cs 72.60, X island 37.80, bias
+# 20.23, S4 61.37, ADC 10.02, source 17.43, rest 29.94 uV).
 NOISE_STAGES = (112.05e-6, 67.57e-6, 30.08e-6)
 NOISE_CHANNEL = 118.72e-6
 NOISE_OTHER = (72.60e-6, 37.80e-6, 20.23e-6, 61.37e-6, 10.02e-6, 17.43e-6, 29.94e-6)
@@ -580,7 +580,8 @@ def stage_noise(p: NMC, ota: Ota, k_diode: float) -> tuple[float, float, float]:
     s1 = ota.eta1 ** 2 * (g("XM1") + g("XM2") + g("XM3") + g("XM4")) + g("XM7a") + g("XM7b")
     s2 = ota.eta2 ** 2 * (g("XM6") + g("XM8a")) + g("XM8b") + g("XM9")
     corner = ota.c_diode / ota.gm("XM11d")
-    s3 = g("XM10") + g("XM11") + ota.gamma("XM11d") * ota.gm("XM11") * k_diode / (1 + (2 * np.pi * f * corner) ** 2)
+    copied = ota.gamma("XM11d") * ota.gm("XM11") * k_diode / (1 + (2 * np.pi * f * corner) ** 2)
+    s3 = g("XM10") + g("XM11") + copied
     h = noise_gain(p, f)
     return tuple(float(np.sqrt(np.trapezoid(4 * KT * s * h[:, k], f))) / GAIN
                  for k, s in enumerate((s1, s2, s3)))
