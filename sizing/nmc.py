@@ -12,16 +12,21 @@ Nodal equations (e = vp - vn, currents leaving each node):
     node 2:  -gm2 v1 + (g2 + s(C2 + Cm2)) v2          - s Cm2 vo = 0
     out:     -s Cm1 v1 + (gm3 - s Cm2) v2 + (g3 + s(CL + Cm1 + Cm2)) vo = 0
 Closed loop with e = vin - beta vo: T(s) = A(s) / (1 + beta A(s)).
-The transistor stages add poles that the paper's model leaves out; measured on the OTA bench,
-they enter as optional factors of the stage transconductances (design review B7):
+The transistor stages add poles and zeros that the paper's model leaves out; sized from the gm/ID
+tables (size.py), they enter as optional factors of the stage transconductances:
     stage 1:  gm1 / (1 + s/wf) * (1 + s/(2 wm1)) / (1 + s/wm1)
               (the fold node's pole wf; half the signal passes the stage-1 mirror, pole wm1)
     stage 2:  gm2 / (1 + s/wm2)      (the whole signal passes the stage-2 mirror, pole wm2)
     transit:  stage k also times (1 - s/wtk): the drain charge of the stage's input device answers
               its gate with -s Cdg, Cdg = 0.4 Cgg in saturation ((4/15)/(2/3) of the channel's
               charge partition), a right-half-plane zero at wtk = gm/(0.4 Cgg) = wT/0.4
-    excess:   stage 1 also times 1 / (1 + s/wx): the phase that the gm/C estimates of those poles
-              miss, one pole fitted so that the model's phase margin is the bench's
+    load:     the stage-3 load's gate sits on a filtered local diode, so OUT pulls it through the
+              load's Cgd: OUT sees gx s/(s + wx) more, gx = gm Cgd / C of the gate node and wx the
+              diode's gm over that C
+    ADC:      the ADC's capacitor ca behind its switch ra: OUT sees s ca/(1 + s ra ca) more. The
+              capacitor holds the previous sample when the amplify phase starts, an initial
+              voltage v0 against OUT: in the Laplace domain a current ca v0 into the capacitor
+              (kicked_error)
 A pole or zero left at 0 is absent.
 Polynomials are numpy arrays, highest power first (numpy.polyval order).
 """
@@ -51,7 +56,10 @@ class NMC:
     wm2: float = 0.0     # stage-2 mirror pole (rad/s); 0: absent
     wt1: float = 0.0     # transit zero of the input pair (rad/s); 0: absent
     wt2: float = 0.0     # transit zero of the stage-2 input device (rad/s); 0: absent
-    wx: float = 0.0      # excess pole of stage 1 (rad/s), fitted to the bench's phase margin; 0: absent
+    gx: float = 0.0      # conductance that the load's filtered gate adds at OUT above wx (S)
+    wx: float = 0.0      # corner of the load's gate filter (rad/s); 0: absent
+    ca: float = 0.0      # the ADC's capacitor behind its switch (F); 0: absent (in cl, if anywhere)
+    ra: float = 0.0      # the ADC switch's resistance (ohm)
 
 
 def _p(*coeffs_low_first: float) -> np.ndarray:
@@ -59,8 +67,20 @@ def _p(*coeffs_low_first: float) -> np.ndarray:
     return np.array(coeffs_low_first[::-1], dtype=float)
 
 
+def _add(a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    if len(a) < len(b):
+        a, b = b, a
+    out = a.astype(float)
+    out[len(a) - len(b):] += b
+    return out
+
+
+def _sub(a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    return _add(a, -b)
+
+
 def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
-    mul, add, sub = np.polymul, np.polyadd, np.polysub
+    mul, add, sub = np.convolve, _add, _sub
     a = mul(m[0][0], sub(mul(m[1][1], m[2][2]), mul(m[1][2], m[2][1])))
     b = mul(m[0][1], sub(mul(m[1][0], m[2][2]), mul(m[1][2], m[2][0])))
     c = mul(m[0][2], sub(mul(m[1][0], m[2][1]), mul(m[1][1], m[2][0])))
@@ -69,11 +89,10 @@ def _det3(m: list[list[np.ndarray]]) -> np.ndarray:
 
 def stage_factors(p: NMC) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
     """(N1, D1, N2, D2): stage 1 is gm1 N1/D1, stage 2 is gm2 N2/D2 (polynomials in s)."""
-    mul = np.polymul
+    mul = np.convolve
     n1, d1, n2, d2 = _p(1.0), _p(1.0), _p(1.0), _p(1.0)
-    for w in (p.wf, p.wx):
-        if w > 0:
-            d1 = mul(d1, _p(1.0, 1.0 / w))
+    if p.wf > 0:
+        d1 = mul(d1, _p(1.0, 1.0 / p.wf))
     if p.wm1 > 0:
         n1 = mul(n1, _p(1.0, 0.5 / p.wm1))
         d1 = mul(d1, _p(1.0, 1.0 / p.wm1))
@@ -86,18 +105,36 @@ def stage_factors(p: NMC) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarra
     return n1, d1, n2, d2
 
 
-def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
-    """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
+def _nodal(p: NMC) -> tuple[list[list[np.ndarray]], list[np.ndarray]]:
+    """The nodal matrix (node 1 times D1, node 2 times D2, out times its branches' denominators)
+    and the right-hand side per unit of e."""
     zero = _p(0.0)
-    mul = np.polymul
+    mul = np.convolve
     n1, d1, n2, d2 = stage_factors(p)
-    # node 1 times d1, node 2 times d2
     m = [
         [mul(d1, _p(p.g1, p.c1 + p.cm1)), zero, mul(d1, _p(0.0, -p.cm1))],
         [mul(n2, _p(-p.gm2)), mul(d2, _p(p.g2, p.c2 + p.cm2)), mul(d2, _p(0.0, -p.cm2))],
         [_p(0.0, -p.cm1), _p(p.gm3, -p.cm2), _p(p.g3, p.cl + p.cm1 + p.cm2)],
     ]
-    rhs = [mul(n1, _p(-p.gm1)), zero, zero]
+    if p.wx > 0:
+        # out times (1 + s/wx): the load's gate follows OUT through its Cgd above wx
+        m[2] = [mul(q, _p(1.0, 1.0 / p.wx)) for q in m[2]]
+        m[2][2] = _add(m[2][2], _p(0.0, p.gx / p.wx))
+    if p.ca > 0:
+        # out times (1 + s ra ca) as well: the ADC's capacitor behind its switch
+        m[2] = [mul(q, _p(1.0, p.ra * p.ca)) for q in m[2]]
+        m[2][2] = _add(m[2][2], mul(_load_factor(p), _p(0.0, p.ca)))
+    return m, [mul(n1, _p(-p.gm1)), zero, zero]
+
+
+def _load_factor(p: NMC) -> np.ndarray:
+    """The factor of the out row other than the ADC branch's."""
+    return _p(1.0, 1.0 / p.wx) if p.wx > 0 else _p(1.0)
+
+
+def open_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
+    """A(s) = vo/e as (numerator, denominator) from the nodal equations (Cramer's rule)."""
+    m, rhs = _nodal(p)
     mo = [[m[r][0], m[r][1], rhs[r]] for r in range(3)]
     num, den = np.trim_zeros(_det3(mo), "f"), np.trim_zeros(_det3(m), "f")
     return num, den
@@ -117,13 +154,17 @@ def noise_gain(p: NMC, f: np.ndarray) -> np.ndarray:
     m[:, 2, 0] = -s * p.cm1
     m[:, 2, 1] = p.gm3 - s * p.cm2
     m[:, 2, 2] = p.g3 + s * (p.cl + p.cm1 + p.cm2)
+    if p.wx > 0:
+        m[:, 2, 2] += p.gx * s / (s + p.wx)
+    if p.ca > 0:
+        m[:, 2, 2] += s * p.ca / (1 + s * p.ra * p.ca)
     return np.abs(np.linalg.inv(m)[:, 2, :]) ** 2
 
 
 def closed_loop(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """Closed-loop vo/vin = A/(1 + beta A), normalised to a unit constant term of the denominator."""
     num, den = open_loop(p)
-    dcl = np.polyadd(den, p.beta * num)
+    dcl = _add(den, p.beta * num)
     k = dcl[-1]
     return num / k, dcl / k
 
@@ -139,6 +180,40 @@ def step_response(p: NMC, t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return y, (e * r).sum(axis=1).real
 
 
+def error_bound(p: NMC, t: np.ndarray, kick: float = 0.0) -> np.ndarray:
+    """An upper bound of the closed loop's relative step error |1 - y(t)/H(0)|: each residue's
+    magnitude with its pole's decay, summed. It falls monotonically, so a settling time read off it
+    cannot gain from a zero crossing of the ringing. kick: the ADC's capacitor's initial voltage
+    against OUT in units of the step (kicked_error)."""
+    poles, c = kicked_error(p, kick)
+    return (np.abs(c) * np.exp(np.outer(np.asarray(t, dtype=float), poles.real))).sum(axis=1)
+
+
+def kicked_error(p: NMC, kick: float) -> tuple[np.ndarray, np.ndarray]:
+    """The closed loop's error y(t) - y(inf) after a unit output step with the ADC's capacitor
+    starting kick (in units of the step) away from OUT, as sum c_i exp(p_i t): (poles p_i,
+    coefficients c_i). The step's part is N(p_i) / (p_i D'(p_i)) / H(0); the capacitor's charge
+    ca kick, a current into the ra-ca branch at t = 0, gives Nk(p_i) / D'(p_i), Nk from the
+    closed-loop nodal matrix with that current on the right (Cramer's rule)."""
+    m, rhs = _nodal(p)
+    mc = [row[:] for row in m]
+    mc[0][2] = _add(m[0][2], p.beta * rhs[0])
+    den = np.trim_zeros(_det3(mc), "f")
+    poles = np.roots(den)
+    dd = np.polyval(np.polyder(den), poles)
+    num = np.trim_zeros(_det3([[mc[r][0], mc[r][1], rhs[r]] for r in range(3)]), "f")
+    h0 = np.polyval(num, 0.0) / np.polyval(den, 0.0)
+    coeff = np.polyval(num, poles) / (poles * dd) / h0
+    if kick != 0 and p.ca > 0:
+        # the branch's current ca kick / (1 + s ra ca) into out, whose row carries (1 + s ra ca)
+        # and the load's factor
+        zero = _p(0.0)
+        col = [zero, zero, p.ca * kick * _load_factor(p)]
+        nk = np.trim_zeros(_det3([[mc[r][0], mc[r][1], col[r]] for r in range(3)]), "f")
+        coeff = coeff + np.polyval(nk, poles) / dd
+    return poles, coeff
+
+
 def poles_zeros(p: NMC) -> tuple[np.ndarray, np.ndarray]:
     """Closed-loop poles and zeros (rad/s)."""
     num, den = closed_loop(p)
@@ -151,7 +226,7 @@ def loop_margins(p: NMC) -> dict[str, float]:
     The gain margin is -|T| in dB where the phase of T first passes -180 deg (inf if it never does).
     """
     num, den = open_loop(p)
-    w = np.logspace(0, 12, 12001)
+    w = np.logspace(0, 12, 4801)
     t = p.beta * np.polyval(num, 1j * w) / np.polyval(den, 1j * w)
     mag = np.abs(t)
     phase = np.unwrap(np.angle(t)) * 180 / np.pi

@@ -468,3 +468,90 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     ff_hot rise 30.6 ns, with a 9 mV overshoot at 15 ns, ss_hot 26.4 / 29.1 ns). Cm1 28.6 um:
     ff_hot 29.4 ns, but ss_hot 33.3 / 34.2 ns. Cm2 14 um: ff_hot 32.2 ns, ss_hot rise 30.8 ns.
     Neither kept.
+
+## Sizing of the redesigned OTA (design review E3)
+
+51. **The sizing departed from the redesigned OTA by up to 50%** (`make sizing` on the OTA bench's
+    ss_hot figures of commit 3a61840: gm1 +25.8, gm2 -50.4, gm3 -22.9, Cm1 +28.6, Cm2 -39.6,
+    settling -21.6%). Causes: the fold nodes sat a fixed 0.35 V above a tail node that carried no
+    body effect, so the new fold sources (135 um by 1.5 um, close to their saturation voltage) were
+    read at the wrong drain voltage (fold node +14%); the load's gate nb3, a local diode behind
+    2 pF, follows OUT through XM11's Cgd, which the loop model left out; and the last exit of the
+    model's step response from the 0.1% band is no measure of a transistor loop. The netlist's
+    loop gain agrees with the model within 1% and 1 deg up to 50 MHz, yet the linear step of the
+    transistors (from the bench's closed-loop AC response) settles in 25.1 ns and the model's in
+    21.4 ns; holding vbp, vbf, nb3, vbn and vbnc still gives 24.1 ns. A copy resized to the
+    sizing settled its linear step in 15.3 ns against the model's 19.2 ns. Fix (commit 7b734b1):
+    the tail one pair Vgs below VCM and vbf one follower Vgs below it (XMfr, XMft and XMfs of
+    the netlist), each with its body effect (gmb/gm times Vsb, within 5 mV of the bench at
+    ss_hot), the fold nodes one cascode Vsg above vbf; the load's filtered gate as a conductance
+    gm(XM11) Cgd(XM11)/C(nb3) above the diode's corner; the sizing's settling time is the error
+    bound's at ss_hot, the figure that the search minimizes. Result: gm1 +3.7, gm2 +4.9,
+    gm3 -2.6, Cm1 -15.9, Cm2 -22.2, settling -2.3% (worst departure 22.2%). Still outside 15%:
+    Cm1 and Cm2. The sizing holds the noise and the ff_cold gain margin at their goals, where the
+    netlist keeps 15% of noise and 0.8 dB to spare. The drawn Miller capacitors (Cm1 27.4 um, Cm2
+    13 um) are the values the OTA had before the redesign, unchanged: the damping trims of item 50
+    (Cm1 28.6 um, Cm2 14 um) were tried and neither was kept. The transistor copy of the sizing
+    (Cm1 1.05 pF, Cm2 0.22 pF) read 64.9 deg and 28.7 MHz in the OTA bench at ss_hot, as the model
+    has it; no copy was run in the settle bench.
+    Gating the remaining freedom (gm/ID of XM6 and XM10 held at the netlist's) was tried and left
+    out: gm2 +31, Cm2 +58%.
+52. **The settle bench's three histories in the sizing moved it little** (`make sizing` at commit
+    1361a4d: gm1 +2.3, gm2 +5.3, gm3 -1.3, Cm1 -19.4, Cm2 -21.5, settling -9.2%, worst departure
+    21.5%). The sizing's settling figure now takes, at every corner it evaluates, the row's 240 mV
+    step to 240 uV after each history of the ADC's 1 pF: it sits behind its switch (the adc
+    bench's time constant at each corner) and starts zero, the opposite or the same full-scale
+    step away from OUT, an initial condition whose residues join the step's in the error bound.
+    On the transistors the same-drop rise is the slowest (ff_hot_wcs, extracted OTA, commit
+    700c029: rise_zero 24.7, rise_opp 24.9, rise_same 30.2 ns), but in the loop model the three
+    histories differ by at most 0.2 ns at ss_hot and ff_hot (the netlist 26.7, 26.8 and 26.6 ns at
+    ss_hot against the OTA bench's 25.8 ns) and 0.6 ns at ff_cold. Cause: stage 3 takes up the
+    capacitor's charge within about a nanosecond. At the netlist at ss_hot the kick puts 0.46 of
+    its weight on a 2.2 GHz pole and 1.9e-3 and 0.18 on the slow real pole and pair (31 and
+    57 MHz), where the step has 0.14 and 2.0. No stage's linear current exceeds its bias in any
+    history (ff_hot: stage 1 43 of 71 uA, stage 2 24 of 44 uA, XM10's change 257 of 564 uA),
+    while s1 swings 70 mV against 52 mV without the kick. The slow same-drop rise is therefore a
+    large-signal effect that the linear loop does not carry. What moved the search was the band:
+    the first round sized a 0.41 V step (the kick taken as a larger step) to 240 uV, 0.059%,
+    and the step is now the row's 240 mV to 240 uV, 0.1% (the sizing's settling time 25.2 to
+    23.4 ns). Kept: the histories as initial conditions, the row's step and band; the slew
+    floors keep the 0.41 V step of design review R4.
+53. **The noise row's aim as the sizing's goal took the search away from the netlist**
+    (`make sizing` at commit c16498f: gm1 +23.3, gm2 +158.1, gm3 -18.5, Cm1 +2.9, Cm2 +119.8,
+    settling -7.8%, worst departure 158.1%). The stages' noise goal is now what the aim of
+    180 uV leaves them beside the noise bench's other terms at ss_hot, 137.7 uV (163 uV at the
+    200 uV limit). The model gives the netlist's own stages 138.6 uV, so the netlist itself is
+    outside the goal and the search must leave it. The noise bench gives the stages 129.1 uV
+    (stage 1 104.3, stage 2 70.7, stage 3 28.4 uV, signoff sim signoff/kedgesense.toml noise
+    --corner ss_hot, extracted OTA, commit 7ba19e8), and the model 114.6, 70.2 and 33.8 uV, so
+    stage 1's model stands 10% high. The fastest design within the goals (23.8 ns, from the
+    netlist's start) moves current from stage 3 to stage 2 (I2 114 against 44 uA, I3 460 against
+    564 uA), which lowers stage 2's noise at the input, and gm2 and Cm2 follow. The other starts
+    end at 24.7 ns (worst departure 36.0%), 25.8 ns (49.6%) and 28.5 ns (51.8%), each with gm1,
+    gm3 or Cm1 more than 15% off. Kept: the aim as the goal. Not met: the 15% target of design
+    review E3. The best figure of the round is 21.5% (item 52, at the limit), with Cm1 and Cm2
+    short. At either goal the noise binds and the search finds a design 3 ns faster than the
+    netlist in the model (the netlist 26.8 ns at ss_hot), so the drawn OTA is not the model's
+    optimum within the goals. Stage 1's noise model standing 10% over the bench is the open
+    cause under the aim.
+54. **The noise goal at the noise row's corner, with each device's channel-noise factor** (`make
+    sizing` at commit 1d242e2: gm1 +17.2, gm2 +2.3, gm3 -15.0, Cm1 -0.5, Cm2 -3.6, settling -8.8%,
+    worst departure 17.2%). Item 53 applied the aim at ss_hot, where the noise row is not judged,
+    with a channel-noise factor of 1 for every device. The candidate's stages are now taken to tt
+    and 27 C with the tt tables at its currents, and each device's factor is the long-channel
+    n (1/2 + 2q/3)/(1 + q), n/2 in weak and 2n/3 in strong inversion, with n and q read from its
+    gm/ID against its table's weak-inversion peak. At tt the model gives the netlist's stages 96.5,
+    59.1 and 30.2 uV (117.1 uV) of channel noise, where the noise bench gives the OTA's channel
+    noise 118.7 uV (signoff sim signoff/kedgesense.toml noise --corner tt, extracted OTA, commit
+    63392fa). The bench's stages total 134.3 uV (112.0, 67.6 and 30.1 uV), and the 62.7 uV beyond
+    their channel noise is gate, flicker and junction noise, which the model does not carry. With
+    the aim taken against the bench's other terms alone (110.3 uV), the model's channel noise had
+    142.2 uV and the search spent the stages' other noise on speed: Cm1 -23.8, Cm2 -33.1%, worst
+    departure 33.1% (the same command and commit with NOISE_OTA_REST at zero). Kept: the goal at
+    tt, the factor, and the stages' other noise held at the netlist's beside the bench's other
+    terms, which leaves the channel noise 127.6 uV; the netlist keeps it with 8% to spare. Not met:
+    the 15% target of design review E3, by gm1 and gm3. The search from the netlist moves current
+    from stage 3 (480 against 564 uA) to the pair (135 against 111 uA at gm/ID 10.9 against 11.6)
+    and stage 2 (57 against 44 uA), and settles in 23.5 ns against the netlist's 26.8 ns in the
+    model at ss_hot. The other starts end at 24.2 ns (worst departure 23.0%), 25.0 ns (41.1%) and
+    25.9 ns (43.4%).
