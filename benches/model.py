@@ -23,9 +23,12 @@ Figures (printed as 'name = number'):
   model_gain       the slope of that line (V/V)
   gm1_ms gm2_ms gm3_ms g1_us g2_us g3_us c1_ff c2_ff c3_ff cm1_ff cm2_ff taum1_ns tauf1_ns tau2_ns a0_db
                    (cm1_ff, cm2_ff: the loop's Miller admittances, with wiring and XM10's Cgd;
-                   cm1_cap_ff, cm2_cap_ff: the netlist's two capacitors alone, at the corner)
-  cld_ff cl_ff cxp_ff taux_ns beta2 ron_adc_ohm   (cl_ff: all of OUT's load in phi2 that the loop sees:
-                   c3 + cld + the ADC's cap + Cf (1 - beta2); ron_adc_ohm: the ADC switch at 0.6 V
+                   cm1_cap_ff, cm2_cap_ff: the netlist's two capacitors alone, at the corner;
+                   c3_ff: OUT's own capacitance above its two branches)
+  cb1_ff tb1_ns cb2_ff tb2_ns   OUT's two RC branches (nb3; the bias lines vbp and vbn)
+  gm3_lo_ms gm3_hi_ms   stage 3's transconductance with OUT at 0.36 and 0.84 V
+  cld_ff cl_ff cxp_ff taux_ns beta2 ron_adc_ohm   (cl_ff: OUT's load in phi2 that the loop sees, its
+                   branches aside: c3 + cld + the ADC's cap + Cf (1 - beta2); ron_adc_ohm: the ADC switch at 0.6 V
                    from the AC identification)
   ron_adc_lo_ohm ron_adc_hi_ohm   the least and largest of the ADC switch's DC resistance over
                    OUT 0.30 to 0.90 V (the table the model uses)
@@ -64,6 +67,7 @@ INL_DROPS = [round(-0.06 + 0.002 * k, 4) for k in range(61)]
 BAND = 240e-6          # 0.1% of the 240 mV step
 VBASE = 0.6            # the fixture's reference buffer (benches/common.inc)
 VCM = 0.7
+GM3_LEVELS = (0.36, VBASE, 0.84)   # OUT's full-scale ends and VBASE (benches/model_ac.sp's levels)
 
 
 class BenchError(RuntimeError):
@@ -168,6 +172,19 @@ def level_lines(text: str, tag: str, what: str, count: int = 13) -> tuple[np.nda
     return x, y
 
 
+def ac_runs(d: Path, tag: str) -> tuple[np.ndarray, list, dict]:
+    """The four AC excitations of one output level (files acK{tag}.txt) and their identification."""
+    exc_ = []
+    freq = None
+    for k in range(4):
+        f, v = ex.read_wrdata(d / f"ac{k}{tag}.txt", AC_NAMES, complex_=True)
+        if freq is not None and (len(f) != len(freq) or np.any(f != freq)):
+            raise BenchError("model_ac: the four AC runs have different frequencies")
+        freq = f
+        exc_.append(v)
+    return freq, exc_, ex.identify(freq, exc_, [(0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (0.0, 0.0)])
+
+
 def block_ac(d: Path) -> dict:
     netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     sizes = {k: (w, l) for k, (w, l) in ex.ota_miller_sizes(netlist).items()}
@@ -179,16 +196,15 @@ def block_ac(d: Path) -> dict:
     figs = ex.figures(text)
     dc_vo, dc_e = level_lines(text, "dc", "static curve")
     ron_lvl, ron_r = level_lines(text, "ron", "ADC switch")
-    exc_ = []
-    freq = None
-    for k in range(4):
-        f, v = ex.read_wrdata(d / f"ac{k}.txt", AC_NAMES, complex_=True)
-        if freq is not None and (len(f) != len(freq) or np.any(f != freq)):
-            raise BenchError("model_ac: the four AC runs have different frequencies")
-        freq = f
-        exc_.append(v)
-    ident = ex.identify(freq, exc_, [(0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (0.0, 0.0)])
+    freq, exc_, ident = ac_runs(d, "")
     st = ex.stage_figures(freq, ident)
+    gm3 = []
+    for lv in GM3_LEVELS:
+        if lv == VBASE:
+            gm3.append(st["gm3"])
+        else:
+            f, _, idl = ac_runs(d, f"_{lv:g}")
+            gm3.append(ex.stage_figures(f, idl)["gm3"])
     cu, cf, cr, ca = ex.need(figs, "cap_unit", "cap_cf", "cap_cr", "cap_adc")
     caps = {"cs": net_caps["cs"][2] * cu, "cf": net_caps["cf"][2] * cf,
             "cr": net_caps["cr"][2] * cr, "cadc": net_caps["cadc"][2] * ca}
@@ -205,7 +221,7 @@ def block_ac(d: Path) -> dict:
     vo_op, = ex.need(figs, "op_vout")
     cm = ex.need(figs, "cap_cm1", "cap_cm2")
     return {"st": st, "caps": caps, "net": net, "cur": cur, "dc": (dc_vo, dc_e), "vo_op": vo_op,
-            "cap_cm": cm, "ron": ex.ron_table(ron_lvl, ron_r)}
+            "cap_cm": cm, "ron": ex.ron_table(ron_lvl, ron_r), "gm3": (list(GM3_LEVELS), gm3)}
 
 
 # ---------------- block 2: the network with a near-ideal OTA ----------------
@@ -326,7 +342,7 @@ def main() -> None:
         f"(signoff sim signoff/kedgesense.toml model --corner {corner}), by model/extract.py from the",
         "block simulations benches/model_ac.sp and benches/model_net.sp on the OTA extracted from its layout.",
         "SI units (S, F, A, V, s) except the phase delays d_* (ns from the clk edge at 50%)."],
-        ron=ac["ron"])
+        ron=ac["ron"], gm3=ac["gm3"])
     tm, vm, smp = model_runs(d, vrail)
 
     # the transistors on the same sequence
@@ -370,6 +386,8 @@ def main() -> None:
         "gm1_ms": p["gm1"] * 1e3, "gm2_ms": p["gm2"] * 1e3, "gm3_ms": p["gm3"] * 1e3,
         "g1_us": p["g1"] * 1e6, "g2_us": p["g2"] * 1e6, "g3_us": p["g3"] * 1e6,
         "c1_ff": p["c1"] * 1e15, "c2_ff": p["c2"] * 1e15, "c3_ff": p["c3"] * 1e15,
+        "cb1_ff": p["cb1"] * 1e15, "tb1_ns": p["tb1"] * 1e9, "cb2_ff": p["cb2"] * 1e15, "tb2_ns": p["tb2"] * 1e9,
+        "gm3_lo_ms": ac["gm3"][1][0] * 1e3, "gm3_hi_ms": ac["gm3"][1][-1] * 1e3,
         "cm1_ff": p["cm1"] * 1e15, "cm2_ff": p["cm2"] * 1e15,
         "cm1_cap_ff": ac["cap_cm"][0] * 1e15, "cm2_cap_ff": ac["cap_cm"][1] * 1e15,
         "cld_ff": p["cld"] * 1e15, "cxp_ff": p["cxp"] * 1e15, "taux_ns": p["taux"] * 1e9,

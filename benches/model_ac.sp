@@ -15,8 +15,10 @@ kedgesense model, block 1: the OTA in its amplify-phase loading (AC identificati
 * ADC's cap of benches/common.inc, and the OTA's Cm1 and Cm2.
 * Iadc (kb_ir, 10 uA when on) drives a DC current from the ADC's capacitor node through its switch
 * into OUT: the switch's resistance at each output level.
-* Writes ac0.txt .. ac3.txt (wrdata) and prints "dc VO E" lines, "ron VO R" lines, "op" lines
-* and figures.
+* The four excitations again with OUT held at its full-scale ends, 0.36 and 0.84 V: stage 3's
+* transconductance follows the level.
+* Writes ac0.txt .. ac3.txt, ac0_0.36.txt .. ac3_0.84.txt (wrdata) and prints "dc VO E" lines,
+* "ron VO R" lines, "op" lines and figures.
 
 .include $ROOT/analog/kedge_top.sp
 .include $ROOT/benches/common.inc
@@ -207,6 +209,31 @@ alterparam kb_a3 = 1
 reset
 ac dec 20 1k 3g
 wrdata ac3.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
+alterparam kb_a3 = 0
+* ---- 5: the same four excitations at OUT 0.36 and 0.84 V ----
+foreach lv 0.36 0.84
+  alterparam kb_vo = $lv
+  alterparam kb_a0 = 1
+  reset
+  ac dec 20 1k 3g
+  wrdata ac0_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
+  alterparam kb_a0 = 0
+  alterparam kb_a1 = 1
+  reset
+  ac dec 20 1k 3g
+  wrdata ac1_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
+  alterparam kb_a1 = 0
+  alterparam kb_a2 = 1
+  reset
+  ac dec 20 1k 3g
+  wrdata ac2_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
+  alterparam kb_a2 = 0
+  alterparam kb_a3 = 1
+  reset
+  ac dec 20 1k 3g
+  wrdata ac3_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
+  alterparam kb_a3 = 0
+end
 echo "model_ac_done = 1"
 .endc
 

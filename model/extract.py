@@ -16,7 +16,8 @@ Method (one corner, the OTA as drawn: its extracted netlist):
      The figures: gm = |a| and g = Re Y at the lowest frequencies; C = Im Y / w, Cm = Im Yc / w
      over the band 1 to 600 MHz (median); stage 1's mirror and fold poles from a1(f)/a1(0) =
      (1 + s taum1/2)/((1 + s taum1)(1 + s tauf1)); stage 2's transit tau2 from the phase of a2, an
-     all-pass (1 - s tau2/2)/(1 + s tau2/2); OUT's own capacitance c3 over 20 to 200 MHz. The network:
+     all-pass (1 - s tau2/2)/(1 + s tau2/2); OUT's own admittance as g3 + s c3 and two RC branches
+     (out_branches). Stage 3's gm3 again at OUT's full-scale ends, 0.36 and 0.84 V. The network:
      Cs, Cf, Cr and the ADC's Cadc from capacitors of the same sizes at the corner; the ADC switch's
      Ron at 0.6 V from its own node (reported); the OUT wiring's load Cld from the branch currents; the island's
      divider vx = b(f) vo + k(f) vp from two excitations: its parasitic Cxp from b at low
@@ -54,7 +55,8 @@ BAND = (1e6, 200e6)      # Hz: where the network's figures are read (the loop's 
 # docs/failures.md, the model's notes)
 STAGE_BAND = (1e6, 600e6)
 LOW_F = 1e4              # Hz: gm and g are read below this frequency
-BAND3 = (20e6, 200e6)    # Hz: where OUT's own capacitance c3 is read
+BAND3 = (1e5, 600e6)     # Hz: where OUT's admittance and its two branches are fitted
+TAU_GRID = np.logspace(np.log10(0.3e-9), np.log10(300e-9), 60)    # s: the branches' time constants
 
 # ---------------- reading simulator output ----------------
 
@@ -216,11 +218,7 @@ def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
         f[f"gm{k}"] = float(np.median(np.abs(a[lo])))
         f[f"g{k}"] = float(np.median(ident[f"Y{k}"][lo].real))
         f[f"c{k}"] = float(np.median(ident[f"Y{k}"][b].imag / w[b]))
-    # OUT's own capacitance falls with frequency (the sink's local bias node nb3: XM11's Cgd times
-    # the mirror's ratio of 12 below that node's pole, near 40 MHz at tt): read where the loop's
-    # crossover and output pole lie (model/README.md: why no RC branch stands for it)
-    b3 = _band(freq, *BAND3)
-    f["c3"] = float(np.median(ident["Y3"][b3].imag / w[b3]))
+    f.update(out_branches(freq, ident["Y3"], f["g3"]))
     f["cm1"] = float(np.median(ident["Yc1"][b].imag / w[b]))
     f["cm2"] = float(np.median(ident["Yc2"][b].imag / w[b]))
     # stage 1: a1(jw)/a1(0) = (1 + s taum1/2) / ((1 + s taum1)(1 + s tauf1)): half the signal
@@ -235,10 +233,36 @@ def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
     for k, v in f.items():
         if not math.isfinite(v):
             raise ExtractError(f"stage figure {k} is not finite")
-    for k in ("gm1", "gm2", "gm3", "c1", "c2", "cm1", "cm2", "taum1", "tauf1", "tau2"):
+    for k in ("gm1", "gm2", "gm3", "c1", "c2", "c3", "cm1", "cm2", "taum1", "tauf1", "tau2", "cb1", "cb2"):
         if f[k] <= 0:
             raise ExtractError(f"stage figure {k} = {f[k]:g} is not positive: the node equations do not fit")
     return f
+
+
+def out_branches(freq: np.ndarray, y3: np.ndarray, g3: float) -> dict[str, float]:
+    """OUT's own admittance as Y3 = g3 + s c3 + s cb1 / (1 + s tb1) + s cb2 / (1 + s tb2), tb1 < tb2.
+
+    XM11's Cgd carries OUT's moves into the sink's local bias node nb3, whose move XM11 returns
+    twelve-fold (cb1, tb1: nb3's own time constant, a few ns); nb3's source XM11p in turn moves the
+    bias lines vbp and vbn, which answer over tens of ns (cb2, tb2). Least squares over BAND3,
+    each frequency weighted by 1/|Y3 - g3|, the capacitances solved for each pair of time
+    constants on TAU_GRID."""
+    m = _band(freq, *BAND3)
+    s = 2j * np.pi * freq[m]
+    y = y3[m] - g3
+    wt = 1.0 / np.abs(y)
+    best = None
+    for i, t1 in enumerate(TAU_GRID):
+        for t2 in TAU_GRID[i + 1:]:
+            a = np.column_stack([s, s / (1 + s * t1), s / (1 + s * t2)]) * wt[:, None]
+            a2 = np.vstack([a.real, a.imag])
+            r2 = np.concatenate([(y * wt).real, (y * wt).imag])
+            x = np.linalg.lstsq(a2, r2, rcond=None)[0]
+            r = float(np.sum((a2 @ x - r2) ** 2))
+            if best is None or r < best[0]:
+                best = (r, x, t1, t2)
+    _, x, t1, t2 = best
+    return {"c3": float(x[0]), "cb1": float(x[1]), "tb1": float(t1), "cb2": float(x[2]), "tb2": float(t2)}
 
 
 def stage1_poles(freq: np.ndarray, a1: np.ndarray) -> tuple[float, float]:
@@ -403,24 +427,26 @@ def inl_pct(drop: np.ndarray, vout: np.ndarray, full_scale: float = 0.48) -> tup
 # ---------------- the parameter file ----------------
 
 MODEL_NAMES = ["gm1", "g1", "c1", "cm1", "taum1", "tauf1", "gm2", "g2", "c2", "cm2", "tau2", "gm3", "g3", "c3",
+               "cb1", "tb1", "cb2", "tb2",
                "i1p", "i1n", "i2p", "i2n", "i3p", "i3n", "cs", "cf", "cr", "cxp", "cld", "cadc", "taux",
                "vcm", "vbase", "vo_op", "vos", "park", "tin", "d_p2_on", "d_p2_off", "d_s4_on",
                "d_s4_off", "d_smp_on", "d_smp_off", "d_p1_on", "d_p1_off", "dt"]
 
 
 def write_params(path: str | Path, p: dict[str, float], ota: tuple, net: tuple, header: list[str],
-                 ron: tuple | None = None) -> None:
+                 ron: tuple | None = None, gm3: tuple | None = None) -> None:
     """The model's parameter file: header comment lines, then 'name value' lines and the tables
     (ota_n, ota_vo_k, ota_de_k; net_n, net_vo_k, net_err_k; ron_n, ron_vo_k, ron_r_k: the ADC
-    switch's resistance against the level)."""
+    switch's resistance against the level; gm3_n, gm3_vo_k, gm3_g_k: stage 3's transconductance
+    against the output level)."""
     lines = [f"# {h}" for h in header]
     for n in MODEL_NAMES:
         if n not in p or not math.isfinite(p[n]):
             raise ExtractError(f"model parameter {n} missing or not finite")
         lines.append(f"{n} {p[n]:.9g}")
-    if ron is None:
-        raise ExtractError("the ADC switch's table is missing")
-    for tag, (xs, ys), yname in (("ota", ota, "de"), ("net", net, "err"), ("ron", ron, "r")):
+    if ron is None or gm3 is None:
+        raise ExtractError("the ADC switch's or stage 3's table is missing")
+    for tag, (xs, ys), yname in (("ota", ota, "de"), ("net", net, "err"), ("ron", ron, "r"), ("gm3", gm3, "g")):
         lines.append(f"{tag}_n {len(xs)}")
         for k, (x, y) in enumerate(zip(xs, ys)):
             lines.append(f"{tag}_vo_{k} {x:.9g}")

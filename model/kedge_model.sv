@@ -5,8 +5,9 @@
 //     outputs v1 (C1), v2 (C2) and vout (C3 plus the network's load), with Cm1 from vout to v1 and
 //     Cm2 from vout to v2: three poles, two zeros ("A Design Procedure for CMOS Three-Stage NMC
 //     Amplifiers", IEICE Trans. Fundamentals, 2011, Sect. 2, the nodal form of sizing/nmc.py),
-//     plus stage 1's fold and mirror poles (half its signal passes the mirror) and stage 2's
-//     transit (first-order all-pass), as measured;
+//     plus stage 1's fold and mirror poles (half its signal passes the mirror), stage 2's
+//     transit (first-order all-pass), and OUT's two RC branches (the sink's local bias node nb3,
+//     and the bias lines behind it), as measured; stage 3's gm follows the output level;
 //     integrated by the classical fourth-order Runge-Kutta rule at a fixed step;
 //   - stage slew limits: each stage's output current saturates at its measured largest currents;
 //   - offset and the OTA's static curve (the input it needs for each output level);
@@ -89,7 +90,8 @@ module kedge_model (
   real gm1, g1, c1, cm1;             // stage 1: transconductance, output conductance, node cap, Miller cap
   real taum1, tauf1;                 // stage 1: its mirror's and its fold node's time constants
   real gm2, g2, c2, cm2, tau2;       // stage 2: the same, tau2 its transit (all-pass)
-  real gm3, g3, c3;                  // stage 3: transconductance, output conductance, OTA output cap
+  real gm3, g3, c3;                  // stage 3: transconductance at 0.6 V, output conductance, OTA output cap
+  real cb1, tb1, cb2, tb2;           // OUT's branches: nb3 (cb1, tb1) and the bias lines (cb2, tb2)
   // largest stage currents (A, magnitudes; "p" into the node, "n" out of it)
   real i1p, i1n, i2p, i2n, i3p, i3n;
   // network (F, ohm, V)
@@ -109,6 +111,10 @@ module kedge_model (
   int  n_ron;
   real ron_vo[0:TMAX-1];
   real ron_r [0:TMAX-1];
+  // stage 3's transconductance (S) against the output level (V)
+  int  n_gm3;
+  real gm3_vo[0:TMAX-1];
+  real gm3_g [0:TMAX-1];
 
   task automatic load_params();
     int k;
@@ -117,6 +123,7 @@ module kedge_model (
     taum1 = par("taum1"); tauf1 = par("tauf1");
     gm2 = par("gm2"); g2 = par("g2"); c2 = par("c2"); cm2 = par("cm2"); tau2 = par("tau2");
     gm3 = par("gm3"); g3 = par("g3"); c3 = par("c3");
+    cb1 = par("cb1"); tb1 = par("tb1"); cb2 = par("cb2"); tb2 = par("tb2");
     i1p = par("i1p"); i1n = par("i1n"); i2p = par("i2p"); i2n = par("i2n");
     i3p = par("i3p"); i3n = par("i3n");
     cs = par("cs"); cf = par("cf"); cr = par("cr"); cxp = par("cxp"); cld = par("cld");
@@ -129,8 +136,11 @@ module kedge_model (
     d_p1_on = par("d_p1_on"); d_p1_off = par("d_p1_off");
     dt_ns = par("dt") * 1e9;
     n_ota = $rtoi(par("ota_n")); n_net = $rtoi(par("net_n")); n_ron = $rtoi(par("ron_n"));
-    if (n_ota < 2 || n_ota > TMAX || n_net < 2 || n_net > TMAX || n_ron < 2 || n_ron > TMAX)
-      $fatal(1, "kedge_model: table sizes out of range (ota_n %0d, net_n %0d, ron_n %0d)", n_ota, n_net, n_ron);
+    n_gm3 = $rtoi(par("gm3_n"));
+    if (n_ota < 2 || n_ota > TMAX || n_net < 2 || n_net > TMAX || n_ron < 2 || n_ron > TMAX
+        || n_gm3 < 2 || n_gm3 > TMAX)
+      $fatal(1, "kedge_model: table sizes out of range (ota_n %0d, net_n %0d, ron_n %0d, gm3_n %0d)",
+             n_ota, n_net, n_ron, n_gm3);
     for (k = 0; k < n_ota; k++) begin
       ota_vo[k] = par($sformatf("ota_vo_%0d", k));
       ota_de[k] = par($sformatf("ota_de_%0d", k));
@@ -144,8 +154,14 @@ module kedge_model (
       ron_r[k] = par($sformatf("ron_r_%0d", k));
       if (ron_r[k] <= 0.0) $fatal(1, "kedge_model: ron_r_%0d is not positive", k);
     end
-    if (dt_ns <= 0.0 || tin <= 0.0 || cadc <= 0.0 || taum1 <= 0.0 || tauf1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0)
-      $fatal(1, "kedge_model: dt, tin, cadc, taum1, tauf1, tau2, and taux must be positive");
+    for (k = 0; k < n_gm3; k++) begin
+      gm3_vo[k] = par($sformatf("gm3_vo_%0d", k));
+      gm3_g[k] = par($sformatf("gm3_g_%0d", k));
+      if (gm3_g[k] <= 0.0) $fatal(1, "kedge_model: gm3_g_%0d is not positive", k);
+    end
+    if (dt_ns <= 0.0 || tin <= 0.0 || cadc <= 0.0 || taum1 <= 0.0 || tauf1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0
+        || tb1 <= 0.0 || tb2 <= 0.0 || cb1 < 0.0 || cb2 < 0.0)
+      $fatal(1, "kedge_model: dt, tin, cadc, taum1, tauf1, tau2, taux, tb1 and tb2 must be positive, cb1 and cb2 not negative");
   endtask
 
   // linear interpolation in a table, held flat beyond its ends
@@ -167,6 +183,15 @@ module kedge_model (
     for (k = 1; k < n_net; k++)
       if (x <= net_vo[k]) return lin(x, net_vo[k-1], net_vo[k], net_err[k-1], net_err[k]);
     return net_err[n_net-1];
+  endfunction
+
+  // gm3(vo): stage 3's transconductance at the output level, held flat beyond the table's ends
+  function automatic real gm3_at(input real x);
+    int k;
+    if (x <= gm3_vo[0]) return gm3_g[0];
+    for (k = 1; k < n_gm3; k++)
+      if (x <= gm3_vo[k]) return lin(x, gm3_vo[k-1], gm3_vo[k], gm3_g[k-1], gm3_g[k]);
+    return gm3_g[n_gm3-1];
   endfunction
 
   // Ron(v): the ADC switch's resistance at the level v across it, held flat beyond the table's
@@ -216,6 +241,7 @@ module kedge_model (
   real v1, v2, vo, va, w2, vp;       // v1, v2: moves of the stage outputs from their operating points
   real i1, im;                       // stage 1: the fold node's current and the mirror's
   real vxl;                          // the OTA's inverting input: the island's voltage through S4's lag
+  real b1, b2;                       // far ends of OUT's two branches
   real qx, qn;                       // charge on the X island (Cr, Cxp) and the N island (Cs, Cf)
   real vr, vf;                       // held plates of Cr (r) and Cf (f) while their switches are open
   bit  c_p2, c_s4, c_p1, c_smp, c_run;  // switch states the integrator last acted on
@@ -271,7 +297,9 @@ module kedge_model (
   //   (C1 + Cm1) dv1/dt - Cm1 dvo/dt = (i1 + im)/2 - g1 v1
   //   (C2 + Cm2) dv2/dt - Cm2 dvo/dt = slew(gm2 u2) - g2 v2
   //   -Cm1 dv1/dt - Cm2 dv2/dt + (C3 + Cm1 + Cm2 + Cnet) dvo/dt
-  //        = slew(-gm3 v2) - g3 (vo - vo_op) - (vo - va)/Ron + k_feed dvp/dt
+  //        = slew(-gm3(vo) v2) - g3 (vo - vo_op) - (vo - va)/Ron + k_feed dvp/dt
+  //          - Cb1 db1/dt - Cb2 db2/dt                  (gm3(vo): table; both branches carry no DC)
+  //   tb1 db1/dt = vo - b1,  tb2 db2/dt = vo - b2        (nb3, and the bias lines behind it)
   //   Cadc dva/dt = (vo - va)/Ron while smp is high, Ron = Ron((vo + va)/2) (table)
   //   tin dvp/dt = vin - vp, vin = vgated in phase 2, vrail in phase 1 (the input plate's switch)
   real m11, m12, m13, m21, m22, m23, m31, m32, m33, det;   // inverse of the capacitance matrix
@@ -288,9 +316,9 @@ module kedge_model (
     m31 = (-a22 * a31) / det;            m32 = (-a11 * a32) / det;       m33 = (a11 * a22) / det;
   endtask
 
-  // derivatives of the state [v1 v2 vo va i1 w2 vp vxl im] (per second)
-  real k_v1, k_v2, k_vo, k_va, k_i1, k_w2, k_vp, k_xl, k_im;
-  task automatic deriv(input real v1_, v2_, vo_, va_, i1_, w2_, vp_, xl_, im_);
+  // derivatives of the state [v1 v2 vo va i1 w2 vp vxl im b1 b2] (per second)
+  real k_v1, k_v2, k_vo, k_va, k_i1, k_w2, k_vp, k_xl, k_im, k_b1, k_b2;
+  task automatic deriv(input real v1_, v2_, vo_, va_, i1_, w2_, vp_, xl_, im_, b1_, b2_);
     real e, u2, iadc, vin, r1, r2, r3;
     k_xl = (island(vo_, vp_) - xl_) / taux;
     e = vcm - xl_ - vos - de_now;
@@ -298,13 +326,16 @@ module kedge_model (
     k_vp = (vin - vp_) / tin;
     k_i1 = (slew(-gm1 * e, i1p, i1n) - i1_) / tauf1;
     k_im = (i1_ - im_) / taum1;
+    k_b1 = (vo_ - b1_) / tb1;
+    k_b2 = (vo_ - b2_) / tb2;
     k_w2 = (v1_ - w2_) * 2.0 / tau2;
     u2 = 2.0 * w2_ - v1_;
     iadc = c_smp ? (vo_ - va_) / ron_at(0.5 * (vo_ + va_)) : 0.0;
     k_va = iadc / cadc;
     r1 = 0.5 * (i1_ + im_) - g1 * v1_;
     r2 = slew(gm2 * u2, i2p, i2n) - g2 * v2_;
-    r3 = slew(-gm3 * v2_, i3p, i3n) - g3 * (vo_ - vo_op) - iadc + k_feed * k_vp;
+    r3 = slew(-gm3_at(vo_) * v2_, i3p, i3n) - g3 * (vo_ - vo_op) - iadc + k_feed * k_vp
+         - cb1 * k_b1 - cb2 * k_b2;
     k_v1 = m11 * r1 + m12 * r2 + m13 * r3;
     k_v2 = m21 * r1 + m22 * r2 + m23 * r3;
     k_vo = m31 * r1 + m32 * r2 + m33 * r3;
@@ -339,6 +370,7 @@ module kedge_model (
   // reset (run low): S1, S3, S4, Sfb, Srr closed; the OTA is held at its operating point
   task automatic hold_reset();
     v1 = 0.0; v2 = 0.0; vo = vbase; i1 = 0.0; im = 0.0; w2 = 0.0; vp = vrail; vxl = vcm;
+    b1 = vbase; b2 = vbase;
     vr = vbase; vf = vbase;
     qx = (cr + cxp) * vcm - cr * vbase;
     qn = (cs + cf) * vcm - cs * vrail - cf * vbase;
@@ -348,33 +380,37 @@ module kedge_model (
   endtask
 
   // one fourth-order Runge-Kutta step of h seconds over the state
-  // x = [v1 v2 vo va i1 w2 vp vxl im]
-  localparam int NS = 9;
+  // x = [v1 v2 vo va i1 w2 vp vxl im b1 b2]
+  localparam int NS = 11;
   real x[0:NS-1], k1[0:NS-1], k2[0:NS-1], k3[0:NS-1], k4[0:NS-1], y[0:NS-1];
   task automatic rk4_step(input real h);
     int j;
     x[0] = v1; x[1] = v2; x[2] = vo; x[3] = va; x[4] = i1; x[5] = w2; x[6] = vp; x[7] = vxl;
-    x[8] = im;
+    x[8] = im; x[9] = b1; x[10] = b2;
     err_now = net_curve(vo);
     de_now = ota_curve(vo);
-    deriv(x[0], x[1], x[2], x[3], x[4], x[5], x[6], x[7], x[8]);
+    deriv(x[0], x[1], x[2], x[3], x[4], x[5], x[6], x[7], x[8], x[9], x[10]);
     k1[0] = k_v1; k1[1] = k_v2; k1[2] = k_vo; k1[3] = k_va; k1[4] = k_i1;
     k1[5] = k_w2; k1[6] = k_vp; k1[7] = k_xl; k1[8] = k_im;
+    k1[9] = k_b1; k1[10] = k_b2;
     for (j = 0; j < NS; j++) y[j] = x[j] + 0.5 * h * k1[j];
-    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8]);
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8], y[9], y[10]);
     k2[0] = k_v1; k2[1] = k_v2; k2[2] = k_vo; k2[3] = k_va; k2[4] = k_i1;
     k2[5] = k_w2; k2[6] = k_vp; k2[7] = k_xl; k2[8] = k_im;
+    k2[9] = k_b1; k2[10] = k_b2;
     for (j = 0; j < NS; j++) y[j] = x[j] + 0.5 * h * k2[j];
-    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8]);
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8], y[9], y[10]);
     k3[0] = k_v1; k3[1] = k_v2; k3[2] = k_vo; k3[3] = k_va; k3[4] = k_i1;
     k3[5] = k_w2; k3[6] = k_vp; k3[7] = k_xl; k3[8] = k_im;
+    k3[9] = k_b1; k3[10] = k_b2;
     for (j = 0; j < NS; j++) y[j] = x[j] + h * k3[j];
-    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8]);
+    deriv(y[0], y[1], y[2], y[3], y[4], y[5], y[6], y[7], y[8], y[9], y[10]);
     k4[0] = k_v1; k4[1] = k_v2; k4[2] = k_vo; k4[3] = k_va; k4[4] = k_i1;
     k4[5] = k_w2; k4[6] = k_vp; k4[7] = k_xl; k4[8] = k_im;
+    k4[9] = k_b1; k4[10] = k_b2;
     for (j = 0; j < NS; j++) x[j] = x[j] + h / 6.0 * (k1[j] + 2.0 * k2[j] + 2.0 * k3[j] + k4[j]);
     v1 = x[0]; v2 = x[1]; vo = x[2]; va = x[3]; i1 = x[4]; w2 = x[5]; vp = x[6]; vxl = x[7];
-    im = x[8];
+    im = x[8]; b1 = x[9]; b2 = x[10];
   endtask
 
   initial begin
