@@ -468,3 +468,48 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
     ff_hot rise 30.6 ns, with a 9 mV overshoot at 15 ns, ss_hot 26.4 / 29.1 ns). Cm1 28.6 um:
     ff_hot 29.4 ns, but ss_hot 33.3 / 34.2 ns. Cm2 14 um: ff_hot 32.2 ns, ss_hot rise 30.8 ns.
     Neither kept.
+
+## The model after the redesign
+
+51. **model_settle missed at five corners on the redesigned OTA** (`signoff sim
+    signoff/kedgesense.toml model --corner C`, extracted OTA of commit 700c029): tt 16.9% (rise
+    17.43 model against 20.96 ns transistors, fall 17.55 against 20.02), ss_hot 22.4% (24.02 /
+    21.98, 22.24 / 28.67), ss_cold 17.5% (19.91 / 23.81, 19.72 / 23.90), ff_cold 18.3% (17.25 /
+    16.39, 17.23 / 14.57), ff_hot 31.0% (21.48 / 31.12, 21.46 / 25.70); ff_hot_wcs met at 3.3%.
+    The model rang and settled early where the transistors approached with a tail of 3 to 5 ns
+    (ss_cold: the model 6 mV over at 13 ns, the transistors monotone). Cause: OUT's admittance.
+    With the new bias lines it falls from 1.32 pF at 100 kHz to 0.18 pF above 300 MHz (tt) in two
+    steps, near 45 MHz (nb3, XM11's local diode node with its 2 pF) and near 4 MHz (vbp and vbn,
+    reached from nb3 through XM11p; holding either line by 1 F in a private copy of the block deck
+    removes that step), and its real part rises by 200 uS over the loop's band. The model held one
+    capacitance read over 20 to 200 MHz (400 fF at tt) and so lacked both the damping and the
+    charge that the tail returns. A step of a tenth the size (a private copy of the settle deck,
+    ss_hot) keeps the transistors' monotone approach, so this part is linear. Fix: OUT's
+    admittance as c3 and two RC branches fitted to the identified admittance over 0.1 to 600 MHz
+    (model/extract.py, out_branches; 175 fF, 638 fF through 3.5 ns and 512 fF through 36 ns at
+    tt), and stage 3's gm against the output level, from the identification repeated at OUT 0.36
+    and 0.84 V (benches/model_ac.sp; 7.12, 7.64 and 7.98 mS at tt). The number of branches and
+    the table were chosen by rerunning the model on the parameter files and transistor waveforms
+    of the six runs above (item 52, with the table read at 0.37 and 0.85 V there), so the margin
+    they leave is that of a choice made on these runs. The figures with the fix are in model/README.md.
+52. **Model changes tried on the six runs of item 51 and not kept** (the model rerun on each run's
+    parameter file and transistor waveform with the change's own parameters; tt, ss_hot, ss_cold,
+    ff_cold, ff_hot, ff_hot_wcs):
+    - One RC branch at OUT: 3.8, 16.0, 7.2, 8.9, 12.9% (ff_hot_wcs not rerun). Two branches
+      without the gm3 table: 1.8, 19.6, 4.9, 10.2, 10.1, 7.4%.
+    - Stage 1 with a transit, a first-order all-pass on its input as stage 2 has (76 to 100 ps):
+      it fits the identified a1 ten times closer than the fold and mirror form alone, and the
+      closed loop with the measured network within 0.2% and 0.3 degrees up to 80 MHz (ss_hot),
+      against 0.8% and 1.5 degrees. With the two branches 1.7, 16.3, 8.4, 11.5, 14.2, 3.2%; with
+      the gm3 table as well 20.5 (tt rise 16.67 against 20.96 ns), 16.8, 8.4, 12.7, 14.0, 1.5%.
+      The tail node s, which a single-ended drive would load, follows X within 2 degrees up to
+      1 GHz, so no physical pole was found for it. Not kept.
+    - The whole small-signal set identified at the step's final level (OUT 0.37 V for the fall,
+      0.85 V for the rise, ss_hot, with the two branches): fall 28.33 against 28.67 ns, but rise
+      31.81 against 21.98 ns. Not kept.
+    The settling time against a 0.1% band moves in jumps: at ss_hot a 6% lower gm3 alone moves the
+    model's fall from 23.05 to 29.10 ns, because an overshoot of about the band's size decides
+    which exit is the last. Open: at ss_hot the transistors' fall approaches from above with a
+    tail of about 3.7 ns while the model undershoots by 1.9 mV and meets the row by its return;
+    the difference of the two polarities there is large-signal (a step of a tenth the size is
+    nearly symmetric in the transistors) and its mechanism was not found.

@@ -29,7 +29,10 @@ with `$fatal` (exit status 1).
 
 Held: the OTA as the node equations of s1, s2 and OUT with Cm1 and Cm2 (three poles, two zeros),
 stage 1's fold and mirror poles (half its signal passes the mirror), stage 2's transit (an all-pass),
-the stages' largest currents (slew), the offset and the OTA's static curve; the network as the
+the stages' largest currents (slew), the offset and the OTA's static curve; OUT's own admittance as
+its capacitance c3 and two RC branches that carry no DC (below); stage 3's transconductance against
+the output level (a table from the AC identification at OUT 0.36, 0.6 and 0.84 V: at ss_hot 5.96,
+6.37 and 6.50 mS); the network as the
 charge on the X and N islands (Cs, Cf, Cr, the island's parasitic), the OTA's input behind S4's lag,
 the parking loop through Cr in phi1 and the charge S4 leaves on X (the parking level); the ADC's
 1 pF joining OUT through its switch at the start of phi2 with the previous sample, the switch's
@@ -38,47 +41,50 @@ resistance against the level (a table from a DC run of the block deck: at ss_col
 plate's time constant; the phase delays of kedge_noc; the network's charge error against the output
 level (a table); the fixture's references (VCM 0.7 V, VBASE 0.6 V).
 
+OUT's admittance falls from 1.32 pF at 100 kHz to 0.18 pF above 300 MHz (tt). XM11's Cgd carries
+OUT's moves into the sink's local bias node nb3 (2 pF), whose move XM11 returns twelve-fold: the
+first branch, 638 fF through 3.5 ns at tt. Above 8 MHz the excess admittance is 7.8 mS times
+v(nb3)/v(OUT) of the same AC run. nb3's source XM11p sits on vbp, and the bias lines vbp and vbn
+answer over tens of ns: the second branch, 512 fF through 36 ns at tt. With vbp or vbn held by
+1 F in a private copy of the block deck, the second branch vanishes and the first stays (tt).
+Both are fitted to the identified admittance over 0.1 to 600 MHz (model/extract.py,
+out_branches), and they slow the transistors' final approach by a few mV over 3 to 5 ns, which
+the model without them lacked.
+
 Left out, each with the reason:
-- OUT's own admittance is not a capacitance: below about 40 MHz (tt) XM11's Cgd reaches the sink's
-  local bias node nb3, whose current the mirror returns twelve times, so the capacitance the AC
-  identification reads at OUT falls from 1.34 pF at 100 kHz to 0.17 pF at 800 MHz (tt). The model
-  keeps one capacitance, read over 20 to 200 MHz (c3). An RC branch fitted to the whole curve
-  (0.75 pF through 3.9 ns at tt) was tried and dropped: the model's settling then departed further
-  from the transistors' (tt: rise +6%, fall +22%; ff_cold rise +26%; ss_hot rise -21%), because in
-  the full-scale steps nb3 does not answer OUT linearly (docs/failures.md).
-- The transistors' final approach after a full-scale step is slower than their own small-signal
-  loop at the same corner, most at the crossing ff_hot_wcs, where model_settle misses (the table
-  below; there the transistors overshoot and return with about 4.7 ns, and their stage 1 slews
-  on a starved fold branch, docs/failures.md item 34's mechanism; the changes tried are in the
-  model's notes of docs/failures.md): at ss_hot the last 20 mV decay with about 2.7 ns in the transistors and
-  2.0 ns in the model, while the model's closed-loop response from the AC identification matches the
-  transistors' within 1% in magnitude and 1 degree in phase up to 50 MHz (ss_hot). Some part of the
-  OTA recovers slowly from the step (a large-signal effect); the model has none.
+- The transistors' steps are not mirror images at the hot corners, and the model's are nearly so.
+  At ss_hot the transistors' fall approaches from above with a tail of about 3.7 ns (2.3 mV at
+  20 ns after the clk edge) while their rise is inside 1 mV by then; the model undershoots the
+  fall by 1.9 mV at 19 ns and meets the row by its return, not by the transistors' shape. At
+  ff_hot the transistors' rise rings longer than their fall. A step of a tenth the size (ss_hot)
+  is nearly symmetric in the transistors, so the difference is a large-signal one; stage 3's
+  transconductance against the level carries part of it (docs/failures.md).
 - Reset (run low) holds the model at its operating point (OUT at VBASE) instead of letting OUT run
   open-loop as the transistors do; the first cycles after run rises differ, none of the measured ones.
 - Sfo's resistance is not a separate element: the island's lag taux, read at OUT 0.6 V, holds it
   at its mid-rail value (1.0 kOhm at ss_cold against 125 ohm at 0.85 V); a level-dependent Sfo lag
   was tried and not kept (docs/failures.md).
-- The stages' small-signal figures are those at OUT 0.6 V; at 0.36 and 0.84 V gm3 moves by -6% and
-  +2% and g3 by up to +50% (ss_hot), and the static curve carries the DC part of that.
+- The stages' small-signal figures other than gm3 are those at OUT 0.6 V; at 0.84 V g3 rises by
+  up to 58% (ss_hot), and the static curve carries the DC part of that. OUT's branches move by
+  about 5% between 0.36 and 0.84 V and are held at their 0.6 V values.
 
-## Figures (the model bench, signoff sim signoff/kedgesense.toml model --corner C --out DIR -j 1, commit 8e3f8a4)
+## Figures (the model bench, signoff sim signoff/kedgesense.toml model --corner C --out DIR -j 1, extracted OTA, commit b771b11)
 
-| corner | settle_err_pct | rise model / transistors ns | fall model / transistors ns | inl_pct | model_gain | bench time |
-|---|---|---|---|---|---|---|
-| tt | 10.91 | 18.65 / 19.60 | 19.22 / 17.33 | 0.0067 | 3.9992 | 3 min 2 s |
-| ss_hot | 3.89 | 25.39 / 26.42 | 26.59 / 26.61 | 0.0084 | 3.9992 | 2 min 47 s |
-| ss_cold | 12.34 | 20.82 / 23.75 | 20.96 / 23.63 | 0.0111 | 3.9999 | 3 min 4 s |
-| ff_cold | 13.57 | 16.28 / 14.43 | 14.84 / 17.17 | 0.0028 | 3.9991 | 3 min 10 s |
-| ff_hot | 7.05 | 25.68 / 26.50 | 26.81 / 28.84 | 0.0118 | 3.9978 | 2 min 49 s |
-| ff_hot_wcs | 23.25 (missed) | 23.19 / 29.43 | 25.62 / 33.37 | 0.0119 | 3.9976 | 3 min 4 s |
+| corner | settle_err_pct | rise model / transistors ns | fall model / transistors ns | inl_pct | model_gain |
+|---|---|---|---|---|---|
+| tt | 2.81 | 20.43 / 20.96 | 20.58 / 20.02 | 0.0069 | 3.9989 |
+| ss_hot | 8.15 | 23.77 / 21.98 | 29.36 / 28.67 | 0.0084 | 3.9987 |
+| ss_cold | 4.94 | 24.99 / 23.81 | 24.70 / 23.90 | 0.0112 | 3.9996 |
+| ff_cold | 11.14 | 16.69 / 16.39 | 16.20 / 14.57 | 0.0030 | 3.9988 |
+| ff_hot | 10.28 | 28.28 / 31.12 | 28.34 / 25.70 | 0.0124 | 3.9970 |
+| ff_hot_wcs | 6.79 | 23.21 / 24.90 | 22.44 / 23.79 | 0.0120 | 3.9968 |
 
-Bench times with two corners run side by side (-j 1 each) while other sign-off runs held the
-machine's load near 5: the block decks and the transistors' run, unchanged by commit 8e3f8a4,
-took 17 to 20% longer than in the runs of commit 0fd4619 (2 min 24 s to 2 min 28 s a corner); the
-ADC switch's table adds 13 operating points to benches/model_ac.sp. Commit 0fd4619, before the
-table: tt 11.29%, ss_hot 3.20%, ss_cold 15.52% (missed), ff_cold 13.52%, ff_hot 7.12%, ff_hot_wcs
-23.22% (missed).
+Each corner ran alone on the machine in about 3 min 35 s (tt: 3 min 33 s); the identification at
+OUT 0.36 and 0.84 V adds eight AC runs to benches/model_ac.sp, about 35 s. Before the branches and
+the table (commit 700c029, the same transistor runs): tt 16.87%, ss_hot 22.41%, ss_cold 17.50%,
+ff_cold 18.25%, ff_hot 30.98%, ff_hot_wcs 3.25% (docs/failures.md, item 51). The margin at ss_hot
+comes from the last exit of the model's fall (its return after a 1.9 mV undershoot), not from a
+matched shape (above).
 
 INL: the model's samples over drops of -60 to +60 mV in 2 mV steps, the largest distance from their
 least-squares line, in % of the 480 mV output full scale.
