@@ -43,6 +43,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import nnls
 
 
 class ExtractError(RuntimeError):
@@ -233,7 +234,7 @@ def stage_figures(freq: np.ndarray, ident: dict) -> dict[str, float]:
     for k, v in f.items():
         if not math.isfinite(v):
             raise ExtractError(f"stage figure {k} is not finite")
-    for k in ("gm1", "gm2", "gm3", "c1", "c2", "c3", "cm1", "cm2", "taum1", "tauf1", "tau2", "cb1", "cb2"):
+    for k in ("gm1", "gm2", "gm3", "c1", "c2", "c3", "cm1", "cm2", "taum1", "tauf1", "tau2"):
         if f[k] <= 0:
             raise ExtractError(f"stage figure {k} = {f[k]:g} is not positive: the node equations do not fit")
     return f
@@ -245,8 +246,8 @@ def out_branches(freq: np.ndarray, y3: np.ndarray, g3: float) -> dict[str, float
     XM11's Cgd carries OUT's moves into the sink's local bias node nb3, whose move XM11 returns
     twelve-fold (cb1, tb1: nb3's own time constant, a few ns); nb3's source XM11p in turn moves the
     bias lines vbp and vbn, which answer over tens of ns (cb2, tb2). Least squares over BAND3,
-    each frequency weighted by 1/|Y3 - g3|, the capacitances solved for each pair of time
-    constants on TAU_GRID."""
+    each frequency weighted by 1/|Y3 - g3|, the capacitances (none negative) solved for each pair
+    of time constants on TAU_GRID."""
     m = _band(freq, *BAND3)
     s = 2j * np.pi * freq[m]
     y = y3[m] - g3
@@ -257,8 +258,7 @@ def out_branches(freq: np.ndarray, y3: np.ndarray, g3: float) -> dict[str, float
             a = np.column_stack([s, s / (1 + s * t1), s / (1 + s * t2)]) * wt[:, None]
             a2 = np.vstack([a.real, a.imag])
             r2 = np.concatenate([(y * wt).real, (y * wt).imag])
-            x = np.linalg.lstsq(a2, r2, rcond=None)[0]
-            r = float(np.sum((a2 @ x - r2) ** 2))
+            x, r = nnls(a2, r2)
             if best is None or r < best[0]:
                 best = (r, x, t1, t2)
     _, x, t1, t2 = best

@@ -156,6 +156,17 @@ def test_identify_needs_excitations():
         ex.identify(f, broken, [(0, 0), (1, 0), (0, 1), (0, 0)])
 
 
+def test_out_branches_recovered():
+    f = np.logspace(3, np.log10(3e9), 121)
+    s = 2j * np.pi * f
+    tb1, tb2 = ex.TAU_GRID[20], ex.TAU_GRID[45]
+    y3 = 400e-6 + s * 175e-15 + s * 640e-15 / (1 + s * tb1) + s * 510e-15 / (1 + s * tb2)
+    b = ex.out_branches(f, y3, 400e-6)
+    assert b["tb1"] == tb1 and b["tb2"] == tb2
+    for k, v in (("c3", 175e-15), ("cb1", 640e-15), ("cb2", 510e-15)):
+        assert b[k] == pytest.approx(v, rel=1e-3)
+
+
 def test_params_file_refuses_a_missing_value(tmp_path):
     with pytest.raises(ex.ExtractError):
         ex.write_params(tmp_path / "p.txt", {"gm1": 1e-3}, ([0.3, 0.9], [0, 0]), ([0.3, 0.9], [0, 0]), ["x"])
