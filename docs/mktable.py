@@ -20,7 +20,7 @@ LIMITS = "signoff/kedgesense.limits.toml"
 # Margin targets of the project (never a locked limit): room for layout on the schematic
 MARGIN = {"settle_rise": "<= 31.5", "settle_fall": "<= 31.5", "gain": "3.988 to 4.012",
           "pm_amplify": ">= 58 (gain margin >= 8 dB)", "supply_step": "<= 1.6",
-          "offset": "abs(mean) + 3 sigma <= 6.5", "noise": "<= 160", "function": "<= 0.8",
+          "offset": "abs(mean) + 3 sigma <= 6.5", "noise": "<= 180", "idd": "<= 1.3", "function": "<= 0.8",
           "function_tt": "<= 0.8"}
 
 
