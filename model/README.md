@@ -93,14 +93,19 @@ least-squares line, in % of the 480 mV output full scale.
 
 `make model-vs-sizing` runs the model bench at ss_hot and sets its block figures beside
 build/sizing.txt, flagging each more than 15% apart (build/model_vs_sizing.txt). The reasons for
-the flagged figures of the run at commit 1d242e2 (`signoff sim signoff/kedgesense.toml model
---corner ss_hot`, OTA extracted, beside `make sizing` of the same commit):
+the flagged figures of the model bench at ss_hot of `signoff run signoff/kedgesense.toml` at commit
+2ffd7d5 (OTA extracted), set beside `make sizing` of the same commit by
+`python3 -m model.vs_sizing` on that run's command.log:
 
-Figures (model against sizing): gm3 6.37 / 5.39 mS, C1 375 / 301 fF, CL 2.12 / 1.40 pF,
-stage-1 current 156 / 270 uA, stage-2 current 41 / 57 uA, stage-3 current 560 / 480 uA flagged;
-gm1 (-12.2%), gm2 (-14.3%), Cm1, Cm2, C2, beta2 and the settling time (24.02 / 23.55 ns, +2.0%)
-within 15%.
+Figures (model against sizing): gm3 6.37 / 5.39 mS, C1 375 / 301 fF, CL 1.98 / 1.40 pF,
+stage-1 current 156 / 270 uA, stage-2 current 41 / 57 uA, stage-3 current 560 / 480 uA and the
+settling time (29.36 / 23.55 ns, +24.7%) flagged; gm1 (-12.2%), gm2 (-14.3%), Cm1, Cm2, C2 and
+beta2 within 15%.
 
+- Settling time: the model's is its own 0.1% settling of the full-scale fall at ss_hot, which
+  follows the transistors' (29.36 against 28.67 ns) with OUT's two RC branches; the sizing's is
+  the linear error bound of its own sized design, which the search finds 3 ns faster than the
+  netlist in its loop model (docs/failures.md item 54).
 - gm3 and the stage currents: the sizing, held to the noise row's aim at tt, moves current from
   stage 3 (480 uA) to the pair (135 uA a side) and stage 2 (57 uA), and gm3 follows
   (docs/failures.md item 54). The model reads the drawn OTA.
