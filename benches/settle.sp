@@ -112,6 +112,10 @@ foreach m 500 900 1300 1700 2100 2500
       let i2min = -1
       meas tran i1min min @n.xfe.xfe.xota.xm3c.nsg13_lv_pmos[ids] from=$&t_amp to=$&t_end
       meas tran i2min min @n.xfe.xfe.xota.xm4c.nsg13_lv_pmos[ids] from=$&t_amp to=$&t_end
+      if (i1min < -0.5) | (i2min < -0.5)
+        echo "settle: cycle at $m ns: no fold branch current found"
+        let ok = 0
+      end
       let ib1[$&i] = 1e6 * i1min
       let ib2[$&i] = 1e6 * i2min
     end
