@@ -196,7 +196,7 @@ def block_ac(d: Path) -> dict:
     figs = ex.figures(text)
     dc_vo, dc_e = level_lines(text, "dc", "static curve")
     ron_lvl, ron_r = level_lines(text, "ron", "ADC switch")
-    freq, exc_, ident = ac_runs(d, "")
+    freq, exc_, ident = ac_runs(d, f"_{VBASE:g}")
     st = ex.stage_figures(freq, ident)
     gm3 = []
     for lv in GM3_LEVELS:

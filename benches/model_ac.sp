@@ -15,9 +15,9 @@ kedgesense model, block 1: the OTA in its amplify-phase loading (AC identificati
 * ADC's cap of benches/common.inc, and the OTA's Cm1 and Cm2.
 * Iadc (kb_ir, 10 uA when on) drives a DC current from the ADC's capacitor node through its switch
 * into OUT: the switch's resistance at each output level.
-* The four excitations again with OUT held at its full-scale ends, 0.36 and 0.84 V: stage 3's
+* The four excitations at OUT 0.6 V and again at its full-scale ends, 0.36 and 0.84 V: stage 3's
 * transconductance follows the level.
-* Writes ac0.txt .. ac3.txt, ac0_0.36.txt .. ac3_0.84.txt (wrdata) and prints "dc VO E" lines,
+* Writes ac0_0.6.txt .. ac3_0.84.txt (wrdata) and prints "dc VO E" lines,
 * "ron VO R" lines, "op" lines and figures.
 
 .include $ROOT/analog/kedge_top.sp
@@ -169,70 +169,41 @@ let ia = i(vf3)
 echo "i3_dn = $&ia"
 alterparam kb_f2 = 0
 alterparam kb_f3 = 0
-* ---- 4: four AC excitations at OUT 0.6 V ----
-alterparam kb_a0 = 1
-reset
-ac dec 20 1k 3g
-wrdata ac0.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-* each capacitor's current over its 1 V at 1 MHz
-let w = 2 * pi * 1e6
-let mcu = mag(i(vcu)) / w
-let mcf = mag(i(vcf)) / w
-let mcr = mag(i(vcr)) / w
-let mca = mag(i(vca)) / w
-let mcm1 = mag(i(vcm1)) / w
-let mcm2 = mag(i(vcm2)) / w
-meas ac c_unit find mcu at=1e6
-meas ac c_f find mcf at=1e6
-meas ac c_r find mcr at=1e6
-meas ac c_adc find mca at=1e6
-meas ac c_m1 find mcm1 at=1e6
-meas ac c_m2 find mcm2 at=1e6
-echo "cap_unit = $&c_unit"
-echo "cap_cf = $&c_f"
-echo "cap_cr = $&c_r"
-echo "cap_adc = $&c_adc"
-echo "cap_cm1 = $&c_m1"
-echo "cap_cm2 = $&c_m2"
+* ---- 4: four AC excitations at OUT 0.6 V, then at its full-scale ends 0.36 and 0.84 V ----
 alterparam kb_a0 = 0
-alterparam kb_a1 = 1
-reset
-ac dec 20 1k 3g
-wrdata ac1.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-alterparam kb_a1 = 0
-alterparam kb_a2 = 1
-reset
-ac dec 20 1k 3g
-wrdata ac2.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-alterparam kb_a2 = 0
-alterparam kb_a3 = 1
-reset
-ac dec 20 1k 3g
-wrdata ac3.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-alterparam kb_a3 = 0
-* ---- 5: the same four excitations at OUT 0.36 and 0.84 V ----
-foreach lv 0.36 0.84
+foreach lv 0.6 0.36 0.84
   alterparam kb_vo = $lv
-  alterparam kb_a0 = 1
-  reset
-  ac dec 20 1k 3g
-  wrdata ac0_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-  alterparam kb_a0 = 0
-  alterparam kb_a1 = 1
-  reset
-  ac dec 20 1k 3g
-  wrdata ac1_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-  alterparam kb_a1 = 0
-  alterparam kb_a2 = 1
-  reset
-  ac dec 20 1k 3g
-  wrdata ac2_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-  alterparam kb_a2 = 0
-  alterparam kb_a3 = 1
-  reset
-  ac dec 20 1k 3g
-  wrdata ac3_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
-  alterparam kb_a3 = 0
+  foreach k 0 1 2 3
+    alterparam kb_a{$k} = 1
+    reset
+    ac dec 20 1k 3g
+    wrdata ac{$k}_{$lv}.txt v(xota.s1) v(xota.s2) v(vout) v(x) v(vcm) i(vio) v(p) v(n) v(f) v(r) v(xadc.cadc)
+    alterparam kb_a{$k} = 0
+    if $lv = 0.6
+      if $k = 0
+* each capacitor's current over its 1 V at 1 MHz
+        let w = 2 * pi * 1e6
+        let mcu = mag(i(vcu)) / w
+        let mcf = mag(i(vcf)) / w
+        let mcr = mag(i(vcr)) / w
+        let mca = mag(i(vca)) / w
+        let mcm1 = mag(i(vcm1)) / w
+        let mcm2 = mag(i(vcm2)) / w
+        meas ac c_unit find mcu at=1e6
+        meas ac c_f find mcf at=1e6
+        meas ac c_r find mcr at=1e6
+        meas ac c_adc find mca at=1e6
+        meas ac c_m1 find mcm1 at=1e6
+        meas ac c_m2 find mcm2 at=1e6
+        echo "cap_unit = $&c_unit"
+        echo "cap_cf = $&c_f"
+        echo "cap_cr = $&c_r"
+        echo "cap_adc = $&c_adc"
+        echo "cap_cm1 = $&c_m1"
+        echo "cap_cm2 = $&c_m2"
+      end
+    end
+  end
 end
 echo "model_ac_done = 1"
 .endc

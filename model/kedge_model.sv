@@ -100,24 +100,18 @@ module kedge_model (
   // phase delays from the clk edge at 50% (ns)
   real d_p2_on, d_p2_off, d_s4_on, d_s4_off, d_smp_on, d_smp_off, d_p1_on, d_p1_off;
   real dt_ns;                        // integration step (ns)
-  // tables against the output level: the OTA's static input beyond its linear part (V) and the
-  // network's charge error as an output error (V)
-  int  n_ota, n_net;
-  real ota_vo [0:TMAX-1];
-  real ota_de [0:TMAX-1];
-  real net_vo [0:TMAX-1];
-  real net_err[0:TMAX-1];
-  // the ADC switch's resistance (ohm) against the level (V) across it
-  int  n_ron;
-  real ron_vo[0:TMAX-1];
-  real ron_r [0:TMAX-1];
-  // stage 3's transconductance (S) against the output level (V)
-  int  n_gm3;
-  real gm3_vo[0:TMAX-1];
-  real gm3_g [0:TMAX-1];
+  // tables against a level (V), held flat beyond their ends: the OTA's static input beyond its
+  // linear part (V), the network's charge error as an output error (V), the ADC switch's
+  // resistance (ohm) against the level across it, and stage 3's transconductance (S)
+  localparam int T_OTA = 0, T_NET = 1, T_RON = 2, T_GM3 = 3;
+  string tab_name[0:3] = '{"ota", "net", "ron", "gm3"};
+  string tab_y_name[0:3] = '{"de", "err", "r", "g"};
+  int  tab_n[0:3];
+  real tab_x[0:3][0:TMAX-1];
+  real tab_y[0:3][0:TMAX-1];
 
   task automatic load_params();
-    int k;
+    int k, t;
     read_params();
     gm1 = par("gm1"); g1 = par("g1"); c1 = par("c1"); cm1 = par("cm1");
     taum1 = par("taum1"); tauf1 = par("tauf1");
@@ -135,77 +129,40 @@ module kedge_model (
     d_smp_on = par("d_smp_on"); d_smp_off = par("d_smp_off");
     d_p1_on = par("d_p1_on"); d_p1_off = par("d_p1_off");
     dt_ns = par("dt") * 1e9;
-    n_ota = $rtoi(par("ota_n")); n_net = $rtoi(par("net_n")); n_ron = $rtoi(par("ron_n"));
-    n_gm3 = $rtoi(par("gm3_n"));
-    if (n_ota < 2 || n_ota > TMAX || n_net < 2 || n_net > TMAX || n_ron < 2 || n_ron > TMAX
-        || n_gm3 < 2 || n_gm3 > TMAX)
-      $fatal(1, "kedge_model: table sizes out of range (ota_n %0d, net_n %0d, ron_n %0d, gm3_n %0d)",
-             n_ota, n_net, n_ron, n_gm3);
-    for (k = 0; k < n_ota; k++) begin
-      ota_vo[k] = par($sformatf("ota_vo_%0d", k));
-      ota_de[k] = par($sformatf("ota_de_%0d", k));
-    end
-    for (k = 0; k < n_net; k++) begin
-      net_vo[k] = par($sformatf("net_vo_%0d", k));
-      net_err[k] = par($sformatf("net_err_%0d", k));
-    end
-    for (k = 0; k < n_ron; k++) begin
-      ron_vo[k] = par($sformatf("ron_vo_%0d", k));
-      ron_r[k] = par($sformatf("ron_r_%0d", k));
-      if (ron_r[k] <= 0.0) $fatal(1, "kedge_model: ron_r_%0d is not positive", k);
-    end
-    for (k = 0; k < n_gm3; k++) begin
-      gm3_vo[k] = par($sformatf("gm3_vo_%0d", k));
-      gm3_g[k] = par($sformatf("gm3_g_%0d", k));
-      if (gm3_g[k] <= 0.0) $fatal(1, "kedge_model: gm3_g_%0d is not positive", k);
+    for (t = 0; t < 4; t++) begin
+      tab_n[t] = $rtoi(par({tab_name[t], "_n"}));
+      if (tab_n[t] < 2 || tab_n[t] > TMAX)
+        $fatal(1, "kedge_model: table size %s_n = %0d out of range", tab_name[t], tab_n[t]);
+      for (k = 0; k < tab_n[t]; k++) begin
+        tab_x[t][k] = par($sformatf("%s_vo_%0d", tab_name[t], k));
+        tab_y[t][k] = par($sformatf("%s_%s_%0d", tab_name[t], tab_y_name[t], k));
+        if ((t == T_RON || t == T_GM3) && tab_y[t][k] <= 0.0)
+          $fatal(1, "kedge_model: %s_%s_%0d is not positive", tab_name[t], tab_y_name[t], k);
+      end
     end
     if (dt_ns <= 0.0 || tin <= 0.0 || cadc <= 0.0 || taum1 <= 0.0 || tauf1 <= 0.0 || tau2 <= 0.0 || taux <= 0.0
         || tb1 <= 0.0 || tb2 <= 0.0 || cb1 < 0.0 || cb2 < 0.0)
       $fatal(1, "kedge_model: dt, tin, cadc, taum1, tauf1, tau2, taux, tb1 and tb2 must be positive, cb1 and cb2 not negative");
   endtask
 
-  // linear interpolation in a table, held flat beyond its ends
+  // table t at level x: linear between its points, held flat beyond its ends
   function automatic real lin(input real x, x0, x1, y0, y1);
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
-  // de(vo): the OTA's static input beyond its linear part
-  function automatic real ota_curve(input real x);
+  function automatic real table_at(input int t, input real x);
     int k;
-    if (x <= ota_vo[0]) return ota_de[0];
-    for (k = 1; k < n_ota; k++)
-      if (x <= ota_vo[k]) return lin(x, ota_vo[k-1], ota_vo[k], ota_de[k-1], ota_de[k]);
-    return ota_de[n_ota-1];
-  endfunction
-  // err_net(vo): the network's charge error, as an error of OUT
-  function automatic real net_curve(input real x);
-    int k;
-    if (x <= net_vo[0]) return net_err[0];
-    for (k = 1; k < n_net; k++)
-      if (x <= net_vo[k]) return lin(x, net_vo[k-1], net_vo[k], net_err[k-1], net_err[k]);
-    return net_err[n_net-1];
-  endfunction
-
-  // gm3(vo): stage 3's transconductance at the output level, held flat beyond the table's ends
-  function automatic real gm3_at(input real x);
-    int k;
-    if (x <= gm3_vo[0]) return gm3_g[0];
-    for (k = 1; k < n_gm3; k++)
-      if (x <= gm3_vo[k]) return lin(x, gm3_vo[k-1], gm3_vo[k], gm3_g[k-1], gm3_g[k]);
-    return gm3_g[n_gm3-1];
+    if (x <= tab_x[t][0]) return tab_y[t][0];
+    for (k = 1; k < tab_n[t]; k++)
+      if (x <= tab_x[t][k]) return lin(x, tab_x[t][k-1], tab_x[t][k], tab_y[t][k-1], tab_y[t][k]);
+    return tab_y[t][tab_n[t]-1];
   endfunction
 
   // Ron(v): the ADC switch's resistance at the level v across it, held flat beyond the table's
   // ends, and held at least at 0.8 dt / Cadc: below that the explicit step would not be stable,
   // and the branch's time constant (under 20 ps at dt = 20 ps) lies far above the loop's band
   function automatic real ron_at(input real x);
-    int k;
     real r;
-    r = ron_r[n_ron-1];
-    if (x <= ron_vo[0]) r = ron_r[0];
-    else begin
-      for (k = 1; k < n_ron; k++)
-        if (x <= ron_vo[k]) begin r = lin(x, ron_vo[k-1], ron_vo[k], ron_r[k-1], ron_r[k]); break; end
-    end
+    r = table_at(T_RON, x);
     if (r < 0.8 * dt_ns * 1e-9 / cadc) r = 0.8 * dt_ns * 1e-9 / cadc;
     return r;
   endfunction
@@ -334,7 +291,7 @@ module kedge_model (
     k_va = iadc / cadc;
     r1 = 0.5 * (i1_ + im_) - g1 * v1_;
     r2 = slew(gm2 * u2, i2p, i2n) - g2 * v2_;
-    r3 = slew(-gm3_at(vo_) * v2_, i3p, i3n) - g3 * (vo_ - vo_op) - iadc + k_feed * k_vp
+    r3 = slew(-table_at(T_GM3, vo_) * v2_, i3p, i3n) - g3 * (vo_ - vo_op) - iadc + k_feed * k_vp
          - cb1 * k_b1 - cb2 * k_b2;
     k_v1 = m11 * r1 + m12 * r2 + m13 * r3;
     k_v2 = m21 * r1 + m22 * r2 + m23 * r3;
@@ -345,7 +302,7 @@ module kedge_model (
   task automatic switches();
     real vxo;
     if (p2 == c_p2 && s4 == c_s4 && p1 == c_p1 && smp == c_smp && run == c_run) return;
-    err_now = net_curve(vo);
+    err_now = table_at(T_NET, vo);
     vxo = island(vo, vp);
     // S4 opens: X keeps its share of the island's charge, N its own
     if (c_s4 && !s4) begin
@@ -387,8 +344,8 @@ module kedge_model (
     int j;
     x[0] = v1; x[1] = v2; x[2] = vo; x[3] = va; x[4] = i1; x[5] = w2; x[6] = vp; x[7] = vxl;
     x[8] = im; x[9] = b1; x[10] = b2;
-    err_now = net_curve(vo);
-    de_now = ota_curve(vo);
+    err_now = table_at(T_NET, vo);
+    de_now = table_at(T_OTA, vo);
     deriv(x[0], x[1], x[2], x[3], x[4], x[5], x[6], x[7], x[8], x[9], x[10]);
     k1[0] = k_v1; k1[1] = k_v2; k1[2] = k_vo; k1[3] = k_va; k1[4] = k_i1;
     k1[5] = k_w2; k1[6] = k_vp; k1[7] = k_xl; k1[8] = k_im;
