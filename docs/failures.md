@@ -467,7 +467,11 @@ the netlist gives 23.3 ns fall, 24.5 ns rise, phase margin 68.7 deg, gain margin
 50. **Damping trims for the ff_hot rise** (the settle bench on the schematic of commit e8cb505:
     ff_hot rise 30.6 ns, with a 9 mV overshoot at 15 ns, ss_hot 26.4 / 29.1 ns). Cm1 28.6 um:
     ff_hot 29.4 ns, but ss_hot 33.3 / 34.2 ns. Cm2 14 um: ff_hot 32.2 ns, ss_hot rise 30.8 ns.
-    Neither kept.
+    Neither kept. Cause of the slow ff_hot rise: after its overshoot OUT keeps a tail of about
+    0.7 mV for some 10 ns, the charge that XM11's Cgd put on the sink's bias node nb3 and the bias
+    lines behind it returning (item 55). The rise meets the row without a trim (31.13 ns on the
+    extracted OTA, `signoff run signoff/kedgesense.toml` at commit 2ffd7d5, against 35 ns), and the
+    capacitors stay as drawn.
 
 ## Sizing of the redesigned OTA (design review E3)
 
