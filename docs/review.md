@@ -79,7 +79,7 @@ corner, commit e8cb505), since a device-current probe voids the bench on the ext
 | E2: the model misses the transistors by 23% at ff_hot_wcs | medium | ff_hot_wcs: the X-side fold branch starved in a full step and the transistors settled in 29.4 / 33.4 ns against the model's 23.2 / 25.6 ns | fold sources 135 um at l = 1.5 um (0.75 to 0.9 of the tail); the settle bench prints each fold cascode's least source-gate voltage (settle.fold1_vsg_min_mv, settle.fold2_vsg_min_mv); the model carries OUT's admittance as a capacitance and two RC branches (nb3 and the bias lines behind it) and stage 3's gm against the output level (docs/failures.md items 55 and 56) | model_settle at every corner; the settle bench's printed figures; the planted fault model_mirror_half | model_settle 2.8 (tt), 8.1 (ss_hot), 4.9 (ss_cold), 11.1 (ff_cold), 10.3 (ff_hot), 6.8% (ff_hot_wcs); model_mirror_half fails the row, 226 to 647% at all six corners (faults check); least fold branch current 36.0 uA (ff_hot_wcs, schematic), 37.1 uA at ff_hot; least fold cascode source-gate voltage 302.6 mV at ff_hot_wcs (304.6 ff_hot, 391.0 ff_cold, 418.7 ss_hot, 422.5 tt, 495.2 ss_cold) | met |
 | E3: the sizing departs from the netlist at ss_hot | medium | `make sizing` against the OTA bench at ss_hot: gm1 -13%, gm2 -55%, gm3 -15.5%, Cm2 -29%, settling -15.7% | the stages' poles and parasitics follow the sized widths through the gm/ID tables at each device's drain voltage; the settle bench's three histories in the settling figure; the noise goal at tt, 27 C, with each device's channel-noise factor; build/sizing.txt ends with `worst departure N%` (docs/failures.md items 51 to 54) | `make sizing`; tests/test_sizing.py | worst departure 17.2% (gm1 +17.2%, gm3 -15.0%, gm2 +2.3%, Cm1 -0.5%, Cm2 -3.6%, settling -8.8%; `make sizing` at commit 1d242e2) | open: the 15% target is missed after three recorded attempts (signoff/pending, sizing:worst_departure) |
 | E4: a rules script repeated sign-off's DRC | medium | layout/rules.py and tests/test_rules.py measured LU.b, M1.e, M2.e and TM2.bR again, rules that the kit's KLayout deck executes | both files removed; the sign-off's DRC runs the kit's deck on every drawn block, and the project writes no check that the command makes | the drc check of `signoff run signoff/kedge_ota.toml` | DRC clean on the redesigned OTA (`signoff run signoff/kedge_ota.toml` at commit 2ffd7d5, with LVS match and pm_amplify 60.8 to 65.2 deg) | met |
-| E5: CI runs past its 30-minute aim | high | a clean-clone run of `.ci/run` took 46 min 20 s on 8 cores, 354 core-minutes | not in this change: the faults and benches are not yet cut to their shortest run | CI's wall time | not measured in this change | open (the next issue: 25 minutes and 180 core-minutes) |
+| E5: CI runs past its 30-minute aim | high | a clean-clone run of `.ci/run` took 46 min 20 s on 8 cores, 354 core-minutes | not in this change: the faults and benches are not yet cut to their shortest run, and .ci/run does not print its own wall and CPU time | CI's wall time | `.ci/run` from a clean clone of commit ad3c1c0 with an empty HOME, 8 cores: 23 min 13 s wall, 171 core-minutes of user CPU (bash's time) | within the 30-minute aim in that run; the fix and the printed times are the next issue's |
 | E6: the files do not read as the specification's Style paragraph asks | medium | device comments with run histories, headers and ruled lines, the review table without severity | files touched here are written in the house style; the pass over every file and the move of the review table to doc/design_review.rst are not in this change | reading | none | open (the next issue) |
 | E7: crossings and the gain spread were run on the OTA before its mending | low | docs/corners.md reported runs on the OTA of commit 3ef1e94, without the supply bench | both rerun on the redesigned, extracted OTA, the supply bench among the crossings | `make crossings`, `make mismatch` (docs/corners.md names each run) | every row met at the six crossings and ff_hot_wcs, supply step at most 0.76 mV, slowest settling 30.93 ns (x_ss_hv_hot); gain sigma 0.00405 over 30 seeds, 30 of 30 inside 4 +-0.3% (both at commit 700c029) | met |
 | E8: the crossings script judged the sign-off's rows | medium | scripts/crossings.py parsed each `signoff sim` log and judged every figure against the limits itself | scripts/ removed; crossings/kedgesense.toml includes signoff/kedgesense.toml and adds the crossings as corners; `make crossings` runs `signoff sim` for each block's shortest bench at each crossing and keeps the tool's own output | `make crossings` (build/crossings.txt, quoted in docs/corners.md) | 42 runs, all exited 0 (commit 700c029) | met |
