@@ -112,11 +112,15 @@ B5), and the figures above hold for these source impedances:
 | vcm (0.7 V), vbase (0.6 V) | a reference buffer's output, its noise counted in the noise row | 100 ohm each |
 | clk, run | the clock driver, 200 ps edges | 50 ohm each |
 | ibias | 10 uA bench current into kedge_bias | 10 Mohm beside it |
-| vout | the ADC's sampling switch (96 um transmission gate halves) and its 1 pF | Ron x 1 pF at most 1 ns at every corner over OUT 0.36 to 0.84 V (benches/adc.sp) |
+| vout | the ADC's sampling switch (96 um transmission gate halves) and its 1 pF | Ron x 1 pF at most 1 ns at every corner over OUT 0.36 to 0.84 V (benches/adc.sp); the samples are read on vout at the sample instant, and the charge that this switch leaves on its 1 pF as it opens is the ADC's error, not in them |
 
-vrail rises before avdd at power-up; run is synchronised to clk low. The IP decouples its own
-references where it needs to; vcm and vbase need no decoupling of its own (benches/common.inc
-gives the kicks and their settling).
+The sample instant is the last instant at which smp and smpb both sit at their rails (their
+departures added, within 1% of avdd); smpb starts to rise before smp falls. vrail rises before
+avdd at power-up. run is synchronised to clk low and stays low for at least 480 ns after avdd,
+vrail, vcm, vbase and the bias current reach their levels (the function bench's timing); samples
+are then valid from the third amplify phase after run rises (docs/datasheet.md, Conditions of use
+and Timing). The IP decouples its own references where it needs to; vcm and vbase need no
+decoupling of its own (benches/common.inc gives the kicks and their settling).
 
 ## Layout
 

@@ -26,7 +26,7 @@ The pins of kedge_top (analog/kedge_top.sp), in its port order.
 | clk | logic input (avdd domain) | 10 MHz; low = phase 1 (sample, park), high = phase 2 (amplify) |
 | run | logic input (avdd domain) | low holds the network in reset; it may rise only while clk is low (kedge_ctrl's run, below) |
 | vout | analog output | OUT = VBASE + 4 (vrail - vgated + the input-referred offset), settled for the ADC by the end of phase 2 |
-| smp, smpb | logic outputs | p2e and its complement: the gates of the ADC's sampling switch; the start of smp's fall is the sample instant |
+| smp, smpb | logic outputs | p2e and its complement: the gates of the ADC's sampling switch; the sample instant is the last instant at which smp and smpb both sit at their rails (their departures added, within 1% of avdd); smpb starts to rise before smp falls |
 | p2, p2b | logic outputs | the amplify phase and its complement, exported for the ADC |
 
 The currents are the idd bench's (`signoff run signoff/kedgesense.toml` at commit 2ffd7d5, tt,
@@ -44,7 +44,7 @@ d_cosim with Icarus). Its pins, as its header states them:
 | rst_n | input | active-low reset: asserted at once, released by two falling edges of clk; while it is low run, valid, stb and busy are 0 |
 | en | input | enable from the power manager, asynchronous to clk: two flops on clk's falling edge |
 | run | output, to kedge_top's run | launched from clk's falling edge, so it changes only while clk is low and cannot glitch; it rises at the second falling edge after en rises and falls at the second after en falls (rst_n low clears it at once) |
-| valid | output | the sample of this cycle is settled: high from the rising edge inside cycle j to the rising edge inside cycle j+1 (the ADC's sampling edge inside that window) for every cycle j from the third of a run on (run rose in cycle k: j >= k + 2, after two whole cycles of run); ANDed with en, so it falls at once when en falls |
+| valid | output | the sample of this cycle is settled: high from the rising edge inside cycle j to the rising edge inside cycle j+1 (the ADC's sampling edge inside that window) for every cycle j from the third of a run on (run rose in cycle k: j >= k + 2, after two whole cycles of run), provided run was held low at least 480 ns after avdd, vrail, vcm, vbase and the bias current reach their levels (Conditions of use); ANDed with en, so it falls at once when en falls |
 | stb | output | sample strobe: high through phase 2 of each cycle whose sample is settled; its fall comes with the ADC's sampling edge |
 | busy | output | run, or run one cycle before: when busy is low, the front end is in its reset state and may be powered down |
 
@@ -65,13 +65,19 @@ and kb_adc):
 | vcm, vbase | a reference buffer's outputs, 0.7 V and 0.6 V (their noise is counted in the noise row) | 100 ohm each; the IP needs no decoupling on them |
 | ibias | 10 uA bench current from avdd | 10 Mohm beside it |
 | clk, run | the clock driver, 10 MHz, 200 ps edges | 50 ohm each |
-| vout | the ADC's sampling switch (a transmission gate of 96 um halves on smp/smpb) and its 1 pF cap_cmim | the switch's Ron x 1 pF at most 1 ns over OUT 0.36 to 0.84 V at every corner (adc_acquire) |
+| vout | the ADC's sampling switch (a transmission gate of 96 um halves on smp/smpb) and its 1 pF cap_cmim | the switch's Ron x 1 pF at most 1 ns over OUT 0.36 to 0.84 V at every corner (adc_acquire); the charge that the switch leaves on its 1 pF as it opens is the ADC's error and is not in the figures (Timing) |
 
 Junction temperature -10 to 110 C. The corners: tt (1.2 V, 27 C, vrail 1.2 V), ss_hot (1.08 V,
 110 C, vrail 1.32 V), ss_cold (1.08 V, -10 C, vrail 1.08 V), ff_cold (1.32 V, -10 C, vrail
 1.08 V), ff_hot (1.08 V, 110 C, vrail 1.32 V), and the project corner ff_hot_wcs (ff_hot with the
 worst-case passives). vrail rises before avdd at power-up (the level shifters hold S1 and S2 off
-while avdd is absent); run is low through the supply ramp.
+while avdd is absent); run is low through the supply ramp and stays low for at least 480 ns after
+avdd, vrail, vcm, vbase and the bias current reach their levels (the function bench's timing: they
+reach their levels at 20 ns, and run rises about 1.2 ns after clk's falling edge at 500 ns). The
+other transient benches of the front end raise run 200 ns after the ramp and measure from the
+fourth amplify phase after it on (benches/common.inc); no project run judges the third amplify
+phase after a reset shorter than 480 ns, and after one the circuit may not have settled from
+power-up by then.
 
 ## Timing
 
@@ -86,7 +92,7 @@ vgated, Cf joins OUT, and OUT settles to VBASE + 4 drop. kedge_noc makes the pha
 | p1e (S3, the bottom plate) opens before p1 | 0.41 ns | 0.30 (ff_cold) to 0.61 ns (ss_hot) | noc bench, lead_p1e_ns |
 | S4 opens before p2e (smp) falls | 0.18 ns | 0.13 (ff_cold) to 0.27 ns (ss_hot) | noc bench, lead_s4_ns |
 | 0.1% settling, from clk rising (50%) | 21.1 / 21.2 ns (rise / fall) | the settle rows below | settle bench |
-| the sample instant: the start of smp's fall, after clk falling (50%) | 0.43 ns | 0.30 (ff_cold) to 0.66 ns (ss_cold) | gain bench, t_s of its first sample less 600.1 ns |
+| clk falling (50%) to the sample instant, the last instant at which smp and smpb both sit at their rails (their departures added, within 1% of avdd) | 0.43 ns | 0.30 (ff_cold) to 0.66 ns (ss_cold) | gain bench, t_s of its first sample less 600.1 ns |
 
 The noc bench's figures: `signoff sim signoff/kedgesense.toml noc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`
 at commit 1cf4796 (kedge_noc and the two kedge_lvl on their schematics with their estimated wire
@@ -94,11 +100,18 @@ loads, the switches of kedge_sc as their load). The sample instants: the gain be
 `signoff run signoff/kedgesense.toml` at commit f9571f4 (the circuit of 1cf4796). The settling
 figures: the settle bench at tt of the sign-off run at commit 2ffd7d5 (curve below).
 
-The vrail sample is frozen when p1e falls, just after clk rises; the vgated sample and the
-output are taken at the end of the same cycle's phase 2, when smp starts to fall. Samples are
-valid from the third amplify phase after run rises (the cycle in which run rises counts as the
-first): the function rows judge every sample from there on, and none before it. The ADC samples vout
-through its own switch on smp/smpb; the figures hold for the fixture's switch and 1 pF.
+The vrail sample is frozen when p1e falls, just after clk rises; the vgated sample and the output
+are taken at the end of the same cycle's phase 2, at the sample instant: the last instant at which
+smp and smpb both sit at their rails (their departures added, within 1% of avdd). smpb starts to
+rise before smp falls, and from then on vout moves with the ADC switch's own gate charge, so no
+later point on smp's edge is the sample instant. Samples are valid from the third amplify phase
+after run rises (the cycle in which run rises counts as the first), when run was held low at least
+480 ns after avdd, vrail, vcm, vbase and the bias current reach their levels (Conditions of use):
+the function rows judge every sample from there on, and none before it. The ADC samples vout
+through its own switch on smp/smpb; the figures hold for the fixture's switch and 1 pF. They are
+read on vout at the sample instant (gain, offset, supply_step, function and memory) or on vout's
+waveform (settling). The charge that the ADC's own switch leaves on its capacitor as it opens is
+the ADC's error and is not in them.
 
 ## Figures
 

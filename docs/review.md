@@ -66,7 +66,7 @@ another run.
 | P4: a bias that holds gm over temperature is outside the specification | kedge_bias stays cascode mirrors fed by the bench's 10 uA, with no self-biased loop; gm falls with temperature and the hot corners are sized for it | every row at ss_hot and ff_hot | see R4 and B8 | as planned: no lever taken |
 | P5: parking with a larger Cr loses the parking loop's margin and slows the amplify loop | Cr stays 49 fF; S4's charge is taken back by its PMOS dummy (B3) | project rows park and pm_reset | see B3; pm_reset 64.6 deg worst (ss_cold, `signoff run signoff/kedgesense.toml` at commit 2ffd7d5) | met |
 
-## Review of the extracted build (E1 to E8) and of its repair plan (Q1 to Q5)
+## Review of the extracted build (E1 to E9) and of its repair plan (Q1 to Q5)
 
 Figures: `signoff run signoff/kedgesense.toml` at commit 2ffd7d5 (the redesigned OTA extracted
 from its layout, six corners), unless a row names another run. The fold branch currents are
@@ -83,6 +83,7 @@ corner, commit e8cb505), since a device-current probe voids the bench on the ext
 | E6: the files do not read as the specification's Style paragraph asks | medium | device comments with run histories, headers and ruled lines, the review table without severity | files touched here are written in the house style; the pass over every file and the move of the review table to doc/design_review.rst are not in this change | reading | none | open (the next issue) |
 | E7: crossings and the gain spread were run on the OTA before its mending | low | docs/corners.md reported runs on the OTA of commit 3ef1e94, without the supply bench | both rerun on the redesigned, extracted OTA, the supply bench among the crossings | `make crossings`, `make mismatch` (docs/corners.md names each run) | every row met at the six crossings and ff_hot_wcs, supply step at most 0.76 mV, slowest settling 30.93 ns (x_ss_hv_hot); gain sigma 0.00405 over 30 seeds, 30 of 30 inside 4 +-0.3% (both at commit 700c029) | met |
 | E8: the crossings script judged the sign-off's rows | medium | scripts/crossings.py parsed each `signoff sim` log and judged every figure against the limits itself | scripts/ removed; crossings/kedgesense.toml includes signoff/kedgesense.toml and adds the crossings as corners; `make crossings` runs `signoff sim` for each block's shortest bench at each crossing and keeps the tool's own output | `make crossings` (build/crossings.txt, quoted in docs/corners.md) | 42 runs, all exited 0 (commit 700c029) | met |
+| E9: loose datasheet timing | medium | a later point of smp's edge taken as the sample instant; run raised soon after power-up | the instant defined, the ADC switch's charge excluded, a 480 ns reset stated | reading | none | met |
 | Q1: an NMOS cascode on the input pair has no headroom | high | ff_hot with avdd at 1.03 V: 0.18 V left for a cascode and every margin | no cascode on the pair; f1 is held still at its causes (E1) | supply row and every settling row at ff_hot | see E1 | as planned |
 | Q2: fold sources at 1.25 times the tail break the noise row | high | about 208 uV at tt with 30 units a fold source | fold sources at 0.75 to 0.9 of the tail (135 um at l = 1.5 um); the tail stays a plain copy of the reference, its 10% excess at ff_hot kept, because every fold branch keeps at least 36 uA without a Vds copy | noise and idd rows at tt; the least fold branch current (schematic) | noise 173.8 uV (aim 180, limit 200) and idd 1.193 mA (aim 1.3, limit 1.5) at tt; least fold branch current 36.0 uA (ff_hot_wcs, schematic) | met; the tail's Vds copy not built |
 | Q3: a device-current probe voids the settle bench on the extracted OTA | high | extraction renames devices, so a probe of a fold device stops ngspice | the settle bench prints f1 - vbf and f2 - vbf, nets that survive extraction; the branch currents only under `--at branch=1` on the schematic | the settle bench at every corner of the sign-off run | 302.6 mV at ff_hot_wcs (304.6 ff_hot, 391.0 ff_cold, 418.7 ss_hot, 422.5 tt, 495.2 ss_cold) | met |
