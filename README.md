@@ -115,7 +115,7 @@ B5), and the figures above hold for these source impedances:
 | vout | the ADC's sampling switch (96 um transmission gate halves) and its 1 pF | Ron x 1 pF at most 1 ns at every corner over OUT 0.36 to 0.84 V (benches/adc.sp); the samples are read on vout at the sample instant, and the charge that this switch leaves on its 1 pF as it opens is the ADC's error, not in them |
 
 The sample instant is the last instant at which smp and smpb both sit at their rails (their
-departures added, within 1% of avdd); smpb starts to rise before smp falls. vrail rises before
+departures added, within 1% of avdd); smpb can start to rise before smp falls. vrail rises before
 avdd at power-up. run is synchronised to clk low and stays low for at least 480 ns after avdd,
 vrail, vcm, vbase and the bias current reach their levels (the function bench's timing); samples
 are then valid from the third amplify phase after run rises (docs/datasheet.md, Conditions of use

@@ -26,7 +26,7 @@ The pins of kedge_top (analog/kedge_top.sp), in its port order.
 | clk | logic input (avdd domain) | 10 MHz; low = phase 1 (sample, park), high = phase 2 (amplify) |
 | run | logic input (avdd domain) | low holds the network in reset; it may rise only while clk is low (kedge_ctrl's run, below) |
 | vout | analog output | OUT = VBASE + 4 (vrail - vgated + the input-referred offset), settled for the ADC by the end of phase 2 |
-| smp, smpb | logic outputs | p2e and its complement: the gates of the ADC's sampling switch; the sample instant is the last instant at which smp and smpb both sit at their rails (their departures added, within 1% of avdd); smpb starts to rise before smp falls |
+| smp, smpb | logic outputs | p2e and its complement: the gates of the ADC's sampling switch; the sample instant is the last instant at which smp and smpb both sit at their rails (their departures added, within 1% of avdd); smpb can start to rise before smp falls |
 | p2, p2b | logic outputs | the amplify phase and its complement, exported for the ADC |
 
 The currents are the idd bench's (`signoff run signoff/kedgesense.toml` at commit 2ffd7d5, tt,
@@ -102,16 +102,17 @@ figures: the settle bench at tt of the sign-off run at commit 2ffd7d5 (curve bel
 
 The vrail sample is frozen when p1e falls, just after clk rises; the vgated sample and the output
 are taken at the end of the same cycle's phase 2, at the sample instant: the last instant at which
-smp and smpb both sit at their rails (their departures added, within 1% of avdd). smpb starts to
-rise before smp falls, and from then on vout moves with the ADC switch's own gate charge, so no
+smp and smpb both sit at their rails (their departures added, within 1% of avdd). smpb can start
+to rise before smp falls, and from then on vout moves with the ADC switch's own gate charge, so no
 later point on smp's edge is the sample instant. Samples are valid from the third amplify phase
 after run rises (the cycle in which run rises counts as the first), when run was held low at least
 480 ns after avdd, vrail, vcm, vbase and the bias current reach their levels (Conditions of use):
 the function rows judge every sample from there on, and none before it. The ADC samples vout
-through its own switch on smp/smpb; the figures hold for the fixture's switch and 1 pF. They are
-read on vout at the sample instant (gain, offset, supply_step, function and memory) or on vout's
-waveform (settling). The charge that the ADC's own switch leaves on its capacitor as it opens is
-the ADC's error and is not in them.
+through its own switch on smp/smpb; the figures hold for the fixture's switch and 1 pF. The
+sample figures (gain, offset, supply_step, function and memory) are read on vout at the sample
+instant, the settling rows on vout's waveform, and the noise row by .noise on the ADC's capacitor
+behind its closed switch. The charge that the ADC's own switch leaves on its capacitor as it opens
+is the ADC's error and is in none of them.
 
 ## Figures
 
